@@ -1,0 +1,272 @@
+from __future__ import annotations
+
+import re
+from collections.abc import Iterable
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from isocross.ngspice import SimulationError, run_batch
+
+TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "pinload.sp"
+RAW_FILE = "pinload.raw"
+
+SUPPLY_LEVELS = {"VPWR": "pin_vdd", "VPB": "pin_vdd", "VGND": "0", "VNB": "0"}
+EDGES = ("rise", "fall")
+
+# inputs held high while a pin is driven; every other input is held low
+ALWAYS_HIGH = ("RESET_B", "SET_B")
+HELD_HIGH = {
+    # cell family   driven   held high   so that
+    ("dlxtp", "D"): ("GATE",),  # the latch is transparent
+    ("dlclkp", "CLK"): ("GATE",),  # GCLK follows CLK
+    ("sdlclkp", "CLK"): ("GATE",),  # GCLK follows CLK
+    ("sdfxtp", "SCD"): ("SCE",),  # the scan mux passes SCD
+    ("edfxtp", "CLK"): ("DE",),  # the flop loads D at each edge
+    ("edfxtp", "D"): ("DE",),  # the mux passes D
+}
+
+# the pin rises and falls once to set the state of flops and latches, then once more to be measured
+EDGE_COUNT = 4
+
+# an edge counts as settled when the last quarter of its window holds less than 0.1% of its charge,
+# which also bounds the share of any steady current in the result
+TAIL_SHARE = 0.25
+SETTLE_LIMIT = 1e-3
+
+
+class PinLoadError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple[str, ...]
+    path: Path
+    line: int
+    gates: frozenset[str]
+    conducting: frozenset[str]
+
+
+def _logical_lines(path: Path):
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as exc:
+        raise PinLoadError(f"{path}: cannot read cell netlist ({exc.strerror or exc})") from None
+    words: list[str] = []
+    start = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s[$;]", line)[0].rstrip()
+        stripped = line.lstrip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not words:
+                raise PinLoadError(f"{path}:{number}: continuation line with nothing to continue")
+            words += stripped[1:].split()
+            continue
+        if words:
+            yield start, words
+        words, start = stripped.split(), number
+    if words:
+        yield start, words
+
+
+def _element_nodes(words: list[str]) -> tuple[list[str], list[str]]:
+    """Gate and conducting nodes of one element line."""
+    kind = words[0][0].lower()
+    tokens = [word for word in words[1:] if "=" not in word]
+    if kind == "x":
+        model = tokens[-1].lower() if tokens else ""
+        nodes = tokens[:-1]
+        if "fet" in model and len(nodes) == 4:
+            return [nodes[1]], [nodes[0], nodes[2]]
+        if "diode" in model:
+            return [], []
+        return [], nodes
+    if kind == "m" and len(tokens) >= 4:
+        return [tokens[1]], [tokens[0], tokens[2]]
+    if kind in "cd":
+        return [], []
+    return [], tokens[:2]
+
+
+def read_subckts(netlist: Path, seen: set[Path] | None = None) -> dict[str, Subckt]:
+    """Subcircuits of a netlist and of the files that it includes, by lower-case name."""
+    netlist = Path(netlist)
+    seen = set() if seen is None else seen
+    if netlist.resolve() in seen:
+        return {}
+    seen.add(netlist.resolve())
+
+    found: dict[str, Subckt] = {}
+    current: dict | None = None
+    for number, words in _logical_lines(netlist):
+        keyword = words[0].lower()
+        if keyword in (".include", ".inc"):
+            if len(words) < 2:
+                raise PinLoadError(f"{netlist}:{number}: {words[0]} names no file")
+            included = Path(words[1].strip("\"'"))
+            if not included.is_absolute():
+                included = netlist.parent / included
+            for name, subckt in read_subckts(included, seen).items():
+                found.setdefault(name, subckt)
+        elif keyword == ".subckt":
+            if current is not None:
+                raise PinLoadError(f"{netlist}:{number}: .subckt inside .subckt {current['name']} of line {current['line']}")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            if len(words) < 2 or "=" in words[1] or not ports:
+                raise PinLoadError(f"{netlist}:{number}: .subckt line has no name or no ports")
+            if len({port.lower() for port in ports}) != len(ports):
+                raise PinLoadError(f"{netlist}:{number}: .subckt {words[1]} repeats a port")
+            current = {"name": words[1], "ports": tuple(ports), "line": number, "gates": set(), "conducting": set()}
+        elif keyword == ".ends":
+            if current is None:
+                raise PinLoadError(f"{netlist}:{number}: .ends without .subckt")
+
+            # ngspice keeps the first definition of a subcircuit
+            found.setdefault(current["name"].lower(), Subckt(
+                current["name"], current["ports"], netlist, current["line"],
+                frozenset(current["gates"]), frozenset(current["conducting"]),
+            ))
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            gates, conducting = _element_nodes(words)
+            current["gates"].update(node.lower() for node in gates)
+            current["conducting"].update(node.lower() for node in conducting)
+    if current is not None:
+        raise PinLoadError(f"{netlist}:{current['line']}: .subckt {current['name']} has no .ends")
+    return found
+
+
+def cell_family(cell: str) -> str:
+    name = cell.split("__", 1)[-1]
+    return re.sub(r"_\d+$", "", name)
+
+
+def held_high(cell: str, pin: str) -> set[str]:
+    return set(ALWAYS_HIGH) | set(HELD_HIGH.get((cell_family(cell), pin), ()))
+
+
+def _port_nodes(subckt: Subckt, pin: str, index: int, where: str) -> list[str]:
+    wanted = [port for port in subckt.ports if port.lower() == pin.lower()]
+    if not wanted:
+        raise PinLoadError(f"{where}: .subckt {subckt.name} has no pin {pin} (ports {' '.join(subckt.ports)})")
+    if pin.lower() in subckt.conducting:
+        raise PinLoadError(f"{where}: pin {pin} of {subckt.name} reaches a channel or a resistor, so it is no input")
+
+    high = {name.lower() for name in held_high(subckt.name, wanted[0])}
+    nodes = []
+    for port in subckt.ports:
+        upper = port.upper()
+        if port.lower() == pin.lower():
+            nodes.append(f"pin{index}")
+        elif upper in SUPPLY_LEVELS:
+            nodes.append(SUPPLY_LEVELS[upper])
+        elif port.lower() in subckt.conducting:
+            nodes.append(f"pin{index}_{port.lower()}")
+        else:
+            nodes.append("pin_vdd" if port.lower() in high else "0")
+    return nodes
+
+
+def _pwl(vdd: float, slew: float, period: float) -> str:
+    points = ["0 0"]
+    level = 0.0
+    for edge in range(1, EDGE_COUNT + 1):
+        start = edge * period
+        points.append(f"{start:.6g} {level:g}")
+        level = vdd - level
+        points.append(f"{start + slew:.6g} {level:g}")
+    return " ".join(points)
+
+
+def _window_charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(values, times))
+
+
+def edge_charge(time: np.ndarray, current: np.ndarray, start: float, stop: float, where: str) -> float:
+    """Charge through the driving source over one edge window, once the current has settled."""
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise SimulationError(f"{where}: the transient does not cover {start:.4g} s to {stop:.4g} s")
+    charge = _window_charge(time, current, start, stop)
+    tail = _window_charge(time, current, stop - TAIL_SHARE * (stop - start), stop)
+    if not np.isfinite(charge) or charge == 0.0:
+        raise SimulationError(f"{where}: no charge flows into the pin")
+    if abs(tail) > SETTLE_LIMIT * abs(charge):
+        raise SimulationError(
+            f"{where}: the pin current has not settled, the last {TAIL_SHARE:.0%} of the window holds "
+            f"{abs(tail / charge):.3%} of the charge (limit {SETTLE_LIMIT:.1%})"
+        )
+    return charge
+
+
+def render_deck(
+    cells_pins: list[tuple[str, str]], subckts: dict[str, Subckt], header: str | Path, netlist: Path,
+    vdd: float, slew: float, period: float,
+) -> str:
+    where = str(netlist)
+    instances = []
+    for index, (cell, pin) in enumerate(cells_pins):
+        subckt = subckts.get(cell.lower())
+        if subckt is None:
+            raise PinLoadError(f"{where}: no .subckt {cell}")
+        nodes = _port_nodes(subckt, pin, index, f"{subckt.path}:{subckt.line}")
+        instances.append(f"* {cell} {pin}")
+        instances.append(f"xpin{index} {' '.join(nodes)} {subckt.name}")
+        instances.append(f"vpin{index} pin{index} 0 pwl({_pwl(vdd, slew, period)})")
+
+    header_text = f'.include "{header}"' if isinstance(header, Path) else header.rstrip("\n")
+    return Template(TEMPLATE.read_text()).substitute(
+        header=header_text,
+        netlist=Path(netlist).resolve(),
+        vdd=f"{vdd:g}",
+        instances="\n".join(instances),
+        step=f"{slew / 50:.6g}",
+        stop=f"{(EDGE_COUNT + 1) * period:.6g}",
+        max_step=f"{slew / 20:.6g}",
+        raw=RAW_FILE,
+        currents=" ".join(f"i(vpin{index})" for index in range(len(cells_pins))),
+    )
+
+
+def measure_pin_caps(
+    cells_pins: Iterable[tuple[str, str]], header: str | Path, netlist: Path, vdd: float, workdir: Path,
+    slew: float = 50e-12, period: float = 2e-9,
+) -> dict[tuple[str, str, str], float]:
+    """Input capacitance of each cell pin for a rising and a falling ramp of `slew` seconds, rail to rail.
+
+    `header` is the text of the model header, or a Path that the deck includes. All pins share one
+    ngspice process, each on its own instance and source.
+    """
+    pairs = list(dict.fromkeys((str(cell), str(pin)) for cell, pin in cells_pins))
+    if not pairs:
+        raise PinLoadError("no cell pin to measure")
+    if vdd <= 0 or slew <= 0 or period <= 2 * slew:
+        raise PinLoadError(f"vdd {vdd} V, slew {slew} s and period {period} s do not make a ramp")
+
+    netlist = Path(netlist)
+    deck = render_deck(pairs, read_subckts(netlist), header, netlist, vdd, slew, period)
+    workdir = Path(workdir)
+    plots = run_batch(deck, workdir, [RAW_FILE])[RAW_FILE]
+    if len(plots) != 1:
+        raise SimulationError(f"{workdir / RAW_FILE}: {len(plots)} plots, expected one")
+    plot = plots[0]
+    time = plot.vector("time")
+
+    caps = {}
+    for index, (cell, pin) in enumerate(pairs):
+        current = plot.vector(f"i(vpin{index})")
+        for edge in range(1, EDGE_COUNT + 1):
+            name = EDGES[(edge - 1) % 2]
+            where = f"{workdir / 'deck.sp'}: {cell} {pin} edge {edge} ({name})"
+            charge = edge_charge(time, current, edge * period, (edge + 1) * period, where)
+            if edge > EDGE_COUNT - 2:
+                caps[(cell, pin, name)] = abs(charge) / vdd
+    return caps

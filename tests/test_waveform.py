@@ -1,0 +1,183 @@
+import numpy as np
+import pytest
+
+from isocross.liberty import Thresholds
+from isocross.waveform import MeasureError, crossing, crossings, glitch_peak, stage_delay, transition
+
+PS = 1e-12
+KIT = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
+SKEWED = Thresholds(input_rise=0.4, input_fall=0.6, output_rise=0.3, output_fall=0.7,
+                    slew_lower_rise=0.1, slew_lower_fall=0.3, slew_upper_rise=0.9, slew_upper_fall=0.7,
+                    slew_derate=0.5)
+
+
+def ramp(t, begin, end, low, high):
+    return np.interp(t, [begin, end], [low, high])
+
+
+def test_crossings_of_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * PS
+    v = np.array([0.0, 0.5, 1.5, 2.0, 0.0])
+    times, directions = crossings(t, v, 0.9)
+    np.testing.assert_allclose(times, [1.4 * PS, 3.55 * PS], rtol=1e-12)
+    assert list(directions) == [1, -1]
+
+
+def test_interpolation_against_exact_value():
+    # 1.8 V over 137 ps, sampled every 10 ps from 3 ps, so no sample sits on a threshold
+    t = np.arange(3.0, 400.0, 10.0) * PS
+    v = ramp(t, 50 * PS, 187 * PS, 0.0, 1.8)
+    for level in (0.36, 0.9, 1.44, 0.123):
+        exact = 50 * PS + level / 1.8 * 137 * PS
+        assert crossing(t, v, level, True) == pytest.approx(exact, rel=1e-12, abs=1e-24)
+    falling = 1.8 - v
+    assert crossing(t, falling, 0.5, False) == pytest.approx(50 * PS + 1.3 / 1.8 * 137 * PS, rel=1e-12)
+
+
+def test_sample_on_level_counts_once():
+    t = np.array([0.0, 1.0, 2.0])
+    times, directions = crossings(t, np.array([0.0, 0.9, 1.8]), 0.9)
+    assert list(times) == [1.0] and list(directions) == [1]
+
+
+def test_non_monotonic_edge_first_and_last():
+    t = np.array([0, 10, 20, 30, 40, 50, 60]) * PS
+    v = np.array([0.0, 1.0, 0.8, 0.6, 1.2, 1.8, 1.8])
+    first = crossing(t, v, 0.9, True, "first")
+    last = crossing(t, v, 0.9, True, "last")
+    assert first == pytest.approx(9 * PS)
+    assert last == pytest.approx(35 * PS)
+    assert crossing(t, v, 0.9, False) == pytest.approx(15 * PS)
+
+
+def test_never_crosses():
+    t = np.linspace(0, 100 * PS, 11)
+    v = np.full_like(t, 0.3)
+    with pytest.raises(MeasureError, match=r"v\(xsink\): no rising crossing of 0.9 V"):
+        crossing(t, v, 0.9, True, label="v(xsink)")
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        crossing(t, ramp(t, 0, 100 * PS, 0.0, 1.8), 0.9, False)
+
+
+def test_window_just_inside_and_just_outside():
+    t = np.linspace(0, 100 * PS, 11)
+    v = ramp(t, 0, 100 * PS, 0.0, 1.8)
+    assert crossing(t, v, 0.9, True, start=50 * PS) == pytest.approx(50 * PS)
+    assert crossing(t, v, 0.9, True, stop=50 * PS) == pytest.approx(50 * PS)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        crossing(t, v, 0.9, True, start=50.001 * PS)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        crossing(t, v, 0.9, True, stop=49.999 * PS)
+
+
+def test_window_outside_simulation():
+    t = np.linspace(0, 100 * PS, 11)
+    v = ramp(t, 0, 100 * PS, 0.0, 1.8)
+    with pytest.raises(MeasureError, match="outside the simulated"):
+        crossing(t, v, 0.9, True, stop=101 * PS)
+    with pytest.raises(MeasureError, match="empty window"):
+        crossing(t, v, 0.9, True, start=60 * PS, stop=60 * PS)
+
+
+def test_garbled_waveforms():
+    with pytest.raises(MeasureError, match=r"v\(a\): time goes backwards at index 2"):
+        crossings([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], 0.5, label="v(a)")
+    with pytest.raises(MeasureError, match="differ in shape"):
+        crossings([0.0, 1.0], [0.0, 1.0, 2.0], 0.5)
+    with pytest.raises(MeasureError, match="not finite"):
+        crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+    with pytest.raises(ValueError, match="which must be"):
+        crossing([0.0, 1.0], [0.0, 1.0], 0.5, True, "worst")
+
+
+def test_stage_delay_uses_input_thresholds_at_both_ends():
+    vdd = 1.8
+    t = np.arange(0, 1001, 1.0) * PS
+    v_in = ramp(t, 100 * PS, 300 * PS, 0.0, vdd)
+    v_out = ramp(t, 250 * PS, 450 * PS, vdd, 0.0)
+    delay = stage_delay(t, v_in, v_out, vdd, SKEWED, True, False, 0.0, 1000 * PS)
+    # input rising at 40 %, sink falling at input_threshold_pct_fall = 60 %
+    assert delay == pytest.approx((250 + 0.4 * 200) * PS - (100 + 0.4 * 200) * PS, rel=1e-9)
+    delay = stage_delay(t, vdd - v_in, vdd - v_out, vdd, SKEWED, False, True, 0.0, 1000 * PS)
+    assert delay == pytest.approx((250 + 0.4 * 200) * PS - (100 + 0.4 * 200) * PS, rel=1e-9)
+
+
+def test_stage_delay_last_and_first_output_crossing():
+    vdd = 1.8
+    t = np.array([0, 100, 200, 300, 400, 500, 600, 700]) * PS
+    v_in = np.array([0, 0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8])
+    v_out = np.array([1.8, 1.8, 1.8, 0.0, 1.2, 0.0, 0.0, 0.0])
+    latest = stage_delay(t, v_in, v_out, vdd, KIT, True, False, 0.0, 700 * PS)
+    earliest = stage_delay(t, v_in, v_out, vdd, KIT, True, False, 0.0, 700 * PS, which="first")
+    assert latest == pytest.approx(425 * PS - 150 * PS)
+    assert earliest == pytest.approx(250 * PS - 150 * PS)
+
+
+def test_stage_delay_takes_first_input_crossing():
+    vdd = 1.8
+    t = np.array([0, 100, 200, 300, 400, 500]) * PS
+    v_in = np.array([0.0, 1.8, 0.0, 1.8, 1.8, 1.8])
+    v_out = np.array([1.8, 1.8, 1.8, 1.8, 0.0, 0.0])
+    assert stage_delay(t, v_in, v_out, vdd, KIT, True, False, 0.0, 500 * PS) == pytest.approx(300 * PS)
+
+
+def test_stage_delay_names_the_node():
+    t = np.linspace(0, 100 * PS, 11)
+    quiet = np.zeros_like(t)
+    with pytest.raises(MeasureError, match=r"^v\(xsink\): no falling crossing"):
+        stage_delay(t, ramp(t, 0, 50 * PS, 0, 1.8), quiet, 1.8, KIT, True, False, 0.0, 100 * PS,
+                    labels=("v(xdrv)", "v(xsink)"))
+
+
+def test_transition_rising_and_falling():
+    vdd = 1.6
+    t = np.arange(0, 1001, 7.0) * PS
+    up = ramp(t, 200 * PS, 500 * PS, 0.0, vdd)
+    assert transition(t, up, vdd, KIT, True, 0.0, 994 * PS) == pytest.approx(180 * PS, rel=1e-9)
+    # derate 0.5 doubles the 10 % to 90 % time
+    assert transition(t, up, vdd, SKEWED, True, 0.0, 994 * PS) == pytest.approx(2 * 240 * PS, rel=1e-9)
+    down = vdd - up
+    assert transition(t, down, vdd, KIT, False, 0.0, 994 * PS) == pytest.approx(180 * PS, rel=1e-9)
+    assert transition(t, down, vdd, SKEWED, False, 0.0, 994 * PS) == pytest.approx(2 * 120 * PS, rel=1e-9)
+
+
+def test_transition_of_last_edge():
+    vdd = 1.8
+    t = np.array([0, 100, 200, 300, 400, 500, 600]) * PS
+    v = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+    assert transition(t, v, vdd, KIT, True, 0.0, 600 * PS) == pytest.approx(60 * PS)
+    dipped = np.array([0.0, 0.0, 1.8, 1.0, 1.8, 1.8, 1.8])
+    # dip to 1.0 V stays above the 20 % level, so the edge runs from the first 20 % pass
+    assert transition(t, dipped, vdd, KIT, True, 0.0, 600 * PS) == pytest.approx(355 * PS - 120 * PS)
+
+
+def test_transition_without_edge():
+    t = np.linspace(0, 100 * PS, 11)
+    with pytest.raises(MeasureError, match=r"v\(q\): no rising crossing of 1.44 V"):
+        transition(t, ramp(t, 0, 100 * PS, 0, 1.2), 1.8, KIT, True, 0.0, 100 * PS, label="v(q)")
+
+
+def test_glitch_peak_larger_magnitude_wins_both_orders():
+    t = np.array([0, 10, 20, 30, 40, 50, 60]) * PS
+    positive_first = np.array([0.0, 0.05, 0.0, -0.08, 0.0, 0.0, 0.0])
+    negative_first = np.array([0.0, -0.05, 0.0, 0.08, 0.0, 0.0, 0.0])
+    assert glitch_peak(t, positive_first, 0.0, 0.0, 60 * PS) == pytest.approx(-0.08)
+    assert glitch_peak(t, negative_first, 0.0, 0.0, 60 * PS) == pytest.approx(0.08)
+    assert glitch_peak(t, -positive_first, 0.0, 0.0, 60 * PS) == pytest.approx(0.08)
+    assert glitch_peak(t, -negative_first, 0.0, 0.0, 60 * PS) == pytest.approx(-0.08)
+
+
+def test_glitch_peak_from_high_rail():
+    t = np.array([0, 10, 20, 30]) * PS
+    v = np.array([1.8, 1.8, 1.71, 1.8])
+    assert glitch_peak(t, v, 1.8, 0.0, 30 * PS) == pytest.approx(-0.09)
+
+
+def test_glitch_peak_window():
+    t = np.array([0, 10, 20, 30, 40]) * PS
+    v = np.array([0.0, 0.5, 0.0, 0.02, 0.0])
+    assert glitch_peak(t, v, 0.0, 20 * PS, 40 * PS) == pytest.approx(0.02)
+    # window edge inside a slope takes the interpolated value
+    assert glitch_peak(t, v, 0.0, 15 * PS, 40 * PS) == pytest.approx(0.25)
+    with pytest.raises(MeasureError, match="outside the simulated"):
+        glitch_peak(t, v, 0.0, -1 * PS, 40 * PS)

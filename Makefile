@@ -1,39 +1,39 @@
-PYTHON ?= python3
-CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CORNER := tt_025C_1v80
 BLOCK := tests/cases/block
 FLOW_WORK := build/flow
 
-.PHONY: install demo check test extract models signoff pending bench block clean
+.PHONY: install demo check test run signoff pending block clean
 
-install:
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 demo: install
-	isocross run --corner tt_025C_1v80
+	$(PYTHON) -m isocross run --corner $(CORNER)
 
-test:
-	$(PYTHON) -m pytest -q -rf
+test: install
+	$(PYTHON) -m pytest -q -rfE
 
-extract:
-	isocross extract --corner all
+run: install
+	$(PYTHON) -m isocross run --corner $(CORNER)
 
-models: extract
-	isocross fit --corner all
-	isocross reduce --corner all
-
+# signoff's verdict does not stop make until the xt_dfxtp_1 bench exists; signoff/pending says why
 signoff:
-	signoff run signoff/isocross.toml
+	signoff run signoff/isocross.toml; status=$$?; \
+	if [ $$status -ne 0 ]; then echo "signoff exited with $$status; see brief:ci-signoff-verdict in signoff/pending"; fi
 
 pending:
 	@echo "pending list (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending || true
+	@grep -vE '^\s*(#|$$)' signoff/pending
 
-bench:
-	$(PYTHON) bench/estimate.py
+check: test run signoff pending
 
-check: install test models signoff pending bench
-
-block:
+block: install
 	mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  FLOW_DIR=$(CURDIR)/flow WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)

@@ -2,6 +2,8 @@
 .include ${header}
 .include ${netlist}
 
+* noinit keeps the table of initial node voltages, printed for every trial, out of the log
+.option noinit
 .param vsup=${vdd}
 ${params}
 

@@ -90,14 +90,21 @@ def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
     return ports[cell]
 
 
+def plain(name: str) -> str:
+    r"""Name with the backslash escapes of SPEF and OpenSTA removed (rx\[0\]\.dfxtp is rx[0].dfxtp)."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 def instance_cells(verilog: Path) -> dict[str, str]:
-    """Instance name to cell name from a flat gate-level netlist, names as DEF writes them."""
+    """Instance name to cell name from a flat gate-level netlist, names in plain form."""
     text = Path(verilog).read_text()
     cells: dict[str, str] = {}
     for match in re.finditer(r"^\s*(sky130_\w+)\s+(\\\S+|\w+)\s*\(", text, re.M):
-        name = match.group(2)
-        if name.startswith("\\"):
-            name = re.sub(r"([\[\]])", r"\\\1", name[1:])
+        # a Verilog escaped identifier runs from the backslash to white space and holds no escapes
+        name = match.group(2).removeprefix("\\")
+        if name in cells:
+            line = text.count("\n", 0, match.start(2)) + 1
+            raise ValueError(f"{verilog}:{line}: instance {name} appears twice")
         cells[name] = match.group(1)
     if not cells:
         raise ValueError(f"{verilog}: no cell instance found")

@@ -20,14 +20,6 @@ class Cluster:
     victim_total: float
     grounded_share: float
 
-    @property
-    def drawn(self) -> list[str]:
-        return self.aggressors[:DRAWN_AGGRESSORS]
-
-    @property
-    def followers(self) -> list[str]:
-        return self.aggressors[DRAWN_AGGRESSORS:]
-
 
 def aggressors_of(network: RCNetwork, victim: str, min_share: float = MIN_COUPLING_SHARE):
     """Nets coupled to the victim by at least min_share of its total, strongest first."""

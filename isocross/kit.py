@@ -1,6 +1,10 @@
 from __future__ import annotations
 
+import fcntl
 import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 KIT = "sky130A"
@@ -77,4 +81,53 @@ def kit_cell_spice() -> Path:
     path = pdk_root() / KIT / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
     if not path.is_file():
         raise FileNotFoundError(f"kit cell netlist missing: {path}")
+    return path
+
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF_CONFIG = ROOT / "signoff" / "isocross.toml"
+
+
+class CellNetlistError(RuntimeError):
+    pass
+
+
+def cell_netlist(cells, path: Path) -> Path:
+    """The cells' layouts extracted with capacitance, as signoff hands them to a bench.
+
+    Inside a signoff bench this is $SIGNOFF_NETLIST; elsewhere `signoff extract` writes the same
+    netlists, which are joined into `path`.
+    """
+    cells = sorted(set(cells))
+    if not cells:
+        raise CellNetlistError("no cell to extract")
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        netlist = Path(given)
+        text = netlist.read_text() if netlist.is_file() else ""
+        missing = [cell for cell in cells if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
+        if missing:
+            raise CellNetlistError(f"{netlist}: no .subckt {missing[0]}; the bench's cell key must name it")
+        return netlist
+
+    if shutil.which("signoff") is None:
+        raise CellNetlistError("signoff is not on PATH, so the cell layouts were not extracted")
+    # signoff extract refuses to start while another run holds its build folder, so runs take turns
+    lock_path = ROOT / "build" / "extracted.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        run = subprocess.run(["signoff", "extract", str(SIGNOFF_CONFIG.relative_to(ROOT)), *cells], cwd=ROOT,
+                             capture_output=True, text=True)
+        if run.returncode != 0:
+            raise CellNetlistError(f"signoff extract failed (exit {run.returncode}):\n{run.stdout}{run.stderr}")
+        parts = []
+        for cell in cells:
+            extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not extracted.is_file():
+                raise CellNetlistError(f"{extracted}: signoff extract did not write it")
+            parts.append(extracted.read_text())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* cells extracted by signoff extract with parasitics c\n" + "\n".join(parts))
     return path

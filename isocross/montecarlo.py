@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import sys
 import zlib
 
 import numpy as np
@@ -8,13 +9,27 @@ import numpy as np
 BASE_SEED = 20261222
 TOP_K = 0.10
 CONFIDENCE = 0.99
+EPSILON = sys.float_info.epsilon
 
 
 def trial_bound(top_k: float = TOP_K, confidence: float = CONFIDENCE) -> int:
     """Fewest trials with at least one sample in the top k with the given probability."""
     if not 0.0 < top_k < 1.0 or not 0.0 < confidence < 1.0:
         raise ValueError(f"top_k {top_k} and confidence {confidence} must lie strictly between 0 and 1")
-    return math.ceil(math.log(1.0 - confidence) / math.log(1.0 - top_k))
+    miss = 1.0 - confidence
+
+    # a miss chance within rounding of (1 - k)^n counts as equal to it, so that k = 0.1 and
+    # p = 1 - 0.9^4 give 4 and not 5
+    def enough(n):
+        return (1.0 - top_k) ** n <= miss + EPSILON * (1.0 + n * miss)
+
+    # the logarithm ratio can land a hair either side of an exact count
+    n = max(1, math.ceil(math.log(miss) / math.log1p(-top_k)))
+    while n > 1 and enough(n - 1):
+        n -= 1
+    while not enough(n):
+        n += 1
+    return n
 
 
 def analysis_rng(*names: str, stream: int = 0) -> np.random.Generator:

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import os
 import re
+import selectors
 import subprocess
 from collections.abc import Sequence
 from pathlib import Path
@@ -20,11 +21,24 @@ set norefvalue
 set numdgt=10
 """
 
-# the kit models and cells at tt, ss and ff print no error or warning line, so none is let through
-BENIGN: tuple[str, ...] = ()
+# ngspice 45 message forms, each matched at the start of a line, so that a title or node name
+# holding the word error passes
+ALARMS = tuple(re.compile(form) for form in (
+    r"Error\b",
+    r"ERROR: ",
+    r"Warning\b",
+    r"warning, ",
+    r"doAnalyses: ",
+    r"\w+ simulation\(s\) aborted",
+    r"Transient solution failed",
+    r"Undefined parameter ",
+    r"Cannot compute substitute",
+    r"\S+: no such command available",
+))
 
-_ALARM = re.compile(r"error|warning", re.IGNORECASE)
-_BENIGN = tuple(re.compile(pattern) for pattern in BENIGN)
+# the kit's pw2nd diode model sets ikr = 0, which ngspice reports for each such diode as it loads it;
+# the high-injection knee that this turns off lies far beyond an antenna diode held in reverse
+KIT_NOTICES = (re.compile(r"Warning: [\w.]+:ndiode: IKR too small - model effect disabled!"),)
 
 # ngspice prints this only when it has read the .spiceinit beside the deck
 _SPICEINIT_READ = re.compile(r"^Note: Compatibility modes selected: hs a\s*$")
@@ -33,9 +47,37 @@ _SPICEINIT_READ = re.compile(r"^Note: Compatibility modes selected: hs a\s*$")
 def alarm_lines(log_text: str) -> list[tuple[int, str]]:
     found = []
     for number, line in enumerate(log_text.splitlines(), 1):
-        if _ALARM.search(line) and not any(pattern.fullmatch(line.strip()) for pattern in _BENIGN):
+        if any(form.match(line) for form in ALARMS) and not any(form.fullmatch(line.strip()) for form in KIT_NOTICES):
             found.append((number, line.strip()))
     return found
+
+
+def _run_logged(command: list[str], folder: Path, environment: dict[str, str], log_path: Path) -> int:
+    # ngspice buffers stdout but not stderr, so one shared file can get a message spliced into the
+    # middle of a line; each stream is read on its own and only whole lines are written
+    with subprocess.Popen(
+        command, cwd=folder, env=environment,
+        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+    ) as process, open(log_path, "wb") as log, selectors.DefaultSelector() as selector:
+        pending = {}
+        for stream in (process.stdout, process.stderr):
+            selector.register(stream, selectors.EVENT_READ)
+            pending[stream] = b""
+
+        while selector.get_map():
+            for key, _ in selector.select():
+                stream = key.fileobj
+                chunk = os.read(stream.fileno(), 65536)
+                if not chunk:
+                    selector.unregister(stream)
+                    if pending[stream]:
+                        log.write(pending[stream] + b"\n")
+                    continue
+                *lines, pending[stream] = (pending[stream] + chunk).split(b"\n")
+                for line in lines:
+                    log.write(line + b"\n")
+
+        return process.wait()
 
 
 def run_batch(
@@ -59,16 +101,10 @@ def run_batch(
     environment["OMP_NUM_THREADS"] = "1"
 
     try:
-        with open(log_path, "w") as log:
-            try:
-                process = subprocess.run(
-                    ["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-                )
-            except FileNotFoundError:
-                raise SimulationError(
-                    f"ngspice not found on PATH, so {deck_path} was not simulated"
-                ) from None
+        try:
+            returncode = _run_logged(["ngspice", "-b", deck_path.name], folder, environment, log_path)
+        except FileNotFoundError:
+            raise SimulationError(f"ngspice not found on PATH, so {deck_path} was not simulated") from None
 
         log_text = log_path.read_text(errors="replace")
         alarms = alarm_lines(log_text)
@@ -76,8 +112,8 @@ def run_batch(
             number, line = alarms[0]
             more = f" and {len(alarms) - 1} more such lines" if len(alarms) > 1 else ""
             raise SimulationError(f"{log_path}:{number}: {line}{more}")
-        if process.returncode != 0:
-            raise SimulationError(f"{log_path}: ngspice exited with code {process.returncode}")
+        if returncode != 0:
+            raise SimulationError(f"{log_path}: ngspice exited with code {returncode}")
         if not any(_SPICEINIT_READ.match(line) for line in log_text.splitlines()):
             raise SimulationError(
                 f"{log_path}: ngspice did not report the settings of {folder / '.spiceinit'}"

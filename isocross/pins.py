@@ -31,8 +31,11 @@ HELD_HIGH = {
 # the pin rises and falls once to set the state of flops and latches, then once more to be measured
 EDGE_COUNT = 4
 
-# an edge counts as settled when the last quarter of its window holds less than 0.1% of its charge,
-# which also bounds the share of any steady current in the result
+# a measured pin load further than this factor from the kit's, either way, stands on the pending list
+MISS_FACTOR = 1.35
+
+# an edge counts as settled when the last quarter of its window holds less than 0.1% of the charge
+# over its ramp, which also bounds the share of any steady current in the result
 TAIL_SHARE = 0.25
 SETTLE_LIMIT = 1e-3
 
@@ -191,19 +194,35 @@ def _window_charge(time: np.ndarray, current: np.ndarray, start: float, stop: fl
     return float(np.trapezoid(values, times))
 
 
-def edge_charge(time: np.ndarray, current: np.ndarray, start: float, stop: float, where: str) -> float:
-    """Charge through the driving source over one edge window, once the current has settled."""
+def edge_charge(
+    time: np.ndarray, current: np.ndarray, start: float, ramp_end: float, stop: float, rising: bool, where: str,
+) -> float:
+    """Charge into the pin over the input ramp from `start` to `ramp_end`, once its current has settled
+    by `stop`.
+
+    `current` is the branch current of the driving source, which ngspice counts negative while the
+    source charges the pin.
+    """
+    if not start < ramp_end < stop:
+        raise PinLoadError(f"{where}: the ramp from {start:.4g} s to {ramp_end:.4g} s does not lie inside "
+                           f"its window to {stop:.4g} s")
     if time.size < 2 or time[0] > start or time[-1] < stop:
         raise SimulationError(f"{where}: the transient does not cover {start:.4g} s to {stop:.4g} s")
-    charge = _window_charge(time, current, start, stop)
-    tail = _window_charge(time, current, stop - TAIL_SHARE * (stop - start), stop)
+
+    # over a whole settled window a rise takes exactly the charge that a fall gives back, so only the
+    # ramp itself tells the two edges apart
+    charge = -_window_charge(time, current, start, ramp_end)
+    tail = -_window_charge(time, current, stop - TAIL_SHARE * (stop - start), stop)
     if not np.isfinite(charge) or charge == 0.0:
-        raise SimulationError(f"{where}: no charge flows into the pin")
-    if abs(tail) > SETTLE_LIMIT * abs(charge):
+        raise SimulationError(f"{where}: no charge flows into the pin over the ramp")
+    if not np.isfinite(tail) or abs(tail) > SETTLE_LIMIT * abs(charge):
         raise SimulationError(
             f"{where}: the pin current has not settled, the last {TAIL_SHARE:.0%} of the window holds "
-            f"{abs(tail / charge):.3%} of the charge (limit {SETTLE_LIMIT:.1%})"
+            f"{abs(tail / charge):.3%} of the charge over the ramp (limit {SETTLE_LIMIT:.1%})"
         )
+    if (charge > 0) != rising:
+        edge = "rising" if rising else "falling"
+        raise SimulationError(f"{where}: {charge:.4g} C flows into the pin on a {edge} edge")
     return charge
 
 
@@ -240,10 +259,12 @@ def measure_pin_caps(
     cells_pins: Iterable[tuple[str, str]], header: str | Path, netlist: Path, vdd: float, workdir: Path,
     slew: float = 50e-12, period: float = 2e-9,
 ) -> dict[tuple[str, str, str], float]:
-    """Input capacitance of each cell pin for a rising and a falling ramp of `slew` seconds, rail to rail.
+    """Input capacitance of each cell pin, the charge over a rising and a falling ramp of `slew` seconds,
+    rail to rail, divided by `vdd`.
 
-    `header` is the text of the model header, or a Path that the deck includes. All pins share one
-    ngspice process, each on its own instance and source.
+    `netlist` holds the cells as the benches simulate them (`kit.cell_netlist`). `header` is the text of
+    the model header, or a Path that the deck includes. All pins share one ngspice process, each on
+    its own instance and source.
     """
     pairs = list(dict.fromkeys((str(cell), str(pin)) for cell, pin in cells_pins))
     if not pairs:
@@ -266,7 +287,76 @@ def measure_pin_caps(
         for edge in range(1, EDGE_COUNT + 1):
             name = EDGES[(edge - 1) % 2]
             where = f"{workdir / 'deck.sp'}: {cell} {pin} edge {edge} ({name})"
-            charge = edge_charge(time, current, edge * period, (edge + 1) * period, where)
+            start = edge * period
+            charge = edge_charge(time, current, start, start + slew, start + period, name == "rise", where)
             if edge > EDGE_COUNT - 2:
                 caps[(cell, pin, name)] = abs(charge) / vdd
     return caps
+
+
+def miss_rows(
+    measured: dict[tuple[str, str, str], float], kit: dict[tuple[str, str, str], float], corner: str,
+    factor: float = MISS_FACTOR,
+) -> dict[str, str]:
+    """Pending rows, key to text, of each (cell, pin, edge) that is off the kit's capacitance by more than `factor`."""
+    rows = {}
+    for key in sorted(measured):
+        cell, pin, edge = key
+        if kit.get(key, 0.0) <= 0.0:
+            raise PinLoadError(f"no kit {edge}_capacitance for {cell}/{pin} at {corner}")
+        ratio = measured[key] / kit[key]
+        if ratio > factor or ratio < 1 / factor:
+            rows[f"miss:pinload:{cell}/{pin}/{edge}"] = (
+                f"{ratio:.2f} of the kit's {edge}_capacitance at {corner} (bound {factor:g})"
+            )
+    return rows
+
+
+_MISS_ROW = re.compile(r"(?P<ratio>\d+\.\d\d) of the kit's (?P<edge>rise|fall)_capacitance at (?P<corner>\S+) "
+                       r"\(bound (?P<factor>[\d.]+)\)")
+
+
+def check_pending(
+    path: Path, measured: dict[tuple[str, str, str], float], kit: dict[tuple[str, str, str], float], corner: str,
+    factor: float = MISS_FACTOR,
+) -> None:
+    """Hold the pinload rows of `corner` on the pending list at `path` to the misses of this measurement.
+
+    Every miss needs its row with the same ratio to two decimals, and a row whose pin now lies within
+    the factor, or that names a pin not measured, must go.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise PinLoadError(f"{path}: cannot read the pending list ({exc.strerror or exc})") from None
+    wanted = miss_rows(measured, kit, corner, factor)
+
+    problems, found = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        key, _, reason = line.strip().partition(" ")
+        if not key.startswith("miss:pinload:"):
+            continue
+        reason = reason.strip()
+        match = _MISS_ROW.fullmatch(reason)
+        cell_pin_edge = key.removeprefix("miss:pinload:").split("/")
+        if match is None or len(cell_pin_edge) != 3 or cell_pin_edge[2] != match["edge"]:
+            problems.append(f"{path}:{number}: {key} is not of the form "
+                            f"'miss:pinload:CELL/PIN/EDGE  R.RR of the kit's EDGE_capacitance at CORNER (bound F)'")
+            continue
+        if match["corner"] != corner:
+            continue
+        if key in found:
+            problems.append(f"{path}:{number}: {key} at {corner} stands twice")
+        found.add(key)
+        if tuple(cell_pin_edge) not in measured:
+            problems.append(f"{path}:{number}: {key} names a pin that was not measured at {corner}")
+        elif key not in wanted:
+            problems.append(f"{path}:{number}: {key} lies within the factor {factor:g} at {corner}, so its row must go")
+        elif reason != wanted[key]:
+            problems.append(f"{path}:{number}: {key} says '{reason}', the measurement gives '{wanted[key]}'")
+    for key in wanted:
+        if key not in found:
+            problems.append(f"{path}: no row for a miss, add '{key}  {wanted[key]}'")
+    if problems:
+        raise PinLoadError("\n".join(problems))

@@ -16,7 +16,7 @@ class Pin:
 
 @dataclass
 class RCNetwork:
-    """Coupled RC network in SI units (ohm, farad); node names are 'net:k' or 'instance:pin'."""
+    """Coupled RC network in SI units (ohm, farad); node names are 'net:k' or 'instance:pin', unescaped."""
 
     node_names: list[str]
     node_net: np.ndarray
@@ -71,9 +71,10 @@ class RCNetwork:
         return {n: p for n, p in self.pins.items() if self.node_net[n] == net}
 
     def driver_node(self, net: int) -> int:
-        drivers = [n for n, p in self.net_pins(net).items() if p.direction == "O"]
+        drivers = [n for n, p in self.net_pins(net).items() if p.direction == ("O" if p.instance else "I")]
         if len(drivers) != 1:
-            raise ValueError(f"net {self.net_names[net]} has {len(drivers)} driver pins")
+            listed = "".join(f" {self.node_names[n]}" for n in drivers)
+            raise ValueError(f"net {self.net_names[net]} has {len(drivers)} driver pins{listed}")
         return drivers[0]
 
     def validate(self) -> None:

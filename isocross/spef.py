@@ -8,6 +8,7 @@ from types import MappingProxyType
 
 import numpy as np
 
+from .cells import plain
 from .rc import Pin, RCNetwork
 
 PROGRAM_VERSION = "0.1.0"
@@ -23,18 +24,17 @@ _NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 _INDEX = re.compile(r"\*[0-9]+")
 _DIGITS = re.compile(r"[0-9]+")
 _COMMENT = re.compile(r"(?:^|\s)//.*$")
+_BUS_BIT = re.compile(r"(.*?)(\[[0-9]+\])?", re.S)
+_SPECIAL = re.compile(r"([^A-Za-z0-9_])")
 
 
 class SpefError(Exception):
     pass
 
 
-def res_is_tree(network: RCNetwork, net: int) -> bool:
-    nodes = network.nodes_of(net)
-    on_net = network.node_net[network.res_a] == net
-    if np.count_nonzero(on_net) != len(nodes) - 1:
-        return False
-    parent = {int(node): int(node) for node in nodes}
+def _tree_fault(network: RCNetwork, nodes: list[int], resistors: list[int]) -> str | None:
+    names = network.node_names
+    parent = {node: node for node in nodes}
 
     def root(node: int) -> int:
         while parent[node] != node:
@@ -42,13 +42,31 @@ def res_is_tree(network: RCNetwork, net: int) -> bool:
             node = parent[node]
         return node
 
-    # n - 1 resistors and no loop make a spanning tree
-    for a, b in zip(network.res_a[on_net].tolist(), network.res_b[on_net].tolist()):
+    # no loop and one piece make a spanning tree
+    for element in resistors:
+        a, b = int(network.res_a[element]), int(network.res_b[element])
         top_a, top_b = root(a), root(b)
         if top_a == top_b:
-            return False
+            return f"resistor {names[a]} {names[b]} closes a loop"
         parent[top_a] = top_b
-    return True
+    if nodes:
+        first = root(nodes[0])
+        apart = next((node for node in nodes if root(node) != first), None)
+        if apart is not None:
+            return f"node {names[apart]} has no resistive path to {names[nodes[0]]}"
+    return None
+
+
+def res_is_tree(network: RCNetwork, net: int) -> bool:
+    nodes = network.nodes_of(net).tolist()
+    resistors = np.flatnonzero(network.node_net[network.res_a] == net).tolist()
+    return _tree_fault(network, nodes, resistors) is None
+
+
+def spef_name(name: str, bus: bool = True) -> str:
+    """SPEF form of a plain name, with a trailing [digits] left as a bus subscript when bus is set."""
+    stem, bit = _BUS_BIT.fullmatch(name).groups() if bus else (name, None)
+    return _SPECIAL.sub(r"\\\1", stem) + (bit or "")
 
 
 def pin_directions(network: RCNetwork) -> tuple[dict[tuple[str, str], str], dict[str, str]]:
@@ -68,7 +86,7 @@ def _number(value: float) -> str:
 
 
 def _check_name(name: str, what: str) -> None:
-    if not name or any(ch.isspace() for ch in name):
+    if not name or not name.isascii() or not name.isprintable() or any(ch.isspace() for ch in name):
         raise ValueError(f"{what} {name!r} cannot be written to SPEF")
 
 
@@ -108,7 +126,7 @@ def write_spef(network: RCNetwork, path: str | Path, design: str,
     def spef_node(node: int) -> str:
         pin = network.pins.get(node)
         if pin is not None:
-            return f"*{instance_index[pin.instance]}:{pin.pin}" if pin.instance else pin.pin
+            return f"*{instance_index[pin.instance]}:{spef_name(pin.pin)}" if pin.instance else spef_name(pin.pin)
         net = node_net[node]
         prefix, _, suffix = network.node_names[node].rpartition(":")
         if prefix != net_names[net] or not _DIGITS.fullmatch(suffix):
@@ -124,6 +142,13 @@ def write_spef(network: RCNetwork, path: str | Path, design: str,
     res_by_net: list[list[int]] = [[] for _ in net_names]
     for k, a in enumerate(network.res_a.tolist()):
         res_by_net[node_net[a]].append(k)
+
+    # OpenSTA walks a net's resistors as a tree and drops a resistor that closes a loop without a
+    # warning, so a mesh or a net in pieces is refused here rather than timed wrong there
+    for net, net_name in enumerate(net_names):
+        fault = _tree_fault(network, nodes_by_net[net], res_by_net[net])
+        if fault:
+            raise ValueError(f"net {net_name} cannot be written to SPEF, its *RES section is not a tree ({fault})")
 
     # every coupling capacitor goes into the *D_NET of both of its nets
     cc_by_net: list[list[tuple[int, int, float]]] = [[] for _ in net_names]
@@ -149,11 +174,11 @@ def write_spef(network: RCNetwork, path: str | Path, design: str,
         "",
         "*NAME_MAP",
     ]
-    lines += [f"*{net + 1} {name}" for net, name in enumerate(net_names)]
-    lines += [f"*{index} {instance}" for instance, index in instance_index.items()]
+    lines += [f"*{net + 1} {spef_name(name)}" for net, name in enumerate(net_names)]
+    lines += [f"*{index} {spef_name(instance, bus=False)}" for instance, index in instance_index.items()]
     if ports:
         lines += ["", "*PORTS"]
-        lines += [f"{port} {direction}" for port, direction in ports.items()]
+        lines += [f"{spef_name(port)} {direction}" for port, direction in ports.items()]
 
     ground = network.ground_cap.tolist()
     res_a, res_b, res_ohm = network.res_a.tolist(), network.res_b.tolist(), network.res_ohm.tolist()
@@ -250,18 +275,23 @@ class _Reader:
             raise self.fail(f"{what} {token} is negative")
         return number
 
+    # every name leaves the reader in plain form, so the network matches the Verilog netlist
     def name(self, token: str) -> str:
         if _INDEX.fullmatch(token):
             if token not in self.name_map:
                 raise self.fail(f"{token} is not in the *NAME_MAP")
             return self.name_map[token]
-        return token
+        return plain(token)
 
-    def node_name(self, token: str) -> str:
+    def node(self, token: str) -> tuple[str | None, str]:
         prefix, suffix = _split_node(token, self.delimiter)
         if prefix is None:
-            return self.name(token)
-        return f"{self.name(prefix)}:{suffix}"
+            return None, self.name(token)
+        return self.name(prefix), plain(suffix)
+
+    def node_name(self, token: str) -> str:
+        prefix, suffix = self.node(token)
+        return suffix if prefix is None else f"{prefix}:{suffix}"
 
     def own_node(self, net: _DNet, token: str) -> str:
         name = self.node_name(token)
@@ -269,7 +299,7 @@ class _Reader:
             return name
         if name in self.pin_net:
             raise self.fail(f"node {name} is a pin of net {self.pin_net[name].name}, not of net {net.name}")
-        prefix, suffix = _split_node(name, ":")
+        prefix, suffix = self.node(token)
         if prefix != net.name or not _DIGITS.fullmatch(suffix):
             raise self.fail(f"node {name} is neither a pin in the *CONN of net {net.name} nor {net.name}:<number>")
         return name
@@ -277,8 +307,8 @@ class _Reader:
     def net_of(self, name: str, line: int) -> _DNet:
         if name in self.pin_net:
             return self.pin_net[name]
-        prefix, suffix = _split_node(name, ":")
-        if prefix is not None and _DIGITS.fullmatch(suffix) and prefix in self.net_by_name:
+        prefix, _, suffix = name.rpartition(":")
+        if _DIGITS.fullmatch(suffix) and prefix in self.net_by_name:
             return self.net_by_name[prefix]
         raise self.fail(f"node {name} belongs to no *D_NET of the file", line)
 
@@ -331,7 +361,7 @@ class _Reader:
             if keyword is None and section == "*NAME_MAP" and len(tokens) == 2 and _INDEX.fullmatch(tokens[0]):
                 if tokens[0] in self.name_map:
                     raise self.fail(f"{tokens[0]} is mapped twice")
-                self.name_map[tokens[0]] = tokens[1]
+                self.name_map[tokens[0]] = plain(tokens[1])
                 continue
             if keyword is None and section == "*PORTS" and len(tokens) >= 2 and tokens[1] in DIRECTIONS:
                 self.connection_attributes(tokens[2:])
@@ -410,7 +440,7 @@ class _Reader:
         if section == "*CONN" and keyword in ("*P", "*I") and len(tokens) >= 3 and tokens[2] in DIRECTIONS:
             self.connection_attributes(tokens[3:])
             name = self.node_name(tokens[1])
-            prefix, suffix = _split_node(name, ":")
+            prefix, suffix = self.node(tokens[1])
             if keyword == "*P":
                 if prefix is not None:
                     raise self.fail(f"port {name} of *P has a delimiter")

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+from .cells import plain
+
 TCL_DIR = Path(__file__).resolve().parent.parent / "tcl"
 DONE = "isocross done"
 
@@ -215,12 +217,12 @@ def parse_annotation(lines, log="OpenSTA log") -> Annotation:
             counts[section] = int(found[1])
             continue
         if section == "unannotated" and re.match(r"^ \S+$", line):
-            unannotated.append(_unescape(line.strip()))
+            unannotated.append(plain(line.strip()))
         elif section == "partially unannotated" and re.match(r"^ \S+$", line):
-            driver = _unescape(line.strip())
+            driver = plain(line.strip())
             partial[driver] = []
         elif section == "partially unannotated" and driver and re.match(r"^  \S+$", line):
-            partial[driver].append(_unescape(line.strip()))
+            partial[driver].append(plain(line.strip()))
         else:
             raise StaError(f"{log}:{offset}: unparsed report_parasitic_annotation line {line!r}")
     for section, listed in (("unannotated", unannotated), ("partially unannotated", partial)):
@@ -242,10 +244,6 @@ def _inputs(netlist, liberty, spef, sdc) -> dict[str, Path]:
     return inputs
 
 
-def _unescape(name: str) -> str:
-    return re.sub(r"\\(.)", r"\1", name)
-
-
 def _net_pins(lines, log):
     drivers: dict[str, list[str]] = {}
     loads: dict[str, list[str]] = {}
@@ -256,6 +254,7 @@ def _net_pins(lines, log):
         if len(fields) != 4:
             raise StaError(f"{log}:{number}: unparsed net pin line {line!r}")
         kind, net, pin, direction = fields
+        net, pin = plain(net), plain(pin)
         # an input port drives its net, an output port loads it
         if kind == "port":
             direction = {"input": "output", "output": "input"}.get(direction, direction)
@@ -286,7 +285,7 @@ def _stage_lines(lines, log, count):
             continue
         found = re.match(r"^stage (\d+) driver (\S+) sense (\S+)$", line)
         if found:
-            senses[int(found[1])] = (_unescape(found[2]), found[3])
+            senses[int(found[1])] = (plain(found[2]), found[3])
             continue
         fields = line.split()
         if len(fields) != 3 + 2 * len(keys) or fields[2] not in _EDGES or fields[3::2] != keys:

@@ -63,12 +63,18 @@ def crossing(t, v, level, rising: bool, which: str = "last", start=None, stop=No
     return float(selected[0] if which == "first" else selected[-1])
 
 
-def stage_delay(t, v_in, v_out, vdd, th: Thresholds, in_rising, out_rising, start, stop,
-                which="last", *, labels: tuple[str, str] = ("input", "output")) -> float:
+# sink crossing by analysis sense, latest for setup and earliest for hold
+SINK_CROSSING = {"max": "last", "slowdown": "last", "min": "first", "speedup": "first"}
+
+
+def stage_delay(t, v_in, v_out, vdd, th: Thresholds, in_rising, out_rising, start, stop, *,
+                sense: str, labels: tuple[str, str] = ("input", "output")) -> float:
+    if sense not in SINK_CROSSING:
+        raise ValueError(f"sense must be one of {', '.join(SINK_CROSSING)}, not {sense!r}")
     in_level = (th.input_rise if in_rising else th.input_fall) * vdd
     out_level = (th.input_rise if out_rising else th.input_fall) * vdd
     t_in = crossing(t, v_in, in_level, in_rising, "first", start, stop, label=labels[0])
-    t_out = crossing(t, v_out, out_level, out_rising, which, start, stop, label=labels[1])
+    t_out = crossing(t, v_out, out_level, out_rising, SINK_CROSSING[sense], start, stop, label=labels[1])
     return t_out - t_in
 
 
@@ -86,11 +92,14 @@ def transition(t, v, vdd, th: Thresholds, rising, start, stop, *, label: str = "
 
 
 def glitch_peak(t, v, rail_v, start, stop, *, label: str = "waveform") -> float:
+    """Largest excursion from the held rail in mV, signed."""
     t, v = _arrays(t, v, label)
+    if not np.isfinite(rail_v):
+        raise MeasureError(f"{label}: rail {rail_v} V is not finite")
     start, stop = _window(t, start, stop, label)
     inside = (t > start) & (t < stop)
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
     excursion = values - rail_v
     highest = float(excursion.max())
     lowest = float(excursion.min())
-    return highest if highest >= -lowest else lowest
+    return 1e3 * (highest if highest >= -lowest else lowest)

@@ -1,6 +1,7 @@
 import pytest
 
-from isocross.kit import CORNERS, corner, corner_header, corner_header_of, kit_cell_spice
+from isocross.kit import (CORNERS, CellNetlistError, cell_netlist, corner, corner_header, corner_header_of,
+                          kit_cell_spice)
 from isocross.ngspice import run_batch
 from isocross.waveform import crossing
 
@@ -95,3 +96,43 @@ def test_inverter_at_corner(tmp_path, name):
     assert a_rise < y_fall < 500e-12
     assert a_fall < y_rise < 1e-9
     assert y[(t > 400e-12) & (t < 550e-12)].max() < 0.01
+
+
+# extracted cell netlists
+
+@pytest.mark.slow
+def test_cell_netlist_holds_the_extracted_cells(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    netlist = cell_netlist(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1"], tmp_path / "cells.spice")
+    text = netlist.read_text()
+    assert ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y" in text
+    assert ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q" in text
+    assert "extracted by Magic" in text and "\nCw0 A VGND " in text
+
+
+@pytest.mark.slow
+def test_unknown_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(CellNetlistError, match=r"(?s)signoff extract failed .*sky130_fd_sc_hd__nocell_1"):
+        cell_netlist(["sky130_fd_sc_hd__nocell_1"], tmp_path / "cells.spice")
+
+
+def test_bench_netlist_is_used_and_must_hold_the_cells(tmp_path, monkeypatch):
+    given = tmp_path / "bench.spice"
+    given.write_text(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    assert cell_netlist(["sky130_fd_sc_hd__inv_2"], tmp_path / "cells.spice") == given
+    with pytest.raises(CellNetlistError, match=r"bench\.spice: no \.subckt sky130_fd_sc_hd__dfxtp_1"):
+        cell_netlist(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxtp_1"], tmp_path / "cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(CellNetlistError, match=r"none\.spice: no \.subckt"):
+        cell_netlist(["sky130_fd_sc_hd__inv_2"], tmp_path / "cells.spice")
+
+
+def test_no_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CellNetlistError, match="signoff is not on PATH"):
+        cell_netlist(["sky130_fd_sc_hd__inv_2"], tmp_path / "cells.spice")
+    with pytest.raises(CellNetlistError, match="no cell"):
+        cell_netlist([], tmp_path / "cells.spice")

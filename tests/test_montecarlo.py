@@ -12,15 +12,51 @@ def test_bound_by_search():
     assert montecarlo.trial_bound() == n == 44
 
 
+def hit_rate(rng, trials, runs=500_000, chunk=50_000):
+    hits = 0
+    for _ in range(runs // chunk):
+        draws = rng.uniform(size=(chunk, trials))
+        hits += int(np.count_nonzero((draws >= 1.0 - montecarlo.TOP_K).any(axis=1)))
+    return hits / runs
+
+
 def test_bound_by_seeded_simulation():
-    rng = np.random.default_rng(7)
     n = montecarlo.trial_bound()
-    draws = rng.uniform(size=(20000, n))
-    hit = (draws >= 1.0 - montecarlo.TOP_K).any(axis=1).mean()
-    assert hit >= montecarlo.CONFIDENCE - 0.003
-    short = (draws[:, : n - 1] >= 1.0 - montecarlo.TOP_K).any(axis=1).mean()
-    assert 1.0 - (1.0 - montecarlo.TOP_K) ** (n - 1) < montecarlo.CONFIDENCE
+    p = montecarlo.CONFIDENCE
+    long_stream, short_stream = np.random.SeedSequence(7).spawn(2)
+
+    # each run draws its own trials, so the short one can come out ahead
+    hit = hit_rate(np.random.default_rng(long_stream), n)
+    short = hit_rate(np.random.default_rng(short_stream), n - 1)
+
+    # a rate over 500,000 runs has a standard deviation of 0.00015 near p
+    assert hit >= p - 0.00045
+    assert short < p
     assert short < hit
+
+
+def test_bound_exact_cases():
+    exact = 1.0 - 0.9 ** 4
+    assert montecarlo.trial_bound(0.1, exact) == 4
+    assert montecarlo.trial_bound(0.1, exact + 1e-12) == 5
+    assert montecarlo.trial_bound(0.1, exact - 1e-12) == 4
+    assert montecarlo.trial_bound(0.5, 0.75) == 2
+    assert montecarlo.trial_bound(0.5, 0.75 + 1e-12) == 3
+    assert montecarlo.trial_bound(0.5, 0.75 - 1e-12) == 2
+    assert montecarlo.trial_bound(0.1, 0.99) == 44
+
+
+def test_bound_on_every_exact_count():
+    for k in (0.01, 0.05, 0.1, 0.2, 0.5, 0.9):
+        for n in range(1, 80):
+            miss = (1.0 - k) ** n
+            if miss < 1e-9:
+                break
+            # a thousandth of the step to the next count is well clear of rounding
+            step = miss * k / 1000
+            assert montecarlo.trial_bound(k, 1.0 - miss) == n, (k, n)
+            assert montecarlo.trial_bound(k, 1.0 - miss + step) == n + 1, (k, n)
+            assert montecarlo.trial_bound(k, 1.0 - miss - step) == n, (k, n)
 
 
 @pytest.mark.parametrize("k, p", [(0.0, 0.99), (0.1, 1.0), (1.0, 0.5), (-0.1, 0.5)])

@@ -2,25 +2,75 @@ import numpy as np
 import pytest
 
 from isocross.kit import corner_header, kit_cell_spice
-from isocross.ngspice import BENIGN, SPICEINIT, SimulationError, alarm_lines, run_batch
+from isocross.ngspice import SPICEINIT, SimulationError, alarm_lines, run_batch
 
-RC_DECK = """runner rc step
+RC_DECK = """{title}
 vin in 0 pwl({pwl})
-rload in sink 1k
-cload sink 0 1p
-.option noinit
+rload in {sink} 1k
+cload {sink} 0 1p
+{netlist}
 .control
 set filetype=binary
 tran 10p 5n
-write step.raw v(sink) v(in)
+write step.raw v({sink}) v(in)
 {extra}
 .endc
 .end
 """
 
 
-def rc_deck(pwl="0 0 1n 1.8", extra=""):
-    return RC_DECK.format(pwl=pwl, extra=extra)
+def rc_deck(pwl="0 0 1n 1.8", extra="", netlist="", title="runner rc step", sink="sink"):
+    return RC_DECK.format(title=title, pwl=pwl, extra=extra, netlist=netlist, sink=sink)
+
+
+# message forms of ngspice 45, taken from its output on the faults tested below
+NGSPICE_ALARMS = [
+    "Warning : voltage source vin has non-increasing PWL time points.",
+    "Error: unknown subckt: xload sink nokit_cell",
+    "warning, can't find model 'nokit_nfet' from line",
+    "Error on line 5 or its substitute:",
+    "Error: Could not find include file /tmp/nokit/models.spice",
+    "ERROR: fatal error in ngspice, exit(1)",
+    "Error: parameter 'nokit_param' not found,",
+    "Warning: singular matrix:  check node a",
+    "Warning: Dynamic gmin stepping failed",
+    "Error: Transient op failed, timestep too small",
+    'doAnalyses: TRAN:  Timestep too small; time = 5e-10, timestep = 1.25e-23: trouble with node "out"',
+    "tran simulation(s) aborted",
+    "Transient solution failed -",
+    "Error: incomplete or empty netlist",
+    "Warning: 'rload in sink' is not a valid resistor instance line, ignored!",
+    "Warning from checkvalid: vector nonode is not available or has zero length.",
+    "Error during 'write': no writable vector found.",
+    "Undefined parameter [nokit_r]",
+    "Cannot compute substitute",
+    "nokit_command: no such command available in ngspice",
+]
+
+GOOD_LOG = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: error and warning checks
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+in                                           0
+error_net                                    0
+warning                                      0
+vin#branch                                   0
+
+
+No. of Data Rows : 511
+binary raw file "step.raw"
+Reset re-loads circuit error and warning checks
+Note: Simulation executed from .control section
+"""
 
 
 def test_spiceinit_settings():
@@ -28,10 +78,13 @@ def test_spiceinit_settings():
         "set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set norefvalue", "set numdgt=10"]
 
 
-def test_alarm_lines_any_case():
-    log = "Note: fine\nERROR: bad\nthe Warning here\nwarnings\nnothing\n"
-    assert alarm_lines(log) == [(2, "ERROR: bad"), (3, "the Warning here"), (4, "warnings")]
-    assert BENIGN == ()
+def test_alarm_lines_on_ngspice_forms():
+    log = "\n".join(["Note: fine", *NGSPICE_ALARMS, "    Simulation interrupted due to error!"]) + "\n"
+    assert alarm_lines(log) == [(number, line) for number, line in enumerate(NGSPICE_ALARMS, 2)]
+
+
+def test_alarm_lines_pass_names_holding_error():
+    assert alarm_lines(GOOD_LOG) == []
 
 
 @pytest.mark.slow
@@ -41,7 +94,7 @@ def test_good_run(tmp_path):
     (plot,) = results["step.raw"]
     assert plot.variables == ["time", "v(sink)", "v(in)"]
     sink = plot.vector("v(sink)")
-    assert sink[-1] == pytest.approx(1.8, rel=0.05)
+    assert sink[-1] == pytest.approx(1.8, rel=0.05, abs=0)
     assert np.all(np.diff(sink) >= -1e-9)
     assert not (folder / "step.raw").exists()
     assert (folder / "deck.sp").read_text() == rc_deck()
@@ -59,14 +112,14 @@ def test_keep_raw(tmp_path):
 def test_two_raw_files(tmp_path):
     deck = rc_deck(extra="tran 10p 2n\nwrite short.raw v(sink)")
     results = run_batch(deck, tmp_path, ["step.raw", "short.raw"])
-    assert results["short.raw"][0].vector("time")[-1] == pytest.approx(2e-9)
-    assert results["step.raw"][0].vector("time")[-1] == pytest.approx(5e-9)
+    assert results["short.raw"][0].vector("time")[-1] == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert results["step.raw"][0].vector("time")[-1] == pytest.approx(5e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.slow
 def test_non_increasing_pwl_fails(tmp_path):
     deck = rc_deck(pwl="0 0 1n 0 0.9n 1.8 2n 1.8")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning.*non-increasing PWL"):
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning : voltage source vin has non-increasing PWL"):
         run_batch(deck, tmp_path, ["step.raw"])
     assert not (tmp_path / "step.raw").exists()
 
@@ -74,21 +127,99 @@ def test_non_increasing_pwl_fails(tmp_path):
 @pytest.mark.slow
 def test_syntax_error_fails(tmp_path):
     deck = rc_deck().replace("rload in sink 1k", "rload in sink")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: .*not a valid resistor"):
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning: 'rload in sink' is not a valid resistor"):
         run_batch(deck, tmp_path, ["step.raw"])
 
 
 @pytest.mark.slow
 def test_unknown_subcircuit_fails(tmp_path):
-    deck = rc_deck().replace("cload sink 0 1p", "cload sink 0 1p\nxload sink nokit_cell")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: unknown subckt"):
+    deck = rc_deck(netlist="xload sink nokit_cell")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: unknown subckt: xload sink nokit_cell"):
         run_batch(deck, tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_unknown_model_fails(tmp_path):
+    deck = rc_deck(netlist="m1 sink in 0 0 nokit_nfet w=1u l=0.15u")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: warning, can't find model 'nokit_nfet'"):
+        run_batch(deck, tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_bad_include_fails(tmp_path):
+    deck = rc_deck(netlist=f".include {tmp_path / 'nokit' / 'models.spice'}")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: Could not find include file .*nokit/models\.spice"):
+        run_batch(deck, tmp_path / "batch", ["step.raw"])
+
+
+@pytest.mark.slow
+def test_unknown_alterparam_fails(tmp_path):
+    # ngspice skips the command and simulates the old value, exit code 0
+    extra = "alterparam nokit_param=2k\nreset\ntran 10p 5n\nwrite step.raw v(sink)"
+    deck = rc_deck(netlist=".param rvalue=1k", extra=extra)
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: parameter 'nokit_param' not found"):
+        run_batch(deck, tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_undefined_parameter_fails(tmp_path):
+    deck = rc_deck(netlist="rextra sink 0 {nokit_r}")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Undefined parameter \[nokit_r\]"):
+        run_batch(deck, tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_singular_matrix_fails(tmp_path):
+    # a floating resistor still gives a waveform after gmin stepping, with warnings only
+    deck = rc_deck(netlist="rfloat a b 1k")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning: singular matrix:  check node a"):
+        run_batch(deck, tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_timestep_too_small_fails(tmp_path):
+    # a source that has no solution once the input passes 0.9 V
+    netlist = "bloop out 0 v = v(in) > 0.9 ? (v(out) < 0.5 ? 1 : 0) : 0\nrout out 0 1k"
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: doAnalyses: TRAN:  Timestep too small"):
+        run_batch(rc_deck(netlist=netlist), tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_unknown_command_fails(tmp_path):
+    # ngspice carries on after an unknown control command and exits with code 0
+    deck = rc_deck(extra="nokit_command")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: nokit_command: no such command available"):
+        run_batch(deck, tmp_path, ["step.raw"])
+
+
+@pytest.mark.slow
+def test_log_keeps_whole_lines(tmp_path):
+    # 400 echo lines overfill the stdout buffer of ngspice, so the message on stderr lands
+    # while a line is half written
+    echoes = "\n".join(f"echo filler line {number} of the log" for number in range(400))
+    deck = rc_deck(extra=echoes + "\nnokit_command\necho done")
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: nokit_command: no such command available in ngspice$"):
+        run_batch(deck, tmp_path, ["step.raw"])
+    lines = (tmp_path / "deck.log").read_text().splitlines()
+    assert [line for line in lines if line.startswith("filler")] == [
+        f"filler line {number} of the log" for number in range(400)]
+
+
+@pytest.mark.slow
+def test_names_holding_error_pass(tmp_path):
+    deck = rc_deck(title="error and warning checks", sink="error_net",
+                   netlist="rwarn error_net warning 1k\ncwarn warning 0 1p")
+    plots = run_batch(deck, tmp_path, ["step.raw"])
+    assert plots["step.raw"][0].variables == ["time", "v(error_net)", "v(in)"]
+    log = (tmp_path / "deck.log").read_text()
+    assert "Circuit: error and warning checks" in log
+    assert "\nerror_net " in log and "\nwarning " in log
 
 
 @pytest.mark.slow
 def test_missing_vector_fails(tmp_path):
     deck = rc_deck().replace("write step.raw v(sink) v(in)", "write step.raw v(sink) v(nonode)")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: .*nonode is not available"):
+    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning from checkvalid: vector nonode is not available"):
         run_batch(deck, tmp_path, ["step.raw"])
 
 
@@ -133,3 +264,22 @@ write inv.raw v(a) v(y)
     assert plots["inv.raw"][0].vector("v(y)")[-1] == pytest.approx(0.0, abs=0.01)
     with pytest.raises(SimulationError, match=r"Warning.*non-increasing PWL"):
         run_batch(deck.format(pwl="0 0 200p 0 100p 1.8"), tmp_path / "bad", ["inv.raw"])
+
+
+def test_kit_diode_notice_alone_passes():
+    notice = "Warning: xpin7.x0:ndiode: IKR too small - model effect disabled!"
+    assert alarm_lines(notice + "\n") == []
+    for near in (notice + " again", "Warning: xpin7.x0:ndiode: BV too small - model effect disabled!",
+                 "Warning: xpin7.x0:pdiode: IKR too small - model effect disabled!"):
+        assert alarm_lines(near + "\n") == [(1, near)]
+
+
+@pytest.mark.slow
+def test_antenna_diode_cell_runs_clean(tmp_path, extracted_cells):
+    netlist = extracted_cells("sky130_fd_sc_hd__diode_2")
+    deck = (f"antenna diode\n{corner_header('tt', 25)}.include {netlist}\n"
+            "vin in 0 pwl(0 0 1n 1.8)\nxd in 0 0 vpwr vpwr sky130_fd_sc_hd__diode_2\nvpwr vpwr 0 1.8\n"
+            ".control\nset filetype=binary\ntran 10p 2n\nwrite diode.raw v(in)\n.endc\n.end\n")
+    log = tmp_path / "deck.log"
+    run_batch(deck, tmp_path, ["diode.raw"])
+    assert "IKR too small" in log.read_text()

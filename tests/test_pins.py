@@ -6,13 +6,16 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from isocross.kit import corner_header, kit_cell_spice
+from isocross.kit import corner, corner_header, corner_header_of, kit_cell_spice
 from isocross.liberty import kit_liberty
+from isocross import pins
 from isocross.ngspice import SimulationError
 from isocross.pins import (
     SETTLE_LIMIT, TAIL_SHARE, PinLoadError, edge_charge, held_high, measure_pin_caps, read_subckts, render_deck,
 )
 
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
 CASES = Path(__file__).parent / "cases"
 LOADS = CASES / "pinload_cells.spice"
 PREFIX = "sky130_fd_sc_hd__"
@@ -170,54 +173,154 @@ def test_deck_starts_with_title_and_includes_path_header(tmp_path):
 
 # settling
 
-def exponential_edge(tail_fraction: float):
-    """A decaying current over a 1 ns window whose last quarter holds the given share of its charge."""
+START, RAMP_END, STOP = 0.5e-9, 0.55e-9, 1.5e-9
+
+
+def decaying_edge(tail_fraction: float):
+    """A current that decays from the start of the ramp, its window's last quarter holding the given share
+    of the charge over the ramp."""
     def share(tau):
-        return (math.exp(-0.75e-9 / tau) - math.exp(-1e-9 / tau)) / (1 - math.exp(-1e-9 / tau))
-    tau = brentq(lambda tau: share(tau) - tail_fraction, 1e-12, 1e-8)
+        ramp = 1 - math.exp(-(RAMP_END - START) / tau)
+        return (math.exp(-0.75 * (STOP - START) / tau) - math.exp(-(STOP - START) / tau)) / ramp
+    tau = brentq(lambda tau: share(tau) - tail_fraction, 1e-12, 1e-8, xtol=1e-24, rtol=1e-12)
     time = np.linspace(0.0, 2e-9, 400001)
-    current = np.where(time >= 0.5e-9, -np.exp(-(time - 0.5e-9) / tau) * 1e-4, 0.0)
+    current = np.where(time >= START, -np.exp(-(time - START) / tau) * 1e-4, 0.0)
     return time, current, tau
 
 
-def test_settle_limit_values():
-    assert TAIL_SHARE == 0.25 and SETTLE_LIMIT == 1e-3
+def test_limit_values():
+    assert TAIL_SHARE == 0.25 and SETTLE_LIMIT == 1e-3 and pins.MISS_FACTOR == 1.35
 
 
 def test_settled_just_inside_limit():
-    time, current, tau = exponential_edge(0.98 * SETTLE_LIMIT)
-    charge = edge_charge(time, current, 0.5e-9, 1.5e-9, "edge")
-    assert charge == pytest.approx(-1e-4 * tau * (1 - math.exp(-1e-9 / tau)), rel=1e-6)
+    time, current, tau = decaying_edge(0.98 * SETTLE_LIMIT)
+    charge = edge_charge(time, current, START, RAMP_END, STOP, True, "edge")
+    assert charge == pytest.approx(1e-4 * tau * (1 - math.exp(-(RAMP_END - START) / tau)), rel=1e-6, abs=0)
 
 
 def test_unsettled_just_past_limit():
-    time, current, _ = exponential_edge(1.02 * SETTLE_LIMIT)
+    time, current, _ = decaying_edge(1.02 * SETTLE_LIMIT)
     with pytest.raises(SimulationError, match=r"edge: the pin current has not settled"):
-        edge_charge(time, current, 0.5e-9, 1.5e-9, "edge")
+        edge_charge(time, current, START, RAMP_END, STOP, True, "edge")
 
 
 def test_steady_current_never_settles():
     time = np.linspace(0.0, 2e-9, 2001)
     with pytest.raises(SimulationError, match="has not settled"):
-        edge_charge(time, np.full_like(time, 1e-6), 0.5e-9, 1.5e-9, "edge")
+        edge_charge(time, np.full_like(time, -1e-6), START, RAMP_END, STOP, True, "edge")
 
 
 def test_no_charge_raises():
     time = np.linspace(0.0, 2e-9, 2001)
-    with pytest.raises(SimulationError, match="no charge"):
-        edge_charge(time, np.zeros_like(time), 0.5e-9, 1.5e-9, "edge")
+    with pytest.raises(SimulationError, match="no charge flows into the pin over the ramp"):
+        edge_charge(time, np.zeros_like(time), START, RAMP_END, STOP, True, "edge")
 
 
 def test_window_past_transient_raises():
     time = np.linspace(0.0, 1e-9, 1001)
     with pytest.raises(SimulationError, match="does not cover"):
-        edge_charge(time, np.ones_like(time), 0.5e-9, 1.5e-9, "edge")
+        edge_charge(time, -np.ones_like(time), START, RAMP_END, STOP, True, "edge")
+
+
+@pytest.mark.parametrize("ramp_end", [START, STOP, 0.4e-9])
+def test_ramp_outside_window_raises(ramp_end):
+    time = np.linspace(0.0, 2e-9, 2001)
+    with pytest.raises(PinLoadError, match="deck.sp: cell A edge 1 .rise.: the ramp from .* does not lie inside"):
+        edge_charge(time, -np.ones_like(time), START, ramp_end, STOP, True, "deck.sp: cell A edge 1 (rise)")
 
 
 def test_window_between_time_points():
+    # ramp end and window end off the grid, the window end in the last interval
     time = np.array([0.0, 1.0, 2.0, 3.0, 10.0])
-    current = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
-    assert edge_charge(time, current, 0.5, 8.5, "edge") == pytest.approx(0.75 + 2.0 + 1.0)
+    current = np.array([0.0, -2.0, -2.0, 0.0, 0.0])
+    assert edge_charge(time, current, 0.5, 2.5, 8.5, True, "edge") == pytest.approx(0.75 + 2.0 + 0.75, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_charge_over_ramp_alone(rising):
+    # 1 mA over the ramp and half of it back just after, so the window holds half the ramp's charge
+    corners = np.array([0.0, 0.5, 0.51, 0.54, 0.55, 0.6, 0.61, 0.64, 0.65, 2.0]) * 1e-9
+    levels = np.array([0.0, 0.0, -1.0, -1.0, 0.0, 0.0, 0.5, 0.5, 0.0, 0.0]) * 1e-3
+    time = np.union1d(np.linspace(0.0, 2e-9, 2001), corners)
+    current = np.interp(time, corners, levels) * (1 if rising else -1)
+    charge = edge_charge(time, current, START, RAMP_END, STOP, rising, "edge")
+    assert charge == pytest.approx((1 if rising else -1) * 1e-3 * 0.04e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_charge_against_the_edge_raises(rising):
+    time, charging, _ = decaying_edge(0.5 * SETTLE_LIMIT)
+    current = charging if rising else -charging
+    assert (edge_charge(time, current, START, RAMP_END, STOP, rising, "edge") > 0) == rising
+    edge = "rising" if rising else "falling"
+    with pytest.raises(SimulationError, match=rf"edge: \S+ C flows into the pin on a {edge} edge"):
+        edge_charge(time, -current, START, RAMP_END, STOP, rising, "edge")
+
+
+# misses against the kit
+
+CORNER = "tt_025C_1v80"
+KIT_ONE = {("cell", "A", "rise"): 2e-15, ("cell", "A", "fall"): 1e-15}
+
+
+@pytest.mark.parametrize("ratio, text", [
+    (1.351, "1.35 of the kit's rise_capacitance at tt_025C_1v80 (bound 1.35)"),
+    (1.349, None),
+    (1 / 1.351, "0.74 of the kit's rise_capacitance at tt_025C_1v80 (bound 1.35)"),
+    (1 / 1.349, None),
+])
+def test_miss_just_past_factor(ratio, text):
+    rows = pins.miss_rows({("cell", "A", "rise"): ratio * 2e-15}, KIT_ONE, CORNER)
+    assert rows == ({"miss:pinload:cell/A/rise": text} if text else {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_miss_rows_in_either_order(order):
+    measured = {("cell", "A", "rise"): 3e-15, ("cell", "A", "fall"): 0.5e-15}
+    rows = pins.miss_rows(dict(list(measured.items())[::order]), KIT_ONE, CORNER)
+    assert rows == {
+        "miss:pinload:cell/A/fall": "0.50 of the kit's fall_capacitance at tt_025C_1v80 (bound 1.35)",
+        "miss:pinload:cell/A/rise": "1.50 of the kit's rise_capacitance at tt_025C_1v80 (bound 1.35)",
+    }
+
+
+def test_miss_without_kit_value_raises():
+    with pytest.raises(PinLoadError, match="no kit fall_capacitance for cell/B at tt_025C_1v80"):
+        pins.miss_rows({("cell", "B", "fall"): 1e-15}, KIT_ONE, CORNER)
+
+
+MEASURED = {("cell", "A", "rise"): 3e-15, ("cell", "A", "fall"): 1.1e-15}
+ROW = "miss:pinload:cell/A/rise  1.50 of the kit's rise_capacitance at tt_025C_1v80 (bound 1.35)"
+
+
+def test_pending_with_its_miss_passes(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# measured misses\n{ROW}\n"
+                       "miss:pinload:cell/A/fall  1.60 of the kit's fall_capacitance at ss_100C_1v60 (bound 1.35)\n")
+    pins.check_pending(pending, MEASURED, KIT_ONE, CORNER)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# none\n", r"pending: no row for a miss, add 'miss:pinload:cell/A/rise  1\.50 of"),
+    (ROW.replace("1.50", "1.49") + "\n", r"pending:1: miss:pinload:cell/A/rise says .*1\.49.* gives .*1\.50"),
+    (ROW + "\nmiss:pinload:cell/A/fall  1.10 of the kit's fall_capacitance at tt_025C_1v80 (bound 1.35)\n",
+     r"pending:2: miss:pinload:cell/A/fall lies within the factor 1\.35 at tt_025C_1v80, so its row must go"),
+    (ROW + "\nmiss:pinload:cell/B/rise  2.00 of the kit's rise_capacitance at tt_025C_1v80 (bound 1.35)\n",
+     r"pending:2: miss:pinload:cell/B/rise names a pin that was not measured"),
+    (ROW + "\n" + ROW + "\n", r"pending:2: miss:pinload:cell/A/rise at tt_025C_1v80 stands twice"),
+    ("miss:pinload:cell/A/rise  about one and a half\n", r"pending:1: miss:pinload:cell/A/rise is not of the form"),
+    (ROW.replace("/rise", "/fall", 1) + "\n", r"pending:1: miss:pinload:cell/A/fall is not of the form"),
+])
+def test_pending_that_does_not_match_raises(tmp_path, text, message):
+    pending = tmp_path / "pending"
+    pending.write_text(text)
+    with pytest.raises(PinLoadError, match=message):
+        pins.check_pending(pending, MEASURED, KIT_ONE, CORNER)
+
+
+def test_missing_pending_names_file(tmp_path):
+    with pytest.raises(PinLoadError, match=rf"{re.escape(str(tmp_path / 'pending'))}: cannot read the pending list"):
+        pins.check_pending(tmp_path / "pending", MEASURED, KIT_ONE, CORNER)
 
 
 # ngspice runs
@@ -226,8 +329,16 @@ def test_window_between_time_points():
 def test_ideal_capacitor(tmp_path):
     caps = measure_pin_caps([("pinload_cap5f", "A")], ".temp 25", LOADS, 1.8, tmp_path)
     for edge in ("rise", "fall"):
-        assert caps[("pinload_cap5f", "A", edge)] == pytest.approx(5e-15, rel=0.02)
+        assert caps[("pinload_cap5f", "A", edge)] == pytest.approx(5e-15, rel=0.01, abs=0)
     assert not (tmp_path / "pinload.raw").exists()
+
+
+@pytest.mark.slow
+def test_moved_node_splits_rise_and_fall(tmp_path):
+    # the far end of the 1 fF falls 1.8 V during each rise, so its voltage moves 3.6 V over a rise and 1.8 V over a fall
+    caps = measure_pin_caps([("pinload_moved", "A")], ".temp 25", LOADS, 1.8, tmp_path, slew=50e-12, period=2e-9)
+    assert caps[("pinload_moved", "A", "rise")] == pytest.approx(2e-15 + 2 * 1e-15, rel=0.01, abs=0)
+    assert caps[("pinload_moved", "A", "fall")] == pytest.approx(2e-15 + 1e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.slow
@@ -237,23 +348,43 @@ def test_slow_pin_raises(tmp_path):
 
 
 @pytest.mark.slow
+def test_dc_path_raises(tmp_path):
+    with pytest.raises(SimulationError, match=r"pinload_leak A edge 1 \(rise\): the pin current has not settled"):
+        measure_pin_caps([("pinload_leak", "A")], ".temp 25", LOADS, 1.8, tmp_path)
+
+
+@pytest.mark.slow
 def test_missing_subcircuit_in_ngspice_raises(tmp_path):
     with pytest.raises(SimulationError, match="deck.log"):
         measure_pin_caps([("pinload_broken", "A")], ".temp 25", LOADS, 1.8, tmp_path)
 
 
 @pytest.mark.slow
-def test_kit_pins_at_tt(tmp_path):
-    caps = measure_pin_caps(KIT_PINS, corner_header("tt", 25), kit_cell_spice(), 1.8, tmp_path)
+def test_extracted_output_is_no_input(tmp_path, extracted_cells):
+    netlist = extracted_cells(*sorted({cell for cell, _ in KIT_PINS}))
+    with pytest.raises(PinLoadError, match=rf"{re.escape(str(netlist))}:\d+: pin Q of {PREFIX}dfxtp_1 .* is no input"):
+        measure_pin_caps([(PREFIX + "dfxtp_1", "Q")], corner_header_of(CORNER), netlist, 1.8, tmp_path)
+
+
+@pytest.mark.slow
+def test_kit_pins_at_tt(tmp_path, extracted_cells):
+    netlist = extracted_cells(*sorted({cell for cell, _ in KIT_PINS}))
+    _, vdd, _ = corner(CORNER)
+    caps = measure_pin_caps(KIT_PINS, corner_header_of(CORNER), netlist, vdd, tmp_path)
     assert set(caps) == {(cell, pin, edge) for cell, pin in KIT_PINS for edge in ("rise", "fall")}
 
-    liberty = kit_liberty("tt_025C_1v80")
-    print(f"\nkit plain SPICE at tt against {liberty.name} (fF)")
-    print(f"{'cell':<26} {'pin':<4} {'rise':>7} {'fall':>7} {'lib rise':>9} {'lib fall':>9} {'lib cap':>8}")
+    liberty = kit_liberty(CORNER)
+    kit = {}
     for cell, pin in KIT_PINS:
-        rise, fall = caps[(cell, pin, "rise")], caps[(cell, pin, "fall")]
-        kit = liberty_pin_caps(liberty, cell, pin)
-        print(f"{cell:<26} {pin:<4} {rise * 1e15:7.3f} {fall * 1e15:7.3f} {kit['rise_capacitance'] * 1e15:9.3f} "
-              f"{kit['fall_capacitance'] * 1e15:9.3f} {kit['capacitance'] * 1e15:8.3f}")
-        assert 1e-15 < rise < 10e-15
-        assert 1e-15 < fall < 10e-15
+        values = liberty_pin_caps(liberty, cell, pin)
+        for edge in ("rise", "fall"):
+            kit[(cell, pin, edge)] = values[f"{edge}_capacitance"]
+
+    print(f"\nextracted cells at {CORNER} against {liberty.name} (fF)")
+    print(f"{'cell':<26} {'pin':<4} {'edge':<5} {'ngspice':>8} {'kit':>7} {'ratio':>6}")
+    for key in sorted(caps):
+        print(f"{key[0]:<26} {key[1]:<4} {key[2]:<5} {caps[key] * 1e15:8.3f} {kit[key] * 1e15:7.3f} "
+              f"{caps[key] / kit[key]:6.3f}")
+
+    # a miss stands on the pending list instead of failing here
+    pins.check_pending(PENDING, caps, kit, CORNER)

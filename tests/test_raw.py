@@ -57,11 +57,11 @@ def test_real_file(real_raw):
     assert plot.variables == ["time", "v(sink)", "v(in)"]
     time = plot.vector("TIME")
     sink = plot.vector("V(Sink)")
-    assert time[0] == 0.0 and time[-1] == pytest.approx(5e-9)
+    assert time[0] == 0.0 and time[-1] == pytest.approx(5e-9, rel=1e-6, abs=0)
     assert np.all(np.diff(time) > 0)
     assert sink[0] == pytest.approx(0.0, abs=1e-12)
-    assert sink[-1] == pytest.approx(1.8, rel=0.05)
-    assert np.interp(0.5e-9, time, plot.vector("v(in)")) == pytest.approx(0.9, rel=1e-6)
+    assert sink[-1] == pytest.approx(1.8, rel=0.05, abs=0)
+    assert np.interp(0.5e-9, time, plot.vector("v(in)")) == pytest.approx(0.9, rel=1e-6, abs=0)
 
 
 @pytest.mark.slow

@@ -81,7 +81,7 @@ def assert_pin_resistance_kept(before, after):
         new = pin_resistances(after, after.net_index(name))
         assert new.keys() == old.keys()
         for pair in old:
-            assert new[pair] == pytest.approx(old[pair], rel=1e-9)
+            assert new[pair] == pytest.approx(old[pair], rel=1e-9, abs=0)
 
 
 def test_coupled_chain_loses_nodes():
@@ -143,9 +143,9 @@ def test_dangling_end_moves_all_its_capacitance():
     reduced = reduce_network(network, 200e-15)
     assert "n:2" not in reduced.node_names
     node = reduced.node_names.index("n:1")
-    assert reduced.ground_cap[node] == pytest.approx(11 * FF, rel=1e-12)
+    assert reduced.ground_cap[node] == pytest.approx(11 * FF, rel=1e-12, abs=0)
     assert reduced.node_names[reduced.cc_a[0]] == "n:1" or reduced.node_names[reduced.cc_b[0]] == "n:1"
-    assert reduced.cc_farad.tolist() == pytest.approx([0.5 * FF], rel=1e-12)
+    assert reduced.cc_farad.tolist() == pytest.approx([0.5 * FF], rel=1e-12, abs=0)
 
 
 def test_loop_merges_parallel_paths():
@@ -156,7 +156,7 @@ def test_loop_merges_parallel_paths():
     assert not res_is_tree(network, 0)
     reduced = reduce_network(network, 1.0)
     assert reduced.node_names == ["d:X", "s:A"]
-    assert reduced.res_ohm.tolist() == pytest.approx([1.0 / (1 / 40.0 + 1 / 80.0)], rel=1e-12)
+    assert reduced.res_ohm.tolist() == pytest.approx([1.0 / (1 / 40.0 + 1 / 80.0)], rel=1e-12, abs=0)
     assert res_is_tree(reduced, 0)
     assert_conserved(network, reduced)
 
@@ -168,7 +168,7 @@ def test_zero_threshold_eliminates_nothing():
     assert reduced.ground_cap.tolist() == network.ground_cap.tolist()
     assert sorted(zip(reduced.res_a.tolist(), reduced.res_b.tolist())) == sorted(
         zip(network.res_a.tolist(), network.res_b.tolist()))
-    assert np.sort(reduced.res_ohm) == pytest.approx(np.sort(network.res_ohm), rel=1e-15)
+    assert np.sort(reduced.res_ohm) == pytest.approx(np.sort(network.res_ohm), rel=1e-15, abs=0)
     assert sorted(reduced.cc_farad.tolist()) == sorted(network.cc_farad.tolist())
     assert node_counts(network, reduced) == {"victim": (14, 14), "aggressor": (14, 14)}
 
@@ -195,8 +195,8 @@ def test_tau_just_below_threshold_goes():
     network, tau = single_node_network()
     reduced = reduce_network(network, math.nextafter(tau, 1.0))
     assert reduced.node_names == ["d:X", "s:A", "a:X"]
-    assert reduced.ground_cap.tolist() == pytest.approx([0.5 * FF, 0.5 * FF, 0.0], rel=1e-12)
-    assert sorted(reduced.cc_farad.tolist()) == pytest.approx([0.25 * FF, 0.25 * FF], rel=1e-12)
+    assert reduced.ground_cap.tolist() == pytest.approx([0.5 * FF, 0.5 * FF, 0.0], rel=1e-12, abs=0)
+    assert sorted(reduced.cc_farad.tolist()) == pytest.approx([0.25 * FF, 0.25 * FF], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("low_first", [True, False])
@@ -215,7 +215,7 @@ def test_lower_tau_goes_first(low_first, reverse_listing):
     survivor = "n:2" if low_first else "n:1"
     assert sorted(reduced.node_names) == sorted(["d:X", survivor, "s:A"])
     node = reduced.node_names.index(survivor)
-    assert reduced.ground_cap[node] == pytest.approx(high + low / 2, rel=1e-12)
+    assert reduced.ground_cap[node] == pytest.approx(high + low / 2, rel=1e-12, abs=0)
 
 
 def test_block_of_many_nets():

@@ -1,26 +1,25 @@
-import os
 import re
 from pathlib import Path
 
 import pytest
 
 from isocross import sta
+from isocross.kit import KIT, LIBRARY, pdk_root
 from isocross.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK = Path(os.environ.get("ISOCROSS_BLOCK", ROOT / "tests" / "cases" / "block"))
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-TT = LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+BLOCK = ROOT / "tests" / "cases" / "block"
+TT = pdk_root() / KIT / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__tt_025C_1v80.lib"
 
 STAGE = ("vdrv[0].u", "A", "Y", "rx[0].dfxtp", "CLK")
 
 
-def block(name):
-    return BLOCK / f"6_final.{name}"
+def block(suffix):
+    return BLOCK / f"xtblock.{suffix}"
 
 
 def block_args(spef=None):
-    return block("v"), TT, spef or block("spef"), block("sdc"), "xtblock"
+    return block("v"), TT, spef or block("openrcx.spef"), block("sdc"), "xtblock"
 
 
 def block_net_id(spef_text, net):
@@ -173,9 +172,10 @@ def test_annotation_report_unescapes_names():
         "Found 1 partially unannotated drivers.",
         " src[4]",
         "  input68/A",
+        r"  rx\[0\]\.dfxtp/D",
     ]))
     assert report.unannotated == ["vdrv[0].u/Y"]
-    assert report.partial == {"src[4]": ["input68/A"]}
+    assert report.partial == {"src[4]": ["input68/A", "rx[0].dfxtp/D"]}
 
 
 @pytest.mark.parametrize("count, error", [(1, False), (2, True), (0, True)])
@@ -249,7 +249,7 @@ def test_openrcx_spef_annotates_every_routed_net(tmp_path):
 
 @pytest.mark.slow
 def test_spef_without_one_dnet_names_the_net(tmp_path):
-    text = block("spef").read_text()
+    text = block("openrcx.spef").read_text()
     spef = tmp_path / "cut.spef"
     spef.write_text(drop_dnet(text, block_net_id(text, "v[0]")))
     with pytest.raises(StaError, match=r"routed net v\[0\] \(driver vdrv\[0\]\.u/Y\) has no parasitics"):
@@ -258,7 +258,7 @@ def test_spef_without_one_dnet_names_the_net(tmp_path):
 
 @pytest.mark.slow
 def test_garbled_spef_names_file_and_line(tmp_path):
-    lines = block("spef").read_text().splitlines()
+    lines = block("openrcx.spef").read_text().splitlines()
     cap = next(n for n, line in enumerate(lines) if line == "*CAP")
     lines[cap + 1] = "1 @@ garbled"
     spef = tmp_path / "garbled.spef"
@@ -301,7 +301,7 @@ def test_block_stage_both_edges(tmp_path):
     assert (fall.sink_edge, fall.input_edge) == ("fall", "rise")
     for timing in (rise, fall):
         assert timing.cell_delay > 0 and timing.wire_delay > 0 and timing.sink_slew > 0
-        assert timing.delay == pytest.approx(timing.cell_delay + timing.wire_delay)
+        assert timing.delay == pytest.approx(timing.cell_delay + timing.wire_delay, rel=1e-6, abs=0)
         assert timing.sink_slew >= timing.driver_slew
     assert rise.delay != fall.delay
     assert rise.sink_slew != fall.sink_slew
@@ -351,14 +351,14 @@ def test_cell_delay_is_the_liberty_table_at_ceff(tmp_path):
         kind = "cell_rise" if timing.sink_edge == "rise" else "cell_fall"
         table = liberty_table(TT, "sky130_fd_sc_hd__inv_2", "Y", "A", kind)
         expected = bilinear(*table, slew * 1e9, timing.ceff * 1e12) * 1e-9
-        assert timing.cell_delay == pytest.approx(expected, rel=0.01)
+        assert timing.cell_delay == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_bilinear_off_grid_and_last_interval():
     slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
     rows = [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 29.0]]
-    assert bilinear(slews, loads, rows, 1.5, 15.0) == pytest.approx((1 + 3 + 2 + 7) / 4)
-    assert bilinear(slews, loads, rows, 3.0, 30.0) == pytest.approx((7 + 17 + 11 + 29) / 4)
+    assert bilinear(slews, loads, rows, 1.5, 15.0) == pytest.approx((1 + 3 + 2 + 7) / 4, rel=1e-6, abs=0)
+    assert bilinear(slews, loads, rows, 3.0, 30.0) == pytest.approx((7 + 17 + 11 + 29) / 4, rel=1e-6, abs=0)
 
 
 @pytest.mark.slow

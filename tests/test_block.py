@@ -1,0 +1,148 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from isocross import sta
+from isocross.cells import instance_cells
+from isocross.kit import KIT, LIBRARY, pdk_root
+from isocross.rc import Pin, RCNetwork
+from isocross.spef import pin_directions, read_spef, res_is_tree, write_spef
+
+BLOCK = Path(__file__).resolve().parent / "cases" / "block"
+NETLIST = BLOCK / "xtblock.v"
+SPEF = BLOCK / "xtblock.openrcx.spef"
+SDC = BLOCK / "xtblock.sdc"
+TT = pdk_root() / KIT / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__tt_025C_1v80.lib"
+
+STAGE = ("vdrv[0].u", "A", "Y", "rx[0].dfxtp", "CLK", 50e-12)
+
+
+@pytest.fixture(scope="module")
+def network():
+    return read_spef(SPEF)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return instance_cells(NETLIST)
+
+
+@pytest.fixture(scope="module")
+def rewritten(tmp_path_factory, network):
+    path = tmp_path_factory.mktemp("block") / "xtblock.spef"
+    directions, ports = pin_directions(network)
+    write_spef(network, path, "xtblock", directions, ports)
+    return path
+
+
+# instance names
+
+def test_every_spef_instance_finds_its_cell(network, cells):
+    text = SPEF.read_text()
+    name_map = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    listed = {name_map[index] for index in re.findall(r"^\*I (\*\d+):", text, re.M)}
+    instances = {pin.instance for pin in network.pins.values() if pin.instance}
+    assert len(instances) == len(listed) == 209
+    assert sum("." in name for name in instances) == 82
+    assert sorted(instances - cells.keys()) == []
+
+
+def test_cells_agree_with_the_spef_cell_attribute(cells):
+    text = SPEF.read_text()
+    name_map = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    attributed = {re.sub(r"\\(.)", r"\1", name_map[index]): cell
+                  for index, cell in re.findall(r"^\*I (\*\d+):\S+ [IOB] \*D (\S+)$", text, re.M)}
+    assert len(attributed) == 209
+    assert {name: cells[name] for name in attributed} == attributed
+    assert cells["rx[0].dfxtp"] == "sky130_fd_sc_hd__dfxtp_1"
+    assert cells["vdrv[0].u"] == "sky130_fd_sc_hd__inv_2"
+
+
+def test_duplicate_instance_names_its_line(tmp_path):
+    netlist = tmp_path / "twice.v"
+    netlist.write_text("module twice (a, y);\n"
+                       "  sky130_fd_sc_hd__inv_2 \\u[0].x  (.A(a), .Y(n));\n"
+                       "  sky130_fd_sc_hd__inv_2 \\u[0].x  (.A(n), .Y(y));\n"
+                       "endmodule\n")
+    with pytest.raises(ValueError, match=r"twice\.v:3: instance u\[0\]\.x appears twice"):
+        instance_cells(netlist)
+
+
+def test_netlist_without_cells_is_named(tmp_path):
+    netlist = tmp_path / "empty.v"
+    netlist.write_text("module empty (a);\n  input a;\nendmodule\n")
+    with pytest.raises(ValueError, match=r"empty\.v: no cell instance found"):
+        instance_cells(netlist)
+
+
+# drivers
+
+def test_input_port_drives_and_output_port_loads(network):
+    assert network.node_names[network.driver_node(network.net_index("agg[0]"))] == "agg[0]"
+    assert network.node_names[network.driver_node(network.net_index("agg_q[0]"))] == "output72:X"
+
+
+def test_every_block_net_has_one_driver(network):
+    drivers = [network.pins[network.driver_node(net)] for net in range(len(network.net_names))]
+    assert len(drivers) == 280
+    assert sum(pin.instance == "" for pin in drivers) == 72
+
+
+def one_net(pins):
+    count = len(pins)
+    return RCNetwork(
+        node_names=[f"{p.instance}:{p.pin}" if p.instance else p.pin for p in pins],
+        node_net=np.zeros(count, dtype=np.int64), net_names=["w"], ground_cap=np.zeros(count),
+        res_a=np.zeros(count - 1, dtype=np.int64), res_b=np.arange(1, count, dtype=np.int64),
+        res_ohm=np.ones(count - 1), cc_a=np.zeros(0, dtype=np.int64), cc_b=np.zeros(0, dtype=np.int64),
+        cc_farad=np.zeros(0), pins=dict(enumerate(pins)))
+
+
+@pytest.mark.parametrize("pins, count, named", [
+    ([Pin("", "w", "I"), Pin("u1", "Y", "O"), Pin("u2", "A", "I")], 2, "w u1:Y"),
+    ([Pin("u1", "Y", "O"), Pin("", "w", "I"), Pin("u2", "A", "I")], 2, "u1:Y w"),
+    ([Pin("", "w", "O"), Pin("u2", "A", "I")], 0, ""),
+    ([Pin("u1", "A", "I"), Pin("u2", "A", "I")], 0, ""),
+])
+def test_net_without_exactly_one_driver_is_named(pins, count, named):
+    with pytest.raises(ValueError, match=rf"^net w has {count} driver pins{' ' + named if named else ''}$"):
+        one_net(pins).driver_node(0)
+
+
+@pytest.mark.parametrize("pins, driver", [
+    ([Pin("u2", "A", "I"), Pin("", "w", "I")], 1),
+    ([Pin("", "w", "O"), Pin("u1", "X", "O")], 1),
+])
+def test_single_driver_in_either_order(pins, driver):
+    assert one_net(pins).driver_node(0) == driver
+
+
+# spef written back
+
+def test_block_spef_written_back_is_the_same_network(network, rewritten):
+    assert all(res_is_tree(network, net) for net in range(len(network.net_names)))
+    back = read_spef(rewritten)
+    assert back.net_names == network.net_names
+    assert back.node_names == network.node_names
+    assert back.pins == network.pins
+    assert back.ground_cap.tolist() == pytest.approx(network.ground_cap.tolist(), rel=1e-9, abs=0)
+    assert back.res_ohm.tolist() == pytest.approx(network.res_ohm.tolist(), rel=1e-9, abs=0)
+    assert back.cc_farad.tolist() == pytest.approx(network.cc_farad.tolist(), rel=1e-9, abs=0)
+    name_map = dict(re.findall(r"^(\*\d+) (\S+)$", rewritten.read_text(), re.M))
+    assert r"rx\[0\]\.dfxtp" in name_map.values() and "agg[0]" in name_map.values()
+
+
+@pytest.mark.slow
+def test_opensta_reads_the_written_block_spef(rewritten, tmp_path):
+    check = sta.check_spef(NETLIST, TT, rewritten, SDC, "xtblock", tmp_path)
+    assert check.report == ["Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."]
+    assert check.unrouted == []
+
+
+@pytest.mark.slow
+def test_written_block_spef_times_as_openrcx_own(rewritten, tmp_path):
+    own = sta.stage_timing(NETLIST, TT, SPEF, SDC, "xtblock", [STAGE], tmp_path / "own")
+    written = sta.stage_timing(NETLIST, TT, rewritten, SDC, "xtblock", [STAGE], tmp_path / "written")
+    assert [(t.delay, t.ceff, t.sink_slew) for t in written] == [(t.delay, t.ceff, t.sink_slew) for t in own]

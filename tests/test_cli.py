@@ -1,0 +1,47 @@
+import pytest
+
+from isocross import cli
+from isocross.spef import SpefError
+
+
+def test_subcommands_are_the_built_stages(capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        cli.main(["--help"])
+    assert exit_info.value.code == 0
+    listed = capsys.readouterr().out
+    for command in ("pins", "sta", "run"):
+        assert command in listed
+    for command in ("extract", "reduce", "measure", "report"):
+        assert f"{{{command}" not in listed and f",{command}" not in listed
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="unknown corner 'nokit'"):
+        cli.main(["sta", "--corner", "nokit"])
+
+
+def test_corner_all_is_every_kit_corner():
+    assert cli.corners("all") == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+
+
+def test_block_loads_cover_every_receiver_pin():
+    loads = cli.block_loads(cli.BLOCK / "xtblock.openrcx.spef")
+    for pin in ("dfxtp_1/CLK", "dfxtp_1/D", "dfrtp_4/CLK", "dfrtp_4/D", "dlxtp_1/GATE", "dlxtp_1/D",
+                "dlclkp_2/CLK", "dlclkp_2/GATE", "sdfxtp_1/CLK", "sdfxtp_1/D", "sdfxtp_1/SCD", "sdfxtp_1/SCE",
+                "edfxtp_1/CLK", "edfxtp_1/D", "edfxtp_1/DE"):
+        cell, name = pin.split("/")
+        assert (f"sky130_fd_sc_hd__{cell}", name) in loads
+    assert all(pin not in ("Q", "X", "Y", "GCLK") for _, pin in loads)
+
+
+def test_garbled_spef_fails(tmp_path):
+    spef = tmp_path / "block.spef"
+    spef.write_text('*SPEF "IEEE 1481-1998"\n*C_UNIT 1 PF\n*R_UNIT 1 OHM\n*D_NET n1\n')
+    with pytest.raises(SpefError, match=r"block\.spef:4"):
+        cli.main(["run", "--spef", str(spef)])
+
+
+@pytest.mark.slow
+def test_sta_reads_the_block(capsys):
+    assert cli.main(["sta"]) == 0
+    assert "with no warning; every routed net is annotated" in capsys.readouterr().out

@@ -9,6 +9,7 @@ from string import Template
 import numpy as np
 
 from isocross.ngspice import SimulationError, run_batch
+from isocross.pending import PendingError, read_pending
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "decks" / "pinload.sp"
 RAW_FILE = "pinload.raw"
@@ -327,17 +328,16 @@ def check_pending(
     """
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as exc:
-        raise PinLoadError(f"{path}: cannot read the pending list ({exc.strerror or exc})") from None
+        rows = read_pending(path)
+    except PendingError as exc:
+        raise PinLoadError(str(exc)) from None
     wanted = miss_rows(measured, kit, corner, factor)
 
     problems, found = [], set()
-    for number, line in enumerate(text.splitlines(), 1):
-        key, _, reason = line.strip().partition(" ")
+    for row in rows:
+        key, reason, number = row.key, row.reason, row.line
         if not key.startswith("miss:pinload:"):
             continue
-        reason = reason.strip()
         match = _MISS_ROW.fullmatch(reason)
         cell_pin_edge = key.removeprefix("miss:pinload:").split("/")
         if match is None or len(cell_pin_edge) != 3 or cell_pin_edge[2] != match["edge"]:

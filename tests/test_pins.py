@@ -308,7 +308,8 @@ def test_pending_with_its_miss_passes(tmp_path):
     (ROW + "\nmiss:pinload:cell/B/rise  2.00 of the kit's rise_capacitance at tt_025C_1v80 (bound 1.35)\n",
      r"pending:2: miss:pinload:cell/B/rise names a pin that was not measured"),
     (ROW + "\n" + ROW + "\n", r"pending:2: miss:pinload:cell/A/rise at tt_025C_1v80 stands twice"),
-    ("miss:pinload:cell/A/rise  about one and a half\n", r"pending:1: miss:pinload:cell/A/rise is not of the form"),
+    ("miss:pinload:cell/A/rise  about one and a half\n", r"pending:1: miss row miss:pinload:cell/A/rise gives no measured"),
+    ("miss:pinload:cell/A/rise  1.5 or so\n", r"pending:1: miss:pinload:cell/A/rise is not of the form"),
     (ROW.replace("/rise", "/fall", 1) + "\n", r"pending:1: miss:pinload:cell/A/fall is not of the form"),
 ])
 def test_pending_that_does_not_match_raises(tmp_path, text, message):

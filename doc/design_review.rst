@@ -1,0 +1,304 @@
+Design review
+=============
+
+The plan of isocross was read three times against the specification. The first round hunted one kind of
+failure each across the whole design: ordinary operation (O), limits, errors and mode changes (L), and budgets
+(B). The second round read the plan and the specification again, and the third read the fixed plan together with
+the work items. Each finding below keeps the failing case that showed it, the fix, and the test or run that holds
+the project to the fix. A finding whose part is not built yet names that part, and the part stands in
+``signoff/pending`` under its ``brief:`` key.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 30 7 24 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reduction could eliminate nothing (O, L, B)
+     - Coupling was spread over every node and nodes with coupling were protected, so a 14-node victim kept 14
+       nodes and the unseen-alignment gate compared a network with itself.
+     - serious
+     - Only pins are protected. Eliminating a node moves its ground and coupling capacitance to its neighbours.
+     - ``test_reduce.py::test_coupled_chain_loses_nodes``. The node counts per net in the report are not built
+       yet (``brief:report:table``).
+   * - 2
+     - CI time was 2 to 5 times the 60-minute budget (O, B)
+     - 0.97 to 2.1 s a reduced trial and 1.45 to 3.9 s a full one at a 1 ps step gave 69 to 158 minutes on
+       2 cores for 7,615 runs.
+     - serious
+     - 10 ps step for delays and 2 ps for glitches, only the receiving sink at transistor level, both edges of a
+       family in one transient, Monte Carlo at ss and ff only for path victims, sweep at tt, and a benchmark.
+     - Not built yet: the benchmark and its 2-core estimate (``brief:benchmark``). The landed CI takes about
+       one minute on this machine.
+   * - 3
+     - The top-k rank was taken against grid points, not the sampled population (O, B)
+     - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,
+       and a sampler confined to the first 40% of the window still passed 92% of the time.
+     - serious
+     - The sweep validates one analysis per victim with the strongest aggressor drawn and the others following,
+       on a cell-centred grid over the whole box, times at most 20 ps apart.
+     - ``test_montecarlo.py::test_rank`` for the rank itself. Not built yet: the sweep and the top-k rows
+       (``brief:analysis:sweep``).
+   * - 4
+     - The SDF minimum had the wrong sign, and its net delay included the driver (O, L)
+     - Quiet 30 ps and a speedup of -8 ps gave a minimum of 38 ps, so hold was 16 ps optimistic, and a stage
+       delay written as INTERCONNECT counted the driver twice.
+     - serious
+     - Minimum = quiet net delay + signed worst speedup, with net delay from the driver output. Paths are
+       simulated at the worst speedup alignment and compared with OpenSTA's minimum delay.
+     - Not built yet: SDF and timed paths (``brief:sdf``, ``brief:paths``).
+   * - 5
+     - The coupling fault could not fail its row (O, L)
+     - The fault patched the SPEF writer, but the figure compared Magic's extraction with OpenRCX and never read
+       the written SPEF, and the fault had no build step.
+     - serious
+     - The figure is taken from the SPEF as read back, and every fault has a build that remakes the SPEF.
+     - Not built yet: the sense bench and the coupling fault (``brief:fault:coupling-1000``).
+   * - 6
+     - Accuracy rows could stand on the pending list and leave CI green (L)
+     - A bench not built stood on the list, signoff printed SIGNOFF OPEN and CI passed.
+     - serious
+     - Rows enter the specification with their bench, parts not built are listed under ``brief:``, and a CI
+       test fails on any accuracy row on the list.
+     - ``test_pending.py::test_committed_list_holds_no_accuracy_row`` with its planted rows. Until the
+       xt_dfxtp_1 bench exists, CI prints signoff's verdict without stopping on it
+       (``brief:ci-signoff-verdict``).
+   * - 7
+     - An aggressor beyond the third was grounded in every run (L)
+     - Four aggressors of 1.2 fF on a 300 ohm, 12 fF clock victim gave 69.4 ps of push-out with all switching and
+       52.7 ps with the fourth held, and the error ratio read 0 because the full run held it too.
+     - serious
+     - Every net above 1% coupling is an aggressor. The three strongest are drawn, and the rest switch with the
+       strongest in the same direction, in reduced and full runs alike.
+     - ``test_decks.py::test_follower_net_switches_with_strongest`` and
+       ``test_follower_levels_follow_its_driver_sense``. The grounded share in the report is not built yet.
+   * - 8
+     - A net in two clusters was written twice into one SPEF (O)
+     - OpenSTA took the last of two ``*D_NET`` blocks of one net with no warning.
+     - minor
+     - The whole block is reduced once per corner and each net is written once.
+     - ``test_spef.py::test_duplicate_d_net_fails`` and ``test_duplicate_net_name_fails``. The block SPEF of the
+       project's own extraction is not built yet (``brief:spef:block``).
+   * - 9
+     - A drawn time before time zero gave a warning, not an error (L)
+     - A switching time of -100 ps with a 300 ps slew made ngspice warn of non-increasing PWL times and
+       simulate another edge, with exit code 0.
+     - minor
+     - Stimulus starts at least 200 ps after zero, and the runner fails on any ngspice warning.
+     - ``test_ngspice.py::test_non_increasing_pwl_fails`` and ``test_decks.py::test_bad_trial_values`` (a first
+       edge at or before zero is refused). The 200 ps rule belongs to the analyses, not built yet.
+   * - 10
+     - Raw files would fill the disk (B)
+     - 6.4 to 27 MB a trial with every vector, 54 to 63 GB a landing.
+     - minor
+     - Only measured vectors are written, each plot is destroyed, and raw files are deleted once read.
+     - ``test_ngspice.py::test_good_run`` (the raw file is gone after reading). Disk use in the benchmark is not
+       built yet.
+   * - 11
+     - The plan counted fourteen pin kinds where its table holds fifteen (L, B)
+     - 2 + 2 + 2 + 2 + 4 + 3 = 15.
+     - minor
+     - Corrected, with the budget.
+     - The fifteen ``brief:pin`` rows of ``signoff/pending`` and ``test_cli.py::test_block_loads_cover_every_receiver_pin``.
+   * - 12
+     - Cell capacitance counted twice, and no row could see it (second review, case 1)
+     - Magic's flat extraction holds each cell's pin shapes and internal coupling, which the extracted cell
+       netlists and the Liberty pin capacitance hold again. A net of 5 fF wire with 2 fF of coupling extracted
+       as 10 fF falls from 40% to 20% coupling share, and every figure shares the excess.
+     - serious
+     - Each cell is extracted alone in the same style and its pin node's whole capacitance subtracted at the
+       block's pin node. Total net capacitance is compared with OpenRCX (``sense.total_vs_openrcx``).
+     - Not built yet: the cell-alone subtraction and the sense_total row (``brief:extraction:cell-subtraction``,
+       ``brief:sense:total``).
+   * - 13
+     - The path rows pass an SDF whose crosstalk is missing, halved or swapped (second review, case 2)
+     - On a 600 ps path with 25 ps of slowdown and of speedup, swapped minimum and maximum give errors of 8.0%
+       and 8.7% against the 10% row, and no crosstalk at all about 4%.
+     - serious
+     - One path is also timed with a quiet-only SDF, and the difference of the two OpenSTA delays over ngspice's
+       path push-out is held to 0.75 to 1.4, for maximum and minimum separately.
+     - Not built yet: the si_pushout rows (``brief:paths:si-pushout``).
+   * - 14
+     - Eliminating branch nodes makes resistor loops that OpenSTA breaks silently (second review, case 3)
+     - A star of three 100 ohm resistors becomes a triangle of 300 ohm. OpenSTA walks it as a tree, drops the
+       closing resistor and sees 300 or 600 ohm to a sink where ngspice sees 200 ohm.
+     - serious
+     - Only nodes with one or two resistive neighbours are eliminated, and ``write_spef`` refuses any net whose
+       ``*RES`` section is not a tree, naming the net.
+     - ``test_reduce.py::test_branch_node_stays``, ``test_spef.py::test_mesh_is_refused``,
+       ``test_one_resistor_more_than_a_tree_is_refused`` and ``test_net_in_two_pieces_is_refused``. All 280
+       nets of the flow's OpenRCX SPEF of the block are trees and are written back unchanged
+       (``test_block.py::test_block_spef_written_back_is_the_same_network``).
+   * - 15
+     - Speedup timed at the last crossing hides the earliest arrival (second review, case 4)
+     - A rising victim lifted 150 mV by a fast aggressor crosses its threshold early, dips and crosses again
+       late, and the last crossing records only the small late shift.
+     - serious
+     - ``stage_delay`` takes the analysis sense with no default. Speedup and minimum delays are timed at the
+       first crossing in the victim's direction, slowdown and maximum delays at the last.
+     - ``test_waveform.py::test_speedup_counts_the_early_crossing_of_a_lifted_edge``, on the case's own
+       waveform (2.7 mV/ps, 150 mV decaying with 20 ps, switching at 750 mV). With a 1 ps aggressor edge the
+       first crossing comes 54.6 ps early and the last 4.6 ps early, for a rising and a falling victim.
+   * - 16
+     - CI counts come close to 60 minutes once every cell is built, and the planned cut would break rows
+       (second review, case 5)
+     - 40 analysis families need about 6,400 s of simulation and model loads, 57 minutes on 2 cores before
+       Magic and the tests, and the sweep and Monte Carlo that the plan cut first are needed by the topk and
+       trials rows.
+     - serious
+     - Validation reuses the first eight Monte Carlo trials at tt, ss and ff run only validation trials, the
+       sweep runs only for the family that the topk row judges, and above a 45-minute estimate the sample of
+       victims shrinks, never a row's counts.
+     - Not built yet: the benchmark (``brief:benchmark``).
+   * - 17
+     - The sense bands could not catch a factor of two (second review, case 6)
+     - A band catches a factor of two at every healthy value only when its top is under twice its bottom.
+       1.6/0.6 and 1.5/0.67 are not, so a healthy coupling ratio of 1.4 halved to 0.70 passes.
+     - serious
+     - The locked rows stay, and each sense figure gets a second row held to 0.75 to 1.4, on the figure itself
+       or over its recorded, hand-checked healthy value.
+     - Not built yet: the tight rows and the halving and doubling faults (``brief:sense:tight``,
+       ``brief:fault:sense-halve-double``).
+   * - 18
+     - The CI estimate left out ss and ff, and nothing was left to cut
+     - 40 families at three corners came to 46 to 52 minutes on 2 cores before Magic, and the shrink stopped at
+       the sample that CI already had.
+     - serious
+     - The estimate counts every corner, and the sample at ss and ff is one victim per cell, never dropping a
+       listed miss.
+     - Not built yet: the benchmark (``brief:benchmark``).
+   * - 19
+     - Monte Carlo at ss and ff was stated three ways
+     - Eight trials reach the top 10% with a probability of 57%, so the SDF maximum at ss would miss the top 10%
+       in 43% of analyses.
+     - serious
+     - Path victims run 44 trials at ss and ff in their delay families, stated once in the budget.
+     - ``test_montecarlo.py::test_bound_by_seeded_simulation`` and ``test_bound_exact_cases`` for the bound.
+       Not built yet: the trials row at ss and ff (``brief:corner:ss_100C_1v60``, ``brief:corner:ff_n40C_1v95``).
+   * - 20
+     - The crosstalk ratio rows of a path had no floor
+     - A 25 fF D victim with 10% coupling on inv_2 has about 5 ps of slowdown and 3 ps of speedup, and a 2 ps
+       difference between the reduced and the full model turns a healthy ratio into 2.0.
+     - serious
+     - That path is simulated on the reduced nets and chosen with at least 10 ps of push-out each way.
+     - Not built yet: the si_pushout rows (``brief:paths:si-pushout``).
+   * - 21
+     - sense_coupling at one victim fails on healthy layout
+     - Single healthy pairs range from 0.87 to 1.63 on gcd, so about one pair in ten exceeds the locked 1.5.
+     - serious
+     - The figure is the median over the sample victims (1.18 on gcd).
+     - Not built yet: the sense bench (``isocross:spec:sense_coupling`` in ``signoff/pending``).
+   * - 22
+     - Pin-to-internal capacitance still counted twice, and internal nodes stopped the mapping
+     - dfxtp_1 alone has 0.27 fF from CLK to the supplies and 0.22 fF to internal nodes, and D 0.27 and 0.36 fF.
+       Subtracting only ground and pin-to-pin capacitance left 3.3 fF grounded on a 16-flop clock net.
+     - serious
+     - The pin node's whole cell-alone capacitance is subtracted, and nodes inside a cell are known by their
+       instance and are not nets.
+     - Not built yet: the cell-alone subtraction and the mapping (``brief:extraction:cell-subtraction``,
+       ``brief:extraction:mapping``).
+
+Repairs of the landed core
+--------------------------
+
+The first landing of the core was read again before CI was put in place. Each repair below has a test that
+failed on the landed code and passes on the repaired one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Repair
+     - Failing case on the landed code
+     - Test
+   * - A follower aggressor takes its input levels from its own driver's sense
+     - With the strongest aggressor on inv_2 and the follower on buf_1, the strongest net fell at 427.4 ps and
+       the follower net rose at 493.7 ps.
+     - ``test_decks.py::test_follower_net_switches_with_strongest``, ``test_follower_levels_follow_its_driver_sense``
+   * - An input port drives its net and an output port loads it
+     - ``net agg[0] has 0 driver pins``.
+     - ``test_block.py::test_input_port_drives_and_output_port_loads``, ``test_every_block_net_has_one_driver``
+   * - A side input of the receiving sink on an aggressor net is tied and loads that net
+     - The block's ``v[0]`` cluster was refused with ``sink rx\[0\]\.dfxtp has input D inside the cluster``.
+     - ``test_decks.py::test_block_v0_side_input_tied_and_loaded``
+   * - Names are read in plain form, the same way for Verilog and SPEF
+     - 82 of the 209 instances of the block's OpenRCX SPEF found no cell, the first being ``adrv\[0\]\.u``.
+     - ``test_block.py::test_every_spef_instance_finds_its_cell``, ``test_cells_agree_with_the_spef_cell_attribute``
+   * - Pin capacitance is the charge over the input ramp
+     - A pin with 2 fF to ground and 1 fF to a node that moves against it read 3 fF on both edges, where the
+       ramp gives 4 fF rising and 3 fF falling.
+     - ``test_pins.py::test_moved_node_splits_rise_and_fall``, ``test_kit_pins_at_tt``
+   * - The deck's ramps come from the Liberty slew thresholds and derate
+     - The landed deck took a ramp time and had no conversion from the slew given to OpenSTA.
+     - ``test_decks.py::test_block_v0_ramp_is_the_sta_input_slew``, ``test_each_edge_gets_its_own_ramp``
+   * - Glitch peaks are in millivolts
+     - An 80 mV excursion read -0.08.
+     - ``test_waveform.py::test_glitch_peak_in_millivolts_from_either_rail``
+   * - The trial bound is exact on an exact power
+     - k = 0.1 and p = 1 - 0.9\ :sup:`4` gave 5 trials, not 4.
+     - ``test_montecarlo.py::test_bound_exact_cases``, ``test_bound_on_every_exact_count``
+   * - ``write_spef`` refuses a net whose ``*RES`` is not a tree
+     - A 2 x 2 mesh with pins on its corners was written.
+     - ``test_spef.py::test_mesh_is_refused``
+   * - Stage delay is timed at the first crossing for speedup and minimum, at the last for slowdown and maximum
+     - ``stage_delay`` defaulted to the last crossing, so a minimum delay on the case of finding 15 read 4.6 ps
+       early instead of 54.6 ps.
+     - ``test_waveform.py::test_speedup_counts_the_early_crossing_of_a_lifted_edge``, ``test_stage_delay_needs_a_sense``
+   * - ngspice alarms are matched on ngspice's own message forms
+     - A good run whose title held the word "error" failed, and an unknown control command passed.
+     - ``test_ngspice.py::test_names_holding_error_pass``, ``test_unknown_command_fails``, ``test_log_keeps_whole_lines``
+
+Pin capacitance against the kit
+-------------------------------
+
+Measured by ``test_pins.py::test_kit_pins_at_tt`` on the kit layouts extracted with capacitance, at
+tt_025C_1v80, with a 50 ps rail-to-rail ramp, against ``rise_capacitance`` and ``fall_capacitance`` of the
+kit's Liberty file. A pin off by more than a factor of 1.35 stands in ``signoff/pending`` as a ``miss:pinload``
+row. None is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - Edge
+     - ngspice (fF)
+     - Kit (fF)
+     - Ratio
+   * - dfxtp_1 CLK
+     - rise
+     - 1.669
+     - 1.877
+     - 0.889
+   * - dfxtp_1 CLK
+     - fall
+     - 1.588
+     - 1.712
+     - 0.927
+   * - dfxtp_1 D
+     - rise
+     - 1.660
+     - 1.674
+     - 0.991
+   * - dfxtp_1 D
+     - fall
+     - 1.525
+     - 1.681
+     - 0.907
+   * - inv_2 A
+     - rise
+     - 4.656
+     - 4.642
+     - 1.003
+   * - inv_2 A
+     - fall
+     - 4.130
+     - 4.276
+     - 0.966

@@ -36,8 +36,8 @@ Findings
      - serious
      - 10 ps step for delays and 2 ps for glitches, only the receiving sink at transistor level, both edges of a
        family in one transient, Monte Carlo at ss and ff only for path victims, sweep at tt, and a benchmark.
-     - Not built yet: the benchmark and its 2-core estimate (``brief:benchmark``). The landed CI takes about
-       one minute on this machine.
+     - Not built yet: the benchmark and its 2-core estimate (``brief:benchmark``). CI as it stands takes
+       58 s on two cores of this machine.
    * - 3
      - The top-k rank was taken against grid points, not the sampled population (O, B)
      - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,

@@ -124,72 +124,39 @@ def test_non_increasing_pwl_fails(tmp_path):
     assert not (tmp_path / "step.raw").exists()
 
 
-@pytest.mark.slow
-def test_syntax_error_fails(tmp_path):
-    deck = rc_deck().replace("rload in sink 1k", "rload in sink")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning: 'rload in sink' is not a valid resistor"):
-        run_batch(deck, tmp_path, ["step.raw"])
+# each fault with the ngspice message that must fail the run; several of them exit with code 0
+FAULTS = {
+    "syntax": ({"replace": ("rload in sink 1k", "rload in sink")},
+               r"Warning: 'rload in sink' is not a valid resistor"),
+    "unknown subcircuit": ({"netlist": "xload sink nokit_cell"}, r"Error: unknown subckt: xload sink nokit_cell"),
+    "unknown model": ({"netlist": "m1 sink in 0 0 nokit_nfet w=1u l=0.15u"},
+                      r"warning, can't find model 'nokit_nfet'"),
+    "bad include": ({"netlist": ".include {folder}/nokit/models.spice"},
+                    r"Error: Could not find include file .*nokit/models\.spice"),
+    "unknown alterparam": ({"netlist": ".param rvalue=1k",
+                            "extra": "alterparam nokit_param=2k\nreset\ntran 10p 5n\nwrite step.raw v(sink)"},
+                           r"Error: parameter 'nokit_param' not found"),
+    "undefined parameter": ({"netlist": "rextra sink 0 {{nokit_r}}"}, r"Undefined parameter \[nokit_r\]"),
+    # a floating resistor still gives a waveform after gmin stepping
+    "singular matrix": ({"netlist": "rfloat a b 1k"}, r"Warning: singular matrix:  check node a"),
+    # a source with no solution once the input passes 0.9 V
+    "timestep too small": ({"netlist": "bloop out 0 v = v(in) > 0.9 ? (v(out) < 0.5 ? 1 : 0) : 0\nrout out 0 1k"},
+                           r"doAnalyses: TRAN:  Timestep too small"),
+    "unknown command": ({"extra": "nokit_command"}, r"nokit_command: no such command available"),
+}
 
 
 @pytest.mark.slow
-def test_unknown_subcircuit_fails(tmp_path):
-    deck = rc_deck(netlist="xload sink nokit_cell")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: unknown subckt: xload sink nokit_cell"):
-        run_batch(deck, tmp_path, ["step.raw"])
-
-
-@pytest.mark.slow
-def test_unknown_model_fails(tmp_path):
-    deck = rc_deck(netlist="m1 sink in 0 0 nokit_nfet w=1u l=0.15u")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: warning, can't find model 'nokit_nfet'"):
-        run_batch(deck, tmp_path, ["step.raw"])
-
-
-@pytest.mark.slow
-def test_bad_include_fails(tmp_path):
-    deck = rc_deck(netlist=f".include {tmp_path / 'nokit' / 'models.spice'}")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: Could not find include file .*nokit/models\.spice"):
-        run_batch(deck, tmp_path / "batch", ["step.raw"])
-
-
-@pytest.mark.slow
-def test_unknown_alterparam_fails(tmp_path):
-    # ngspice skips the command and simulates the old value, exit code 0
-    extra = "alterparam nokit_param=2k\nreset\ntran 10p 5n\nwrite step.raw v(sink)"
-    deck = rc_deck(netlist=".param rvalue=1k", extra=extra)
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Error: parameter 'nokit_param' not found"):
-        run_batch(deck, tmp_path, ["step.raw"])
-
-
-@pytest.mark.slow
-def test_undefined_parameter_fails(tmp_path):
-    deck = rc_deck(netlist="rextra sink 0 {nokit_r}")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Undefined parameter \[nokit_r\]"):
-        run_batch(deck, tmp_path, ["step.raw"])
-
-
-@pytest.mark.slow
-def test_singular_matrix_fails(tmp_path):
-    # a floating resistor still gives a waveform after gmin stepping, with warnings only
-    deck = rc_deck(netlist="rfloat a b 1k")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: Warning: singular matrix:  check node a"):
-        run_batch(deck, tmp_path, ["step.raw"])
-
-
-@pytest.mark.slow
-def test_timestep_too_small_fails(tmp_path):
-    # a source that has no solution once the input passes 0.9 V
-    netlist = "bloop out 0 v = v(in) > 0.9 ? (v(out) < 0.5 ? 1 : 0) : 0\nrout out 0 1k"
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: doAnalyses: TRAN:  Timestep too small"):
-        run_batch(rc_deck(netlist=netlist), tmp_path, ["step.raw"])
-
-
-@pytest.mark.slow
-def test_unknown_command_fails(tmp_path):
-    # ngspice carries on after an unknown control command and exits with code 0
-    deck = rc_deck(extra="nokit_command")
-    with pytest.raises(SimulationError, match=r"deck\.log:\d+: nokit_command: no such command available"):
-        run_batch(deck, tmp_path, ["step.raw"])
+@pytest.mark.parametrize("fault", list(FAULTS))
+def test_fault_fails(tmp_path, fault):
+    change, message = FAULTS[fault]
+    folder = tmp_path / "batch"
+    if "replace" in change:
+        deck = rc_deck().replace(*change["replace"])
+    else:
+        deck = rc_deck(netlist=change.get("netlist", "").format(folder=tmp_path), extra=change.get("extra", ""))
+    with pytest.raises(SimulationError, match=rf"deck\.log:\d+: {message}"):
+        run_batch(deck, folder, ["step.raw"])
 
 
 @pytest.mark.slow

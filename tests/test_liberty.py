@@ -71,10 +71,10 @@ def test_kit_corners(corner):
     assert path.name == f"sky130_fd_sc_hd__{corner}.lib"
     th = read_thresholds(path)
     assert th == Thresholds.read(path)
-    assert th.input_rise == th.input_fall == th.output_rise == th.output_fall == pytest.approx(0.5)
-    assert th.slew_lower_rise == th.slew_lower_fall == pytest.approx(0.2)
-    assert th.slew_upper_rise == th.slew_upper_fall == pytest.approx(0.8)
-    assert th.slew_derate == pytest.approx(1.0)
+    assert th.input_rise == th.input_fall == th.output_rise == th.output_fall == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert th.slew_lower_rise == th.slew_lower_fall == pytest.approx(0.2, rel=1e-6, abs=0)
+    assert th.slew_upper_rise == th.slew_upper_fall == pytest.approx(0.8, rel=1e-6, abs=0)
+    assert th.slew_derate == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_missing_corner():

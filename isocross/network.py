@@ -9,7 +9,7 @@ import numpy as np
 from .extract import SUPPLY_PINS, ExtCell, Extraction, read_ext, read_netlist_caps
 from .layout import Connection, Design, Segment, Shape
 from .rc import Pin, RCNetwork
-from .tech import TechStyle
+from .tech import TechStyle, at_corner
 
 ROUTING = ("li1", "met1", "met2", "met3", "met4", "met5")
 GROUND_NAMES = ("VDD", "VSS", "VPWR", "VGND", "VSUBS")
@@ -513,12 +513,19 @@ class Block:
     reports: dict[str, NetReport]
     use_component: dict[str, str]
     placed_by_pins: int
+    tech: TechStyle | None = None  # as applied, with resistance at the corner's temperature
 
 
 def build_network(extraction: Extraction, design: Design, tech: TechStyle, piece_um: float = 10.0,
                   reach_um: float = 0.5) -> Block:
     """Coupled RC network of every signal net: Magic's capacitance less the cells' own, resistors of the DEF
-    routes at the style's sheet and contact values, coupling placed where the routes meet."""
+    routes at the style's sheet and contact values scaled to the corner's temperature, coupling placed where the
+    routes meet."""
+    if tech.style != extraction.style:
+        raise NetworkError(f"the {extraction.corner} extraction is in style {extraction.style}, "
+                           f"not in the given {tech.style}")
+    tech = at_corner(tech, extraction.corner)
+
     top = read_ext(extraction.ext(extraction.top))
     cells = {u.cell: None for u in top.uses}
     for name in cells:
@@ -600,7 +607,7 @@ def assemble(design: Design, tech: TechStyle, netcaps: NetCaps, use_component: d
         cc_farad=np.array([coupled[p] for p in pairs]), pins=dict(builder.pins), xy=np.array(builder.xy).reshape(-1, 2))
     check_connected(network)
     network.validate()
-    return Block(network, netcaps.reports, use_component, by_pins)
+    return Block(network, netcaps.reports, use_component, by_pins, tech)
 
 
 def check_connected(network: RCNetwork) -> None:

@@ -1,8 +1,10 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+from . import kit
 
 TECH = Path("/opt/pdk/sky130A/libs.tech/magic/sky130A.tech")
 
@@ -60,6 +62,8 @@ class TechStyle:
     sidewall_af_um: dict[str, float]
     sidewall_offset_um: dict[str, float]
     lines: dict[str, int] = field(default_factory=dict)  # tech file line of each value, as in 'met1 area'
+    celsius: float | None = None  # None while the resistances are the style's own
+    resistance_factors: dict[str, float] = field(default_factory=dict)  # by layer and by contact
 
 
 @dataclass
@@ -322,3 +326,184 @@ def read_tech_style(style: str, tech: Path = TECH) -> TechStyle:
         sidewall_offset_um={layer: values[f"{layer} sidewall offset"] for layer in ROUTING_LAYERS},
         lines=lines,
     )
+
+
+# temperature of the wire resistance
+
+LAYER_MODELS = dict(zip(ROUTING_LAYERS, (f"sky130_fd_pr__res_generic_{name}"
+                                         for name in ("l1", "m1", "m2", "m3", "m4", "m5"))))
+
+# each contact model takes its resistance from a parameter (mrcl1 from rcl1, mrcvia from rcvia and so on), and the
+# kit's typical rescap file sets rcl1 = 9.3, rcvia = 4.5, rcvia2 = rcvia3 = 3.41 and rcvia4 = 0.38 ohm, which are
+# Magic's mcon, via1, via2, via3 and via4 values of style ngspice() in that order. Only the names tell via2 from
+# via3 (the kit's via is the cut above met1 and its viaN the cut above metN, as in Magic's type names), and the two
+# carry the same coefficients.
+CONTACT_MODELS = {"mcon": "mrcl1", "via1": "mrcvia", "via2": "mrcvia2", "via3": "mrcvia3", "via4": "mrcvia4"}
+
+_ASSIGNMENT = re.compile(r'\s*(\w+)\s*=\s*(\{[^{}]*\}|"[^"]*"|[^\s={}"]+)')
+_NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def resistor_models() -> Path:
+    return kit.combined_models() / "continuous" / "models_resistors.spice"
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """Temperature coefficients of one resistor model of the kit, with the line of its .model card."""
+
+    model: str
+    tc1: float
+    tc2: float
+    tref: float
+    line: int
+
+    def factor(self, celsius: float) -> float:
+        step = celsius - self.tref
+        return 1.0 + self.tc1 * step + self.tc2 * step * step
+
+
+def _spice_lines(path: Path):
+    """Logical lines with the number of their first line, comments dropped and '+' lines joined."""
+    first, text = 0, ""
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not text:
+                raise TechError(f"{path}:{number}: continuation line with nothing to continue")
+            text += " " + stripped[1:]
+            continue
+        if text:
+            yield first, text
+        first, text = number, stripped
+    if text:
+        yield first, text
+
+
+def _assignments(text: str) -> dict[str, str] | None:
+    out: dict[str, str] = {}
+    position = 0
+    while text[position:].strip():
+        match = _ASSIGNMENT.match(text, position)
+        if match is None:
+            return None
+        out[match.group(1).lower()] = match.group(2)
+        position = match.end()
+    return out
+
+
+def read_coefficients(path: Path | None = None, models=None) -> dict[str, Coefficients]:
+    """tc1, tc2 and tref of the named resistor models (by default those of the routing layers and contacts),
+    from the kit's models_resistors.spice."""
+    path = Path(path) if path is not None else resistor_models()
+    wanted = [m.lower() for m in (models if models is not None else
+                                  (*LAYER_MODELS.values(), *CONTACT_MODELS.values()))]
+    if not path.is_file():
+        raise TechError(f"{path}: no such kit model file")
+
+    params: dict[str, tuple[str, int]] = {}
+    cards: dict[str, tuple[int, dict[str, str]]] = {}
+    depth = 0
+    for number, text in _spice_lines(path):
+        keyword = text.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                raise TechError(f"{path}:{number}: .ends without .subckt")
+            depth -= 1
+        elif depth:
+            continue
+        elif keyword == ".param":
+            found = _assignments(text[len(keyword):])
+            if not found:
+                raise TechError(f"{path}:{number}: garbled .param line {text!r}")
+            for name, value in found.items():
+                if name in params:
+                    raise TechError(f"{path}:{number}: parameter {name} set again (first at line {params[name][1]})")
+                params[name] = (value, number)
+        elif keyword == ".model":
+            words = text.split(None, 3)
+            if len(words) < 2 or words[1].lower() not in wanted:
+                continue
+            name = words[1].lower()
+            found = _assignments(words[3]) if len(words) == 4 else {}
+            if len(words) < 3 or words[2].lower() != "r" or found is None:
+                raise TechError(f"{path}:{number}: garbled .model line for {name}: {text!r}")
+            if name in cards:
+                raise TechError(f"{path}:{number}: model {name} given again (first at line {cards[name][0]})")
+            cards[name] = (number, found)
+
+    def number_of(text: str, name: str, line: int, key: str) -> float:
+        bare = text[1:-1].strip() if text.startswith("{") else text
+        try:
+            return float(bare)
+        except ValueError:
+            pass
+        if not _NAME.fullmatch(bare):
+            raise TechError(f"{path}:{line}: {key} of model {name} is an expression {text!r}, which is not read here")
+        if bare.lower() not in params:
+            raise TechError(f"{path}:{line}: model {name} names parameter {bare} for {key}, which no .param sets")
+        value, param_line = params[bare.lower()]
+        try:
+            return float(value)
+        except ValueError:
+            raise TechError(f"{path}:{param_line}: parameter {bare} is not a number: {value!r}") from None
+
+    out = {}
+    for name in wanted:
+        if name not in cards:
+            raise TechError(f"{path}: no .model line for {name}")
+        line, fields = cards[name]
+        for key in ("tc1", "tc2", "tref"):
+            if key not in fields:
+                raise TechError(f"{path}:{line}: model {name} gives no {key}")
+        values = {key: number_of(fields[key], name, line, key) for key in ("tc1", "tc2", "tref")}
+        out[name] = Coefficients(name, values["tc1"], values["tc2"], values["tref"], line)
+    return out
+
+
+def at_temperature(style: TechStyle, celsius: float, coefficients: dict[str, Coefficients] | None = None) \
+        -> TechStyle:
+    """The style with its sheet and contact resistance scaled to the temperature by the kit's coefficients,
+    R(T) = R(tref) (1 + tc1 (T - tref) + tc2 (T - tref)^2)."""
+    if style.celsius is not None:
+        raise TechError(f"style {style.style} is already scaled to {style.celsius:g} C")
+    if coefficients is None:
+        coefficients = read_coefficients()
+
+    # the styles carry no temperature and follow the kit's own resistor parameters (ngspice() has rm1 and rcl1
+    # exactly), which the models hold at tref, so a style value is taken as the value at tref
+    models = {layer: LAYER_MODELS.get(layer) for layer in style.sheet_ohm_sq}
+    models.update({contact: CONTACT_MODELS.get(contact) for contact in style.via_names.values()})
+    factors: dict[str, float] = {}
+    for name, model in models.items():
+        if model is None:
+            raise TechError(f"{style.tech}: no kit resistor model is known for {name} of style {style.style}")
+        if model not in coefficients:
+            raise TechError(f"no temperature coefficients of model {model}, which {name} takes")
+        factors[name] = coefficients[model].factor(celsius)
+    bad = [name for name, factor in factors.items() if not factor > 0]
+    if bad:
+        raise TechError(f"resistance of {bad[0]} scales by {factors[bad[0]]:g} at {celsius:g} C")
+    return replace(
+        style,
+        sheet_ohm_sq={layer: ohm * factors[layer] for layer, ohm in style.sheet_ohm_sq.items()},
+        via_ohm={pair: ohm * factors[style.via_names[pair]] for pair, ohm in style.via_ohm.items()},
+        celsius=float(celsius),
+        resistance_factors=factors,
+    )
+
+
+def at_corner(style: TechStyle, corner: str, coefficients: dict[str, Coefficients] | None = None) -> TechStyle:
+    _, _, celsius = kit.corner(corner)
+    return at_temperature(style, celsius, coefficients)
+
+
+def scaling_line(style: TechStyle) -> str:
+    if style.celsius is None:
+        raise TechError(f"style {style.style} is not scaled to a temperature")
+    factors = ", ".join(f"{name} {factor:.4f}" for name, factor in style.resistance_factors.items())
+    return f"resistance of style {style.style} at {style.celsius:g} C over the style's own: {factors}"

@@ -1,13 +1,12 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER := tt_025C_1v80
-# node elimination threshold, given here until the reduction fit exists
-TAU_PS := 0.1
 EXTRACTED := build/extracted.stamp
 BLOCK := tests/cases/block
+XTPAIR := tests/cases/xtpair
 FLOW_WORK := build/flow
 
-.PHONY: install demo check test run extract reduce pins signoff pending block clean
+.PHONY: install demo check test run extract fit reduce pins signoff pending benchmark block xtpair clean
 
 install: $(VENV)/installed
 
@@ -17,7 +16,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 demo: install
-	$(PYTHON) -m isocross run --corner $(CORNER) --tau $(TAU_PS)
+	$(PYTHON) -m isocross run --corner $(CORNER)
 
 # the block's extraction at every corner, which the tests read
 extract: $(EXTRACTED)
@@ -30,31 +29,53 @@ $(EXTRACTED): $(VENV)/installed $(BLOCK)/xtblock.gds $(BLOCK)/xtblock.def tcl/ex
 test: install $(EXTRACTED)
 	$(PYTHON) -m pytest -q -rfE
 
+# refits the committed thresholds in isocross/reduction.toml; run after the extraction changes
+fit: $(EXTRACTED)
+	$(PYTHON) -m isocross fit --corner all
+
 reduce: $(EXTRACTED)
-	$(PYTHON) -m isocross reduce --corner all --tau $(TAU_PS)
+	$(PYTHON) -m isocross reduce --corner all
 
 pins: reduce
 	$(PYTHON) -m isocross pins --corner $(CORNER) --spef build/$(CORNER)/block.spef
 
 run: install
-	$(PYTHON) -m isocross run --corner $(CORNER) --tau $(TAU_PS)
+	$(PYTHON) -m isocross run --corner $(CORNER)
 
-# signoff's verdict does not stop make until the xt_dfxtp_1 bench exists; signoff/pending says why
+# the pending list is printed whatever the verdict
 signoff:
-	signoff run signoff/isocross.toml; status=$$?; \
-	if [ $$status -ne 0 ]; then echo "signoff exited with $$status; see brief:ci-signoff-verdict in signoff/pending"; fi
+	signoff run signoff/isocross.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "pending list (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-check: test reduce pins signoff pending
+# each bench at tt and the 2-core estimate of CI, which counts each fault at signoff's last run of it
+benchmark: install
+	$(PYTHON) bench/benchmark.py
+
+# the benchmark runs after signoff, whatever its verdict, and gets the measured times of the stages
+check:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory test reduce pins || exit $$?; \
+	before=$$(( $$(date +%s) - start )); \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	spent=$$(( $$(date +%s) - start - before )); \
+	$(PYTHON) bench/benchmark.py --before $$before --signoff $$spent || status=$$(( status ? status : $$? )); \
+	exit $$status
 
 block: install
 	mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  FLOW_DIR=$(CURDIR)/flow WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)
 	$(PYTHON) -m isocross.blockcopy $(FLOW_WORK)/results/sky130hd/xtblock/base $(BLOCK)
+
+# the second block, on which the tests run isocross --block
+xtpair: install
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/xtpair/config.mk \
+	  FLOW_DIR=$(CURDIR)/flow/xtpair WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)
+	$(PYTHON) -m isocross.blockcopy $(FLOW_WORK)/results/sky130hd/xtpair/base $(XTPAIR)
 
 clean:
 	rm -rf build

@@ -6,22 +6,35 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .kit import def_design, read_block
+
 TCL = Path(__file__).resolve().parent.parent / "tcl" / "write_netlist.tcl"
-FILES = {"6_final.def": "xtblock.def", "6_final.gds": "xtblock.gds", "6_final.spef": "xtblock.openrcx.spef",
-         "6_final.sdc": "xtblock.sdc"}
+SUFFIXES = {"6_final.def": "def", "6_final.gds": "gds", "6_final.spef": "openrcx.spef", "6_final.sdc": "sdc"}
 
 
-def copy_block(results: Path, target: Path) -> None:
-    target.mkdir(parents=True, exist_ok=True)
-    for source, name in FILES.items():
+def copy_block(results: Path, target: Path) -> Path:
+    """The flow's routed files as a block folder, each named after the design in the DEF."""
+    results, target = Path(results), Path(target)
+    for source in (*SUFFIXES, "6_final.odb"):
         if not (results / source).is_file():
             raise FileNotFoundError(f"{results / source}: the flow did not write it")
-        shutil.copyfile(results / source, target / name)
-    env = dict(os.environ, ODB=str(results / "6_final.odb"), OUT=str(target / "xtblock.v"))
+    top, _ = def_design(results / "6_final.def")
+
+    # a DEF of another name left in the folder would make it a folder of two blocks
+    target.mkdir(parents=True, exist_ok=True)
+    others = [path.name for path in target.glob("*.def") if path.name != f"{top}.def"]
+    if others:
+        raise FileExistsError(f"{target}: holds {', '.join(others)}, and a block folder holds one DEF ({top}.def)")
+
+    for source, suffix in SUFFIXES.items():
+        shutil.copyfile(results / source, target / f"{top}.{suffix}")
+    env = dict(os.environ, ODB=str(results / "6_final.odb"), OUT=str(target / f"{top}.v"))
     run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(TCL)], env=env,
                          capture_output=True, text=True)
     if run.returncode != 0 or "[ERROR" in run.stdout:
         raise RuntimeError(f"openroad could not write the netlist:\n{run.stdout}\n{run.stderr}")
+    read_block(target)
+    return target
 
 
 if __name__ == "__main__":

@@ -7,21 +7,17 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, extract, kit, layout, network, pins, reduce, sta, tech, victims
+from . import bench, checks, extract, fit, kit, layout, measure, network, pins, reduce, sta, tech, victims
 from .cells import instance_cells
 from .liberty import kit_liberty
 from .rc import load_network, save_network
 from .spef import pin_directions, read_spef, write_spef
 
-BLOCK = kit.ROOT / "tests" / "cases" / "block"
-TOP = "xtblock"
-BUILD = kit.ROOT / "build"
-
 # stages of the plan that later work items build
 NOT_BUILT = (
-    "measure (quiet delay, push-out, glitch, Monte Carlo and sweep)",
+    "measure of the victims of dfrtp_4, dlxtp_1, dlclkp_2, sdfxtp_1 and edfxtp_1, glitch analyses and sweep",
     "paths (timed paths in OpenSTA and ngspice, SDF)",
-    "report (per-victim table, histograms, missed nets)",
+    "report (histograms, missed nets)",
 )
 
 
@@ -34,14 +30,15 @@ def corners(name: str) -> list[str]:
 
 def block_loads(spef: Path) -> list[tuple[str, str]]:
     """Cell and input pin of every instance pin that loads a net of the block."""
-    cells = instance_cells(BLOCK / f"{TOP}.v")
+    netlist = kit.current_block().file("v")
+    cells = instance_cells(netlist)
     network = read_spef(spef)
     loads = set()
     for pin in network.pins.values():
         if not pin.instance or pin.direction != "I":
             continue
         if pin.instance not in cells:
-            raise KeyError(f"{spef}: instance {pin.instance} is not in {BLOCK / f'{TOP}.v'}")
+            raise KeyError(f"{spef}: instance {pin.instance} is not in {netlist}")
         loads.add((cells[pin.instance], pin.pin))
     if not loads:
         raise ValueError(f"{spef}: no instance input pin")
@@ -51,11 +48,11 @@ def block_loads(spef: Path) -> list[tuple[str, str]]:
 def measure_pins(corner: str, spef: Path) -> Path:
     process, vdd, temp = kit.corner(corner)
     loads = block_loads(spef)
-    folder = BUILD / corner / "pins"
+    folder = kit.BUILD / corner / "pins"
     netlist = kit.cell_netlist({cell for cell, _ in loads}, folder / "cells.spice")
     caps = pins.measure_pin_caps(loads, kit.corner_header(process, temp), netlist, vdd, folder / "run")
 
-    table = BUILD / corner / "pins.csv"
+    table = kit.BUILD / corner / "pins.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "pin", "rise_fF", "fall_fF"])
@@ -66,15 +63,21 @@ def measure_pins(corner: str, spef: Path) -> Path:
     print(f"  {'cell':<32} {'pin':<8} {'rise fF':>8} {'fall fF':>8}")
     for cell, pin in loads:
         print(f"  {cell:<32} {pin:<8} {caps[(cell, pin, 'rise')] * 1e15:8.3f} {caps[(cell, pin, 'fall')] * 1e15:8.3f}")
-    print(f"  written to {table.relative_to(kit.ROOT)}")
+    print(f"  written to {shown(table)}")
     return table
 
 
+def shown(path: Path) -> Path:
+    path = Path(path).resolve()
+    return path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path
+
+
 def read_in_sta(corner: str, spef: Path) -> None:
-    check = sta.check_spef(BLOCK / f"{TOP}.v", kit_liberty(corner), spef, BLOCK / f"{TOP}.sdc", TOP,
-                           BUILD / corner / "sta")
-    print(f"OpenSTA read {spef.relative_to(kit.ROOT) if spef.is_relative_to(kit.ROOT) else spef} at {corner} "
-          f"with no warning; every routed net is annotated ({len(check.unrouted)} unrouted drivers)")
+    block = kit.current_block()
+    check = sta.check_spef(block.file("v"), kit_liberty(corner), spef, block.file("sdc"), block.top,
+                           block.build / corner / "sta")
+    print(f"OpenSTA read {shown(spef)} at {corner} with no warning; every routed net is annotated "
+          f"({len(check.unrouted)} unrouted drivers)")
 
 
 def cores() -> int:
@@ -82,7 +85,7 @@ def cores() -> int:
 
 
 def network_path(corner: str) -> Path:
-    return BUILD / corner / "network.npz"
+    return kit.BUILD / corner / "network.npz"
 
 
 def femto(farad: float) -> str:
@@ -90,24 +93,32 @@ def femto(farad: float) -> str:
 
 
 def extract_block(corner_list: list[str]) -> None:
-    runs = extract.extract_corners(BLOCK / f"{TOP}.gds", TOP, corner_list, BUILD, min(len(corner_list), cores()))
-    design = layout.read_def(BLOCK / f"{TOP}.def")
-    openrcx = read_spef(BLOCK / f"{TOP}.openrcx.spef")
+    current = kit.current_block()
+    print(f"block {current.top} from {shown(current.folder)}, built in {shown(current.build)}")
+    runs = extract.extract_corners(current.file("gds"), current.top, corner_list, current.build,
+                                   min(len(corner_list), cores()))
+    design = layout.read_def(current.file("def"))
+    openrcx = read_spef(current.openrcx) if current.openrcx else None
     for corner, run in runs.items():
         start = time.monotonic()
         block = network.build_network(run, design, tech.read_tech_style(run.style))
         save_network(block.network, network_path(corner))
-        write_report(block, BUILD / corner / "nets.csv")
-        full = BUILD / corner / "full.spef"
+        write_report(block, current.build / corner / "nets.csv")
+        full = current.build / corner / "full.spef"
         directions, ports = pin_directions(block.network)
-        write_spef(block.network, full, TOP, directions, ports)
+        write_spef(block.network, full, current.top, directions, ports)
         print(f"extraction at {corner} ({run.style}): Magic {run.seconds:.1f} s, network "
               f"{time.monotonic() - start:.1f} s, {len(block.network.node_names)} nodes, "
               f"{len(block.network.res_ohm)} resistors, {len(block.network.cc_farad)} coupling capacitors")
         print(f"  {block.placed_by_pins} coupled net pairs with no side-by-side or neighbouring-layer stretch, "
               f"placed at their pin nodes")
+        print(f"  {tech.scaling_line(block.tech)}")
         print_subtraction(block)
-        print_openrcx(block.network, openrcx)
+        if openrcx is None:
+            print(f"  no OpenRCX SPEF in the block folder ({current.file('openrcx.spef').name} is absent), "
+                  f"so the comparison with OpenRCX is not made")
+        else:
+            print_openrcx(block.network, openrcx)
         read_in_sta(corner, full)
 
 
@@ -148,15 +159,22 @@ def print_openrcx(ours, openrcx) -> None:
           f"the strongest aggressor over OpenRCX {checks.median([r.coupling_ratio for r in rows]):.3f}")
 
 
-def reduce_block(corner: str, tau_ps: float) -> Path:
+def reduce_block(corner: str, tau_ps: float | None) -> Path:
     path = network_path(corner)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no extracted network; run isocross extract --corner {corner}")
+        raise FileNotFoundError(f"{path}: no extracted network; run {command('extract')} --corner {corner}")
     full = load_network(path)
-    reduced = reduce.reduce_network(full, tau_ps * 1e-12)
-    spef = BUILD / corner / "block.spef"
+    keep: tuple[str, ...] = ()
+    if tau_ps is None:
+        fitted = fit.fitted_threshold(fitted_file(corner), corner, full)
+        tau_ps, keep = fitted.tau_ps, fitted.full_nets
+        print(f"threshold at {corner}: {tau_ps:g} ps, fitted by {fitted.run}")
+        if keep:
+            print(f"  written with their full networks: {', '.join(keep)}")
+    reduced = reduce.reduce_network(full, tau_ps * 1e-12, keep)
+    spef = kit.BUILD / corner / "block.spef"
     directions, ports = pin_directions(reduced)
-    write_spef(reduced, spef, TOP, directions, ports)
+    write_spef(reduced, spef, kit.TOP, directions, ports)
     back = read_spef(spef)
     if sorted(back.net_names) != sorted(full.net_names):
         raise ValueError(f"{spef}: read back with {len(back.net_names)} nets, written with {len(full.net_names)}")
@@ -170,36 +188,149 @@ def reduce_block(corner: str, tau_ps: float) -> Path:
     return spef
 
 
+def command(stage: str) -> str:
+    block = kit.current_block()
+    return f"isocross {stage}" if block.committed else f"isocross --block {block.folder} {stage}"
+
+
+def fitted_file(corner: str | None = None) -> Path:
+    """The committed block's thresholds are in the package; another block's are in its own build folder."""
+    block = kit.current_block()
+    if block.committed:
+        return fit.FITTED
+    path = block.build / "reduction.toml"
+    if corner is not None and not path.is_file():
+        raise fit.FitError(f"{path}: no threshold fitted for {block.top}; give --tau PS, or run "
+                           f"{command('fit')} --corner {corner}")
+    return path
+
+
+def fit_thresholds(corner_list: list[str]) -> None:
+    run_command = f"{command('fit')} --corner {'all' if len(corner_list) == len(kit.CORNERS) else corner_list[0]}"
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    path = fitted_file()
+    previous = fit.fitted_corners(path, kit.CORNERS)
+    fits = []
+    for corner in corner_list:
+        keep = previous[corner].full_nets if corner in previous else ()
+        start = time.monotonic()
+        setting = measure.Setting.local(corner, kit.BUILD / corner / "fit")
+        run = f"{run_command}, {stamp}, {setting.workers} cores"
+        fitted = bench.fit_corner(setting, bench.built_cells(), keep, run)
+        print(f"threshold fit at {corner} on {', '.join(fitted.victims)} ({time.monotonic() - start:.0f} s)")
+        print(f"  {'tau ps':>7} {'nodes':>6} {'delay':>7} {'push-out':>8}")
+        for candidate in fitted.candidates:
+            mark = "  chosen" if candidate.tau_ps == fitted.tau_ps else ""
+            print(f"  {candidate.tau_ps:7g} {candidate.nodes:6d} {candidate.delay_ratio:7.4f} "
+                  f"{candidate.pushout_ratio:8.4f}{mark}")
+        fits.append(fitted)
+
+    # corners not fitted now keep their entry
+    fits += [fitted for corner, fitted in previous.items() if corner not in corner_list]
+    fits.sort(key=lambda fitted: list(kit.CORNERS).index(fitted.corner))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fit.write_fitted(path, fits, command("fit"))
+    print(f"written to {shown(path)}")
+
+
+def progress_line(done: int, total: int, name: str) -> None:
+    end = "\n" if done == total or not sys.stdout.isatty() else ""
+    print(f"\r  batch {done}/{total} done ({name})\033[K" if sys.stdout.isatty() else
+          f"  batch {done}/{total} done ({name})", end=end, flush=True)
+
+
+def measure_corner(corner: str) -> None:
+    setting = measure.Setting.local(corner, kit.BUILD / corner / "measure")
+    cells = bench.built_cells()
+    print(f"measuring the sample victims of {', '.join(c.removeprefix(kit.LIBRARY + '__') for c in cells)} at "
+          f"{corner}, pool of {setting.workers}")
+    results, models = bench.run_measurement(setting, cells, corner in measure.MONTE_CARLO_CORNERS,
+                                            progress_line)
+    timings = bench.time_stages(setting, results, models.cells)
+    print_table(results)
+    kit_errors = bench.kit_points(results, timings)
+    print(f"median error of quiet stage delays and sink slews against OpenSTA on the kit tables: "
+          f"{checks.median(p.value for p in kit_errors):.2f}%")
+
+
+def print_table(results: list[measure.VictimResult]) -> None:
+    print(f"  {'':<8} {'':<14} {'quiet ps':^15} {'slowdown ps':^15} {'speedup ps':^15} {'error ratio':^19}")
+    print(f"  {'victim':<8} {'pin':<14} {'rise':>7} {'fall':>7} {'rise':>7} {'fall':>7} {'rise':>7} {'fall':>7} "
+          f"{'delay':>9} {'push-out':>9}")
+    for result in results:
+        worst = bench.worst_pushouts(result)
+        delays, pushouts = bench.unseen_points([result])
+        quiet = result.quiet_reduced.delay_last
+        pin = f"{bench.short(result.victim.cell)}:{result.victim.pin}"
+        print(f"  {result.victim.net:<8} {pin:<14} {quiet['rise'] * 1e12:7.1f} {quiet['fall'] * 1e12:7.1f} "
+              f"{worst[('slowdown', 'rise')] * 1e12:7.1f} {worst[('slowdown', 'fall')] * 1e12:7.1f} "
+              f"{worst[('speedup', 'rise')] * 1e12:7.1f} {worst[('speedup', 'fall')] * 1e12:7.1f} "
+              f"{bench.greatest(delays, 'delay error').value:9.3f} "
+              f"{bench.greatest(pushouts, 'push-out error').value:9.3f}")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="isocross")
+    parser.add_argument("--block", type=Path, metavar="DIR",
+                        help="folder of a routed block: TOP.def, TOP.gds, TOP.v, TOP.sdc and, where the flow wrote "
+                             "one, TOP.openrcx.spef (default: the committed block)")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("pins", "measure the input pin capacitance of the block's loads in ngspice"),
                        ("sta", "read a SPEF of the block in OpenSTA and check its annotation"),
                        ("extract", "extract the block with Magic and build its coupled RC network"),
+                       ("fit", "fit the node elimination threshold of each corner on the training alignments"),
                        ("reduce", "reduce the extracted network and write the block's SPEF"),
+                       ("measure", "quiet delay, push-out and unseen validation of the sample victims"),
                        ("run", "run every stage that is built, in order")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--corner", default="tt_025C_1v80", help="a corner of the kit Liberty, or all")
         if name in ("pins", "sta"):
-            command.add_argument("--spef", type=Path, default=BLOCK / f"{TOP}.openrcx.spef",
-                                 help="SPEF of the block (default: the flow's OpenRCX SPEF)")
+            command.add_argument("--spef", type=Path,
+                                 help="SPEF of the block (default: the flow's OpenRCX SPEF in the block folder)")
         if name in ("reduce", "run"):
-            command.add_argument("--tau", type=float, required=True, metavar="PS",
-                                 help="time constant below which a node is eliminated, in ps")
+            command.add_argument("--tau", type=float, metavar="PS",
+                                 help="time constant below which a node is eliminated, in ps "
+                                      "(default: the corner's fitted threshold)")
+    command = commands.add_parser("bench", help="a signoff bench, run by signoff at each corner")
+    command.add_argument("name", help=", ".join(bench.bench_names()))
     args = parser.parse_args(argv)
+    if args.command == "bench":
+        if args.block is not None:
+            parser.error("--block does not apply to bench; signoff's benches run on the committed block")
+        return bench.bench(args.name)
     corner_list = corners(args.corner)
 
+    # the stages read the current block from kit, so an in-process caller gets its own block back afterwards
+    previous = kit.current_block()
+    try:
+        try:
+            block = kit.use_block(args.block)
+            if args.command in ("pins", "sta") and args.spef is None:
+                if block.openrcx is None:
+                    raise kit.BlockError(f"{block.file('openrcx.spef')}: no such file, so there is no default "
+                                         f"SPEF; give --spef")
+                args.spef = block.openrcx
+        except kit.BlockError as error:
+            parser.error(str(error))
+        return run_stages(args, corner_list)
+    finally:
+        kit.set_block(previous)
+
+
+def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
     if args.command in ("extract", "run"):
         extract_block(corner_list)
+    if args.command == "fit":
+        fit_thresholds(corner_list)
     for corner in corner_list:
         if args.command in ("reduce", "run"):
-            spef = reduce_block(corner, args.tau)
+            reduce_block(corner, args.tau)
         if args.command == "pins":
             measure_pins(corner, args.spef.resolve())
-        if args.command == "run":
-            measure_pins(corner, spef)
         if args.command == "sta":
             read_in_sta(corner, args.spef.resolve())
+        if args.command in ("measure", "run"):
+            measure_corner(corner)
     if args.command == "run":
         print("stages not built yet (see signoff/pending):")
         for stage in NOT_BUILT:

@@ -5,7 +5,10 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
+
+from .cells import instance_cells
 
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
@@ -86,6 +89,160 @@ def kit_cell_spice() -> Path:
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_CONFIG = ROOT / "signoff" / "isocross.toml"
+COMMITTED_BLOCK = ROOT / "tests" / "cases" / "block"
+
+# the current block; use_block sets all three, and stages read them when they run
+BLOCK = COMMITTED_BLOCK
+TOP = "xtblock"
+BUILD = ROOT / "build"
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Block:
+    folder: Path
+    top: str
+    build: Path
+
+    def file(self, suffix: str) -> Path:
+        return self.folder / f"{self.top}.{suffix}"
+
+    @property
+    def committed(self) -> bool:
+        return self.folder.resolve() == COMMITTED_BLOCK.resolve()
+
+    @property
+    def openrcx(self) -> Path | None:
+        path = self.file("openrcx.spef")
+        return path if path.is_file() else None
+
+
+def build_folder(folder: Path, top: str) -> Path:
+    """The committed block builds in build/, any other in build/blocks/TOP/, so neither overwrites the other."""
+    if Path(folder).resolve() == COMMITTED_BLOCK.resolve():
+        return ROOT / "build"
+    return ROOT / "build" / "blocks" / top
+
+
+def read_block(folder: str | Path) -> Block:
+    """A block folder checked before any stage runs: one DEF, whose stem is the top, and its GDS, netlist and SDC."""
+    folder = Path(folder).resolve()
+    if not folder.is_dir():
+        raise BlockError(f"{folder}: no such block folder")
+    defs = sorted(folder.glob("*.def"))
+    if not defs:
+        raise BlockError(f"{folder}: no routed DEF (*.def) in the block folder")
+    if len(defs) > 1:
+        raise BlockError(f"{folder}: {len(defs)} DEF files ({', '.join(d.name for d in defs)}); a block folder "
+                         f"holds exactly one, named after its top cell")
+    top = defs[0].stem
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", top):
+        raise BlockError(f"{defs[0]}: {top!r} is not a plain cell name, and the DEF's stem names the top cell")
+    block = Block(folder, top, build_folder(folder, top))
+    for suffix, what in (("gds", "layout"), ("v", "gate-level netlist"), ("sdc", "timing constraints")):
+        if not block.file(suffix).is_file():
+            raise BlockError(f"{block.file(suffix)}: no such file; the block folder needs the {what} of {top}")
+    check_def(block.file("def"), top)
+    check_gds(block.file("gds"), top)
+    check_netlist(block.file("v"), top)
+    check_sdc(block.file("sdc"))
+    return block
+
+
+def use_block(folder: str | Path | None = None) -> Block:
+    """Make a block folder the current block, the committed one when none is given."""
+    return set_block(read_block(COMMITTED_BLOCK if folder is None else folder))
+
+
+def set_block(block: Block) -> Block:
+    global BLOCK, TOP, BUILD
+    BLOCK, TOP, BUILD = block.folder, block.top, block.build
+    return block
+
+
+def current_block() -> Block:
+    return Block(BLOCK, TOP, BUILD)
+
+
+def def_design(path: Path) -> tuple[str, int]:
+    """Name in the DEF's DESIGN statement, and its line."""
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if words[:1] == ["DESIGN"]:
+                if len(words) != 3 or words[2] != ";":
+                    raise BlockError(f"{path}:{number}: DESIGN statement is not 'DESIGN name ;'")
+                return words[1], number
+            if words[:1] in (["COMPONENTS"], ["NETS"]):
+                break
+    raise BlockError(f"{path}: no DESIGN statement before the components, so it is not a readable DEF")
+
+
+def check_def(path: Path, top: str) -> None:
+    # imported here because layout imports kit
+    from .layout import LayoutError, def_sections
+
+    name, number = def_design(path)
+    if name != top:
+        raise BlockError(f"{path}:{number}: DESIGN {name}, but the file is named for {top}")
+    try:
+        declared = def_sections(path)
+    except LayoutError as error:
+        raise BlockError(str(error)) from None
+    if not declared.get("COMPONENTS"):
+        raise BlockError(f"{path}: declares no component, so the block has no placed cell")
+
+
+# GDSII record types
+_GDS_HEADER, _GDS_ENDLIB, _GDS_STRNAME = 0x00, 0x04, 0x06
+
+
+def gds_cells(path: Path) -> list[str]:
+    """Names of the structures of a GDSII stream file."""
+    data = Path(path).read_bytes()
+    if len(data) < 4 or data[2] != _GDS_HEADER:
+        raise BlockError(f"{path}: no GDSII header record, so it is not a GDS file")
+    names = []
+    offset = 0
+    while offset < len(data):
+        if offset + 4 > len(data):
+            raise BlockError(f"{path}: record header cut short at byte {offset}")
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        kind = data[offset + 2]
+        if length < 4 or length % 2 or offset + length > len(data):
+            raise BlockError(f"{path}: garbled record of length {length} at byte {offset}")
+        if kind == _GDS_STRNAME:
+            names.append(data[offset + 4:offset + length].rstrip(b"\0").decode("ascii", "replace"))
+        if kind == _GDS_ENDLIB:
+            return names
+        offset += length
+    raise BlockError(f"{path}: no ENDLIB record; the file is cut short")
+
+
+def check_gds(path: Path, top: str) -> None:
+    names = gds_cells(path)
+    if top not in names:
+        raise BlockError(f"{path}: no cell {top} among its {len(names)} cells")
+
+
+def check_netlist(path: Path, top: str) -> None:
+    text = path.read_text(errors="replace")
+    if not re.search(rf"^\s*module\s+{top}\b", text, re.M):
+        raise BlockError(f"{path}: no module {top}")
+    try:
+        instance_cells(path)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
+
+
+def check_sdc(path: Path) -> None:
+    commands = [line for line in path.read_text(errors="replace").splitlines()
+                if line.strip() and not line.lstrip().startswith("#")]
+    if not commands:
+        raise BlockError(f"{path}: no constraint in it; the block needs its SDC")
 
 
 class CellNetlistError(RuntimeError):

@@ -1,5 +1,11 @@
 from __future__ import annotations
 
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .cells import instance_cells
 from .rc import Pin, RCNetwork
 
 # the fifteen pin kinds, and the receiver of each cell whose nets form the fixed sample
@@ -30,8 +36,20 @@ SAMPLE_INSTANCE = {
 }
 
 
+class VictimError(ValueError):
+    pass
+
+
 def sample_victims(network: RCNetwork) -> list[tuple[str, str, str, Pin]]:
-    """(net, cell, pin, sink) of the sample victim of every pin kind."""
+    """(net, cell, pin, sink) of the sample victim of every pin kind of the current block."""
+    block = kit.current_block()
+    if block.committed:
+        return fixed_sample(network)
+    netlist = block.file("v")
+    return first_sinks(network, instance_cells(netlist), netlist)
+
+
+def fixed_sample(network: RCNetwork) -> list[tuple[str, str, str, Pin]]:
     sinks = {(p.instance, p.pin): n for n, p in network.pins.items()}
     out = []
     for cell, pin in PIN_KINDS:
@@ -40,4 +58,42 @@ def sample_victims(network: RCNetwork) -> list[tuple[str, str, str, Pin]]:
         if node is None:
             raise KeyError(f"the network has no sink pin {instance}:{pin} ({cell})")
         out.append((network.net_names[int(network.node_net[node])], cell, pin, network.pins[node]))
+    return out
+
+
+def routed_nets(network: RCNetwork) -> set[int]:
+    """Nets with a driver and at least one resistor."""
+    driven = {int(network.node_net[n]) for n, p in network.pins.items()
+              if p.direction == ("O" if p.instance else "I")}
+    wired = {int(net) for net in np.unique(network.node_net[network.res_a])}
+    return driven & wired
+
+
+def first_sinks(network: RCNetwork, cells: dict[str, str], netlist: Path) -> list[tuple[str, str, str, Pin]]:
+    """Per pin kind, the sink of the first instance of the cell, in name order, whose pin is on a routed net."""
+    kinds = set(PIN_KINDS)
+    receivers = sorted({cell for cell, _ in PIN_KINDS})
+    if not any(cell in receivers for cell in cells.values()):
+        raise VictimError(f"{netlist}: none of the receiver cells "
+                          f"({', '.join(c.removeprefix(kit.LIBRARY + '__') for c in receivers)}) is in the block, "
+                          f"so it has no victim")
+    routed = routed_nets(network)
+    found: dict[tuple[str, str], tuple[str, int]] = {}
+    for node, pin in network.pins.items():
+        if not pin.instance:
+            continue
+        if pin.instance not in cells:
+            raise VictimError(f"{netlist}: no instance {pin.instance}, which the network's pin "
+                              f"{network.node_names[node]} names")
+        kind = (cells[pin.instance], pin.pin)
+        if kind in kinds and int(network.node_net[node]) in routed:
+            if kind not in found or pin.instance < found[kind][0]:
+                found[kind] = (pin.instance, node)
+    if not found:
+        raise VictimError(f"{netlist}: no pin of a receiver cell is on a routed net, so the block has no victim")
+    out = []
+    for kind in PIN_KINDS:
+        if kind in found:
+            node = found[kind][1]
+            out.append((network.net_names[int(network.node_net[node])], *kind, network.pins[node]))
     return out

@@ -1,6 +1,6 @@
 import pytest
 
-from isocross import cli
+from isocross import cli, kit
 from isocross.spef import SpefError
 
 
@@ -9,10 +9,9 @@ def test_subcommands_are_the_built_stages(capsys):
         cli.main(["--help"])
     assert exit_info.value.code == 0
     listed = capsys.readouterr().out
-    for command in ("pins", "sta", "extract", "reduce", "run"):
+    for command in ("pins", "sta", "extract", "fit", "reduce", "measure", "bench", "run"):
         assert command in listed
-    for command in ("measure", "report"):
-        assert f"{{{command}" not in listed and f",{command}" not in listed
+    assert "{report" not in listed and ",report" not in listed
 
 
 def test_unknown_corner_fails():
@@ -25,7 +24,7 @@ def test_corner_all_is_every_kit_corner():
 
 
 def test_block_loads_cover_every_receiver_pin():
-    loads = cli.block_loads(cli.BLOCK / "xtblock.openrcx.spef")
+    loads = cli.block_loads(kit.COMMITTED_BLOCK / "xtblock.openrcx.spef")
     for pin in ("dfxtp_1/CLK", "dfxtp_1/D", "dfrtp_4/CLK", "dfrtp_4/D", "dlxtp_1/GATE", "dlxtp_1/D",
                 "dlclkp_2/CLK", "dlclkp_2/GATE", "sdfxtp_1/CLK", "sdfxtp_1/D", "sdfxtp_1/SCD", "sdfxtp_1/SCE",
                 "edfxtp_1/CLK", "edfxtp_1/D", "edfxtp_1/DE"):

@@ -1,0 +1,316 @@
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from isocross import cli, fit, kit, victims
+from isocross.rc import Pin, RCNetwork, load_network
+from isocross.spef import read_spef
+
+PAIR = kit.ROOT / "tests" / "cases" / "xtpair"
+CORNER = "tt_025C_1v80"
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
+
+
+@pytest.fixture(autouse=True)
+def committed_block_after():
+    yield
+    kit.use_block()
+
+
+@pytest.fixture
+def pair(tmp_path):
+    """A copy of the second block, to be broken."""
+    folder = tmp_path / "pair"
+    shutil.copytree(PAIR, folder)
+    return folder
+
+
+def fails(folder, capsys, *words):
+    with pytest.raises(SystemExit) as exit_info:
+        cli.main(["--block", str(folder), "sta"])
+    assert exit_info.value.code == 2
+    error = capsys.readouterr().err
+    for word in words:
+        assert word in error, error
+    return error
+
+
+# which block
+
+def test_default_is_the_committed_block(monkeypatch):
+    seen = []
+    monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(kit.current_block()) or 0)
+    assert cli.main(["reduce", "--tau", "1"]) == 0
+    assert seen[0].folder == kit.COMMITTED_BLOCK and seen[0].top == "xtblock"
+    assert seen[0].build == kit.ROOT / "build" and seen[0].committed
+
+
+def test_block_option_sets_the_block_and_its_own_build(monkeypatch):
+    seen = []
+    monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(kit.current_block()) or 0)
+    assert cli.main(["--block", str(PAIR), "reduce", "--tau", "1"]) == 0
+    assert seen[0].folder == PAIR and seen[0].top == "xtpair" and not seen[0].committed
+    assert seen[0].build == kit.ROOT / "build" / "blocks" / "xtpair"
+    assert kit.current_block().folder == kit.COMMITTED_BLOCK
+
+
+def test_copy_of_the_committed_block_builds_apart(tmp_path):
+    folder = tmp_path / "copy"
+    shutil.copytree(kit.COMMITTED_BLOCK, folder)
+    block = kit.read_block(folder)
+    assert block.top == "xtblock" and not block.committed
+    assert block.build == kit.ROOT / "build" / "blocks" / "xtblock"
+
+
+def test_bench_refuses_a_block(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--block", str(PAIR), "bench", "sense"])
+    assert "--block does not apply to bench" in capsys.readouterr().err
+
+
+# a missing or garbled file
+
+def test_missing_folder(tmp_path, capsys):
+    fails(tmp_path / "nokit", capsys, f"{tmp_path / 'nokit'}: no such block folder")
+
+
+def test_missing_def(pair, capsys):
+    (pair / "xtpair.def").unlink()
+    fails(pair, capsys, f"{pair}: no routed DEF")
+
+
+def test_two_defs(pair, capsys):
+    shutil.copyfile(pair / "xtpair.def", pair / "other.def")
+    fails(pair, capsys, f"{pair}: 2 DEF files (other.def, xtpair.def)")
+
+
+def test_def_cut_short(pair, capsys):
+    path = pair / "xtpair.def"
+    lines = path.read_text().splitlines(keepends=True)
+    nets = next(n for n, line in enumerate(lines, 1) if re.match(r"NETS \d+ ;", line))
+    path.write_text("".join(lines[:nets + 20]))
+    fails(pair, capsys, f"{path}:{nets}: NETS section has no END NETS")
+
+
+def test_def_of_another_design(pair, capsys):
+    path = pair / "xtpair.def"
+    path.write_text(path.read_text().replace("DESIGN xtpair ;", "DESIGN nokit ;"))
+    fails(pair, capsys, f"{path}:4: DESIGN nokit, but the file is named for xtpair")
+
+
+def test_def_that_is_not_text(pair, capsys):
+    path = pair / "xtpair.def"
+    path.write_bytes((pair / "xtpair.gds").read_bytes())
+    fails(pair, capsys, f"{path}: no DESIGN statement")
+
+
+@pytest.mark.parametrize("suffix, what", [("v", "gate-level netlist"), ("gds", "layout"),
+                                          ("sdc", "timing constraints")])
+def test_missing_file(pair, capsys, suffix, what):
+    (pair / f"xtpair.{suffix}").unlink()
+    fails(pair, capsys, f"{pair / f'xtpair.{suffix}'}: no such file; the block folder needs the {what} of xtpair")
+
+
+def test_gds_without_the_top_cell(pair, capsys):
+    path = pair / "xtpair.gds"
+    data = path.read_bytes()
+    assert data.count(b"xtpair") == 1
+    path.write_bytes(data.replace(b"xtpair", b"xtpaiq"))
+    fails(pair, capsys, f"{path}: no cell xtpair among its")
+
+
+def test_gds_cut_short(pair, capsys):
+    path = pair / "xtpair.gds"
+    path.write_bytes(path.read_bytes()[:1001])
+    fails(pair, capsys, f"{path}: ", "at byte")
+
+
+def test_gds_that_is_not_gds(pair, capsys):
+    path = pair / "xtpair.gds"
+    path.write_text("xtpair\n")
+    fails(pair, capsys, f"{path}: no GDSII header record")
+
+
+def test_netlist_without_a_cell_instance(pair, capsys):
+    path = pair / "xtpair.v"
+    path.write_text("module xtpair (clk);\n input clk;\nendmodule\n")
+    fails(pair, capsys, f"{path}: no cell instance found")
+
+
+def test_netlist_of_another_module(pair, capsys):
+    path = pair / "xtpair.v"
+    path.write_text(path.read_text().replace("module xtpair", "module nokit"))
+    fails(pair, capsys, f"{path}: no module xtpair")
+
+
+def test_empty_sdc(pair, capsys):
+    path = pair / "xtpair.sdc"
+    path.write_text("# nothing\n\n")
+    fails(pair, capsys, f"{path}: no constraint in it")
+
+
+def test_top_that_is_not_a_cell_name(pair, capsys):
+    for path in pair.iterdir():
+        path.rename(pair / path.name.replace("xtpair", "xt-pair"))
+    fails(pair, capsys, "'xt-pair' is not a plain cell name")
+
+
+def test_openrcx_is_optional_but_sta_names_it(pair, capsys):
+    (pair / "xtpair.openrcx.spef").unlink()
+    block = kit.read_block(pair)
+    assert block.openrcx is None
+    fails(pair, capsys, f"{pair / 'xtpair.openrcx.spef'}: no such file, so there is no default SPEF; give --spef")
+
+
+def test_reduce_of_another_block_wants_tau_or_its_own_fit(pair, tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "build_folder", lambda folder, top: tmp_path / "build")
+    kit.use_block(pair)
+    with pytest.raises(fit.FitError, match=rf"{re.escape(str(kit.BUILD / 'reduction.toml'))}: no threshold "
+                                           rf"fitted for xtpair; give --tau PS, or run isocross --block "):
+        cli.fitted_file(CORNER)
+    kit.use_block()
+    assert cli.fitted_file(CORNER) == fit.FITTED
+
+
+def test_fit_of_another_block_is_in_its_build_folder(pair, tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "build_folder", lambda folder, top: tmp_path / "build")
+    kit.use_block(pair)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "reduction.toml").write_text("")
+    assert cli.fitted_file(CORNER) == tmp_path / "build" / "reduction.toml"
+
+
+# sample victims
+
+def toy_network(order, unrouted=()):
+    """One net per (instance, pin), each a driver pin and a sink pin joined by a resistor unless unrouted."""
+    names, node_net, nets, res = [], [], [], []
+    pins = {}
+    for instance, pin in order:
+        net = len(nets)
+        nets.append(f"n_{instance}_{pin}")
+        pins[len(names)] = Pin(f"drv_{instance}_{pin}", "Y", "O")
+        names.append(f"drv_{instance}_{pin}:Y")
+        pins[len(names)] = Pin(instance, pin, "I")
+        names.append(f"{instance}:{pin}")
+        node_net += [net, net]
+        if (instance, pin) not in unrouted:
+            res.append((len(names) - 2, len(names) - 1))
+    res_a = np.array([a for a, _ in res], dtype=np.int64)
+    res_b = np.array([b for _, b in res], dtype=np.int64)
+    empty = np.zeros(0, dtype=np.int64)
+    return RCNetwork(names, np.array(node_net, dtype=np.int64), nets, np.full(len(names), 1e-15), res_a, res_b,
+                     np.full(len(res), 10.0), empty, empty.copy(), np.zeros(0), pins)
+
+
+TOY_CELLS = {"a": DFXTP, "b": DFXTP, "c": DLXTP}
+TOY_CELLS.update({f"drv_{i}_{p}": "sky130_fd_sc_hd__inv_2" for i in "abc" for p in ("CLK", "D", "GATE")})
+
+
+@pytest.mark.parametrize("order", [[("a", "CLK"), ("a", "D"), ("b", "CLK"), ("b", "D")],
+                                   [("b", "D"), ("b", "CLK"), ("a", "D"), ("a", "CLK")]])
+def test_first_sink_in_name_order(tmp_path, order):
+    sample = victims.first_sinks(toy_network(order), TOY_CELLS, tmp_path / "x.v")
+    assert [(cell, pin, sink.instance) for _, cell, pin, sink in sample] == [(DFXTP, "CLK", "a"), (DFXTP, "D", "a")]
+
+
+def test_first_sink_skips_an_unrouted_pin(tmp_path):
+    network = toy_network([("a", "CLK"), ("b", "CLK"), ("a", "D")], unrouted=[("a", "CLK")])
+    sample = victims.first_sinks(network, TOY_CELLS, tmp_path / "x.v")
+    assert [(pin, sink.instance, net) for net, _, pin, sink in sample] == [("CLK", "b", "n_b_CLK"), ("D", "a", "n_a_D")]
+
+
+def test_first_sink_follows_the_pin_kind_order(tmp_path):
+    network = toy_network([("c", "D"), ("c", "GATE"), ("b", "D")])
+    sample = victims.first_sinks(network, TOY_CELLS, tmp_path / "x.v")
+    assert [(cell, pin) for _, cell, pin, _ in sample] == [(DFXTP, "D"), (DLXTP, "GATE"), (DLXTP, "D")]
+
+
+def test_block_without_a_receiver_cell(tmp_path):
+    cells = {name: "sky130_fd_sc_hd__inv_2" for name in TOY_CELLS}
+    with pytest.raises(victims.VictimError, match=rf"{re.escape(str(tmp_path / 'x.v'))}: none of the receiver "
+                                                  rf"cells \(dfrtp_4, dfxtp_1, dlclkp_2, dlxtp_1, edfxtp_1, "
+                                                  rf"sdfxtp_1\) is in the block"):
+        victims.first_sinks(toy_network([("a", "CLK")]), cells, tmp_path / "x.v")
+
+
+def test_receivers_with_no_routed_pin(tmp_path):
+    network = toy_network([("a", "CLK")], unrouted=[("a", "CLK")])
+    with pytest.raises(victims.VictimError, match="no pin of a receiver cell is on a routed net"):
+        victims.first_sinks(network, TOY_CELLS, tmp_path / "x.v")
+
+
+def test_pin_of_an_instance_not_in_the_netlist(tmp_path):
+    cells = {name: cell for name, cell in TOY_CELLS.items() if name != "b"}
+    with pytest.raises(victims.VictimError, match=r"x\.v: no instance b, which the network's pin b:CLK names"):
+        victims.first_sinks(toy_network([("b", "CLK")]), cells, tmp_path / "x.v")
+
+
+def test_sample_of_the_second_block():
+    kit.use_block(PAIR)
+    sample = victims.sample_victims(read_spef(PAIR / "xtpair.openrcx.spef"))
+    assert [(net, cell, pin, sink.instance) for net, cell, pin, sink in sample] == [
+        ("v[0]", DFXTP, "CLK", "rx[0].dfxtp"), ("v[1]", DFXTP, "D", "rx[0].dfxtp"),
+        ("v[4]", DLXTP, "GATE", "latch"), ("v[5]", DLXTP, "D", "latch")]
+
+
+def test_sample_of_the_committed_block_is_rx0():
+    sample = victims.sample_victims(read_spef(kit.COMMITTED_BLOCK / "xtblock.openrcx.spef"))
+    assert len(sample) == len(victims.PIN_KINDS)
+    assert {sink.instance.split(".")[0] for *_, sink in sample} == {"rx[0]"}
+
+
+# the second block end to end
+
+def committed_build_holds_only_xtblock():
+    # judged by content, since the committed block may be extracted again while this test runs
+    for corner in kit.CORNERS:
+        folder = kit.ROOT / "build" / corner
+        assert not list(folder.glob("magic/xtpair*"))
+        for name in ("full.spef", "block.spef"):
+            if (folder / name).is_file():
+                assert (folder / name).read_text()[:200].splitlines()[1] == '*DESIGN "xtblock"'
+        if (folder / "network.npz").is_file():
+            names = load_network(folder / "network.npz").node_names
+            assert "rx[0].dfxtp:CLK" in names and "latch:GATE" not in names
+        for path in folder.glob("sta/*"):
+            assert "xtpair" not in path.read_text()
+
+
+@pytest.mark.slow
+def test_second_block_extract_reduce_and_sta(capsys):
+    build = kit.ROOT / "build" / "blocks" / "xtpair" / CORNER
+    for name in ("network.npz", "full.spef", "block.spef"):
+        (build / name).unlink(missing_ok=True)
+
+    assert cli.main(["--block", str(PAIR), "extract", "--corner", CORNER]) == 0
+    extracted = capsys.readouterr().out
+    assert "block xtpair from tests/cases/xtpair, built in build/blocks/xtpair" in extracted
+    assert re.search(r"v\[0\] +rx\[0\]\.dfxtp:CLK", extracted)
+    assert "median total over OpenRCX" in extracted
+    assert f"OpenSTA read build/blocks/xtpair/{CORNER}/full.spef at {CORNER} with no warning" in extracted
+
+    assert cli.main(["--block", str(PAIR), "reduce", "--corner", CORNER, "--tau", "1"]) == 0
+    assert cli.main(["--block", str(PAIR), "sta", "--corner", CORNER, "--spef", str(build / "block.spef")]) == 0
+    out = capsys.readouterr().out
+    assert f"OpenSTA read build/blocks/xtpair/{CORNER}/block.spef at {CORNER} with no warning" in out
+    assert out.count("with no warning; every routed net is annotated") == 2
+    assert read_spef(build / "block.spef").net_names == read_spef(build / "full.spef").net_names
+    assert (build / "network.npz").is_file()
+
+    committed_build_holds_only_xtblock()
+
+
+@pytest.mark.slow
+def test_extract_says_when_openrcx_is_absent(pair, tmp_path, monkeypatch, capsys):
+    (pair / "xtpair.openrcx.spef").unlink()
+    monkeypatch.setattr(kit, "build_folder", lambda folder, top: tmp_path / "build")
+    assert cli.main(["--block", str(pair), "extract", "--corner", CORNER]) == 0
+    out = capsys.readouterr().out
+    assert "no OpenRCX SPEF in the block folder (xtpair.openrcx.spef is absent), so the comparison with OpenRCX " \
+           "is not made" in out
+    assert "median total over OpenRCX" not in out
+    assert (tmp_path / "build" / CORNER / "full.spef").is_file()

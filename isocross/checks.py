@@ -6,7 +6,7 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import dijkstra
 
-from .rc import RCNetwork
+from .rc import Pin, RCNetwork
 
 
 @dataclass
@@ -53,9 +53,12 @@ def against_openrcx(ours: RCNetwork, openrcx: RCNetwork, victims: list[tuple[str
     return out
 
 
-def median(values: list[float]) -> float:
-    if not values:
+def median(values) -> float:
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0:
         raise ValueError("median of no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("median of a value that is not finite")
     return float(np.median(values))
 
 
@@ -110,3 +113,51 @@ def half_misses(ours: RCNetwork, openrcx: RCNetwork, nets: list[str], corner: st
             rows[f"miss:coupling-halves:{net}"] = (f"driver-half coupling share {share:.3f} against OpenRCX's "
                                                    f"{theirs:.3f} at {corner} (bound {bound:g})")
     return rows
+
+
+def driver_sink_resistance(network: RCNetwork, net: str, sink: Pin) -> float:
+    """Resistance in ohm of the resistor path from a net's driver to one of its pins; the resistors of a net
+    must form a tree, so the path is unique."""
+    index = network.net_index(net)
+    label = f"{sink.instance}:{sink.pin}" if sink.instance else sink.pin
+    found = [n for n, p in network.net_pins(index).items() if (p.instance, p.pin) == (sink.instance, sink.pin)]
+    if not found:
+        raise ValueError(f"net {net} has no pin {label}")
+    if len(found) > 1:
+        raise ValueError(f"net {net} has pin {label} on {len(found)} nodes")
+    target = found[0]
+    driver = network.driver_node(index)
+
+    # adjacency, refusing a loop as soon as a resistor closes one
+    inside = network.node_net[network.res_a] == index
+    union: dict[int, int] = {}
+
+    def root(n: int) -> int:
+        while union.get(n, n) != n:
+            n = union[n]
+        return n
+
+    links: dict[int, list[tuple[int, float]]] = {}
+    for a, b, ohm in zip(network.res_a[inside].tolist(), network.res_b[inside].tolist(),
+                         network.res_ohm[inside].tolist()):
+        ra, rb = root(a), root(b)
+        if ra == rb:
+            raise ValueError(f"net {net}: its resistors hold a loop through {network.node_names[a]} and "
+                             f"{network.node_names[b]}")
+        union[rb] = ra
+        links.setdefault(a, []).append((b, ohm))
+        links.setdefault(b, []).append((a, ohm))
+
+    distance = {driver: 0.0}
+    stack = [driver]
+    while stack:
+        here = stack.pop()
+        for there, ohm in links.get(here, []):
+            if there not in distance:
+                distance[there] = distance[here] + ohm
+                stack.append(there)
+    cut_off = [int(n) for n in network.nodes_of(index) if int(n) not in distance]
+    if cut_off:
+        raise ValueError(f"net {net} is not connected: node {network.node_names[cut_off[0]]} has no resistor path "
+                         f"to the driver {network.node_names[driver]}")
+    return distance[target]

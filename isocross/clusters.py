@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -19,6 +19,7 @@ class Cluster:
     coupling: dict[str, float]
     victim_total: float
     grounded_share: float
+    side_nets: dict[str, str] = field(default_factory=dict)
 
 
 def aggressors_of(network: RCNetwork, victim: str, min_share: float = MIN_COUPLING_SHARE):
@@ -72,10 +73,38 @@ def subnetwork(network: RCNetwork, nets: list[str]) -> RCNetwork:
     return sub
 
 
+def side_nets_of(network: RCNetwork, sink: Pin) -> dict[str, str]:
+    """Net of every other input pin of the receiving sink, by pin name."""
+    nets = {}
+    for node, pin in network.pins.items():
+        if pin.instance == sink.instance and pin.pin != sink.pin and pin.direction == "I":
+            nets[pin.pin] = network.net_names[int(network.node_net[node])]
+    return nets
+
+
 def make_cluster(network: RCNetwork, victim: str, sink: Pin, min_share: float = MIN_COUPLING_SHARE) -> Cluster:
     aggressors, coupling, total, grounded = aggressors_of(network, victim, min_share)
     index = network.net_index(victim)
     if not any(p.instance == sink.instance and p.pin == sink.pin for p in network.net_pins(index).values()):
         raise ValueError(f"victim {victim} has no sink pin {sink.instance}:{sink.pin}")
+    side = side_nets_of(network, sink)
+    looped = sorted(port for port, net in side.items() if net == victim)
+    if looped:
+        raise ValueError(f"victim {victim} also reaches pin {looped[0]} of its sink {sink.instance}")
     sub = subnetwork(network, [victim] + aggressors)
-    return Cluster(victim, sink, sub, aggressors, coupling, total, grounded)
+    return Cluster(victim, sink, sub, aggressors, coupling, total, grounded, side)
+
+
+def split_side_inputs(cluster: Cluster, levels: dict[str, int]) -> tuple[dict[str, int], dict[str, str]]:
+    """Side inputs of the receiving sink: those to tie, with their level, and those whose net is an aggressor.
+
+    A side input whose net couples to the victim by the aggressor share or more switches with its own driver,
+    so a net is never both tied and an aggressor."""
+    ties, joined = {}, {}
+    for port, level in levels.items():
+        net = cluster.side_nets.get(port)
+        if net is not None and net in cluster.coupling:
+            joined[port] = net
+        else:
+            ties[port] = level
+    return ties, joined

@@ -6,7 +6,7 @@ from pathlib import Path
 from string import Template
 
 from .cells import SIDE_INPUTS, SUPPLY_LEVELS, driver_of, subckt_ports
-from .clusters import DRAWN_AGGRESSORS, Cluster
+from .clusters import DRAWN_AGGRESSORS, Cluster, split_side_inputs
 from .liberty import Thresholds, kit_liberty, read_thresholds
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
@@ -35,8 +35,9 @@ class Probes:
     follower_out: list[str] = field(default_factory=list)
 
     def vectors(self) -> list[str]:
-        return [self.victim_in, self.victim_out, self.victim_sink, *self.aggressor_in, *self.aggressor_out,
-                *self.follower_in, *self.follower_out]
+        # a port-driven net has its source on the net itself, so a node can be named twice
+        return list(dict.fromkeys([self.victim_in, self.victim_out, self.victim_sink, *self.aggressor_in,
+                                   *self.aggressor_out, *self.follower_in, *self.follower_out]))
 
 
 def victim_params() -> list[str]:
@@ -86,6 +87,19 @@ def pin_loads_of(measured: dict[tuple[str, str, str], float]) -> dict[tuple[str,
             raise ValueError(f"no {missing[0]} pin capacitance for {cell} pin {pin}")
         loads[(cell, pin)] = 0.5 * (values["rise"] + values["fall"])
     return loads
+
+
+def instance_line(netlist: Path, name: str, cell: str, connections: dict[str, str]) -> str:
+    """A cell instance: given nodes, supplies on their rails, and every other port on a node of its own."""
+    nodes = []
+    for port in subckt_ports(netlist, cell):
+        if port in connections:
+            nodes.append(connections[port])
+        elif port in SUPPLY_LEVELS:
+            nodes.append("vpwr" if SUPPLY_LEVELS[port] == "vdd" else "0")
+        else:
+            nodes.append(f"{name}_{port}".lower())
+    return f"X{name} {' '.join(nodes)} {cell}"
 
 
 def _pwl(node: str, t1: str, t2: str, ramp1: str, ramp2: str, l0: str, l1: str, name: str) -> str:
@@ -139,16 +153,7 @@ class ClusterDeck:
         return self.cells[instance]
 
     def _instance(self, name: str, cell: str, connections: dict[str, str]) -> str:
-        ports = subckt_ports(self.netlist, cell)
-        nodes = []
-        for port in ports:
-            if port in connections:
-                nodes.append(connections[port])
-            elif port in SUPPLY_LEVELS:
-                nodes.append("vpwr" if SUPPLY_LEVELS[port] == "vdd" else "0")
-            else:
-                nodes.append(f"{name}_{port}".lower())
-        return f"X{name} {' '.join(nodes)} {cell}"
+        return instance_line(self.netlist, name, cell, connections)
 
     def _driver(self, net: int, tag: str, params: list[str], ramps: list[str],
                 inverted: bool = False) -> tuple[str, str]:
@@ -196,10 +201,15 @@ class ClusterDeck:
         key = (sink_cell, cluster.sink.pin)
         if key not in SIDE_INPUTS:
             raise KeyError(f"no side-input levels for {sink_cell} pin {cluster.sink.pin}")
-        # a side input that sits on a cluster net stays tied here and loads that net as a pin below
         connections = {cluster.sink.pin: self.node[sink_node]}
-        for port, level in SIDE_INPUTS[key].items():
+        self.ties, self.joined = split_side_inputs(cluster, SIDE_INPUTS[key])
+        for port, level in self.ties.items():
             connections[port] = "vpwr" if level else "0"
+        joined_nodes = set()
+        for port, net in self.joined.items():
+            node = self._sink_pin_node(port, net)
+            connections[port] = self.node[node]
+            joined_nodes.add(node)
 
         # sink outputs on cluster nets
         for n, p in network.pins.items():
@@ -231,10 +241,15 @@ class ClusterDeck:
             follow_in.append(f_in)
             follow_out.append(f_out)
 
+        switching = {cluster.victim, *self.drawn, *self.followers}
+        tied = sorted(set(self.tied_nets()) & switching)
+        if tied:
+            raise ValueError(f"victim {cluster.victim}: net {tied[0]} is tied at the sink and switches")
+
         # loads of every other pin
         drivers = {network.driver_node(net) for net in range(len(network.net_names))}
         for n, p in network.pins.items():
-            if n == sink_node or n in drivers:
+            if n == sink_node or n in drivers or n in joined_nodes:
                 continue
             if p.instance == "":
                 self.instances.append(f"Cport{n} {self.node[n]} 0 {PORT_LOAD:.6g}")
@@ -245,6 +260,19 @@ class ClusterDeck:
             self.instances.append(f"Cpin{n} {self.node[n]} 0 {self.pin_loads[(cell, p.pin)]:.6g}")
 
         return Probes(victim_in, victim_out, self.node[sink_node], probes_in, probes_out, follow_in, follow_out)
+
+    def _sink_pin_node(self, port: str, net: str) -> int:
+        network = self.cluster.network
+        sink = self.cluster.sink
+        found = [n for n, p in network.net_pins(network.net_index(net)).items()
+                 if p.instance == sink.instance and p.pin == port]
+        if len(found) != 1:
+            raise ValueError(f"aggressor {net} has {len(found)} nodes on sink pin {sink.instance}:{port}")
+        return found[0]
+
+    def tied_nets(self) -> dict[str, str]:
+        """Tied side inputs of the receiving sink that sit on routed nets, as net to pin."""
+        return {self.cluster.side_nets[port]: port for port in self.ties if port in self.cluster.side_nets}
 
     def parameter_names(self) -> list[str]:
         """Values that every trial gives."""

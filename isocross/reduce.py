@@ -9,12 +9,14 @@ import numpy as np
 from .rc import RCNetwork
 
 
-def reduce_network(network: RCNetwork, tau_threshold: float) -> RCNetwork:
+def reduce_network(network: RCNetwork, tau_threshold: float, keep_nets=()) -> RCNetwork:
+    """Eliminate nodes whose time constant is below the threshold; nets in keep_nets stay whole."""
     network.validate()
     if not tau_threshold >= 0.0:
         raise ValueError(f"tau threshold {tau_threshold} is not a non-negative number")
     count = len(network.node_names)
     pins = network.pins
+    whole = np.isin(network.node_net, [network.net_index(name) for name in keep_nets])
 
     # adjacency with parallel resistors merged
     conductance: list[dict[int, float]] = [{} for _ in range(count)]
@@ -41,7 +43,7 @@ def reduce_network(network: RCNetwork, tau_threshold: float) -> RCNetwork:
     # turns a star into a triangle of resistors, and OpenSTA walks a net's resistors as a tree and
     # silently ignores the resistor that closes a loop, so its net delays would be wrong.
     def eligible(node: int) -> bool:
-        return node not in pins and 1 <= len(conductance[node]) <= 2
+        return node not in pins and not whole[node] and 1 <= len(conductance[node]) <= 2
 
     def time_constant(node: int) -> float:
         return (ground[node] + sum(coupling[node].values())) / sum(conductance[node].values())

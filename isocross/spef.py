@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import os
 import re
 from collections.abc import Mapping
 from pathlib import Path
@@ -223,8 +224,12 @@ def write_spef(network: RCNetwork, path: str | Path, design: str,
             lines.append(f"{k} {names[res_a[element]]} {names[res_b[element]]} {_number(res_ohm[element])}")
         lines.append("*END")
 
-    with open(path, "w", encoding="utf-8", newline="\n") as handle:
+    # a reader of the old file never sees half of the new one
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    with open(partial, "w", encoding="utf-8", newline="\n") as handle:
         handle.write("\n".join(lines) + "\n")
+    os.replace(partial, path)
 
 
 def _split_node(token: str, delimiter: str) -> tuple[str | None, str]:

@@ -1,3 +1,4 @@
+import math
 import numpy as np
 import pytest
 
@@ -62,9 +63,13 @@ def test_comparison_without_openrcx_coupling_fails():
 
 
 def test_median_of_nothing_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="median of no values"):
         checks.median([])
+    with pytest.raises(ValueError, match="not finite"):
+        checks.median([1.0, math.nan])
     assert checks.median([3.0, 1.0, 2.0]) == 2.0
+    assert checks.median([4.0, 1.0, 3.0, 2.0]) == 2.5
+    assert checks.median(value for value in (7.0,)) == 7.0
 
 
 def test_half_misses_just_past_the_bound():

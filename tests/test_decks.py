@@ -268,29 +268,24 @@ def block_v0(tmp_path_factory, extracted_cells):
 
 
 @pytest.mark.slow
-def test_block_v0_side_input_tied_and_loaded(block_v0):
+def test_block_v0_side_input_joins_its_aggressor(block_v0):
     deck = block_v0["deck"]
     network = deck.cluster.network
     text = block_v0["text"]
     assert deck.drawn[0] == "v[1]"
 
-    # the D pin of the receiving flop is tied to its side-input level, not to the aggressor node
+    # the D pin of the receiving flop sits on the strongest aggressor, so it joins that net's node
     d_node = next(n for n, pin in network.pins.items()
                   if pin.instance == "rx[0].dfxtp" and pin.pin == "D")
     assert network.net_names[network.node_net[d_node]] == "v[1]"
     sink_line = re.search(r"^Xsink (.*) (\S+)$", text, re.M)
     assert sink_line and sink_line[2] == FLOP
     ports = dict(zip(PORTS[FLOP].split(), sink_line[1].split()))
-    assert ports["D"] == ("vpwr" if SIDE_INPUTS[(FLOP, "CLK")]["D"] else "0")
-    assert deck.node[d_node] not in sink_line[1].split()
+    assert ports["D"] == deck.node[d_node]
+    assert deck.joined == {"D": "v[1]"} and deck.ties == {}
 
-    # and the aggressor node carries the measured pin capacitance of D
-    caps = [float(c) for c in re.findall(rf"^Cpin\w* {deck.node[d_node]} 0 (\S+)$", text, re.M)]
-    measured = block_v0["measured"]
-    rise, fall = measured[(FLOP, "D", "rise")], measured[(FLOP, "D", "fall")]
-    print(f"dfxtp_1 D pin capacitance rise {rise * 1e15:.4f} fF fall {fall * 1e15:.4f} fF, node {caps}")
-    assert caps == [pytest.approx(block_v0["pin_loads"][(FLOP, "D")], rel=1e-5, abs=0)]
-    assert min(rise, fall) <= caps[0] <= max(rise, fall)
+    # and that node carries no pin capacitance, since the flop's own D is simulated there
+    assert not re.findall(rf"^Cpin\w* {deck.node[d_node]} 0 ", text, re.M)
 
     # the victim edge reaches the sink, rising then falling, quiet and with every aggressor against it
     for name, plot in block_v0["plots"].items():

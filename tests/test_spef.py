@@ -136,6 +136,14 @@ def test_write_is_reproducible(tmp_path):
     assert first == second
 
 
+def test_write_replaces_the_old_file_whole(tmp_path):
+    path = tmp_path / "block.spef"
+    path.write_text("an older file\n")
+    write(coupled_nets(), path)
+    assert path.read_text().startswith('*SPEF "IEEE 1481-1998"')
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["block.spef"]
+
+
 def test_every_res_section_is_a_tree(tmp_path):
     back = read_spef(write(coupled_nets(), tmp_path / "block.spef"))
     assert all(res_is_tree(back, net) for net in range(len(back.net_names)))

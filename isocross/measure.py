@@ -1,0 +1,278 @@
+from __future__ import annotations
+
+import csv
+import os
+from collections.abc import Callable
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import analyses, kit
+from .analyses import Alignment, Batch, Frame, TrialFigures
+from .cells import instance_cells
+from .clusters import Cluster, make_cluster
+from .decks import ClusterDeck, pin_loads_of
+from .pins import measure_pin_caps
+from .rc import Pin, RCNetwork, load_network
+from .spef import read_spef
+from .victims import sample_victims
+
+MONTE_CARLO_CORNERS = ("tt_025C_1v80",)
+
+
+class MeasureSetupError(RuntimeError):
+    pass
+
+
+def cores() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+@dataclass(frozen=True)
+class Setting:
+    """Where a measurement runs: corner, model header, cell netlists, folder and pool size."""
+
+    corner: str
+    vdd: float
+    header: Path
+    netlist: Path | None
+    workdir: Path
+    workers: int
+
+    @classmethod
+    def from_signoff(cls) -> "Setting":
+        needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise MeasureSetupError(f"{missing[0]} is not set; a bench runs under signoff")
+        corner = os.environ["SIGNOFF_CORNER"]
+        _, vdd, _ = kit.corner(corner)
+        try:
+            given = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise MeasureSetupError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
+        if not abs(given - vdd) <= 1e-6:
+            raise MeasureSetupError(f"SIGNOFF_VDD is {given:g} V, the kit's corner {corner} is {vdd:g} V")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        if not header.is_file():
+            raise MeasureSetupError(f"SIGNOFF_HEADER {header} is not a file")
+
+        # nproc reads 1 inside a bench, and signoff runs every corner of a bench at once
+        workers = max(1, cores() // len(kit.CORNERS))
+        return cls(corner, vdd, header, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                   workers)
+
+    @classmethod
+    def local(cls, corner: str, workdir: Path) -> "Setting":
+        process, vdd, temp = kit.corner(corner)
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        header.write_text(kit.corner_header(process, temp))
+        return cls(corner, vdd, header, None, workdir, cores())
+
+    def cell_netlist(self, cells) -> Path:
+        # inside a bench kit.cell_netlist takes $SIGNOFF_NETLIST and checks that it holds the cells
+        return kit.cell_netlist(cells, self.workdir / "cells.spice")
+
+
+@dataclass
+class Victim:
+    net: str
+    cell: str
+    pin: str
+    sink: Pin
+    reduced: Cluster
+    full: Cluster
+
+    @property
+    def label(self) -> str:
+        return f"{self.net} {self.cell.removeprefix(kit.LIBRARY + '__')}:{self.pin}"
+
+    @property
+    def tag(self) -> str:
+        return self.net.replace("[", "_").replace("]", "")
+
+    def nodes(self) -> tuple[int, int]:
+        def count(cluster):
+            return int((cluster.network.node_net == cluster.network.net_index(self.net)).sum())
+        return count(self.full), count(self.reduced)
+
+
+@dataclass
+class Models:
+    """Decks and frames of the victims, with the pool that runs them."""
+
+    setting: Setting
+    victims: list[Victim]
+    cells: dict[str, str]
+    netlist: Path
+    reduced: dict[str, ClusterDeck] = field(default_factory=dict)
+    full: dict[str, ClusterDeck] = field(default_factory=dict)
+    frames: dict[str, Frame] = field(default_factory=dict)
+
+
+def block_networks(corner: str) -> tuple[RCNetwork, RCNetwork]:
+    """The full extracted network, and the reduced one as read back from the block's SPEF."""
+    folder = kit.BUILD / corner
+    full_path, spef = folder / "network.npz", folder / "block.spef"
+    for path, command in ((full_path, "isocross extract"), (spef, "isocross reduce")):
+        if not path.is_file():
+            raise MeasureSetupError(f"{path} is missing; run {command} --corner {corner}")
+    return load_network(full_path), read_spef(spef)
+
+
+def victims_of(cells: tuple[str, ...], full: RCNetwork, reduced: RCNetwork) -> list[Victim]:
+    found = []
+    for net, cell, pin, sink in sample_victims(full):
+        if cell in cells:
+            found.append(Victim(net, cell, pin, sink, make_cluster(reduced, net, sink), make_cluster(full, net, sink)))
+    if not found:
+        raise MeasureSetupError(f"no sample victim on {', '.join(cells)}")
+    return found
+
+
+def clusters_cells(clusters: list[Cluster], cells: dict[str, str]) -> list[str]:
+    used = set()
+    for cluster in clusters:
+        for pin in cluster.network.pins.values():
+            if pin.instance:
+                if pin.instance not in cells:
+                    raise MeasureSetupError(f"instance {pin.instance} is not in the block netlist")
+                used.add(cells[pin.instance])
+    return sorted(used)
+
+
+def run_pool(jobs: list[tuple[str, Callable]], workers: int, progress=None) -> dict:
+    """Run named jobs in a pool of threads, each waiting on one ngspice process."""
+    names = [name for name, _ in jobs]
+    repeated = sorted({str(name) for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureSetupError(f"job {repeated[0]} is given twice")
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs}
+        try:
+            for done, (name, future) in enumerate(futures.items(), 1):
+                results[name] = future.result()
+                if progress:
+                    progress(done, len(futures), name)
+        except BaseException:
+            # batches not started yet are dropped, so a failure ends the run soon
+            for future in futures.values():
+                future.cancel()
+            raise
+    return results
+
+
+def prepare(setting: Setting, victims: list[Victim]) -> Models:
+    cells = instance_cells(kit.BLOCK / f"{kit.TOP}.v")
+    clusters = [v.full for v in victims] + [v.reduced for v in victims]
+    netlist = setting.cell_netlist(clusters_cells(clusters, cells))
+
+    # every instance input pin of the clusters, since all but the receiving one are loads
+    loads = sorted({(cells[pin.instance], pin.pin) for cluster in clusters for pin in cluster.network.pins.values()
+                    if pin.instance and pin.direction == "I"})
+    pin_loads = pin_loads_of(measure_pin_caps(loads, setting.header, netlist, setting.vdd,
+                                              setting.workdir / "pins"))
+    models = Models(setting, victims, cells, netlist)
+    for victim in victims:
+        for model, cluster, decks in (("reduced", victim.reduced, models.reduced), ("full", victim.full, models.full)):
+            decks[victim.net] = ClusterDeck(cluster, cells, netlist, setting.header, setting.vdd, setting.corner,
+                                            model, pin_loads)
+    return models
+
+
+def calibrate(models: Models, model: str = "reduced", progress=None) -> None:
+    """Frames from the quiet runs of each victim's reduced model (full model in the fit)."""
+    decks = models.reduced if model == "reduced" else models.full
+    jobs = [(victim.net, lambda victim=victim: analyses.calibrate(
+        decks[victim.net], models.setting.workdir / victim.tag / "calibrate")) for victim in models.victims]
+    calibrations = run_pool(jobs, models.setting.workers, progress)
+    for victim in models.victims:
+        models.frames[victim.net] = analyses.lay_out(calibrations[victim.net], decks[victim.net].thresholds)
+
+
+def emit(name: str, value: float) -> None:
+    """A figure as signoff reads it from a bench."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_figures(batch: Batch, path: Path) -> None:
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["trial", "family", "edge", "delay_ps", "pushout_ps"])
+        for edge in analyses.EDGES:
+            writer.writerow(["quiet", "", edge, f"{batch.quiet.delay_last[edge] * 1e12:.4f}", ""])
+        for trial in batch.trials:
+            for edge in analyses.EDGES:
+                writer.writerow([trial.name, trial.family, edge, f"{trial.delay[edge] * 1e12:.4f}",
+                                 f"{trial.pushout[edge] * 1e12:.4f}"])
+
+
+def batch_job(deck: ClusterDeck, frame: Frame, plan: list[tuple[str, Alignment]], folder: Path):
+    def job() -> Batch:
+        batch = analyses.run_trials(deck, frame, plan, folder)
+        write_figures(batch, folder / "figures.csv")
+        return batch
+    return job
+
+
+@dataclass
+class VictimResult:
+    victim: Victim
+    quiet_reduced: analyses.Quiet
+    quiet_full: analyses.Quiet
+    monte_carlo: dict[str, list[TrialFigures]]
+    unseen_reduced: dict[str, list[TrialFigures]]
+    unseen_full: dict[str, list[TrialFigures]]
+
+
+def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[VictimResult]:
+    """Monte Carlo on the reduced model, and reduced against full on unseen alignments."""
+    corner = models.setting.corner
+    jobs, layout = [], {}
+    count = analyses.UNSEEN_TRIALS
+    for victim in models.victims:
+        reduced, full = models.reduced[victim.net], models.full[victim.net]
+        frame = models.frames[victim.net]
+        folder = models.setting.workdir / victim.tag
+        drawn = len(reduced.drawn)
+        if len(full.drawn) != drawn:
+            raise MeasureSetupError(f"{victim.label}: the reduced model draws {drawn} aggressors, the full "
+                                    f"{len(full.drawn)}")
+        if monte_carlo:
+            # the first eight Monte Carlo trials of each family are the unseen ones
+            draws = {family: analyses.draw_alignments(analyses.monte_carlo_trials(), drawn,
+                                                      (victim.net, victim.pin, family, corner), analyses.MONTE_CARLO)
+                     for family in analyses.FAMILIES}
+            unseen = [(family, alignment) for family in analyses.FAMILIES for alignment in draws[family][:count]]
+            jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
+            for family in analyses.FAMILIES:
+                plan = [(family, alignment) for alignment in draws[family]]
+                jobs.append((f"{victim.net} {family}", batch_job(reduced, frame, plan, folder / f"reduced_{family}")))
+        else:
+            unseen = [(family, alignment) for family in analyses.FAMILIES
+                      for alignment in analyses.draw_alignments(count, drawn, (victim.net, victim.pin, family, corner),
+                                                                analyses.UNSEEN)]
+            jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
+            jobs.append((f"{victim.net} reduced", batch_job(reduced, frame, unseen, folder / "reduced")))
+        layout[victim.net] = monte_carlo
+
+    batches = run_pool(jobs, models.setting.workers, progress)
+    results = []
+    for victim in models.victims:
+        full = batches[f"{victim.net} full"]
+        unseen_full = {family: full.family(family) for family in analyses.FAMILIES}
+        if layout[victim.net]:
+            reduced = {family: batches[f"{victim.net} {family}"] for family in analyses.FAMILIES}
+            monte = {family: reduced[family].family(family) for family in analyses.FAMILIES}
+            unseen_reduced = {family: monte[family][:count] for family in analyses.FAMILIES}
+            quiet_reduced = reduced[analyses.FAMILIES[0]].quiet
+        else:
+            batch = batches[f"{victim.net} reduced"]
+            monte = {}
+            unseen_reduced = {family: batch.family(family) for family in analyses.FAMILIES}
+            quiet_reduced = batch.quiet
+        results.append(VictimResult(victim, quiet_reduced, full.quiet, monte, unseen_reduced, unseen_full))
+    return results

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of isocross was read three times against the specification. The first round hunted one kind of
-failure each across the whole design: ordinary operation (O), limits, errors and mode changes (L), and budgets
-(B). The second round read the plan and the specification again, and the third read the fixed plan together with
-the work items. Each finding below keeps the failing case that showed it, the fix, and the test or run that holds
-the project to the fix. A finding whose part is not built yet names that part, and the part stands in
-``signoff/pending`` under its ``brief:`` key.
+The plan of isocross was read four times against the specification. The first round hunted one kind of failure
+each across the whole design: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). The
+second round read the plan and the specification again, and the third read the fixed plan together with the work
+items. A fourth reading followed the runs of the first cell's benches and gave findings 23 to 29. Each finding
+below keeps the failing case that showed it, the fix, and the test or run that holds the project to the fix. A
+finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` under its
+``brief:`` key.
 
 Findings
 --------
@@ -29,8 +30,9 @@ Findings
      - Only pins are protected. Eliminating a node moves its ground and coupling capacitance to its neighbours.
      - ``test_reduce.py::test_coupled_chain_loses_nodes`` and
        ``test_extraction.py::test_reduced_block_spef_reads_in_opensta``. ``isocross reduce`` prints the node
-       count before and after for every sample victim. The per-net counts of the report are not built yet
-       (``brief:report:table``).
+       count before and after for every sample victim, and the xt_dfxtp_1 bench prints both models' counts
+       for its victims (20 to 2 for ``v[0]``, 25 to 2 for ``v[1]`` at every corner). The per-net counts of the
+       report are not built yet (``brief:report:table``).
    * - 2
      - CI time was 2 to 5 times the 60-minute budget (O, B)
      - 0.97 to 2.1 s a reduced trial and 1.45 to 3.9 s a full one at a 1 ps step gave 69 to 158 minutes on
@@ -38,8 +40,11 @@ Findings
      - serious
      - 10 ps step for delays and 2 ps for glitches, only the receiving sink at transistor level, both edges of a
        family in one transient, Monte Carlo at ss and ff only for path victims, sweep at tt, and a benchmark.
-     - Not built yet: the benchmark and its 2-core estimate (``brief:benchmark``). CI as it stands takes
-       58 s on two cores of this machine.
+     - Delay batches run at a 10 ps step with both edges in one transient, and only the receiving sink at
+       transistor level (``decks.py``, ``analyses.py``). ``bench/benchmark.py`` runs after signoff in
+       ``make check`` and prints the 2-core estimate: 15.4 minutes in the clean-clone CI run on two cores at
+       the commit "Each longer calibration frame keeps its own folder" (2026-12-22), which itself took
+       13 min 42 s.
    * - 3
      - The top-k rank was taken against grid points, not the sampled population (O, B)
      - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,
@@ -63,16 +68,17 @@ Findings
        the written SPEF, and the fault had no build step.
      - serious
      - The figure is taken from the SPEF as read back, and every fault has a build that remakes the SPEF.
-     - Not built yet: the sense bench and the coupling fault (``brief:fault:coupling-1000``).
+     - The fault ``coupling_1000`` in ``signoff/isocross.toml``, whose build runs ``isocross reduce`` on the
+       patched writer. The bench ``sense_rc`` reads ``coupling_vs_openrcx`` from ``block.spef`` as read back, and
+       the fault turns it from 1.083 into 1082.8, which fails ``sense_coupling``.
    * - 6
      - Accuracy rows could stand on the pending list and leave CI green (L)
      - A bench not built stood on the list, signoff printed SIGNOFF OPEN and CI passed.
      - serious
      - Rows enter the specification with their bench, parts not built are listed under ``brief:``, and a CI
        test fails on any accuracy row on the list.
-     - ``test_pending.py::test_committed_list_holds_no_accuracy_row`` with its planted rows. Until the
-       xt_dfxtp_1 bench exists, CI prints signoff's verdict without stopping on it
-       (``brief:ci-signoff-verdict``).
+     - ``test_pending.py::test_committed_list_holds_no_accuracy_row`` with its planted rows, and
+       ``make check``, which fails when ``signoff run`` fails.
    * - 7
      - An aggressor beyond the third was grounded in every run (L)
      - Four aggressors of 1.2 fF on a 300 ohm, 12 fF clock victim gave 69.4 ps of push-out with all switching and
@@ -81,7 +87,8 @@ Findings
      - Every net above 1% coupling is an aggressor. The three strongest are drawn, and the rest switch with the
        strongest in the same direction, in reduced and full runs alike.
      - ``test_decks.py::test_follower_net_switches_with_strongest`` and
-       ``test_follower_levels_follow_its_driver_sense``. The grounded share in the report is not built yet.
+       ``test_follower_levels_follow_its_driver_sense``. The xt_dfxtp_1 bench prints each victim's grounded
+       share (0.47% for ``v[0]`` and 1.56% for ``v[1]`` at tt). The report's table is not built yet.
    * - 8
      - A net in two clusters was written twice into one SPEF (O)
      - OpenSTA took the last of two ``*D_NET`` blocks of one net with no warning.
@@ -96,14 +103,16 @@ Findings
      - minor
      - Stimulus starts at least 200 ps after zero, and the runner fails on any ngspice warning.
      - ``test_ngspice.py::test_non_increasing_pwl_fails`` and ``test_decks.py::test_bad_trial_values`` (a first
-       edge at or before zero is refused). The 200 ps rule belongs to the analyses, not built yet.
+       edge at or before zero is refused). The frame of every victim keeps each ramp, at the slowest slew,
+       after 200 ps (``test_analyses.py`` on ``lay_out`` and ``trial_values``, and
+       ``test_analyses_ngspice.py::test_frame_keeps_every_source_after_lead`` on a simulated calibration).
    * - 10
      - Raw files would fill the disk (B)
      - 6.4 to 27 MB a trial with every vector, 54 to 63 GB a landing.
      - minor
      - Only measured vectors are written, each plot is destroyed, and raw files are deleted once read.
-     - ``test_ngspice.py::test_good_run`` (the raw file is gone after reading). Disk use in the benchmark is not
-       built yet.
+     - ``test_ngspice.py::test_good_run`` (the raw file is gone after reading). The benchmark prints the disk
+       that each bench leaves, 0.35 MB for xt_dfxtp_1 and 0.08 MB for sense at tt.
    * - 11
      - The plan counted fourteen pin kinds where its table holds fifteen (L, B)
      - 2 + 2 + 2 + 2 + 4 + 3 = 15.
@@ -117,9 +126,9 @@ Findings
        as 10 fF falls from 40% to 20% coupling share, and every figure shares the excess.
      - serious
      - Each cell is extracted alone in the same style and its pin node's whole capacitance subtracted at the
-       block's pin node. Total net capacitance is compared with OpenRCX (``sense.total_vs_openrcx``).
-     - ``test_extraction.py::test_subtracted_pin_capacitance_is_the_cell_alone_extraction``. The sense_total
-       row is not built yet (``brief:sense:total``); ``isocross extract`` prints the figure.
+       block's pin node. Total net capacitance is compared with OpenRCX (``sense_rc.total_vs_openrcx``).
+     - ``test_extraction.py::test_subtracted_pin_capacitance_is_the_cell_alone_extraction`` and the
+       ``sense_total`` row (0.75 to 1.4), whose figure is 0.935 at tt over the fifteen sample victims.
    * - 13
      - The path rows pass an SDF whose crosstalk is missing, halved or swapped (second review, case 2)
      - On a 600 ps path with 25 ps of slowdown and of speedup, swapped minimum and maximum give errors of 8.0%
@@ -159,7 +168,10 @@ Findings
      - Validation reuses the first eight Monte Carlo trials at tt, ss and ff run only validation trials, the
        sweep runs only for the family that the topk row judges, and above a 45-minute estimate the sample of
        victims shrinks, never a row's counts.
-     - Not built yet: the benchmark (``brief:benchmark``).
+     - At tt the xt_dfxtp_1 bench runs the first eight Monte Carlo trials of each family again on the full
+       network, and at ss and ff only eight trials of a separate stream on both models
+       (``test_analyses.py`` holds the first eight of 44 draws equal to eight drawn alone). The benchmark's
+       estimate fails ``make check`` at 45 minutes (``test_benchmark.py::test_estimate_at_the_budget``).
    * - 17
      - The sense bands could not catch a factor of two (second review, case 6)
      - A band catches a factor of two at every healthy value only when its top is under twice its bottom.
@@ -167,8 +179,10 @@ Findings
      - serious
      - The locked rows stay, and each sense figure gets a second row held to 0.75 to 1.4, on the figure itself
        or over its recorded, hand-checked healthy value.
-     - Not built yet: the tight rows and the halving and doubling faults (``brief:sense:tight``,
-       ``brief:fault:sense-halve-double``).
+     - The rows ``sense_pushout_tight`` and ``sense_coupling_tight`` in ``signoff/isocross.toml``. The healthy
+       values (1.001 and 1.083) lie between 0.8 and 1.3, so each row holds the figure itself. The faults
+       ``coupling_half``, ``coupling_double``, ``pushout_half`` and ``pushout_double`` move the figures to 0.541,
+       2.166, 0.500 and 2.001, and each fails its row.
    * - 18
      - The CI estimate left out ss and ff, and nothing was left to cut
      - 40 families at three corners came to 46 to 52 minutes on 2 cores before Magic, and the shrink stopped at
@@ -176,7 +190,8 @@ Findings
      - serious
      - The estimate counts every corner, and the sample at ss and ff is one victim per cell, never dropping a
        listed miss.
-     - Not built yet: the benchmark (``brief:benchmark``).
+     - The benchmark counts each bench at every corner of its rows, at the typical corner's measured cost, and
+       each fault at signoff's own run of it (``test_benchmark.py``).
    * - 19
      - Monte Carlo at ss and ff was stated three ways
      - Eight trials reach the top 10% with a probability of 57%, so the SDF maximum at ss would miss the top 10%
@@ -184,7 +199,8 @@ Findings
      - serious
      - Path victims run 44 trials at ss and ff in their delay families, stated once in the budget.
      - ``test_montecarlo.py::test_bound_by_seeded_simulation`` and ``test_bound_exact_cases`` for the bound.
-       Not built yet: the trials row at ss and ff (``brief:corner:ss_100C_1v60``, ``brief:corner:ff_n40C_1v95``).
+       The trials row holds 44 at tt. Not built yet: Monte Carlo of the path victims at ss and ff, which comes
+       with the timed paths (``brief:paths``).
    * - 20
      - The crosstalk ratio rows of a path had no floor
      - A 25 fF D victim with 10% coupling on inv_2 has about 5 ps of slowdown and 3 ps of speedup, and a 2 ps
@@ -197,7 +213,8 @@ Findings
      - Single healthy pairs range from 0.87 to 1.63 on gcd, so about one pair in ten exceeds the locked 1.5.
      - serious
      - The figure is the median over the sample victims (1.18 on gcd).
-     - Not built yet: the sense bench (``isocross:spec:sense_coupling`` in ``signoff/pending``).
+     - The bench ``sense_rc`` prints the median over the fifteen sample victims, 1.083 at tt, with single pairs
+       from 0.865 to 1.327.
    * - 22
      - Pin-to-internal capacitance still counted twice, and internal nodes stopped the mapping
      - dfxtp_1 alone has 0.27 fF from CLK to the supplies and 0.22 fF to internal nodes, and D 0.27 and 0.36 fF.
@@ -207,6 +224,94 @@ Findings
        instance and are not nets.
      - ``test_extraction.py::test_subtracted_pin_capacitance_is_the_cell_alone_extraction`` and
        ``test_network.py``, whose node classification keeps cell-internal nodes apart from nets.
+   * - 23
+     - The kit comparison at ss and ff could not be met by an honest simulation (found by the xt_dfxtp_1 bench)
+     - The bench's kit median was 5.57% at tt_025C_1v80, 11.95% at ss_100C_1v60 and 12.54% at ff_n40C_1v95
+       against a bound of 10%. signoff's own arcs check on the kit's inv_2, buf_2 and nand2_1 tables gave medians
+       of 7.5%, 10.7% and 16.7% against the device models that signoff simulates. A scratch comparison of six
+       driver cells on this machine (216 delays and slews a corner, not in the repository) gave 5.6%, 14.1% and
+       10.4% with the header's continuous models and 5.6%, 6.9% and 6.4% with the kit's older discrete set, and a
+       lone inv_2 at 100 ps and 20 fF has a fall delay 16% below its table at ss and a rise delay 22% above it at
+       ff.
+     - serious
+     - The kit comparison is gated at tt (``dfxtp_1_kit``) and printed at ss and ff by ``dfxtp_1_kit_slow_fast``,
+       which gates nothing. Each corner that misses stands in ``signoff/pending`` as ``miss:kit:CORNER`` with the
+       error of the last CI run. The delay, push-out and glitch rows still hold at every corner.
+     - The rows ``dfxtp_1_kit`` and ``dfxtp_1_kit_slow_fast`` of the locked limits, the rows
+       ``miss:kit:ss_100C_1v60`` and ``miss:kit:ff_n40C_1v95`` (KITSS and KITFF in CI RUN), and
+       ``test_pending.py::test_committed_list_holds_no_accuracy_row``.
+   * - 24
+     - A coupling fault of 1000 made the bench fail instead of giving a wrong value (found by signoff's fault
+       check)
+     - With every coupling 1000 times too large, ``v[0]`` carries about 16 pF and its quiet transition does not
+       settle in the fixed 9 ns calibration frame. The calibration raised and the bench exited non-zero, and
+       signoff counts a run with no value as no catch.
+     - serious
+     - A calibration that finds no crossing runs again in a frame four times longer, at most four frames in all
+       (9, 36, 144 and 576 ns). The figures read from the written SPEF moved to the bench ``sense_rc``, which
+       runs no ngspice, so the coupling faults are judged in seconds.
+     - ``test_analyses.py::test_calibrate_stretches_a_frame_the_victim_does_not_settle_in`` and
+       ``test_calibrate_fails_once_the_longest_frame_fails``, and the faults ``coupling_1000``, ``coupling_half``
+       and ``coupling_double``, which signoff plants in CI against the rows of ``sense_rc``.
+   * - 25
+     - The receiving cell's own side input was tied although its net is the victim's strongest aggressor
+     - The first dfxtp_1's D net couples 7.5 fF of the CLK net's 19.4 fF in the written SPEF at tt. Its
+       driver switched the net, but the flop's D pin stayed tied to ground and the net carried the pin's
+       measured capacitance in its place, so the net was tied and an aggressor at once.
+     - serious
+     - A side input of the receiving sink whose net couples to the victim by 1% or more joins that net at
+       transistor level and switches with its own driver. The tie applies below that, and a deck that ties a
+       switching net is refused. The lumped second simulation joins the side input to the aggressor's far end in
+       the same way.
+     - ``test_clusters.py::test_first_dfxtp_side_input_is_an_aggressor_not_a_tie`` on the CLK and D nets of
+       ``rx[0].dfxtp`` in the written SPEF, ``test_side_input_joins_at_the_aggressor_share`` just above and
+       below 1%, ``test_decks.py::test_block_v0_side_input_joins_its_aggressor`` and the joined cases of
+       ``test_lumped.py``. ``test_clusters.py::test_every_sample_victim_keeps_a_tenth_of_its_capacitance_switching``
+       holds the block's 10% floor on switching nets only (15.0% to 83.6% over the fifteen sample victims). The
+       xt_dfxtp_1 figures moved by less than 0.5 ps of worst push-out (``signoff sim`` before and after, same
+       extraction): ``v[0]`` slowdown rise 81.55 to 81.77 ps at tt, ``v[1]`` 54.92 to 54.51 ps.
+   * - 26
+     - No timed path ends at a victim
+     - The block's SDC clocks only the shift register, and every receiver is clocked from a port, so OpenSTA
+       finds it unclocked and the path rows have nothing to time.
+     - serious
+     - A project-own constraint file clocks each receiver's clock port and delays its data port, and the
+       si_pushout rows hold at every corner.
+     - Not built yet: the timed paths and their constraint file (``brief:paths``, ``brief:paths:si-pushout``).
+   * - 27
+     - CI passes 60 minutes with six cells
+     - At the plan's trial times six benches need 48 to 53 minutes on two shared cores, and the coupling fault's
+       7.5 minutes brings CI to 55 to 61 minutes before Magic and the tests. A pool sized per corner leaves tt
+       with one core.
+     - serious
+     - One pool of slots shared by the three corner processes, all families of a victim and model in one ngspice
+       process, the SPEF figures in ``sense_rc``, fault builds that remake only the corners judged, and an
+       estimate that models the corner schedule.
+     - Built: ``sense_rc`` (SENSERC s in CI RUN) and fault builds that remake the typical corner only. Not built
+       yet: the shared pool, one process per victim and model, and the scheduled estimate
+       (``brief:budget:shared-pool``, ``brief:budget:one-process``, ``brief:budget:estimate``).
+   * - 28
+     - The alignment window was widened by the aggressor's stage delay instead of shifted by it
+     - An aggressor behind clkdlybuf4s50_1 (0.6 to 0.7 ns of delay) gets a 2 ns window, most of it after the
+       victim has settled, so the sweep needs 400 runs against 300 and the top 10% reaches down to half the peak.
+     - serious
+     - The output crossing is drawn over the victim's transition widened by the aggressor's output slew and
+       converted to an input time through the quiet stage delay at the drawn slew.
+     - Not built yet (``brief:analysis:window``), with the sweep and the topk row (``brief:analysis:sweep``).
+   * - 29
+     - Nothing independent checked the written resistance
+     - A factor of 2 in wire resistance would pass every row, and the wire resistance ignored temperature,
+       which the kit's metal coefficient moves by 22% at 100 C.
+     - serious
+     - Sheet and via resistance are scaled to the corner's temperature with the kit's own coefficients. A test
+       works out one victim's resistance from its route at each corner, and ``sense_rc.resistance_vs_openrcx``
+       is held to 0.75 to 1.4 over its recorded healthy value, with faults that halve and double the sheet
+       resistance.
+     - ``tests/test_route_resistance.py::test_v0_against_the_hand_calculation`` at each corner (152.4, 260.8 and
+       89.7 ohm for ``v[0]``, the written SPEF within 1e-9 of the hand calculation),
+       ``test_listed_route_is_the_def_route`` and ``tests/test_temperature.py`` for the kit's coefficients. The
+       row ``sense_resistance`` holds ``sense_rc.resistance_vs_openrcx`` to 0.75 and 1.4 times its healthy value
+       of 0.7644, and the faults ``resistance_half`` and ``resistance_double`` move it to 0.451 and 1.389.
 
 Repairs of the landed core
 --------------------------
@@ -228,9 +333,9 @@ failed on the landed code and passes on the repaired one.
    * - An input port drives its net and an output port loads it
      - ``net agg[0] has 0 driver pins``.
      - ``test_block.py::test_input_port_drives_and_output_port_loads``, ``test_every_block_net_has_one_driver``
-   * - A side input of the receiving sink on an aggressor net is tied and loads that net
+   * - A side input of the receiving sink on an aggressor net joins that net (finding 25)
      - The block's ``v[0]`` cluster was refused with ``sink rx\[0\]\.dfxtp has input D inside the cluster``.
-     - ``test_decks.py::test_block_v0_side_input_tied_and_loaded``
+     - ``test_decks.py::test_block_v0_side_input_joins_its_aggressor``
    * - Names are read in plain form, the same way for Verilog and SPEF
      - 82 of the 209 instances of the block's OpenRCX SPEF found no cell, the first being ``adrv\[0\]\.u``.
      - ``test_block.py::test_every_spef_instance_finds_its_cell``, ``test_cells_agree_with_the_spef_cell_attribute``

@@ -11,8 +11,8 @@ The routed block and the flow's OpenRCX SPEF are committed in `tests/cases/block
 The machine needs Magic, ngspice, OpenSTA (`sta`), OpenROAD, Yosys, the sky130A PDK in `$PDK_ROOT` and the sign-off command `signoff` on `PATH`. Python packages are installed into `build/venv` by the Makefile.
 
 ```
-make demo     # the stages that exist, on the committed block at tt_025C_1v80
-make check    # extraction at every corner, unit tests, reduction, OpenSTA reads, signoff run and the pending list
+make demo     # extraction, reduction and the victim table on the committed block at tt_025C_1v80
+make check    # extraction at every corner, unit tests, reduction, OpenSTA reads, signoff run, the pending list and the benchmark
 ```
 
 `make check` is the test command, and CI runs it through `.ci/run` with an empty `HOME`.
@@ -22,12 +22,15 @@ make check    # extraction at every corner, unit tests, reduction, OpenSTA reads
 | Command | Stage |
 |---|---|
 | `isocross extract --corner C` | Magic extracts the block's GDS at the corner's style, with coupling, one process per corner side by side; the network of every net is built and written to `build/CORNER/network.npz`, with `full.spef` |
-| `isocross reduce --corner C --tau PS` | the whole network reduced once and written to `build/CORNER/block.spef` |
+| `isocross fit --corner C` | fits the node elimination threshold of each corner on the training alignments and writes it to `isocross/reduction.toml` |
+| `isocross reduce --corner C` | the whole network reduced once at the fitted threshold and written to `build/CORNER/block.spef` |
+| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and unseen validation of the sample victims of the built cells, with a table per victim |
 | `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists |
 | `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning |
-| `isocross run --corner C --tau PS` | extraction, reduction and pin loads in order, then the list of stages not built yet |
+| `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet |
+| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `sense`), run by `signoff run` at the corners of its rows |
 
-`C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default). Results go to `build/CORNER/`. The Makefile passes `--tau 0.1` until the threshold is fitted per corner.
+`C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`.
 
 ## Extraction
 
@@ -43,12 +46,158 @@ The DEF is read through OpenROAD's database (`isocross/odb_dump.py`, run by `ope
 
 Each cell's own `.ext` file holds that cell extracted alone in the same style. The whole capacitance of each pin node in it (to ground, to the cell's other pins and to its internal nodes) is subtracted at the block's pin node, because the extracted cell netlists and the Liberty pin capacitance already hold it. Coupling that is left to nodes inside cells comes from routing over them and is grounded; `build/CORNER/nets.csv` gives it per net.
 
-Resistors come from the DEF routes at the style's own sheet and contact resistance, cut into pieces of at most 10 um. Magic's `extresist` is not used, because on this block it extracts only the 126 labelled port and supply nets. Ground capacitance is spread over the route nodes in proportion to each piece's own area and fringe capacitance. Each coupling capacitor is spread over the nodes nearest the stretches where the two nets run side by side within the style's side halo, or cross on neighbouring layers, in proportion to length. Where no stretch is found, the coupling goes to the pin nodes of a cell that both nets reach, or else to the closest pin nodes of the two nets.
+Resistors come from the DEF routes at the style's own sheet and contact resistance, cut into pieces of at most 10 um. Magic's `extresist` is not used, because Magic 8.3.629 extracts only the 126 labelled port and supply nets of this block with it and reports 50,328 errors with resistance on.
+
+The styles carry no temperature, so each layer's sheet resistance and each contact's resistance is scaled to the corner's temperature with the coefficients of the kit's own resistor models (`libs.tech/combined/continuous/models_resistors.spice`, the interconnect resistor models `sky130_fd_pr__res_generic_l1` and `_m1` to `_m5`, and the contact models `mrcl1` and `mrcvia` to `mrcvia4`), as R(T) = R(tref) (1 + tc1 (T - tref) + tc2 (T - tref)^2) with the models' tref of 30 C. Metal 1 is 1.6% lower at 25 C, 22.4% higher at 100 C and 22.1% lower at -40 C. `isocross extract` prints the factors of every layer and contact. `tests/test_route_resistance.py` works out the driver-to-sink resistance of `v[0]` from its route at each corner (152.4, 260.8 and 89.7 ohm at tt, ss and ff) and holds the written SPEF to 1% of it. Ground capacitance is spread over the route nodes in proportion to each piece's own area and fringe capacitance. Each coupling capacitor is spread over the nodes nearest the stretches where the two nets run side by side within the style's side halo, or cross on neighbouring layers, in proportion to length. Where no stretch is found, the coupling goes to the pin nodes of a cell that both nets reach, or else to the closest pin nodes of the two nets.
 
 `isocross extract` prints, for the fifteen sample victims (the nets on the pins of the `rx[0]` receivers), the subtracted capacitance, the total after the subtraction and the coupling to the strongest aggressor against the flow's OpenRCX SPEF, with their medians.
 
+## Reduction
+
+Nodes with one or two resistive neighbours and a time constant below the corner's threshold are eliminated, and only driver and sink pins are protected. The threshold is fitted by `isocross fit` (`make fit`) on the sample victims of the built cells. Each candidate from 0 to 100 ps reduces the whole block, is written as SPEF and read back, and runs the four training alignments (aggressor edges at 0, 25, 50 and 75% of their windows, 210 ps input slew) of both delay families against the full network. The threshold that leaves the fewest nodes while every training point stays within half of its error bound is kept, the smallest of equal ones. `isocross/reduction.toml` is written by the fit and committed, with the run that made it, the error of every candidate and a fingerprint of the extraction. `isocross reduce` refuses a threshold that was fitted on another extraction. A net named in `full_nets` is written with its full network.
+
+## Analyses
+
+The victims are the sample nets (`rx[0]` receivers) of the cells whose bench exists, at present dfxtp_1 CLK (`v[0]`) and D (`v[1]`). The reduced model is built from `block.spef` as read back, the full model from `network.npz`. Each cluster holds the victim, every net coupled to it by at least 1% of its total capacitance, the drivers and the receiving sink at transistor level, and every other pin as its measured capacitance.
+
+The other inputs of the receiving sink are tied to the levels that let the victim's arc through (a flop's D is held low while its clock is the victim, and its clock is held low while D is). A side input whose net couples to the victim by 1% or more is not tied. Its net is an aggressor like any other, switched by its own driver, and the sink's pin is joined to that net at transistor level. On the block this holds for both dfxtp_1 victims, whose CLK and D nets couple by 7.5 fF. A deck that would tie a switching net is refused.
+
+| Item | Value |
+|---|---|
+| victim input slew | 100 ps, straight ramp on the Liberty slew thresholds |
+| aggressor input slews | uniform over 20 to 400 ps |
+| alignment window | victim's quiet sink transition (slew thresholds), widened on each side by the aggressor's quiet delay plus slew at 400 ps input slew |
+| drawn aggressors | the three strongest; the others switch with the strongest |
+| families | slowdown (aggressors against the victim) and speedup (with it); each trial holds the victim's rising and then falling edge |
+| trials | 44 a family at tt (k = 10%, p = 0.99); 8 unseen a family at every corner |
+| seeds | `SeedSequence` of 20261222, the CRC32 of victim, pin, family and corner, and the stream (0 Monte Carlo, 1 unseen) |
+| output step | 10 ps |
+| stage delay | driver input 50% to sink pin 50%; slowdown at the last sink crossing, speedup at the first |
+
+A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. Every batch runs its own quiet trial first, and push-out is a trial's stage delay less the quiet delay of the same model. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps.
+
+The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response.
+
+One ngspice process runs one victim's batch for one model, and batches run in a pool of single-threaded processes. Under signoff, which starts the three corners of a bench at once, the pool holds a third of the cores in the affinity mask. Each batch keeps its deck, log and `figures.csv`.
+
+## Sense checks
+
+Four figures are held to a second opinion at one point, because no tool simulates them again. Two benches make them at tt_025C_1v80. `sense_rc` reads the written `build/CORNER/block.spef`, as read back, and the flow's OpenRCX SPEF (`tests/cases/block/xtblock.openrcx.spef`), and starts no ngspice, so a fault in the SPEF is judged in about a second. `sense` runs the lumped second simulation.
+
+| Figure | Numerator | Denominator | Rows |
+|---|---|---|---|
+| `sense_rc.coupling_vs_openrcx` | coupling of each sample victim to its strongest aggressor in `block.spef` as read back | the same pair in the flow's OpenRCX SPEF | `sense_coupling` (0.67 to 1.5), `sense_coupling_tight` (0.75 to 1.4) |
+| `sense_rc.total_vs_openrcx` | total capacitance of each sample victim in `block.spef`, after the pin subtraction | OpenRCX's total of the net | `sense_total` (0.75 to 1.4) |
+| `sense_rc.resistance_vs_openrcx` | resistance of each sample victim in `block.spef` from its driver to its receiving sink pin | OpenRCX's resistance along the same path | `sense_resistance` (0.5733 to 1.0701) |
+| `sense.pushout_vs_lumped` | slowdown push-out of the reduced model of `v[0]` (dfxtp_1 CLK) | the lumped second simulation at the same alignment | `sense_pushout` (0.6 to 1.6), `sense_pushout_tight` (0.75 to 1.4) |
+
+The three extraction figures are medians over the fifteen sample victims, because single healthy pairs spread widely. `sense_rc` prints one line per victim with its three ratios and the values behind them. A missing or garbled SPEF, or a victim, aggressor or sink pin that one of the two files lacks, stops the bench with the file's name (and the line, for a garbled file) and a non-zero exit.
+
+The lumped second simulation (`isocross/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew. The figure is taken at the grid point and edge where the lumped push-out is largest. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
+
+A tight row holds the figure itself where its healthy value lies between 0.8 and 1.3, and the figure over its healthy value elsewhere. The resistance is the one figure outside that range, since every sample victim is written with 0.75 to 0.78 times OpenRCX's resistance. Its row holds 0.75 and 1.4 times the healthy value 0.7644, rounded inward to 0.5733 and 1.0701, and the value is recorded beside the row in `signoff/isocross.toml`. The written resistance of `v[0]`, 152.4 ohm at 25 C, is held to 1% of a hand calculation from its route in `tests/test_route_resistance.py`, which gives 152.41 ohm. OpenRCX gives 199.3 ohm.
+
+`signoff sim signoff/isocross.toml sense_rc --corner tt_025C_1v80` and the same command for `sense`, run on 2026-12-22 after the wire resistance was scaled to the corner's temperature, gave these values:
+
+| Figure | Value | Detail |
+|---|---|---|
+| `coupling_vs_openrcx` | 1.083 | from 0.865 (`v[6]`) to 1.327 (`v[8]`) over the fifteen victims |
+| `total_vs_openrcx` | 0.935 | from 0.873 (`v[2]`) to 1.044 (`v[0]`) |
+| `resistance_vs_openrcx` | 0.764 | from 0.751 (`v[6]`) to 0.773 (`v[7]`) |
+| `pushout_vs_lumped` | 1.001 | 96.68 ps reduced against 96.62 ps lumped, at share 0.4375 on the victim's rising edge |
+
+The reduced model of `v[0]` keeps two nodes of its 20, so at this corner it is close to a pi section itself, and the two quiet stage delays agree within 0.03 ps. The lumped deck is held to a closed-form RC response in `tests/test_lumped_ngspice.py`.
+
+## Faults
+
+Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff plants it in a copy of the project, runs its build through bash, and expects the named row to fail. Most builds run `isocross reduce --corner tt_025C_1v80`, which writes the SPEF again with the planted code. The resistance faults sit in the network builder, so their build runs `isocross extract --corner tt_025C_1v80 && isocross reduce --corner tt_025C_1v80`, which runs Magic again at the typical corner (50 s) before it writes the SPEF.
+
+| Fault | Planted in | Row that must fail | Figure under the fault |
+|---|---|---|---|
+| `inverted_aggressor` | aggressor sense of the stimulus code (`analyses.py`) | `sense_pushout` | -0.121 |
+| `coupling_1000` | coupling capacitors of the SPEF writer, written in fF under a pF unit | `sense_coupling` | 1082.8 |
+| `coupling_half`, `coupling_double` | coupling capacitors of the SPEF writer | `sense_coupling_tight` | 0.541, 2.166 |
+| `resistance_half`, `resistance_double` | sheet resistance of every layer in the network builder (`network._sheet`), at half and twice its value | `sense_resistance` | 0.451, 1.389 |
+| `pushout_half`, `pushout_double` | push-out of `analyses.run_trials` | `sense_pushout_tight` | 0.500, 2.001 |
+
+The coupling and resistance figures were measured on 2026-12-22 in a copy of the project with the patch applied, its build run, and then `signoff sim signoff/isocross.toml sense_rc --corner tt_025C_1v80`. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
+
+## Benchmark
+
+`bench/benchmark.py` (`make benchmark`) runs every bench once at tt_025C_1v80 in `build/benchmark/NAME` and counts, from the batch folders left behind, the ngspice processes, the transient runs, the core-seconds (each batch from its deck's write to its log's last write) and the disk used. A bench that starts no ngspice (`sense_rc`) must leave no deck behind, and it is counted as one core for the time its own run took. It then estimates the whole CI on 2 cores, in minutes:
+
+| Part | Counted as |
+|---|---|
+| stages before signoff | measured in the same `make check` (install, Magic, tests, reduction, pin loads) |
+| each bench | its tt core-seconds at every corner of its rows, over min(2, corners), because signoff starts the corners of a bench at once and each gets one process on 2 cores |
+| each fault | its build, timed once per distinct command and run through bash as signoff runs it, plus the cost of its bench in signoff's own run of the planted copy: the core-seconds of its batches, or for a bench that starts no ngspice the time from signoff's write of `command.log.cmd` to the last write of `command.log` |
+| the benchmark | its own wall time |
+
+The build of the resistance faults runs Magic at the typical corner in the project's own `build/`, unpatched, so the benchmark remakes `build/tt_025C_1v80/network.npz` and `block.spef` with the same contents. signoff writes `command.log.cmd` before the run waits for a free core, so a fault of `sense_rc` can be counted a little long.
+
+The clean-clone CI run of 2026-12-22 on two cores (`taskset -c 0,1`) at the commit "Each longer calibration frame keeps its own folder" printed:
+
+| Part | Minutes |
+|---|---|
+| stages before signoff (measured) | 3.38 |
+| xt_dfxtp_1 at three corners (57.1 core-s each, 219 runs in 9 processes at tt) | 1.43 |
+| sense at tt (15.5 core-s, 39 runs in 4 processes) | 0.26 |
+| six faults, `coupling_1000` 8.14 of them | 9.50 |
+| the benchmark | 0.79 |
+| estimate | 15.36 |
+
+The signoff run itself took 9.53 minutes there and the whole CI 13 min 42 s. ss and ff are counted at the cost of tt, which overstates them, since the Monte Carlo trials run at tt only. A fault is counted at its own run, because a planted fault can slow its bench by far: under `coupling_1000` the frames stretch and the sense bench takes minutes. `make check` runs the benchmark after signoff, whatever signoff's verdict, and fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts.
+
+## A block of your own
+
+isocross runs on any block routed on sky130hd with the sky130_fd_sc_hd library. Its routed files go into one
+folder, named after the top cell as in `tests/cases/block/`:
+
+| File | Contents | Needed |
+|---|---|---|
+| `TOP.def` | routed DEF, the only `*.def` in the folder; its stem names the top cell | yes |
+| `TOP.gds` | layout with the top cell and the kit cells (ORFS's `6_final.gds`) | yes |
+| `TOP.v` | flat gate-level netlist with module `TOP` | yes |
+| `TOP.sdc` | timing constraints | yes |
+| `TOP.openrcx.spef` | the flow's OpenRCX SPEF | no |
+
+`python -m isocross.blockcopy RESULTS DIR` writes such a folder from an ORFS results folder
+(`results/sky130hd/NICKNAME/base`), and names the files after the DESIGN line of `6_final.def`. Every stage then
+takes the folder with `--block`, given before the stage. For a folder `work/counter` that holds `counter.def`:
+
+```
+isocross --block work/counter extract --corner tt_025C_1v80
+isocross --block work/counter reduce --corner tt_025C_1v80 --tau 1
+isocross --block work/counter sta --corner tt_025C_1v80 --spef build/blocks/counter/tt_025C_1v80/block.spef
+```
+
+The folder is checked before any stage runs. A missing file, a second DEF, a DEF whose DESIGN line names another
+cell or that is cut short, a GDS without the top cell, a netlist with no cell instance and an SDC with no
+constraint each stop the run with the file's name, and the line where there is one. Results go to
+`build/blocks/TOP/CORNER/`, so the committed block's `build/CORNER/` is left as it is. Without `--block` the
+committed block is used.
+
+The fitted thresholds in `isocross/reduction.toml` hold for the committed block only. For another block, `reduce`
+takes `--tau PS`, or the threshold that `isocross --block DIR fit --corner C` writes to
+`build/blocks/TOP/reduction.toml`. Without an OpenRCX SPEF, `extract` prints that the comparison with OpenRCX is
+not made, and `pins` and `sta` need `--spef`. The sample victims are, for each pin kind, the first instance of the
+receiver cell in name order whose pin is on a routed net (on the committed block, the `rx[0]` receivers). A block
+with none of the six receiver cells stops with that message. The signoff benches (`isocross bench`) run on the
+committed block only.
+
+The second block in `tests/cases/xtpair/` (`make xtpair`, from `flow/xtpair/`) is laid out this way and is the
+test case of `--block`.
+
 ## Sign-off
 
-`signoff` is a tool that the project needs and does not hold. `signoff run signoff/isocross.toml` judges the project, and only a last line of `SIGNOFF PASS` is signed off. `signoff/isocross.limits.toml` is a locked copy of the specification's limits, and `signoff/isocross.toml` adds the project's cells and benches. Unmet items, and every part of the specification not built yet, stand in `signoff/pending`, which `make check` prints. A test fails when an accuracy row (kit median, unseen points, timed paths) stands on that list.
+`signoff` is a tool that the project needs and does not hold. `signoff run signoff/isocross.toml` judges the project, and only a last line of `SIGNOFF PASS` is signed off. `signoff/isocross.limits.toml` is a locked copy of the specification's limits, and `signoff/isocross.toml` adds the project's cells and benches. `make check` runs it whole and fails when it fails. Unmet items, and every part of the specification not built yet, stand in `signoff/pending`, which `make check` prints. A test fails when an accuracy row (kit median, unseen points, timed paths) stands on that list.
 
-Until the first cell's bench exists, `make check` prints signoff's verdict without stopping on it, because the locked accuracy rows of dfxtp_1 fail for want of that bench and may not be listed as pending.
+| Bench | Figures | Victims |
+|---|---|---|
+| `xt_dfxtp_1` | `kit_median_error_pct`, `delay_error_ratio`, `pushout_error_ratio`, `mc_trials` (tt) | `v[0]` dfxtp_1 CLK, `v[1]` dfxtp_1 D |
+| `sense_rc` | `coupling_vs_openrcx`, `total_vs_openrcx`, `resistance_vs_openrcx` (tt only) | the fifteen sample victims |
+| `sense` | `pushout_vs_lumped` (tt only) | `v[0]` |
+
+The bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out) and names the victim, family, trial and edge of each worst value. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
+
+The kit comparison is an accuracy gate at tt_025C_1v80 (`dfxtp_1_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `dfxtp_1_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.

@@ -196,30 +196,16 @@ def check_def(path: Path, top: str) -> None:
         raise BlockError(f"{path}: declares no component, so the block has no placed cell")
 
 
-# GDSII record types
-_GDS_HEADER, _GDS_ENDLIB, _GDS_STRNAME = 0x00, 0x04, 0x06
-
-
 def gds_cells(path: Path) -> list[str]:
-    """Names of the structures of a GDSII stream file."""
-    data = Path(path).read_bytes()
-    if len(data) < 4 or data[2] != _GDS_HEADER:
-        raise BlockError(f"{path}: no GDSII header record, so it is not a GDS file")
-    names = []
-    offset = 0
-    while offset < len(data):
-        if offset + 4 > len(data):
-            raise BlockError(f"{path}: record header cut short at byte {offset}")
-        length = int.from_bytes(data[offset:offset + 2], "big")
-        kind = data[offset + 2]
-        if length < 4 or length % 2 or offset + length > len(data):
-            raise BlockError(f"{path}: garbled record of length {length} at byte {offset}")
-        if kind == _GDS_STRNAME:
-            names.append(data[offset + 4:offset + length].rstrip(b"\0").decode("ascii", "replace"))
-        if kind == _GDS_ENDLIB:
-            return names
-        offset += length
-    raise BlockError(f"{path}: no ENDLIB record; the file is cut short")
+    """Names of the cells of a GDSII stream file."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BlockError(f"{path}: not a readable GDS ({str(error).split(', in file:')[0]})") from None
+    return [cell.name for cell in layout.each_cell()]
 
 
 def check_gds(path: Path, top: str) -> None:

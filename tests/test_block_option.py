@@ -125,13 +125,13 @@ def test_gds_without_the_top_cell(pair, capsys):
 def test_gds_cut_short(pair, capsys):
     path = pair / "xtpair.gds"
     path.write_bytes(path.read_bytes()[:1001])
-    fails(pair, capsys, f"{path}: ", "at byte")
+    fails(pair, capsys, f"{path}: not a readable GDS", "end-of-file")
 
 
 def test_gds_that_is_not_gds(pair, capsys):
     path = pair / "xtpair.gds"
     path.write_text("xtpair\n")
-    fails(pair, capsys, f"{path}: no GDSII header record")
+    fails(pair, capsys, f"{path}: not a readable GDS", "unknown format")
 
 
 def test_netlist_without_a_cell_instance(pair, capsys):

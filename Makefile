@@ -2,6 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER := tt_025C_1v80
 EXTRACTED := build/extracted.stamp
+REDUCED := build/reduced.stamp
 BLOCK := tests/cases/block
 XTPAIR := tests/cases/xtpair
 FLOW_WORK := build/flow
@@ -26,17 +27,21 @@ $(EXTRACTED): $(VENV)/installed $(BLOCK)/xtblock.gds $(BLOCK)/xtblock.def tcl/ex
 	$(PYTHON) -m isocross extract --corner all
 	touch $@
 
-test: install $(EXTRACTED)
+# the tests read the extraction and the reduced SPEF of every corner
+test: install $(REDUCED)
 	$(PYTHON) -m pytest -q -rfE
 
 # refits the committed thresholds in isocross/reduction.toml; run after the extraction changes
 fit: $(EXTRACTED)
 	$(PYTHON) -m isocross fit --corner all
 
-reduce: $(EXTRACTED)
-	$(PYTHON) -m isocross reduce --corner all
+reduce: $(REDUCED)
 
-pins: reduce
+$(REDUCED): $(EXTRACTED) isocross/reduction.toml isocross/reduce.py isocross/spef.py
+	$(PYTHON) -m isocross reduce --corner all
+	touch $@
+
+pins: $(REDUCED)
 	$(PYTHON) -m isocross pins --corner $(CORNER) --spef build/$(CORNER)/block.spef
 
 run: install
@@ -57,7 +62,7 @@ benchmark: install
 # the benchmark runs after signoff, whatever its verdict, and gets the measured times of the stages
 check:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory test reduce pins || exit $$?; \
+	$(MAKE) --no-print-directory test pins || exit $$?; \
 	before=$$(( $$(date +%s) - start )); \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	spent=$$(( $$(date +%s) - start - before )); \

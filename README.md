@@ -12,7 +12,7 @@ The machine needs Magic, ngspice, OpenSTA (`sta`), OpenROAD, Yosys, the sky130A 
 
 ```
 make demo     # extraction, reduction and the victim table on the committed block at tt_025C_1v80
-make check    # extraction at every corner, unit tests, reduction, OpenSTA reads, signoff run, the pending list and the benchmark
+make check    # extraction and reduction at every corner, unit tests, OpenSTA reads, signoff run, the pending list and the benchmark
 ```
 
 `make check` is the test command, and CI runs it through `.ci/run` with an empty `HOME`.
@@ -28,9 +28,9 @@ make check    # extraction at every corner, unit tests, reduction, OpenSTA reads
 | `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists |
 | `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning |
 | `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet |
-| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `sense`), run by `signoff run` at the corners of its rows |
+| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows |
 
-`C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`.
+`C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`. `isocross --block DIR STAGE` runs a stage on a block folder of the user's own (see below).
 
 ## Extraction
 

@@ -42,9 +42,8 @@ Findings
        family in one transient, Monte Carlo at ss and ff only for path victims, sweep at tt, and a benchmark.
      - Delay batches run at a 10 ps step with both edges in one transient, and only the receiving sink at
        transistor level (``decks.py``, ``analyses.py``). ``bench/benchmark.py`` runs after signoff in
-       ``make check`` and prints the 2-core estimate: 15.4 minutes in the clean-clone CI run on two cores at
-       the commit "Each longer calibration frame keeps its own folder" (2026-12-22), which itself took
-       13 min 42 s.
+       ``make check`` and prints the 2-core estimate: 9.17 minutes in the clean-clone CI run of commit f9682fa
+       on two cores (2026-12-22), which itself took 7 min 20 s.
    * - 3
      - The top-k rank was taken against grid points, not the sampled population (O, B)
      - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,
@@ -238,7 +237,8 @@ Findings
        which gates nothing. Each corner that misses stands in ``signoff/pending`` as ``miss:kit:CORNER`` with the
        error of the last CI run. The delay, push-out and glitch rows still hold at every corner.
      - The rows ``dfxtp_1_kit`` and ``dfxtp_1_kit_slow_fast`` of the locked limits, the rows
-       ``miss:kit:ss_100C_1v60`` and ``miss:kit:ff_n40C_1v95`` (KITSS and KITFF in CI RUN), and
+       ``miss:kit:ss_100C_1v60`` and ``miss:kit:ff_n40C_1v95`` (12.21% and 12.60% in the clean-clone CI run of
+       commit f9682fa on two cores, against 5.57% at tt), and
        ``test_pending.py::test_committed_list_holds_no_accuracy_row``.
    * - 24
      - A coupling fault of 1000 made the bench fail instead of giving a wrong value (found by signoff's fault
@@ -287,7 +287,8 @@ Findings
      - One pool of slots shared by the three corner processes, all families of a victim and model in one ngspice
        process, the SPEF figures in ``sense_rc``, fault builds that remake only the corners judged, and an
        estimate that models the corner schedule.
-     - Built: ``sense_rc`` (SENSERC s in CI RUN) and fault builds that remake the typical corner only. Not built
+     - Built: ``sense_rc`` (0.2 s in the clean-clone CI run of commit f9682fa, whose eight faults took 89 s
+       together) and fault builds that remake the typical corner only. Not built
        yet: the shared pool, one process per victim and model, and the scheduled estimate
        (``brief:budget:shared-pool``, ``brief:budget:one-process``, ``brief:budget:estimate``).
    * - 28

@@ -135,18 +135,19 @@ The coupling and resistance figures were measured on 2026-12-22 in a copy of the
 
 The build of the resistance faults runs Magic at the typical corner in the project's own `build/`, unpatched, so the benchmark remakes `build/tt_025C_1v80/network.npz` and `block.spef` with the same contents. signoff writes `command.log.cmd` before the run waits for a free core, so a fault of `sense_rc` can be counted a little long.
 
-The clean-clone CI run of 2026-12-22 on two cores (`taskset -c 0,1`) at the commit "Each longer calibration frame keeps its own folder" printed:
+The clean-clone CI run of commit f9682fa on two cores (`taskset -c 0,1`, 2026-12-22) printed:
 
 | Part | Minutes |
 |---|---|
-| stages before signoff (measured) | 3.38 |
-| xt_dfxtp_1 at three corners (57.1 core-s each, 219 runs in 9 processes at tt) | 1.43 |
-| sense at tt (15.5 core-s, 39 runs in 4 processes) | 0.26 |
-| six faults, `coupling_1000` 8.14 of them | 9.50 |
-| the benchmark | 0.79 |
-| estimate | 15.36 |
+| stages before signoff (measured) | 3.18 |
+| xt_dfxtp_1 at three corners (56.5 core-s each, 219 runs in 9 processes at tt) | 1.41 |
+| sense at tt (13.8 core-s, 39 runs in 4 processes) | 0.23 |
+| sense_rc at tt (0.3 s, no ngspice) | 0.00 |
+| eight faults, the two resistance faults 0.88 each for their Magic build | 2.71 |
+| the benchmark | 1.64 |
+| estimate | 9.17 |
 
-The signoff run itself took 9.53 minutes there and the whole CI 13 min 42 s. ss and ff are counted at the cost of tt, which overstates them, since the Monte Carlo trials run at tt only. A fault is counted at its own run, because a planted fault can slow its bench by far: under `coupling_1000` the frames stretch and the sense bench takes minutes. `make check` runs the benchmark after signoff, whatever signoff's verdict, and fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts.
+The signoff run itself took 2.50 minutes there and the whole CI 7 min 20 s. ss and ff are counted at the cost of tt, which overstates them, since the Monte Carlo trials run at tt only. A fault is counted at its own run, because a planted fault can slow its bench by far. `make check` runs the benchmark after signoff, whatever signoff's verdict, and fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts.
 
 ## A block of your own
 
@@ -201,3 +202,5 @@ test case of `--block`.
 The bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out) and names the victim, family, trial and edge of each worst value. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
 
 The kit comparison is an accuracy gate at tt_025C_1v80 (`dfxtp_1_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `dfxtp_1_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
+
+In the clean-clone CI run of commit f9682fa every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (12.21% and 12.60%) is printed by a row that gates nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.

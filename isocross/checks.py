@@ -7,6 +7,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import dijkstra
 
 from .rc import Pin, RCNetwork
+from .spef import tree_fault
 
 
 @dataclass
@@ -128,23 +129,14 @@ def driver_sink_resistance(network: RCNetwork, net: str, sink: Pin) -> float:
     target = found[0]
     driver = network.driver_node(index)
 
-    # adjacency, refusing a loop as soon as a resistor closes one
+    fault = tree_fault(network, index)
+    if fault:
+        raise ValueError(f"net {net}: {fault}")
+
     inside = network.node_net[network.res_a] == index
-    union: dict[int, int] = {}
-
-    def root(n: int) -> int:
-        while union.get(n, n) != n:
-            n = union[n]
-        return n
-
     links: dict[int, list[tuple[int, float]]] = {}
     for a, b, ohm in zip(network.res_a[inside].tolist(), network.res_b[inside].tolist(),
                          network.res_ohm[inside].tolist()):
-        ra, rb = root(a), root(b)
-        if ra == rb:
-            raise ValueError(f"net {net}: its resistors hold a loop through {network.node_names[a]} and "
-                             f"{network.node_names[b]}")
-        union[rb] = ra
         links.setdefault(a, []).append((b, ohm))
         links.setdefault(b, []).append((a, ohm))
 
@@ -156,8 +148,4 @@ def driver_sink_resistance(network: RCNetwork, net: str, sink: Pin) -> float:
             if there not in distance:
                 distance[there] = distance[here] + ohm
                 stack.append(there)
-    cut_off = [int(n) for n in network.nodes_of(index) if int(n) not in distance]
-    if cut_off:
-        raise ValueError(f"net {net} is not connected: node {network.node_names[cut_off[0]]} has no resistor path "
-                         f"to the driver {network.node_names[driver]}")
     return distance[target]

@@ -63,20 +63,15 @@ def measure_pins(corner: str, spef: Path) -> Path:
     print(f"  {'cell':<32} {'pin':<8} {'rise fF':>8} {'fall fF':>8}")
     for cell, pin in loads:
         print(f"  {cell:<32} {pin:<8} {caps[(cell, pin, 'rise')] * 1e15:8.3f} {caps[(cell, pin, 'fall')] * 1e15:8.3f}")
-    print(f"  written to {shown(table)}")
+    print(f"  written to {kit.shown(table)}")
     return table
-
-
-def shown(path: Path) -> Path:
-    path = Path(path).resolve()
-    return path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path
 
 
 def read_in_sta(corner: str, spef: Path) -> None:
     block = kit.current_block()
     check = sta.check_spef(block.file("v"), kit_liberty(corner), spef, block.file("sdc"), block.top,
                            block.build / corner / "sta")
-    print(f"OpenSTA read {shown(spef)} at {corner} with no warning; every routed net is annotated "
+    print(f"OpenSTA read {kit.shown(spef)} at {corner} with no warning; every routed net is annotated "
           f"({len(check.unrouted)} unrouted drivers)")
 
 
@@ -94,7 +89,7 @@ def femto(farad: float) -> str:
 
 def extract_block(corner_list: list[str]) -> None:
     current = kit.current_block()
-    print(f"block {current.top} from {shown(current.folder)}, built in {shown(current.build)}")
+    print(f"block {current.top} from {kit.shown(current.folder)}, built in {kit.shown(current.build)}")
     runs = extract.extract_corners(current.file("gds"), current.top, corner_list, current.build,
                                    min(len(corner_list), cores()))
     design = layout.read_def(current.file("def"))
@@ -230,7 +225,7 @@ def fit_thresholds(corner_list: list[str]) -> None:
     fits.sort(key=lambda fitted: list(kit.CORNERS).index(fitted.corner))
     path.parent.mkdir(parents=True, exist_ok=True)
     fit.write_fitted(path, fits, command("fit"))
-    print(f"written to {shown(path)}")
+    print(f"written to {kit.shown(path)}")
 
 
 def progress_line(done: int, total: int, name: str) -> None:

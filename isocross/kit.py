@@ -97,6 +97,12 @@ TOP = "xtblock"
 BUILD = ROOT / "build"
 
 
+def shown(path: Path) -> str:
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 class BlockError(ValueError):
     pass
 

@@ -131,11 +131,6 @@ def report(rows: list[VictimRatios]) -> None:
               f"{c.total_openrcx * FF:8.3f} {row.resistance:8.1f} {row.resistance_openrcx:8.1f}")
 
 
-def shown(path: Path) -> str:
-    path = Path(path)
-    return str(path.relative_to(kit.ROOT)) if path.is_relative_to(kit.ROOT) else str(path)
-
-
 def bench(corner: str | None = None) -> int:
     """The bench at the given corner, or at signoff's."""
     start = time.monotonic()
@@ -148,7 +143,8 @@ def bench(corner: str | None = None) -> int:
         print(f"sense_rc: {error}", file=sys.stderr)
         return 1
 
-    print(f"sense_rc at {corner}: {len(rows)} sample victims in {shown(ours_path)} against {shown(openrcx_path)}, "
+    print(f"sense_rc at {corner}: {len(rows)} sample victims in {kit.shown(ours_path)} against "
+          f"{kit.shown(openrcx_path)}, "
           f"each ratio ours over OpenRCX's; resistance from the driver to the victim's sink pin")
     report(rows)
     emit("coupling_vs_openrcx", result.coupling)

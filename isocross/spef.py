@@ -58,10 +58,15 @@ def _tree_fault(network: RCNetwork, nodes: list[int], resistors: list[int]) -> s
     return None
 
 
-def res_is_tree(network: RCNetwork, net: int) -> bool:
+def tree_fault(network: RCNetwork, net: int) -> str | None:
+    """Why the resistors of a net are not one tree over its nodes, or None when they are."""
     nodes = network.nodes_of(net).tolist()
     resistors = np.flatnonzero(network.node_net[network.res_a] == net).tolist()
-    return _tree_fault(network, nodes, resistors) is None
+    return _tree_fault(network, nodes, resistors)
+
+
+def res_is_tree(network: RCNetwork, net: int) -> bool:
+    return tree_fault(network, net) is None
 
 
 def spef_name(name: str, bus: bool = True) -> str:

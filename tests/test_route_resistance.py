@@ -73,21 +73,21 @@ def test_loop_fails():
     net.res_a = np.append(net.res_a, 2)
     net.res_b = np.append(net.res_b, 4)
     net.res_ohm = np.append(net.res_ohm, 1.0)
-    with pytest.raises(ValueError, match="net n: its resistors hold a loop through n:2 and g:D"):
+    with pytest.raises(ValueError, match="net n: resistor n:2 g:D closes a loop"):
         checks.driver_sink_resistance(net, "n", Pin("f", "D"))
 
 
 def test_parallel_resistors_are_a_loop():
     net = network(["u:Y", "f:D"], [("u:Y", "f:D", 2.0), ("f:D", "u:Y", 2.0)],
                   {"u:Y": Pin("u", "Y", "O"), "f:D": Pin("f", "D", "I")})
-    with pytest.raises(ValueError, match="hold a loop"):
+    with pytest.raises(ValueError, match="net n: resistor f:D u:Y closes a loop"):
         checks.driver_sink_resistance(net, "n", Pin("f", "D"))
 
 
 def test_broken_net_fails():
     net = network(["u:Y", "n:1", "n:2", "f:D"], [("u:Y", "n:1", 1.0), ("n:2", "f:D", 1.0)],
                   {"u:Y": Pin("u", "Y", "O"), "f:D": Pin("f", "D", "I")})
-    with pytest.raises(ValueError, match="net n is not connected: node n:2 has no resistor path to the driver u:Y"):
+    with pytest.raises(ValueError, match="net n: node n:2 has no resistive path to u:Y"):
         checks.driver_sink_resistance(net, "n", Pin("f", "D"))
 
 
@@ -96,7 +96,7 @@ def test_break_away_from_the_path_fails():
     net.node_names.append("n:3")
     net.node_net = np.append(net.node_net, 0)
     net.ground_cap = np.append(net.ground_cap, 1e-15)
-    with pytest.raises(ValueError, match="node n:3 has no resistor path"):
+    with pytest.raises(ValueError, match="net n: node n:3 has no resistive path"):
         checks.driver_sink_resistance(net, "n", Pin("f", "D"))
 
 

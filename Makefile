@@ -7,7 +7,7 @@ BLOCK := tests/cases/block
 XTPAIR := tests/cases/xtpair
 FLOW_WORK := build/flow
 
-.PHONY: install demo check test run extract fit reduce pins signoff pending benchmark block xtpair clean
+.PHONY: install demo check test run extract fit reduce pins signoff pending report benchmark block xtpair clean
 
 install: $(VENV)/installed
 
@@ -55,17 +55,23 @@ pending:
 	@echo "pending list (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
+# per-victim table, error histograms and missed nets from the results that the benches wrote
+report: install
+	$(PYTHON) -m isocross report
+
 # each bench at tt and the 2-core estimate of CI, which counts each fault at signoff's last run of it
 benchmark: install
 	$(PYTHON) bench/benchmark.py
 
-# the benchmark runs after signoff, whatever its verdict, and gets the measured times of the stages
+# the report and the benchmark run after signoff, whatever its verdict, and the benchmark gets the
+# measured times of the stages
 check:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory test pins || exit $$?; \
 	before=$$(( $$(date +%s) - start )); \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	spent=$$(( $$(date +%s) - start - before )); \
+	$(MAKE) --no-print-directory report || status=$$(( status ? status : $$? )); \
 	$(PYTHON) bench/benchmark.py --before $$before --signoff $$spent || status=$$(( status ? status : $$? )); \
 	exit $$status
 

@@ -31,8 +31,8 @@ Findings
      - ``test_reduce.py::test_coupled_chain_loses_nodes`` and
        ``test_extraction.py::test_reduced_block_spef_reads_in_opensta``. ``isocross reduce`` prints the node
        count before and after for every sample victim, and the xt_dfxtp_1 bench prints both models' counts
-       for its victims (20 to 2 for ``v[0]``, 25 to 2 for ``v[1]`` at every corner). The per-net counts of the
-       report are not built yet (``brief:report:table``).
+       for its victims (20 to 2 for ``v[0]``, 25 to 2 for ``v[1]`` at every corner). ``isocross report`` gives
+       the counts of every measured victim from the benches' result files.
    * - 2
      - CI time was 2 to 5 times the 60-minute budget (O, B)
      - 0.97 to 2.1 s a reduced trial and 1.45 to 3.9 s a full one at a 1 ps step gave 69 to 158 minutes on
@@ -51,8 +51,10 @@ Findings
      - serious
      - The sweep validates one analysis per victim with the strongest aggressor drawn and the others following,
        on a cell-centred grid over the whole box, times at most 20 ps apart.
-     - ``test_montecarlo.py::test_rank`` for the rank itself. Not built yet: the sweep and the top-k rows
-       (``brief:analysis:sweep``).
+     - ``test_montecarlo.py`` for the rank itself, with ties and the worst value first and last;
+       ``test_sweep.py::test_sampler_reaches_the_peak`` for a sampler held to the first 40% of the
+       window; ``test_bench.py::test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones`` for the sweep's
+       grid; the dfxtp_1_topk row.
    * - 4
      - The SDF minimum had the wrong sign, and its net delay included the driver (O, L)
      - Quiet 30 ps and a speedup of -8 ps gave a minimum of 38 ps, so hold was 16 ps optimistic, and a stage
@@ -87,7 +89,7 @@ Findings
        strongest in the same direction, in reduced and full runs alike.
      - ``test_decks.py::test_follower_net_switches_with_strongest`` and
        ``test_follower_levels_follow_its_driver_sense``. The xt_dfxtp_1 bench prints each victim's grounded
-       share (0.47% for ``v[0]`` and 1.56% for ``v[1]`` at tt). The report's table is not built yet.
+       share (0.47% for ``v[0]`` and 1.56% for ``v[1]`` at tt), and ``isocross report`` tabulates it.
    * - 8
      - A net in two clusters was written twice into one SPEF (O)
      - OpenSTA took the last of two ``*D_NET`` blocks of one net with no warning.
@@ -298,7 +300,8 @@ Findings
      - serious
      - The output crossing is drawn over the victim's transition widened by the aggressor's output slew and
        converted to an input time through the quiet stage delay at the drawn slew.
-     - Not built yet (``brief:analysis:window``), with the sweep and the topk row (``brief:analysis:sweep``).
+     - ``test_analyses.py::test_trial_values_through_the_stage_delay`` and the interpolation tests beside it,
+       ``test_lay_out_unequal_widenings``, and the dfxtp_1_topk row with its sweep.
    * - 29
      - Nothing independent checked the written resistance
      - A factor of 2 in wire resistance would pass every row, and the wire resistance ignored temperature,

@@ -4,8 +4,8 @@ import sys
 import time
 from dataclasses import dataclass
 
-from . import analyses, checks, fit, kit, reduce, sense, sense_rc, sta
-from .analyses import EDGES, FAMILIES, error_ratio, relative_error_pct, worst_pushout
+from . import analyses, checks, fit, kit, reduce, results, sense, sense_rc, sta, sweep
+from .analyses import EDGES, FAMILIES, HELD_RAILS, error_ratio, relative_error_pct, worst_pushout
 from .cells import driver_of
 from .clusters import make_cluster
 from .decks import ClusterDeck
@@ -14,6 +14,7 @@ from .measure import (MONTE_CARLO_CORNERS, Setting, VictimResult, batch_job, blo
                       measure_victims, prepare, run_pool, victims_of)
 from .rc import load_network
 from .spef import pin_directions, read_spef, write_spef
+from .victims import pin_class
 
 PS = 1e12
 
@@ -60,6 +61,46 @@ def unseen_points(results: list[VictimResult]) -> tuple[list[Point], list[Point]
                     delays.append(Point(error_ratio(r.delay[edge], f.delay[edge]), where))
                     pushouts.append(Point(error_ratio(r.pushout[edge], f.pushout[edge]), where))
     return delays, pushouts
+
+
+def glitch_points(measured: list[VictimResult]) -> list[Point]:
+    """Glitch peak errors of the reduced model against the full one, in volts, per unseen trial and held rail."""
+    points = []
+    for result in measured:
+        if not result.victim.glitch:
+            continue
+        reduced, full = result.unseen_glitch_reduced, result.unseen_glitch_full
+        if len(reduced) != len(full) or not reduced:
+            raise analyses.AnalysisError(f"{result.victim.label}: {len(reduced)} reduced and {len(full)} full unseen "
+                                         f"glitch trials")
+        for index, (r, f) in enumerate(zip(reduced, full)):
+            for held in HELD_RAILS:
+                points.append(Point(abs(r.peak[held] - f.peak[held]),
+                                    f"{result.victim.label} glitch unseen trial {index} held {held}"))
+    if not points:
+        raise analyses.AnalysisError("no victim of the bench has a glitch analysis")
+    return points
+
+
+def worst_glitch(glitches: list[analyses.GlitchFigures], held: str) -> float:
+    """The peak of largest magnitude; the first of equal ones."""
+    if not glitches:
+        raise analyses.AnalysisError(f"no glitch held {held} to take the worst of")
+    worst = glitches[0].peak[held]
+    for glitch in glitches[1:]:
+        if abs(glitch.peak[held]) > abs(worst):
+            worst = glitch.peak[held]
+    return worst
+
+
+def topk_ranks(result: VictimResult) -> dict[str, float]:
+    """Rank of the sampled worst slowdown of the sweep's analysis among the sweep's values, per victim edge."""
+    if not result.strongest or not result.sweep:
+        raise analyses.AnalysisError(f"{result.victim.label}: {len(result.strongest)} sampled and "
+                                     f"{len(result.sweep)} swept trials")
+    sampled = {edge: worst_pushout("slowdown", [trial.pushout[edge] for trial in result.strongest]) for edge in EDGES}
+    swept = {edge: [trial.pushout[edge] for trial in result.sweep] for edge in EDGES}
+    return sweep.rank_by_edge(sampled, swept)
 
 
 def worst_pushouts(result: VictimResult) -> dict[tuple[str, str], float]:
@@ -124,6 +165,18 @@ def report_victim(result: VictimResult, timings: list[sta.StageTiming]) -> None:
     for family in FAMILIES:
         print(f"  worst {family} push-out rise {worst[(family, 'rise')] * PS:.2f} ps, fall "
               f"{worst[(family, 'fall')] * PS:.2f} ps over {trials[family]} trials")
+    if result.victim.glitch:
+        print(f"  worst glitch held low {worst_glitch(result.glitch, 'low') * 1e3:.2f} mV, held high "
+              f"{worst_glitch(result.glitch, 'high') * 1e3:.2f} mV over {len(result.glitch)} trials")
+    if result.sweep:
+        ranks = topk_ranks(result)
+        sampled = {edge: worst_pushout("slowdown", [trial.pushout[edge] for trial in result.strongest])
+                   for edge in EDGES}
+        swept = {edge: max(trial.pushout[edge] for trial in result.sweep) for edge in EDGES}
+        print(f"  sweep of {len(result.sweep)} runs, strongest aggressor drawn: sampled worst slowdown rise "
+              f"{sampled['rise'] * PS:.2f} ps (rank {ranks['rise']:.2f}%, sweep's worst {swept['rise'] * PS:.2f} ps), "
+              f"fall {sampled['fall'] * PS:.2f} ps (rank {ranks['fall']:.2f}%, sweep's worst "
+              f"{swept['fall'] * PS:.2f} ps)")
 
 
 def bench_names() -> list[str]:
@@ -141,15 +194,20 @@ def bench(name: str, setting: Setting | None = None) -> int:
         return sense.bench(setting)
     start = time.monotonic()
     monte_carlo = setting.corner in MONTE_CARLO_CORNERS
-    results, models = run_measurement(setting, (BENCHES[name],), monte_carlo)
-    timings = time_stages(setting, results, models.cells)
-    print(f"{name} at {setting.corner}: {len(results)} victims, ngspice pool of {setting.workers}, "
+    measured, models = run_measurement(setting, (BENCHES[name],), monte_carlo)
+    timings = time_stages(setting, measured, models.cells)
+    print(f"{name} at {setting.corner}: {len(measured)} victims, ngspice pool of {setting.workers}, "
           f"{time.monotonic() - start:.0f} s")
-    for result in results:
+    for result in measured:
         report_victim(result, timings)
 
-    kit_errors = kit_points(results, timings)
-    delays, pushouts = unseen_points(results)
+    # the results file of an earlier run never stands in for this one
+    path = results.results_path(setting.corner, name)
+    path.unlink(missing_ok=True)
+
+    kit_errors = kit_points(measured, timings)
+    delays, pushouts = unseen_points(measured)
+    glitches = glitch_points(measured)
     emit("kit_median_error_pct", checks.median(point.value for point in kit_errors))
     worst = greatest(kit_errors, "kit error")
     print(f"worst kit error {worst.value:.2f}% at {worst.where}")
@@ -157,10 +215,48 @@ def bench(name: str, setting: Setting | None = None) -> int:
         worst = greatest(points, figure)
         emit(figure, worst.value)
         print(f"worst {figure} at {worst.where}")
+    worst = greatest(glitches, "glitch error")
+    emit("glitch_error_mv", worst.value * 1e3)
+    print(f"worst glitch_error_mv at {worst.where}")
     if monte_carlo:
-        counts = [len(result.monte_carlo[family]) for result in results for family in FAMILIES]
+        counts = [len(result.monte_carlo[family]) for result in measured for family in FAMILIES]
+        counts += [len(result.glitch) for result in measured if result.victim.glitch]
+        counts += [len(result.strongest) for result in measured]
         emit("mc_trials", min(counts))
+        ranks = [Point(rank, f"{result.victim.label} slowdown, strongest aggressor drawn, victim {edge}")
+                 for result in measured for edge, rank in topk_ranks(result).items()]
+        worst = greatest(ranks, "top-k rank")
+        emit("topk_rank_pct", worst.value)
+        print(f"worst topk_rank_pct at {worst.where}")
+    results.write_results(path, bench_results(name, setting.corner, measured))
+    print(f"results written to {kit.shown(path)}")
     return 0
+
+
+def bench_results(name: str, corner: str, measured: list[VictimResult]) -> results.BenchResults:
+    victims, points = [], []
+    for result in measured:
+        victim = result.victim
+        full_nodes, reduced_nodes = victim.nodes()
+        worst = worst_pushouts(result)
+        victims.append(results.VictimRecord(
+            victim.net, victim.cell, victim.pin, pin_class(victim.cell, victim.pin), full_nodes, reduced_nodes,
+            victim.reduced.grounded_share, victim.reduced.victim_total, dict(result.quiet_reduced.delay_last),
+            {edge: worst[("slowdown", edge)] for edge in EDGES}, {edge: worst[("speedup", edge)] for edge in EDGES},
+            {held: worst_glitch(result.glitch, held) for held in HELD_RAILS} if victim.glitch else {},
+            topk_ranks(result) if result.sweep else {}))
+        for family in FAMILIES:
+            for index, (r, f) in enumerate(zip(result.unseen_reduced[family], result.unseen_full[family])):
+                for edge in EDGES:
+                    points.append(results.PointRecord(victim.net, "delay", family, index, edge, r.delay[edge],
+                                                      f.delay[edge]))
+                    points.append(results.PointRecord(victim.net, "pushout", family, index, edge, r.pushout[edge],
+                                                      f.pushout[edge]))
+        for index, (r, f) in enumerate(zip(result.unseen_glitch_reduced, result.unseen_glitch_full)):
+            for held in HELD_RAILS:
+                points.append(results.PointRecord(victim.net, "glitch", analyses.GLITCH, index, held, r.peak[held],
+                                                  f.peak[held]))
+    return results.BenchResults(name, corner, tuple(victims), tuple(points))
 
 
 def run_measurement(setting: Setting, cells: tuple[str, ...], monte_carlo: bool, progress=None):

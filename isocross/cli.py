@@ -11,13 +11,14 @@ from . import bench, checks, extract, fit, kit, layout, measure, network, pins, 
 from .cells import instance_cells
 from .liberty import kit_liberty
 from .rc import load_network, save_network
+from .report import report_results
+from .results import RESULTS
 from .spef import pin_directions, read_spef, write_spef
 
 # stages of the plan that later work items build
 NOT_BUILT = (
-    "measure of the victims of dfrtp_4, dlxtp_1, dlclkp_2, sdfxtp_1 and edfxtp_1, glitch analyses and sweep",
+    "measure of the victims of dfrtp_4, dlxtp_1, dlclkp_2, sdfxtp_1 and edfxtp_1",
     "paths (timed paths in OpenSTA and ngspice, SDF)",
-    "report (histograms, missed nets)",
 )
 
 
@@ -288,11 +289,23 @@ def main(argv: list[str] | None = None) -> int:
                                       "(default: the corner's fitted threshold)")
     command = commands.add_parser("bench", help="a signoff bench, run by signoff at each corner")
     command.add_argument("name", help=", ".join(bench.bench_names()))
+    command = commands.add_parser("report", help="victim table, error histograms and missed nets of the benches' "
+                                                 "results at every corner")
+    command.add_argument("--results", type=Path, default=RESULTS, metavar="DIR",
+                         help=f"folder of CORNER/BENCH.json result files (default: {kit.shown(RESULTS)})")
+    command.add_argument("--out", type=Path, default=kit.BUILD / "report", metavar="DIR",
+                         help=f"folder of the PNG histograms (default: {kit.shown(kit.BUILD / 'report')})")
+    command.add_argument("--pending", type=Path, default=kit.ROOT / "signoff" / "pending", metavar="FILE",
+                         help="pending list that must hold every missed net (default: signoff/pending)")
     args = parser.parse_args(argv)
     if args.command == "bench":
         if args.block is not None:
             parser.error("--block does not apply to bench; signoff's benches run on the committed block")
         return bench.bench(args.name)
+    if args.command == "report":
+        if args.block is not None:
+            parser.error("--block does not apply to report; it reads the results of signoff's benches")
+        return report_results(args.results, args.out, args.pending)
     corner_list = corners(args.corner)
 
     # the stages read the current block from kit, so an in-process caller gets its own block back afterwards

@@ -20,8 +20,12 @@ HELD = 1e-6
 
 @dataclass
 class Trial:
+    """Parameter values of one transient, with its own output step and stop where they differ from the deck's."""
+
     name: str
     values: dict[str, float]
+    step: float | None = None
+    stop: float | None = None
 
 
 @dataclass
@@ -33,11 +37,13 @@ class Probes:
     aggressor_out: list[str] = field(default_factory=list)
     follower_in: list[str] = field(default_factory=list)
     follower_out: list[str] = field(default_factory=list)
+    aggressor_coupling: list[str] = field(default_factory=list)
 
     def vectors(self) -> list[str]:
         # a port-driven net has its source on the net itself, so a node can be named twice
         return list(dict.fromkeys([self.victim_in, self.victim_out, self.victim_sink, *self.aggressor_in,
-                                   *self.aggressor_out, *self.follower_in, *self.follower_out]))
+                                   *self.aggressor_out, *self.follower_in, *self.follower_out,
+                                   *self.aggressor_coupling]))
 
 
 def victim_params() -> list[str]:
@@ -259,7 +265,24 @@ class ClusterDeck:
                 raise KeyError(f"no measured pin capacitance for {cell} pin {p.pin} ({p.instance})")
             self.instances.append(f"Cpin{n} {self.node[n]} 0 {self.pin_loads[(cell, p.pin)]:.6g}")
 
-        return Probes(victim_in, victim_out, self.node[sink_node], probes_in, probes_out, follow_in, follow_out)
+        coupling = [self.node[self._coupling_node(victim, network.net_index(name))] for name in self.drawn]
+        return Probes(victim_in, victim_out, self.node[sink_node], probes_in, probes_out, follow_in, follow_out,
+                      coupling)
+
+    def _coupling_node(self, victim: int, aggressor: int) -> int:
+        """Node of the aggressor net that holds the most coupling to the victim net; the lowest of equal ones."""
+        network = self.cluster.network
+        held: dict[int, float] = {}
+        for a, b, farad in zip(network.cc_a, network.cc_b, network.cc_farad):
+            nets = (int(network.node_net[a]), int(network.node_net[b]))
+            if nets == (victim, aggressor):
+                held[int(b)] = held.get(int(b), 0.0) + float(farad)
+            elif nets == (aggressor, victim):
+                held[int(a)] = held.get(int(a), 0.0) + float(farad)
+        if not held:
+            raise ValueError(f"aggressor {network.net_names[aggressor]} has no coupling capacitor to victim "
+                             f"{self.cluster.victim}")
+        return min(held, key=lambda node: (-held[node], node))
 
     def _sink_pin_node(self, port: str, net: str) -> int:
         network = self.cluster.network
@@ -324,7 +347,9 @@ class ClusterDeck:
             for n, v in trial_values.items():
                 control.append(f"alterparam {n}={v:.9g}")
             raw = f"{trial.name}.raw"
-            control += ["reset", f"tran {step:.6g} {stop:.6g}", f"write {raw} {vectors}", "destroy all"]
+            trial_step = step if trial.step is None else trial.step
+            trial_stop = stop if trial.stop is None else trial.stop
+            control += ["reset", f"tran {trial_step:.6g} {trial_stop:.6g}", f"write {raw} {vectors}", "destroy all"]
             raws.append(raw)
         template = Template((TEMPLATES / "cluster.sp").read_text())
         deck = template.substitute(

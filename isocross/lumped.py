@@ -15,12 +15,13 @@ from .decks import PORT_LOAD, TEMPLATES, instance_line, ramp_times
 from .liberty import Thresholds
 from .ngspice import SimulationError, run_batch
 from .rc import Pin, RCNetwork
-from .waveform import MeasureError, stage_delay
+from .waveform import MeasureError, glitch_peak, stage_delay
 
 # the analyses as the plan defines them: in a slowdown every aggressor net moves against the
-# victim net, in a speedup with it. The product's stimulus code is not read here, so that an
-# inverted aggressor there shows as a push-out of the other sign.
-AGAINST_VICTIM = {"slowdown": True, "speedup": False}
+# victim net, in a speedup with it, and in a glitch trial it rises while the victim is held low
+# and falls while it is held high. The product's stimulus code is not read here, so that an
+# inverted aggressor there shows as a figure of the other sign.
+AGAINST_VICTIM = {"slowdown": True, "speedup": False, "glitch": False}
 
 # a held aggressor switches long after the transient ends
 HOLD = 1e-6
@@ -310,3 +311,24 @@ def run_lumped(deck: LumpedDeck, quiet: Stimulus, trials: list[Stimulus], step: 
     except MeasureError as error:
         raise SimulationError(str(error)) from None
     return LumpedRun(reference, pushout)
+
+
+def run_lumped_glitch(deck: LumpedDeck, trials: list[Stimulus], step: float, stop: float,
+                      regions: tuple[tuple[float, float], tuple[float, float]], folder: Path) -> dict[str, dict[str, float]]:
+    """Signed peak of the held-low and the held-high sink of each trial, in volts."""
+    if deck.family != "glitch":
+        raise LumpedError(f"a glitch run needs the glitch deck, not the {deck.family} one")
+    text, raws = deck.render(trials, step, stop)
+    plots = run_batch(text, folder, raws)
+    peaks = {}
+    try:
+        for stimulus, raw in zip(trials, raws):
+            plot = plots[raw][0]
+            time, v_sink = plot.vector("time"), plot.vector("v(v_far)")
+            peaks[stimulus.name] = {
+                held: 1e-3 * glitch_peak(time, v_sink, rail, start, end, label=f"{folder} {stimulus.name}: victim "
+                                                                               f"sink held {held}")
+                for held, (start, end), rail in zip(("low", "high"), regions, (0.0, deck.vdd))}
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+    return peaks

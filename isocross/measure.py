@@ -7,15 +7,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import analyses, kit
-from .analyses import Alignment, Batch, Frame, TrialFigures
+from . import analyses, kit, sweep
+from .analyses import Alignment, Batch, Frame, GlitchFigures, TrialFigures
 from .cells import instance_cells
 from .clusters import Cluster, make_cluster
 from .decks import ClusterDeck, pin_loads_of
 from .pins import measure_pin_caps
 from .rc import Pin, RCNetwork, load_network
 from .spef import read_spef
-from .victims import sample_victims
+from .victims import has_glitch, sample_victims
 
 MONTE_CARLO_CORNERS = ("tt_025C_1v80",)
 
@@ -92,6 +92,10 @@ class Victim:
     @property
     def tag(self) -> str:
         return self.net.replace("[", "_").replace("]", "")
+
+    @property
+    def glitch(self) -> bool:
+        return has_glitch(self.cell, self.pin)
 
     def nodes(self) -> tuple[int, int]:
         def count(cluster):
@@ -208,6 +212,13 @@ def write_figures(batch: Batch, path: Path) -> None:
             for edge in analyses.EDGES:
                 writer.writerow([trial.name, trial.family, edge, f"{trial.delay[edge] * 1e12:.4f}",
                                  f"{trial.pushout[edge] * 1e12:.4f}"])
+    if batch.glitches:
+        with open(path.with_name("glitch.csv"), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["trial", "held", "peak_mv"])
+            for glitch in batch.glitches:
+                for held in analyses.HELD_RAILS:
+                    writer.writerow([glitch.name, held, f"{glitch.peak[held] * 1e3:.4f}"])
 
 
 def batch_job(deck: ClusterDeck, frame: Frame, plan: list[tuple[str, Alignment]], folder: Path):
@@ -226,10 +237,26 @@ class VictimResult:
     monte_carlo: dict[str, list[TrialFigures]]
     unseen_reduced: dict[str, list[TrialFigures]]
     unseen_full: dict[str, list[TrialFigures]]
+    glitch: list[GlitchFigures] = field(default_factory=list)
+    unseen_glitch_reduced: list[GlitchFigures] = field(default_factory=list)
+    unseen_glitch_full: list[GlitchFigures] = field(default_factory=list)
+    strongest: list[TrialFigures] = field(default_factory=list)
+    sweep: list[TrialFigures] = field(default_factory=list)
+
+
+def sweep_plan(frame: Frame, drawn: int) -> list[tuple[str, Alignment]]:
+    """The sweep's grid over the strongest aggressor's box, every other drawn aggressor following it."""
+    if drawn == 0:
+        raise MeasureSetupError("a victim with no drawn aggressor has no alignment to sweep")
+    grid = sweep.sweep_grid([window.width for window in frame.windows[0]], analyses.SLEW_RANGE)
+    return [(analyses.STRONGEST, analyses.strongest_alignment((share, share), slew, drawn))
+            for share, slew in grid.points()]
 
 
 def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[VictimResult]:
-    """Monte Carlo on the reduced model, and reduced against full on unseen alignments."""
+    """Monte Carlo on the reduced model, and reduced against full on unseen alignments.
+
+    With Monte Carlo the glitch analyses and the sweep's analysis run too, with the sweep itself."""
     corner = models.setting.corner
     jobs, layout = [], {}
     count = analyses.UNSEEN_TRIALS
@@ -241,20 +268,34 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
         if len(full.drawn) != drawn:
             raise MeasureSetupError(f"{victim.label}: the reduced model draws {drawn} aggressors, the full "
                                     f"{len(full.drawn)}")
+        names = {family: (victim.net, victim.pin, family, corner)
+                 for family in (*analyses.FAMILIES, analyses.GLITCH, analyses.STRONGEST)}
         if monte_carlo:
             # the first eight Monte Carlo trials of each family are the unseen ones
-            draws = {family: analyses.draw_alignments(analyses.monte_carlo_trials(), drawn,
-                                                      (victim.net, victim.pin, family, corner), analyses.MONTE_CARLO)
+            trials = analyses.monte_carlo_trials()
+            draws = {family: analyses.draw_alignments(trials, drawn, names[family], analyses.MONTE_CARLO)
                      for family in analyses.FAMILIES}
+            glitch = analyses.draw_glitch_alignments(trials, drawn, names[analyses.GLITCH], analyses.MONTE_CARLO)
             unseen = [(family, alignment) for family in analyses.FAMILIES for alignment in draws[family][:count]]
+            if victim.glitch:
+                unseen += [(analyses.GLITCH, alignment) for alignment in glitch[:count]]
             jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
             for family in analyses.FAMILIES:
                 plan = [(family, alignment) for alignment in draws[family]]
                 jobs.append((f"{victim.net} {family}", batch_job(reduced, frame, plan, folder / f"reduced_{family}")))
+            if victim.glitch:
+                plan = [(analyses.GLITCH, alignment) for alignment in glitch]
+                jobs.append((f"{victim.net} glitch", batch_job(reduced, frame, plan, folder / "reduced_glitch")))
+            strongest = analyses.draw_strongest_alignments(trials, drawn, names[analyses.STRONGEST],
+                                                           analyses.MONTE_CARLO)
+            plan = [(analyses.STRONGEST, alignment) for alignment in strongest] + sweep_plan(frame, drawn)
+            jobs.append((f"{victim.net} sweep", batch_job(reduced, frame, plan, folder / "reduced_sweep")))
         else:
             unseen = [(family, alignment) for family in analyses.FAMILIES
-                      for alignment in analyses.draw_alignments(count, drawn, (victim.net, victim.pin, family, corner),
-                                                                analyses.UNSEEN)]
+                      for alignment in analyses.draw_alignments(count, drawn, names[family], analyses.UNSEEN)]
+            if victim.glitch:
+                unseen += [(analyses.GLITCH, alignment) for alignment in
+                           analyses.draw_glitch_alignments(count, drawn, names[analyses.GLITCH], analyses.UNSEEN)]
             jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
             jobs.append((f"{victim.net} reduced", batch_job(reduced, frame, unseen, folder / "reduced")))
         layout[victim.net] = monte_carlo
@@ -264,15 +305,23 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
     for victim in models.victims:
         full = batches[f"{victim.net} full"]
         unseen_full = {family: full.family(family) for family in analyses.FAMILIES}
+        result = VictimResult(victim, full.quiet, full.quiet, {}, {}, unseen_full,
+                              unseen_glitch_full=list(full.glitches))
         if layout[victim.net]:
             reduced = {family: batches[f"{victim.net} {family}"] for family in analyses.FAMILIES}
-            monte = {family: reduced[family].family(family) for family in analyses.FAMILIES}
-            unseen_reduced = {family: monte[family][:count] for family in analyses.FAMILIES}
-            quiet_reduced = reduced[analyses.FAMILIES[0]].quiet
+            result.monte_carlo = {family: reduced[family].family(family) for family in analyses.FAMILIES}
+            result.unseen_reduced = {family: result.monte_carlo[family][:count] for family in analyses.FAMILIES}
+            result.quiet_reduced = reduced[analyses.FAMILIES[0]].quiet
+            if victim.glitch:
+                result.glitch = list(batches[f"{victim.net} glitch"].glitches)
+                result.unseen_glitch_reduced = result.glitch[:count]
+            swept = batches[f"{victim.net} sweep"].family(analyses.STRONGEST)
+            result.strongest, result.sweep = swept[:analyses.monte_carlo_trials()], swept[analyses.monte_carlo_trials():]
         else:
             batch = batches[f"{victim.net} reduced"]
-            monte = {}
-            unseen_reduced = {family: batch.family(family) for family in analyses.FAMILIES}
-            quiet_reduced = batch.quiet
-        results.append(VictimResult(victim, quiet_reduced, full.quiet, monte, unseen_reduced, unseen_full))
+            result.unseen_reduced = {family: batch.family(family) for family in analyses.FAMILIES}
+            result.quiet_reduced = batch.quiet
+            result.glitch = list(batch.glitches)
+            result.unseen_glitch_reduced = list(batch.glitches)
+        results.append(result)
     return results

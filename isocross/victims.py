@@ -26,6 +26,29 @@ PIN_KINDS = (
     ("sky130_fd_sc_hd__edfxtp_1", "D"),
     ("sky130_fd_sc_hd__edfxtp_1", "DE"),
 )
+
+# clock, data or enable, by receiver cell and pin
+PIN_CLASS = {
+    ("sky130_fd_sc_hd__dfxtp_1", "CLK"): "clock",
+    ("sky130_fd_sc_hd__dfxtp_1", "D"): "data",
+    ("sky130_fd_sc_hd__dfrtp_4", "CLK"): "clock",
+    ("sky130_fd_sc_hd__dfrtp_4", "D"): "data",
+    ("sky130_fd_sc_hd__dlxtp_1", "GATE"): "clock",
+    ("sky130_fd_sc_hd__dlxtp_1", "D"): "data",
+    ("sky130_fd_sc_hd__dlclkp_2", "CLK"): "clock",
+    ("sky130_fd_sc_hd__dlclkp_2", "GATE"): "enable",
+    ("sky130_fd_sc_hd__sdfxtp_1", "CLK"): "clock",
+    ("sky130_fd_sc_hd__sdfxtp_1", "D"): "data",
+    ("sky130_fd_sc_hd__sdfxtp_1", "SCD"): "data",
+    ("sky130_fd_sc_hd__sdfxtp_1", "SCE"): "enable",
+    ("sky130_fd_sc_hd__edfxtp_1", "CLK"): "clock",
+    ("sky130_fd_sc_hd__edfxtp_1", "D"): "data",
+    ("sky130_fd_sc_hd__edfxtp_1", "DE"): "enable",
+}
+
+# a latch's D glitch reaches its output while the latch is transparent
+GLITCH_DATA_PINS = {("sky130_fd_sc_hd__dlxtp_1", "D")}
+
 SAMPLE_INSTANCE = {
     "sky130_fd_sc_hd__dfxtp_1": "rx[0].dfxtp",
     "sky130_fd_sc_hd__dfrtp_4": "rx[0].dfrtp",
@@ -38,6 +61,17 @@ SAMPLE_INSTANCE = {
 
 class VictimError(ValueError):
     pass
+
+
+def pin_class(cell: str, pin: str) -> str:
+    if (cell, pin) not in PIN_CLASS:
+        raise VictimError(f"{cell} pin {pin} is none of the receiver pin kinds")
+    return PIN_CLASS[(cell, pin)]
+
+
+def has_glitch(cell: str, pin: str) -> bool:
+    """Clock and enable pins, and the latch's D, get the two glitch analyses."""
+    return pin_class(cell, pin) in ("clock", "enable") or (cell, pin) in GLITCH_DATA_PINS
 
 
 def sample_victims(network: RCNetwork) -> list[tuple[str, str, str, Pin]]:

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from isocross import analyses, decks
-from isocross.analyses import (DELAY_STEP, LEAD, MARGIN, SLEW_RANGE, Alignment, AnalysisError, Calibration, Frame,
-                               Window)
+from isocross.analyses import (CALIBRATION_SLEWS, DELAY_STEP, LEAD, MARGIN, SLEW_RANGE, Alignment, AnalysisError,
+                               Calibration, DelayTable, Frame, Window)
 from isocross.liberty import Thresholds
 from isocross.ngspice import SimulationError
 from isocross.waveform import MeasureError
@@ -30,9 +30,10 @@ PORTS = {INV: "A VGND VNB VPB VPWR Y", BUF: "A VGND VNB VPB VPWR X", FLOP: "CLK 
 
 
 def stub_deck(inverting, aggressor_in=(), aggressor_out=()):
-    """The parts of a ClusterDeck that the analyses read; inverting maps vic and each drawn net."""
+    """The parts of a ClusterDeck that the analyses read; inverting maps vic and each drawn net, and each
+    aggressor's coupling node is its driver's output."""
     probes = SimpleNamespace(victim_in="in_v", victim_sink="n2", aggressor_in=list(aggressor_in),
-                             aggressor_out=list(aggressor_out))
+                             aggressor_out=list(aggressor_out), aggressor_coupling=list(aggressor_out))
     return SimpleNamespace(thresholds=SKEWED, vdd=VDD, inverting=dict(inverting),
                            drawn=[name for name in inverting if name != "vic"],
                            cluster=SimpleNamespace(victim="vic"), probes=probes)
@@ -129,10 +130,23 @@ def test_aggressor_levels_unknown_family():
 
 # trial values
 
+def table_ps(rise, fall):
+    return DelayTable(CALIBRATION_SLEWS, tuple(value * PS for value in rise), tuple(value * PS for value in fall))
+
+
+# every corner differs; the longest delays are 70 and 20 ps
+SLOW_TABLE = table_ps((10, 22, 35, 51, 70), (-5, 4, 12, 25, 41))
+FAST_TABLE = table_ps((3, 6, 10, 15, 20), (-12, -6, 0, 7, 13))
+SETTLE = {"rise": 400 * PS, "fall": 450 * PS}
+
+
+# a driver whose coupling node crosses with its input, so that a window share is an input time
+NO_DELAY = DelayTable(CALIBRATION_SLEWS, (0.0,) * 5, (0.0,) * 5)
+
 TRIAL_FRAME = Frame((1 * NS, 4 * NS),
                     ((Window(1.0 * NS, 0.4 * NS), Window(4.1 * NS, 0.2 * NS)),
                      (Window(1.1 * NS, 0.3 * NS), Window(4.0 * NS, 0.5 * NS))),
-                    7 * NS)
+                    7 * NS, (NO_DELAY, NO_DELAY))
 TRIAL_ALIGNMENT = Alignment(((0.25, 0.5), (1.0, 0.0)), (100 * PS, 200 * PS))
 
 
@@ -201,7 +215,7 @@ def test_trial_start_at_lead(offset, passes):
     # the buffer's input falls first in slowdown, 125 ps at 100 ps slew, so it starts 50 ps before crossing
     deck = stub_deck({"vic": False, "a0": False})
     crossing = LEAD + 50 * PS + offset
-    frame = Frame((1 * NS, 4 * NS), ((Window(crossing, 0.2 * NS), Window(4 * NS, 0.2 * NS)),), 7 * NS)
+    frame = Frame((1 * NS, 4 * NS), ((Window(crossing, 0.2 * NS), Window(4 * NS, 0.2 * NS)),), 7 * NS, (NO_DELAY,))
     alignment = Alignment(((0.0, 0.5),), (100 * PS,))
     if passes:
         values = analyses.trial_values(deck, frame, "slowdown", alignment)
@@ -210,6 +224,141 @@ def test_trial_start_at_lead(offset, passes):
     else:
         with pytest.raises(AnalysisError, match="aggressor a0 starts at 200.0 ps, before 200 ps"):
             analyses.trial_values(deck, frame, "slowdown", alignment)
+
+
+# coupling-node crossings through the quiet stage delay
+
+def test_interpolate_off_the_grid_and_in_the_last_interval():
+    # 67.5 ps lies halfway into the first interval and 350 ps 45/95 of the way into the last
+    assert SLOW_TABLE.at(67.5 * PS, "rise") == pytest.approx(16.0 * PS, rel=1e-12)
+    assert SLOW_TABLE.at(350 * PS, "rise") == pytest.approx(60.0 * PS, rel=1e-12)
+    assert SLOW_TABLE.at(350 * PS, "fall") == pytest.approx((25 + 16 * 45 / 95) * PS, rel=1e-12)
+    assert SLOW_TABLE.at(67.5 * PS, "fall") == pytest.approx(-0.5 * PS, rel=1e-12)
+
+    # on the grid and at both ends
+    assert SLOW_TABLE.at(210 * PS, "rise") == pytest.approx(35.0 * PS, rel=1e-12)
+    assert SLOW_TABLE.at(20 * PS, "fall") == pytest.approx(-5.0 * PS, rel=1e-12)
+    assert SLOW_TABLE.at(400 * PS, "fall") == pytest.approx(41.0 * PS, rel=1e-12)
+    assert SLOW_TABLE.longest() == pytest.approx(70 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", [20 * PS * (1 - 1e-9), 400 * PS * (1 + 1e-9), math.nan])
+def test_interpolate_off_the_table(slew):
+    with pytest.raises(AnalysisError, match="stage delay \\(rise\\) at input slew: .* lies outside the table"):
+        SLOW_TABLE.at(slew, "rise")
+
+
+@pytest.mark.parametrize("axis, values, message", [
+    ((1.0,), (1.0,), "two or more points"),
+    ((1.0, 2.0, 3.0), (1.0, 2.0), "two or more points"),
+    ((1.0, 3.0, 2.0), (1.0, 2.0, 3.0), "not finite and strictly increasing"),
+    ((1.0, 1.0, 2.0), (1.0, 2.0, 3.0), "not finite and strictly increasing"),
+    ((1.0, 2.0, 3.0), (1.0, math.nan, 3.0), "not finite and strictly increasing"),
+])
+def test_interpolate_garbled_table(axis, values, message):
+    with pytest.raises(AnalysisError, match=message):
+        analyses.interpolate(axis, values, 1.5, "table")
+
+
+def test_delay_table_edge_must_be_rise_or_fall():
+    with pytest.raises(AnalysisError, match="no 'low' edge"):
+        SLOW_TABLE.at(100 * PS, "low")
+
+
+DELAY_FRAME = Frame((1 * NS, 4 * NS), TRIAL_FRAME.windows, 7 * NS, (SLOW_TABLE, FAST_TABLE))
+
+# a0 off the grid in the last slew interval, a1 in the first, each at a share off the middle
+DELAY_ALIGNMENT = Alignment(((0.37, 0.8), (0.5, 0.5)), (350 * PS, 67.5 * PS))
+
+
+def test_trial_values_through_the_stage_delay():
+    values = analyses.trial_values(trial_deck(), DELAY_FRAME, "slowdown", DELAY_ALIGNMENT)
+
+    # a0 (buffer) node falls at 1.148 ns, 32.58 ps after its input crosses; the 437.5 ps falling ramp
+    # crosses 175 ps after its start. It rises at 4.26 ns, 60 ps after its input, a 218.75 ps rising ramp
+    # that crosses 87.5 ps in
+    assert values["ta1_0"] == pytest.approx((1148 - (25 + 16 * 45 / 95) - 175) * PS, rel=0, abs=1e-18)
+    assert values["ta2_0"] == pytest.approx((4260 - 60 - 87.5) * PS, rel=0, abs=1e-18)
+
+    # a1 (inverter) node falls at 1.25 ns, its input crossing 9 ps later (a negative delay) on a 42.19 ps
+    # rising ramp; it rises at 4.25 ns, 4.5 ps after its input, on an 84.38 ps falling ramp
+    assert values["ta1_1"] == pytest.approx((1250 + 9 - 16.875) * PS, rel=0, abs=1e-18)
+    assert values["ta2_1"] == pytest.approx((4250 - 4.5 - 33.75) * PS, rel=0, abs=1e-18)
+
+
+def test_speedup_reads_the_other_row_of_each_table():
+    values = analyses.trial_values(trial_deck(), DELAY_FRAME, "speedup", DELAY_ALIGNMENT)
+
+    # a0 node rises first (60 ps) on a rising input, then falls (32.58 ps) on a falling one
+    assert values["ta1_0"] == pytest.approx((1148 - 60 - 87.5) * PS, rel=0, abs=1e-18)
+    assert values["ta2_0"] == pytest.approx((4260 - (25 + 16 * 45 / 95) - 175) * PS, rel=0, abs=1e-18)
+
+
+def test_strongest_analysis_drives_every_aggressor_with_the_strongest():
+    values = analyses.trial_values(trial_deck(), DELAY_FRAME, analyses.STRONGEST,
+                                   analyses.strongest_alignment((0.37, 0.8), 350 * PS, 2))
+
+    # a0 as in the slowdown; a1's rising input crosses when a0's falling one does, at the same slew
+    assert values["ta1_0"] == pytest.approx((1148 - (25 + 16 * 45 / 95) - 175) * PS, rel=0, abs=1e-18)
+    assert values["ta1_1"] == pytest.approx((1148 - (25 + 16 * 45 / 95) - 87.5) * PS, rel=0, abs=1e-18)
+    assert values["ta2_1"] == pytest.approx((4260 - 60 - 175) * PS, rel=0, abs=1e-18)
+    assert values["sa_0"] == values["sa_1"] == 350 * PS
+    assert (values["al0_1"], values["al1_1"]) == (0.0, VDD)
+
+
+def test_strongest_alignment_and_draws():
+    assert analyses.strongest_alignment((0.2, 0.9), 50 * PS, 3) == Alignment(((0.2, 0.9),) * 3, (50 * PS,) * 3)
+    drawn = analyses.draw_strongest_alignments(44, 3, NAMES, analyses.MONTE_CARLO)
+    alone = analyses.draw_alignments(44, 1, NAMES, analyses.MONTE_CARLO)
+    assert [alignment.shares[0] for alignment in drawn] == [alignment.shares[0] for alignment in alone]
+    assert all(len(set(alignment.shares)) == 1 and len(set(alignment.slews)) == 1 for alignment in drawn)
+    assert analyses.draw_strongest_alignments(8, 0, NAMES, analyses.MONTE_CARLO) == []
+
+
+GLITCH_FRAME = Frame((1 * NS, 4 * NS), TRIAL_FRAME.windows, 7 * NS, (SLOW_TABLE, FAST_TABLE), analyses.GlitchFrame(
+    2 * NS, ((Window(1.0 * NS, 0.0), Window(3.5 * NS, 0.0)), (Window(0.9 * NS, 0.2 * NS), Window(3.4 * NS, 0.3 * NS))),
+    ((0.0, 2 * NS), (3 * NS, 5 * NS)), 5 * NS))
+
+
+def test_glitch_values():
+    alignment = Alignment(((0.5, 0.5), (0.25, 0.5)), (350 * PS, 67.5 * PS))
+    values = analyses.glitch_values(trial_deck(), GLITCH_FRAME, alignment)
+
+    # the victim's inverter input falls once, between the two held states
+    assert (values["tv1"], values["tv2"]) == (2 * NS, decks.HELD)
+    assert (values["vl0"], values["vl1"]) == (VDD, 0.0)
+
+    # every aggressor net rises and then falls: a0 (buffer) rises at 1.0 ns through 60 ps on a rising
+    # input, falls at 3.5 ns through 32.58 ps
+    assert (values["al0_0"], values["al1_0"]) == (0.0, VDD)
+    assert values["ta1_0"] == pytest.approx((1000 - 60 - 87.5) * PS, rel=0, abs=1e-18)
+    assert values["ta2_0"] == pytest.approx((3500 - (25 + 16 * 45 / 95) - 175) * PS, rel=0, abs=1e-18)
+
+    # a1 (inverter) rises at 0.95 ns through 4.5 ps on a falling input, falls at 3.55 ns through -9 ps
+    assert (values["al0_1"], values["al1_1"]) == (VDD, 0.0)
+    assert values["ta1_1"] == pytest.approx((950 - 4.5 - 33.75) * PS, rel=0, abs=1e-18)
+    assert values["ta2_1"] == pytest.approx((3550 + 9 - 16.875) * PS, rel=0, abs=1e-18)
+
+
+def test_glitch_values_need_a_glitch_frame():
+    with pytest.raises(AnalysisError, match="no glitch frame"):
+        analyses.glitch_values(trial_deck(), DELAY_FRAME, DELAY_ALIGNMENT)
+
+
+def test_glitch_draws_hold_the_strongest_in_the_middle():
+    drawn = analyses.draw_glitch_alignments(44, 3, NAMES, analyses.MONTE_CARLO)
+    plain = analyses.draw_alignments(44, 3, NAMES, analyses.MONTE_CARLO)
+    for glitch, alignment in zip(drawn, plain):
+        assert glitch.shares[0] == (0.5, 0.5)
+        assert glitch.shares[1:] == alignment.shares[1:]
+        assert glitch.slews == alignment.slews
+    assert analyses.draw_glitch_alignments(2, 0, NAMES, analyses.MONTE_CARLO) == [Alignment((), ())] * 2
+
+
+@pytest.mark.parametrize("family, rises", [("slowdown", False), ("speedup", True), (analyses.STRONGEST, False),
+                                           (analyses.GLITCH, True)])
+def test_net_rises_first(family, rises):
+    assert analyses.net_rises_first(family) is rises
 
 
 def test_quiet_values_hold_every_aggressor():
@@ -222,7 +371,7 @@ def test_quiet_values_hold_every_aggressor():
 # frame
 
 def assert_on_step(value):
-    steps = value / DELAY_STEP
+    steps = value / analyses.FRAME_STEP
     assert steps == pytest.approx(round(steps), rel=0, abs=1e-6), value
 
 
@@ -234,45 +383,102 @@ def check_frame(frame, calibration, expected):
     for value in (*frame.victim_start, frame.stop):
         assert_on_step(value)
     assert len(frame.windows) == len(windows)
+    assert frame.delays == calibration.delays
     for pair, hand in zip(frame.windows, windows):
         for window, (start, width) in zip(pair, hand):
             assert window.start == pytest.approx(start * PS, rel=0, abs=1e-18)
             assert window.width == pytest.approx(width * PS, rel=0, abs=1e-18)
 
-    # every ramp of the slowest slew, either direction, starts at or after LEAD
+    # every ramp of any table slew, either direction, starts at or after LEAD
     deck = stub_deck({"vic": False})
     widest = max(calibration.widening, default=0.0)
-    for pair in frame.windows:
-        for rising in (True, False):
-            assert analyses.ramp_start(deck, pair[0].start, SLEW_RANGE[1], rising) >= LEAD - 1e-18
+    for pair, table in zip(frame.windows, frame.delays):
+        for slew in CALIBRATION_SLEWS:
+            for rising in (True, False):
+                for edge in analyses.EDGES:
+                    driven = pair[0].start - table.at(slew, edge)
+                    assert analyses.ramp_start(deck, driven, slew, rising) >= LEAD - 1e-18
 
-    # the second edge starts once the first edge's sink and every aggressor driven at the end of its
+    # the second edge starts once the first edge's sink and every aggressor crossing at the end of its
     # window have settled, with MARGIN to spare
     settled = first * PS + calibration.sink_span["rise"][1] + 2 * widest + MARGIN
-    for pair, widen in zip(frame.windows, calibration.widening):
+    for pair, widen, table in zip(frame.windows, calibration.widening, frame.delays):
         assert pair[0].start + pair[0].width + widen + MARGIN <= settled + 1e-18
         assert pair[1].start >= settled
-        for rising in (True, False):
-            assert analyses.ramp_start(deck, pair[1].start, SLEW_RANGE[1], rising) >= settled - 1e-18
+        for slew in CALIBRATION_SLEWS:
+            for rising in (True, False):
+                for edge in analyses.EDGES:
+                    driven = pair[1].start - table.at(slew, edge)
+                    assert analyses.ramp_start(deck, driven, slew, rising) >= settled - 1e-18
         assert frame.stop >= pair[1].start + pair[1].width + widen + MARGIN - 1e-18
     assert frame.victim_start[1] >= settled - 1e-18
     assert frame.stop >= frame.victim_start[1] + calibration.sink_span["fall"][1] + MARGIN
 
 
 def test_lay_out_unequal_widenings():
-    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS, 333 * PS))
+    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS, 333 * PS),
+                              (SLOW_TABLE, FAST_TABLE), SETTLE)
     frame = analyses.lay_out(calibration, SKEWED)
 
-    # first 200 + 500 + 333 - 50 = 983 -> 990; settled 990 + 150 + 666 + 200 = 2006;
-    # second 2006 + 500 + 333 - 40 = 2799 -> 2800; stop 2800 + 300 + 666 + 200 = 3966 -> 3970 (ps)
-    check_frame(frame, calibration, (990, 2800, 3970, [
-        ((920, 340), (2720, 500)),
-        ((707, 766), (2507, 926)),
+    # ramp to crossing at most 500, so ramp start to window start 500 + 70 + 120 and 500 + 20 + 333;
+    # first 200 + 853 - 50 = 1003 -> 1010; settled 1010 + 150 + 666 + 200 = 2026;
+    # second 2026 + 853 - 40 = 2839 -> 2840; stop 2840 + 300 + 666 + 200 = 4006 -> 4010 (ps)
+    check_frame(frame, calibration, (1010, 2840, 4010, [
+        ((940, 340), (2760, 500)),
+        ((727, 766), (2547, 926)),
     ]))
 
 
+def test_lay_out_glitch_frame():
+    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS, 333 * PS),
+                              (SLOW_TABLE, FAST_TABLE), SETTLE)
+    glitch = analyses.lay_out(calibration, SKEWED).glitch
+
+    # the widest other window is 926 ps, so 463 ps either side; ramp start to crossing at most 570;
+    # held low: crossing 200 + 570 + 463 = 1233 -> 1240, victim ramp 1240 + 463 + 666 + 200 = 2569 -> 2570;
+    # held high from 2570 + 400 + 200 = 3170, crossing 3170 + 570 + 463 = 4203 -> 4210,
+    # stop 4210 + 463 + 666 + 200 = 5539 -> 5540 (ps)
+    assert glitch.victim_start == pytest.approx(2570 * PS, rel=0, abs=1e-18)
+    assert glitch.stop == pytest.approx(5540 * PS, rel=0, abs=1e-18)
+    assert glitch.regions == ((0.0, pytest.approx(2570 * PS, rel=0, abs=1e-18)),
+                              (pytest.approx(3170 * PS, rel=0, abs=1e-18), pytest.approx(5540 * PS, rel=0, abs=1e-18)))
+    hand = [((1240, 0), (4210, 0)), ((857, 766), (3747, 926))]
+    for pair, windows in zip(glitch.windows, hand):
+        for window, (start, width) in zip(pair, windows):
+            assert window.start == pytest.approx(start * PS, rel=0, abs=1e-18)
+            assert window.width == pytest.approx(width * PS, rel=0, abs=1e-18)
+
+    # every ramp starts after LEAD, the first glitch's aggressors settle before the victim moves, and the
+    # second glitch's start once the victim's sink has settled high
+    deck = stub_deck({"vic": False})
+    for pair, table, widen in zip(glitch.windows, (SLOW_TABLE, FAST_TABLE), calibration.widening):
+        low, high = pair
+        for slew in CALIBRATION_SLEWS:
+            for rising in (True, False):
+                assert analyses.ramp_start(deck, low.start - table.at(slew, "rise"), slew, rising) >= LEAD
+                assert analyses.ramp_start(deck, high.start - table.at(slew, "fall"), slew, rising) >= \
+                    glitch.regions[1][0] - 1e-18
+        assert low.start + low.width + 2 * widen + MARGIN <= glitch.victim_start + 1e-18
+        assert high.start + high.width + 2 * widen + MARGIN <= glitch.stop + 1e-18
+
+
+def test_lay_out_glitch_needs_the_settling_time():
+    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS,),
+                              (SLOW_TABLE,), {"fall": 450 * PS})
+    with pytest.raises(AnalysisError, match="no settling time of the victim's rising sink"):
+        analyses.lay_out(calibration, SKEWED)
+
+
+def test_lay_out_calibration_mismatch():
+    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS, 333 * PS),
+                              (SLOW_TABLE,), SETTLE)
+    with pytest.raises(AnalysisError, match="stage delays of 1 aggressors and slews of 2"):
+        analyses.lay_out(calibration, SKEWED)
+
+
 def test_lay_out_late_sink():
-    calibration = Calibration({"rise": (1500 * PS, 1800 * PS), "fall": (1200 * PS, 1500 * PS)}, (104 * PS,))
+    calibration = Calibration({"rise": (1500 * PS, 1800 * PS), "fall": (1200 * PS, 1500 * PS)}, (104 * PS,),
+                              (FAST_TABLE,), SETTLE)
     frame = analyses.lay_out(calibration, SKEWED)
 
     # LEAD itself binds the first edge; settled 200 + 1800 + 208 + 200 = 2408 -> 2410 binds the second;
@@ -281,13 +487,14 @@ def test_lay_out_late_sink():
 
 
 def test_lay_out_without_drawn_aggressor():
-    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, ())
+    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (), (), SETTLE)
     frame = analyses.lay_out(calibration, SKEWED)
 
     # first 200 + 500 - 50 = 650; settled 650 + 150 + 200 = 1000; second 1000 + 500 - 40 = 1460;
     # stop 1460 + 300 + 200 = 1960 (ps)
     check_frame(frame, calibration, (650, 1460, 1960, []))
     assert frame.windows == ()
+    assert frame.glitch.windows == ()
 
 
 def test_frame_regions():
@@ -482,7 +689,7 @@ def test_sink_that_never_crosses():
 
 # trials with ngspice stood in for
 
-RUN_FRAME = Frame((1 * NS, 3 * NS), ((Window(1.0 * NS, 0.4 * NS), Window(3.0 * NS, 0.4 * NS)),), 5 * NS)
+RUN_FRAME = Frame((1 * NS, 3 * NS), ((Window(1.0 * NS, 0.4 * NS), Window(3.0 * NS, 0.4 * NS)),), 5 * NS, (NO_DELAY,))
 RUN_ALIGNMENT = Alignment(((0.5, 0.5),), (100 * PS,))
 
 # crosses 0.8 V at 1.19 ns, dips, and again at 1.27 ns; falls through 1.2 V at 3.18 ns
@@ -543,6 +750,56 @@ def test_run_trials_failed_trial_fails_the_batch(monkeypatch, tmp_path, failing)
         analyses.run_trials(run_deck(), RUN_FRAME, plan, tmp_path)
 
 
+# glitch peaks on hand waveforms
+
+# held low, the sink rises to 0.3 V and undershoots to -0.05 V; held high (2 V) it dips to 1.88 V and
+# overshoots to 2.02 V
+GLITCH_SINK = wave((0, 0.0), (0.9, 0.0), (1.0, 0.3), (1.2, -0.05), (1.4, 0.0), (2.0, 0.0), (2.3, VDD), (3.4, VDD),
+                   (3.5, 1.88), (3.6, 2.02), (3.8, VDD), (5.0, VDD))
+
+# the same with the larger excursion of each held state on the other side of its rail
+OTHER_SINK = wave((0, 0.0), (0.9, 0.0), (1.0, 0.05), (1.2, -0.3), (1.4, 0.0), (2.0, 0.0), (2.3, VDD), (3.4, VDD),
+                  (3.5, 1.98), (3.6, 2.12), (3.8, VDD), (5.0, VDD))
+
+
+@pytest.mark.parametrize("sink, low, high", [(GLITCH_SINK, 0.3, -0.12), (OTHER_SINK, -0.3, 0.12)])
+def test_measure_glitch(sink, low, high):
+    plot = FakePlot({"in_v": RISING_INPUT, "n2": sink})
+    peaks = analyses.measure_glitch(plot, stub_deck({"vic": False}), GLITCH_FRAME.glitch, "glitch")
+    assert peaks == {"low": pytest.approx(low, rel=0, abs=1e-12), "high": pytest.approx(high, rel=0, abs=1e-12)}
+
+
+def test_run_trials_glitch_at_its_own_step_and_stop(monkeypatch, tmp_path):
+    deck = rendering(stub_deck({"vic": False, "a0": False}))
+    frame = Frame(RUN_FRAME.victim_start, RUN_FRAME.windows, RUN_FRAME.stop, (NO_DELAY,), analyses.GlitchFrame(
+        2 * NS, ((Window(1.0 * NS, 0.0), Window(3.5 * NS, 0.0)),), ((0.0, 2 * NS), (3 * NS, 5 * NS)), 5.5 * NS))
+    calls = fake_batch(monkeypatch, {"quiet": quiet_plot(), "t0": FakePlot({"in_v": RISING_INPUT, "n2": GLITCH_SINK}),
+                                     "t1": quiet_plot(LATE_SINK)})
+    alignment = Alignment(((0.5, 0.5),), (100 * PS,))
+    batch = analyses.run_trials(deck, frame, [(analyses.GLITCH, alignment), ("slowdown", RUN_ALIGNMENT)], tmp_path)
+
+    assert len(calls) == 1
+    trials, _, _ = deck.rendered[0]
+    assert [(trial.step, trial.stop) for trial in trials] == [(DELAY_STEP, frame.stop),
+                                                              (analyses.GLITCH_STEP, 5.5 * NS),
+                                                              (DELAY_STEP, frame.stop)]
+    assert [glitch.name for glitch in batch.glitches] == ["t0"]
+    assert batch.glitches[0].peak == {"low": pytest.approx(0.3, rel=0, abs=1e-12),
+                                      "high": pytest.approx(-0.12, rel=0, abs=1e-12)}
+    assert [trial.name for trial in batch.trials] == ["t1"]
+
+    # a step given to the batch holds for every trial
+    analyses.run_trials(deck, frame, [(analyses.GLITCH, alignment), ("slowdown", RUN_ALIGNMENT)], tmp_path,
+                        step=1e-12)
+    assert [trial.step for trial in deck.rendered[1][0]] == [1e-12] * 3
+
+
+def test_run_trials_glitch_without_a_glitch_frame(monkeypatch, tmp_path):
+    fake_batch(monkeypatch, {})
+    with pytest.raises(AnalysisError, match="no glitch frame"):
+        analyses.run_trials(run_deck(), RUN_FRAME, [(analyses.GLITCH, RUN_ALIGNMENT)], tmp_path)
+
+
 # calibration with ngspice stood in for
 
 # victim sink first passes 0.2 V at 1.225 ns (it dips back at 1.283 ns and passes again at 1.32 ns), and
@@ -571,36 +828,101 @@ def calibration_deck():
     return rendering(stub_deck({"vic": False, "a0": False, "a1": True}, ["in_a0", "in_a1"], ["n5", "n8"]))
 
 
+def calibration_plots(shift_ns=0.0):
+    """The victim run and one aggressor run per table slew; each slower slew moves both aggressor outputs
+    later by shift_ns more."""
+    plots = {"victim": FakePlot({"in_v": CALIBRATION_VICTIM_IN, "n2": CALIBRATION_SINK, "in_a0": HELD_HIGH,
+                                 "n5": HELD_HIGH, "in_a1": HELD_LOW, "n8": HELD_HIGH})}
+    for index in range(len(CALIBRATION_SLEWS)):
+        later = index * shift_ns
+        plots[f"aggressors{index}"] = FakePlot({
+            "in_v": HELD_LOW, "n2": HELD_LOW, "in_a0": BUFFER_IN, "n5": shifted(BUFFER_OUT, later),
+            "in_a1": INVERTER_IN, "n8": shifted(INVERTER_OUT, later)})
+    return plots
+
+
+def shifted(points, ns):
+    return [(t * NS + (ns * NS if 0 < t < 9.0 else 0.0), v) for t, v in ((t / NS, v) for t, v in points)]
+
+
 def test_calibrate(monkeypatch, tmp_path):
     deck = calibration_deck()
-    plots = {
-        "victim": FakePlot({"in_v": CALIBRATION_VICTIM_IN, "n2": CALIBRATION_SINK, "in_a0": HELD_HIGH,
-                            "n5": HELD_HIGH, "in_a1": HELD_LOW, "n8": HELD_HIGH}),
-        "aggressors": FakePlot({"in_v": HELD_LOW, "n2": HELD_LOW, "in_a0": BUFFER_IN, "n5": BUFFER_OUT,
-                                "in_a1": INVERTER_IN, "n8": INVERTER_OUT}),
-    }
-    calls = fake_batch(monkeypatch, plots)
+    calls = fake_batch(monkeypatch, calibration_plots(0.01))
     calibration = analyses.calibrate(deck, tmp_path)
 
     assert len(calls) == 1
     trials, step, stop = deck.rendered[0]
     assert (step, stop) == (DELAY_STEP, analyses.CALIBRATION_STOP)
-    victim, aggressors = trials
+    victim, *aggressors = trials
     assert (victim.values["tv1"], victim.values["tv2"]) == analyses.CALIBRATION_EDGES
     assert victim.values["ta1_0"] == victim.values["ta1_1"] == decks.HELD
-    assert aggressors.values["tv1"] == decks.HELD
-    for k, levels in ((0, (VDD, 0.0)), (1, (0.0, VDD))):
-        assert (aggressors.values[f"ta1_{k}"], aggressors.values[f"ta2_{k}"]) == analyses.CALIBRATION_EDGES
-        assert aggressors.values[f"sa_{k}"] == SLEW_RANGE[1]
-        assert (aggressors.values[f"al0_{k}"], aggressors.values[f"al1_{k}"]) == levels
+    assert [trial.name for trial in aggressors] == [f"aggressors{index}" for index in range(5)]
+    for trial, slew in zip(aggressors, CALIBRATION_SLEWS):
+        assert trial.values["tv1"] == decks.HELD
+        for k, levels in ((0, (VDD, 0.0)), (1, (0.0, VDD))):
+            assert (trial.values[f"ta1_{k}"], trial.values[f"ta2_{k}"]) == analyses.CALIBRATION_EDGES
+            assert trial.values[f"sa_{k}"] == slew
+            assert (trial.values[f"al0_{k}"], trial.values[f"al1_{k}"]) == levels
+    assert CALIBRATION_SLEWS == pytest.approx((20 * PS, 115 * PS, 210 * PS, 305 * PS, 400 * PS), rel=1e-12, abs=0)
 
-    # spans after the 1 ns and 5 ns ramp starts
+    # spans after the 1 ns and 5 ns ramp starts; the sink stays within 1 mV of its rail from 1.85 and 5.5 ns
     assert calibration.sink_span["rise"] == (pytest.approx(0.225 * NS, rel=0, abs=1e-18),
                                              pytest.approx(0.80 * NS, rel=0, abs=1e-18))
     assert calibration.sink_span["fall"] == (pytest.approx(0.36 * NS, rel=0, abs=1e-18),
                                              pytest.approx(0.44 * NS, rel=0, abs=1e-18))
-    assert calibration.widening == (pytest.approx(0.86 * NS, rel=0, abs=1e-18),
-                                    pytest.approx(0.49 * NS, rel=0, abs=1e-18))
+    assert calibration.settle == {"rise": pytest.approx(0.85 * NS, rel=0, abs=1e-18),
+                                  "fall": pytest.approx(0.5 * NS, rel=0, abs=1e-18)}
+
+    # buffer a0, input falling first: its node falls 0.14 ns after the input and rises 0.22 ns after it, with
+    # slews of 0.16 and 0.64 ns; inverter a1, input rising first: falls after 0.17 ns and rises after 0.05 ns,
+    # slews 0.32 and 0.16 ns. Each table slew is 10 ps later than the one before
+    later = tuple(index * 10 * PS for index in range(5))
+    assert calibration.delays[0].slews == CALIBRATION_SLEWS
+    assert calibration.delays[0].fall == pytest.approx(tuple(140 * PS + d for d in later), rel=0, abs=1e-18)
+    assert calibration.delays[0].rise == pytest.approx(tuple(220 * PS + d for d in later), rel=0, abs=1e-18)
+    assert calibration.delays[1].fall == pytest.approx(tuple(170 * PS + d for d in later), rel=0, abs=1e-18)
+    assert calibration.delays[1].rise == pytest.approx(tuple(50 * PS + d for d in later), rel=0, abs=1e-18)
+    assert calibration.widening == (pytest.approx(0.64 * NS, rel=0, abs=1e-18),
+                                    pytest.approx(0.32 * NS, rel=0, abs=1e-18))
+
+
+def test_calibrate_reads_the_coupling_node(monkeypatch, tmp_path):
+    deck = calibration_deck()
+    deck.probes.aggressor_coupling = ["n6", "n8"]
+    plots = calibration_plots()
+    plots["victim"] = FakePlot({"in_v": CALIBRATION_VICTIM_IN, "n2": CALIBRATION_SINK, "in_a0": HELD_HIGH,
+                                "n5": HELD_HIGH, "n6": HELD_HIGH, "in_a1": HELD_LOW, "n8": HELD_HIGH})
+    for index in range(len(CALIBRATION_SLEWS)):
+        # the coupling node of a0 crosses 30 ps after its driver's output
+        plots[f"aggressors{index}"] = FakePlot({
+            "in_v": HELD_LOW, "n2": HELD_LOW, "in_a0": BUFFER_IN, "n5": BUFFER_OUT,
+            "n6": shifted(BUFFER_OUT, 0.03), "in_a1": INVERTER_IN, "n8": INVERTER_OUT})
+    fake_batch(monkeypatch, plots)
+    calibration = analyses.calibrate(deck, tmp_path)
+    assert calibration.delays[0].fall == pytest.approx((170 * PS,) * 5, rel=0, abs=1e-18)
+    assert calibration.delays[1].fall == pytest.approx((170 * PS,) * 5, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("away_mv, settle_ns", [
+    # 1.001 mV off the rail at 3.5 ns is away, 0.999 mV is settled
+    (1.001, 3.0),
+    (0.999, 2.5),
+])
+def test_settle_time(away_mv, settle_ns):
+    time = np.array([0.0, 1.0, 2.0, 3.0, 3.5, 4.0, 5.0]) * NS
+    sink = np.array([0.0, 1.0, 1.5, 2.0 - 0.0015, 2.0 - away_mv * 1e-3, 2.0, 2.0])
+    assert analyses._settle_time(time, sink, 2.0, 1 * NS, 5 * NS, "sink") == pytest.approx(settle_ns * NS, rel=1e-12)
+
+
+@pytest.mark.parametrize("sink", [
+    # still off the rail at the end of the region, and never off it at all
+    [0.0, 1.0, 1.5, 2.0, 2.0, 2.0, 1.99],
+    [2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0],
+])
+def test_settle_time_refuses(sink):
+    time = np.array([0.0, 1.0, 2.0, 3.0, 3.5, 4.0, 5.0]) * NS
+    with pytest.raises(MeasureError, match="sink: does not settle within 1 mV of 2 V"):
+        analyses._settle_time(time, np.array(sink), 2.0, 1 * NS, 5 * NS, "sink")
 
 
 def test_calibrate_without_drawn_aggressor(monkeypatch, tmp_path):
@@ -662,15 +984,22 @@ def test_cluster_deck_renders_every_corner_of_the_box(tmp_path):
     deck = decks.ClusterDeck(cluster, cells, netlist, Path(tmp_path / "header.spice"), VDD, "tt_025C_1v80", "test",
                              {}, SKEWED)
     assert deck.drawn == ["a0", "a1"] and deck.inverting == {"vic": True, "a0": False, "a1": True}
-    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS, 333 * PS))
+    calibration = Calibration({"rise": (50 * PS, 150 * PS), "fall": (40 * PS, 300 * PS)}, (120 * PS, 333 * PS),
+                              (SLOW_TABLE, FAST_TABLE), SETTLE)
     frame = analyses.lay_out(calibration, SKEWED)
 
     trials = [decks.Trial("quiet", analyses.quiet_values(deck, frame))]
-    for family in analyses.FAMILIES:
+    for family in (*analyses.FAMILIES, analyses.STRONGEST, analyses.GLITCH):
         for shares in ((0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (1.0, 1.0)):
             for slews in (SLEW_RANGE, SLEW_RANGE[::-1]):
                 alignment = Alignment((shares, shares[::-1]), slews)
-                trials.append(decks.Trial(f"t{len(trials)}", analyses.trial_values(deck, frame, family, alignment)))
+                if family == analyses.GLITCH:
+                    values = analyses.glitch_values(deck, frame, alignment)
+                    trials.append(decks.Trial(f"t{len(trials)}", values, analyses.GLITCH_STEP, frame.glitch.stop))
+                else:
+                    values = analyses.trial_values(deck, frame, family, alignment)
+                    trials.append(decks.Trial(f"t{len(trials)}", values))
     text, raws = deck.render(trials, DELAY_STEP, frame.stop)
-    assert len(raws) == len(trials) == 17
-    assert text.count("tran ") == 17
+    assert len(raws) == len(trials) == 33
+    assert text.count(f"tran {DELAY_STEP:.6g} {frame.stop:.6g}") == 25
+    assert text.count(f"tran {analyses.GLITCH_STEP:.6g} {frame.glitch.stop:.6g}") == 8

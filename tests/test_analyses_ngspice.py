@@ -151,5 +151,47 @@ def test_pushout_of_an_rc_victim_against_hand_calculation(rc_runs, family, edge)
     expected = hand_pushout(family, edge, deck.thresholds)
     print(f"{family} {edge}: ngspice {measured * 1e12:.2f} ps, hand {expected * 1e12:.2f} ps")
 
-    # the hand model takes the pin as a fixed 1.63 fF, and the 10 ps output step is interpolated
+    # the hand model takes the pin as a fixed 1.63 fF, and the output step is interpolated
+    assert measured == pytest.approx(expected, rel=0.05, abs=0)
+
+
+# hand calculation of a glitch on a linear victim
+
+def hand_glitch(held, slew, thresholds):
+    """Peak of the held sink under one straight aggressor ramp through the coupling capacitor.
+
+    The ramp injects a constant current C_c V / t_r into the sink, which the victim's source holds through R,
+    so the sink rises as (C_c / C) (tau / t_r) V (1 - exp(-t / tau)) with tau = R C until the ramp ends there.
+    A ramp much shorter than tau gives the charge-sharing limit V C_c / C.
+    """
+    import math
+
+    total = GROUND + COUPLING + PIN
+    tau = OHM * total
+    rise, fall = decks.ramp_times(slew, thresholds)
+    ramp = rise if held == "low" else fall
+    peak = COUPLING / total * tau / ramp * VDD * (1 - math.exp(-ramp / tau))
+    return peak if held == "low" else -peak
+
+
+@pytest.fixture(scope="module")
+def glitch_runs(tmp_path_factory, extracted_cells):
+    folder = tmp_path_factory.mktemp("glitch")
+    deck = decks.ClusterDeck(rc_victim(), {"ff": FLOP}, extracted_cells(FLOP), header_file(folder), VDD, CORNER,
+                             "hand", {})
+    frame = analyses.lay_out(analyses.calibrate(deck, folder / "calibrate"), deck.thresholds)
+    plan = [(analyses.GLITCH, analyses.Alignment(((0.5, 0.5),), (slew,))) for slew in (20e-12, 200e-12)]
+    return deck, analyses.run_trials(deck, frame, plan, folder / "trials")
+
+
+@pytest.mark.parametrize("index, slew", [(0, 20e-12), (1, 200e-12)])
+@pytest.mark.parametrize("held", analyses.HELD_RAILS)
+def test_glitch_of_an_rc_victim_against_hand_calculation(glitch_runs, index, slew, held):
+    deck, batch = glitch_runs
+    measured = batch.glitches[index].peak[held]
+    expected = hand_glitch(held, slew, deck.thresholds)
+    print(f"held {held}, aggressor slew {slew * 1e12:.0f} ps: ngspice {measured * 1e3:.2f} mV, "
+          f"hand {expected * 1e3:.2f} mV")
+
+    # the hand model takes the pin as a fixed 1.63 fF
     assert measured == pytest.approx(expected, rel=0.05, abs=0)

@@ -3,12 +3,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from isocross import bench, kit, measure
+from isocross import analyses, bench, kit, measure
 from isocross.analyses import AnalysisError, Quiet, TrialFigures
 from isocross.bench import Point
 from isocross.measure import MeasureSetupError, Setting
 from isocross.rc import Pin
 from isocross.sta import Stage, StageTiming
+from isocross.sweep import SweepError
 
 PS = 1e-12
 
@@ -80,6 +81,63 @@ def test_unseen_points_none():
     result.unseen_full["speedup"] = []
     with pytest.raises(AnalysisError, match="speedup: 0 reduced and 0 full unseen trials"):
         bench.unseen_points([result])
+
+
+# glitch points, worst glitch and top-k rank
+
+def glitch(name, low_mv, high_mv):
+    return analyses.GlitchFigures(name, {"low": low_mv * 1e-3, "high": high_mv * 1e-3})
+
+
+def glitch_result(reduced, full, has_glitch=True):
+    return SimpleNamespace(victim=SimpleNamespace(label="v[0] dfxtp_1:CLK", glitch=has_glitch),
+                           unseen_glitch_reduced=reduced, unseen_glitch_full=full)
+
+
+def test_glitch_points():
+    result = glitch_result([glitch("t0", 101.0, -450.0), glitch("t1", 90.0, -400.0)],
+                           [glitch("t0", 100.0, -455.0), glitch("t1", 92.5, -399.0)])
+    data = glitch_result([], [], has_glitch=False)
+    points = bench.glitch_points([data, result])
+    assert [point.where for point in points] == [f"v[0] dfxtp_1:CLK glitch unseen trial {index} held {held}"
+                                                 for index in (0, 1) for held in ("low", "high")]
+    assert [point.value for point in points] == pytest.approx([1e-3, 5e-3, 2.5e-3, 1e-3], rel=1e-9, abs=1e-15)
+
+
+def test_glitch_points_refuse():
+    with pytest.raises(AnalysisError, match="1 reduced and 0 full unseen glitch trials"):
+        bench.glitch_points([glitch_result([glitch("t0", 1.0, 1.0)], [])])
+    with pytest.raises(AnalysisError, match="no victim of the bench has a glitch analysis"):
+        bench.glitch_points([glitch_result([], [], has_glitch=False)])
+
+
+@pytest.mark.parametrize("peaks, low, high", [
+    ([(30.0, -450.0), (-40.0, 20.0)], -40.0, -450.0),
+    ([(-40.0, 20.0), (30.0, -450.0)], -40.0, -450.0),
+    ([(5.0, 7.0), (-5.0, -7.0)], 5.0, 7.0),
+])
+def test_worst_glitch_is_the_largest_magnitude(peaks, low, high):
+    glitches = [glitch(f"t{index}", *pair) for index, pair in enumerate(peaks)]
+    assert bench.worst_glitch(glitches, "low") == pytest.approx(low * 1e-3, rel=1e-12)
+    assert bench.worst_glitch(glitches, "high") == pytest.approx(high * 1e-3, rel=1e-12)
+
+
+def test_worst_glitch_of_nothing():
+    with pytest.raises(AnalysisError, match="no glitch held low"):
+        bench.worst_glitch([], "low")
+
+
+def test_topk_ranks():
+    # sampled worst 9 ps rise and 5 ps fall; the sweep has one of 4 above 9 ps and two above 5 ps
+    strongest = [figures("t0", analyses.STRONGEST, (0, 0), (9.0, 2.0)),
+                 figures("t1", analyses.STRONGEST, (0, 0), (4.0, 5.0))]
+    swept = [figures(f"s{index}", analyses.STRONGEST, (0, 0), pair)
+             for index, pair in enumerate([(10.0, 6.0), (9.0, 5.0), (3.0, 7.0), (1.0, 1.0)])]
+    result = SimpleNamespace(victim=SimpleNamespace(label="v[0] dfxtp_1:CLK"), strongest=strongest, sweep=swept)
+    assert bench.topk_ranks(result) == {"rise": 25.0, "fall": 50.0}
+    result.sweep = []
+    with pytest.raises(AnalysisError, match="2 sampled and 0 swept trials"):
+        bench.topk_ranks(result)
 
 
 # worst push-outs
@@ -262,14 +320,20 @@ def test_unknown_bench(capsys):
 
 # batch plans
 
-def planned_models(corner, tmp_path):
+# rise windows of 330 and 210 ps, fall windows of 250 and 150 ps: the sweep steps the 330 ps window in 17 shares
+PLAN_FRAME = analyses.Frame((1e-9, 3e-9), ((analyses.Window(1.0e-9, 330e-12), analyses.Window(3.0e-9, 250e-12)),
+                                           (analyses.Window(1.1e-9, 210e-12), analyses.Window(3.1e-9, 150e-12))),
+                            5e-9)
+
+
+def planned_models(corner, tmp_path, pin="CLK", glitch=True):
     def deck(model):
         return SimpleNamespace(drawn=["a0", "a1", "a2"], model=model)
 
-    victim = SimpleNamespace(net="v[0]", pin="CLK", tag="v_0", label="v[0] dfxtp_1:CLK")
+    victim = SimpleNamespace(net="v[0]", pin=pin, tag="v_0", label=f"v[0] dfxtp_1:{pin}", glitch=glitch)
     setting = Setting(corner, 1.8, tmp_path / "header.spice", None, tmp_path, 2)
     return measure.Models(setting, [victim], {}, tmp_path / "cells.spice", {"v[0]": deck("reduced")},
-                          {"v[0]": deck("full")}, {"v[0]": "frame"})
+                          {"v[0]": deck("full")}, {"v[0]": PLAN_FRAME})
 
 
 @pytest.fixture
@@ -280,8 +344,10 @@ def plans(monkeypatch):
         ran.append((deck.model, folder.name, plan))
         quiet = Quiet({"rise": 1.0, "fall": 1.0}, {"rise": 1.0, "fall": 1.0}, {"rise": 1.0, "fall": 1.0})
         trials = [TrialFigures(f"t{k}", family, {"rise": 1.0, "fall": 1.0}, {"rise": 0.0, "fall": 0.0})
-                  for k, (family, _) in enumerate(plan)]
-        return measure.Batch(quiet, trials)
+                  for k, (family, _) in enumerate(plan) if family != analyses.GLITCH]
+        glitches = [analyses.GlitchFigures(f"t{k}", {"low": 0.01, "high": -0.01})
+                    for k, (family, _) in enumerate(plan) if family == analyses.GLITCH]
+        return measure.Batch(quiet, trials, glitches)
 
     monkeypatch.setattr(measure.analyses, "run_trials", fake_run)
     monkeypatch.setattr(measure, "write_figures", lambda batch, path: None)
@@ -291,14 +357,38 @@ def plans(monkeypatch):
 def test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones(plans, tmp_path):
     results = measure.measure_victims(planned_models("tt_025C_1v80", tmp_path), monte_carlo=True)
     runs = {(model, folder): plan for model, folder, plan in plans}
-    assert set(runs) == {("full", "full"), ("reduced", "reduced_slowdown"), ("reduced", "reduced_speedup")}
-    for family in ("slowdown", "speedup"):
+    assert set(runs) == {("full", "full"), ("reduced", "reduced_slowdown"), ("reduced", "reduced_speedup"),
+                         ("reduced", "reduced_glitch"), ("reduced", "reduced_sweep")}
+    for family in ("slowdown", "speedup", analyses.GLITCH):
         monte = runs[("reduced", f"reduced_{family}")]
         assert len(monte) == 44 and {f for f, _ in monte} == {family}
         full = [alignment for f, alignment in runs[("full", "full")] if f == family]
         assert full == [alignment for _, alignment in monte[:8]]
+    for family in ("slowdown", "speedup"):
         assert len(results[0].monte_carlo[family]) == 44
         assert len(results[0].unseen_reduced[family]) == len(results[0].unseen_full[family]) == 8
+    assert len(results[0].glitch) == 44
+    assert len(results[0].unseen_glitch_reduced) == len(results[0].unseen_glitch_full) == 8
+
+    # the sweep's analysis: 44 drawn trials, then 17 shares of the wider window by four slews
+    swept = runs[("reduced", "reduced_sweep")]
+    assert {f for f, _ in swept} == {analyses.STRONGEST}
+    assert swept[:44] == [(analyses.STRONGEST, alignment) for alignment in analyses.draw_strongest_alignments(
+        44, 3, ("v[0]", "CLK", analyses.STRONGEST, "tt_025C_1v80"), analyses.MONTE_CARLO)]
+    assert len(swept) == 44 + 17 * 4
+    shares = sorted({alignment.shares[0][0] for _, alignment in swept[44:]})
+    assert shares == pytest.approx([(index + 0.5) / 17 for index in range(17)], rel=1e-12)
+    assert all(alignment.shares[0][0] == alignment.shares[0][1] for _, alignment in swept[44:])
+    assert len(results[0].strongest) == 44 and len(results[0].sweep) == 68
+
+
+def test_data_victim_has_no_glitch_batch(plans, tmp_path):
+    results = measure.measure_victims(planned_models("tt_025C_1v80", tmp_path, "D", glitch=False),
+                                      monte_carlo=True)
+    runs = {(model, folder): plan for model, folder, plan in plans}
+    assert ("reduced", "reduced_glitch") not in runs
+    assert analyses.GLITCH not in {f for f, _ in runs[("full", "full")]}
+    assert results[0].glitch == [] and results[0].unseen_glitch_full == []
 
 
 def test_unseen_trials_at_ss_come_from_their_own_stream(plans, tmp_path):
@@ -306,14 +396,26 @@ def test_unseen_trials_at_ss_come_from_their_own_stream(plans, tmp_path):
     runs = {(model, folder): plan for model, folder, plan in plans}
     assert set(runs) == {("full", "full"), ("reduced", "reduced")}
     assert runs[("full", "full")] == runs[("reduced", "reduced")]
-    assert [f for f, _ in runs[("full", "full")]] == ["slowdown"] * 8 + ["speedup"] * 8
+    assert [f for f, _ in runs[("full", "full")]] == ["slowdown"] * 8 + ["speedup"] * 8 + [analyses.GLITCH] * 8
     monte = measure.analyses.draw_alignments(8, 3, ("v[0]", "CLK", "slowdown", "ss_100C_1v60"),
                                              measure.analyses.MONTE_CARLO)
     unseen = [alignment for f, alignment in runs[("full", "full")] if f == "slowdown"]
     assert unseen == measure.analyses.draw_alignments(8, 3, ("v[0]", "CLK", "slowdown", "ss_100C_1v60"),
                                                       measure.analyses.UNSEEN)
     assert unseen != monte
-    assert results[0].monte_carlo == {}
+    glitch = [alignment for f, alignment in runs[("full", "full")] if f == analyses.GLITCH]
+    assert glitch == analyses.draw_glitch_alignments(8, 3, ("v[0]", "CLK", analyses.GLITCH, "ss_100C_1v60"),
+                                                     analyses.UNSEEN)
+    assert results[0].monte_carlo == {} and results[0].sweep == []
+    assert len(results[0].unseen_glitch_reduced) == len(results[0].unseen_glitch_full) == 8
+
+
+def test_sweep_over_its_run_limit_fails(plans, tmp_path):
+    models = planned_models("tt_025C_1v80", tmp_path)
+    wide = analyses.Window(1.0e-9, 1.5e-9 + 1e-15)
+    models.frames["v[0]"] = analyses.Frame((1e-9, 3e-9), ((wide, wide),) * 3, 5e-9)
+    with pytest.raises(SweepError, match="is 304 runs, over the limit of 300"):
+        measure.measure_victims(models, monte_carlo=True)
 
 
 def test_models_that_draw_differently_fail(plans, tmp_path):
@@ -321,3 +423,43 @@ def test_models_that_draw_differently_fail(plans, tmp_path):
     models.full["v[0]"].drawn = ["a0", "a1"]
     with pytest.raises(MeasureSetupError, match="reduced model draws 3 aggressors, the full 2"):
         measure.measure_victims(models, monte_carlo=True)
+
+
+# result file of the bench, as the report reads it
+
+def test_bench_results_carry_the_bench_figures(tmp_path):
+    from isocross import results
+
+    victim = SimpleNamespace(net="v[0]", cell="sky130_fd_sc_hd__dfxtp_1", pin="CLK", glitch=True,
+                             label="v[0] dfxtp_1:CLK", nodes=lambda: (20, 2),
+                             reduced=SimpleNamespace(grounded_share=0.0047, victim_total=19.44e-15))
+    measured = unseen_result()
+    measured.victim = victim
+    measured.quiet_reduced = Quiet({}, {"rise": 132e-12, "fall": 75e-12}, {})
+    measured.unseen_glitch_reduced = [glitch("t0", 101.0, -450.0)]
+    measured.unseen_glitch_full = [glitch("t0", 100.0, -466.5)]
+    measured.glitch = [glitch("t0", 101.0, -450.0), glitch("t1", 120.0, -300.0)]
+    measured.strongest = [figures("t0", analyses.STRONGEST, (0, 0), (9.0, 2.0))]
+    measured.sweep = [figures("s0", analyses.STRONGEST, (0, 0), (10.0, 1.0)),
+                      figures("s1", analyses.STRONGEST, (0, 0), (8.0, 1.0))]
+    path = tmp_path / "tt_025C_1v80" / "xt_dfxtp_1.json"
+    results.write_results(path, bench.bench_results("xt_dfxtp_1", "tt_025C_1v80", [measured]))
+    read = results.read_results(path)
+
+    record = read.victims[0]
+    assert (record.pin_kind, record.nodes_full, record.nodes_reduced) == ("clock", 20, 2)
+    assert record.worst_glitch == {"low": pytest.approx(0.120), "high": pytest.approx(-0.450)}
+    assert record.topk_rank_pct == {"rise": 50.0, "fall": 0.0}
+    assert record.worst_slowdown == {"rise": pytest.approx(30e-12), "fall": pytest.approx(9.5e-12)}
+
+    # each point's error over its bound is the bench's own figure
+    delays, pushouts = bench.unseen_points([measured])
+    glitches = bench.glitch_points([measured])
+    ratios = {kind: [results.point_ratio(point) for point in read.points if point.kind == kind]
+              for kind in ("delay", "pushout", "glitch")}
+    assert ratios["delay"] == pytest.approx([point.value for point in delays], rel=1e-9)
+    assert ratios["pushout"] == pytest.approx([point.value for point in pushouts], rel=1e-9)
+
+    # 16.5 mV over the 15 mV bound, held high
+    assert ratios["glitch"] == pytest.approx([point.value / 15e-3 for point in glitches], rel=1e-9)
+    assert ratios["glitch"][1] == pytest.approx(1.1, rel=1e-9)

@@ -9,9 +9,8 @@ def test_subcommands_are_the_built_stages(capsys):
         cli.main(["--help"])
     assert exit_info.value.code == 0
     listed = capsys.readouterr().out
-    for command in ("pins", "sta", "extract", "fit", "reduce", "measure", "bench", "run"):
+    for command in ("pins", "sta", "extract", "fit", "reduce", "measure", "bench", "run", "report"):
         assert command in listed
-    assert "{report" not in listed and ",report" not in listed
 
 
 def test_unknown_corner_fails():

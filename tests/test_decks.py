@@ -420,3 +420,40 @@ def test_sink_pin_off_the_victim_named(tmp_path):
     with pytest.raises(ValueError, match=r"victim vic has 0 nodes on sink pin ff:D"):
         decks.ClusterDeck(cluster, cells, port_netlist(tmp_path / "cells.spice"), tmp_path / "header.spice",
                           VDD, CORNER, "test", {}, SKEWED)
+
+
+# coupling node of each drawn aggressor
+
+def coupled_twice(first_ff, second_ff, swap_ends=False):
+    """The synthetic victim with one buffer aggressor whose wire and second node both couple to it."""
+    cluster, cells = synthetic([BUF])
+    network = cluster.network
+    names = list(network.node_names) + ["a0:2"]
+    extra = len(names) - 1
+    victim_wire = names.index("vic:1")
+    aggressor_wire = names.index("a0:1")
+    pair = (extra, victim_wire) if swap_ends else (victim_wire, extra)
+    grown = RCNetwork(
+        node_names=names, node_net=np.append(network.node_net, 1), net_names=network.net_names,
+        ground_cap=np.append(network.ground_cap, 1e-15),
+        res_a=np.append(network.res_a, aggressor_wire), res_b=np.append(network.res_b, extra),
+        res_ohm=np.append(network.res_ohm, 100.0),
+        cc_a=np.array([victim_wire, pair[0]]), cc_b=np.array([aggressor_wire, pair[1]]),
+        cc_farad=np.array([first_ff, second_ff]) * 1e-15, pins=network.pins)
+    grown.validate()
+    return make_cluster(grown, "vic", Pin("ff", "CLK")), cells
+
+
+@pytest.mark.parametrize("first_ff, second_ff, swap_ends, node", [
+    (3.0, 1.0, False, "a0:1"), (1.0, 3.0, False, "a0:2"),
+    (3.0, 1.0, True, "a0:1"), (1.0, 3.0, True, "a0:2"),
+    # a tie goes to the lower node index
+    (2.0, 2.0, False, "a0:1"),
+])
+def test_coupling_node_holds_the_most_coupling(tmp_path, first_ff, second_ff, swap_ends, node):
+    cluster, cells = coupled_twice(first_ff, second_ff, swap_ends)
+    deck = decks.ClusterDeck(cluster, cells, port_netlist(tmp_path / "cells.spice"), tmp_path / "header.spice",
+                             VDD, CORNER, "test", {}, SKEWED)
+    index = int(deck.probes.aggressor_coupling[0].removeprefix("n"))
+    assert cluster.network.node_names[index] == node
+    assert deck.probes.aggressor_coupling[0] in deck.probes.vectors()

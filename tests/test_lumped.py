@@ -225,10 +225,10 @@ TWO = trial(((0.6e-9, 1.6e-9), (0.7e-9, 1.7e-9)), (50e-12, 80e-12))
 
 
 def test_slowdown_moves_aggressors_against_the_victim():
-    assert AGAINST_VICTIM == {"slowdown": True, "speedup": False}
+    assert AGAINST_VICTIM == {"slowdown": True, "speedup": False, "glitch": False}
 
 
-@pytest.mark.parametrize("family", ["slowdown", "speedup"])
+@pytest.mark.parametrize("family", ["slowdown", "speedup", "glitch"])
 def test_aggressor_levels_follow_the_analysis_definition(netlist, tmp_path, family):
     deck = deck_of(cluster_of(INV, [INV, BUF]), family, netlist, tmp_path)
     text = render(deck, TWO)
@@ -236,7 +236,8 @@ def test_aggressor_levels_follow_the_analysis_definition(netlist, tmp_path, fami
     # victim net rises first behind an inverter, so its input falls first
     assert levels(text, "v") == (VDD, 0.0)
 
-    # a slowdown aggressor net falls first: an inverter's input rises, a buffer's falls
+    # a slowdown aggressor net falls first: an inverter's input rises, a buffer's falls; in a speedup and
+    # in a glitch trial (the victim held low) it rises first
     net_falls = family == "slowdown"
     rise, fall = (0.0, VDD), (VDD, 0.0)
     assert levels(text, "a0") == (rise if net_falls else fall)
@@ -325,8 +326,8 @@ def test_later_trials_are_altered_in_order(netlist, tmp_path):
 
 
 def test_unknown_family_raises(netlist, tmp_path):
-    with pytest.raises(LumpedError, match="unknown analysis family 'glitch'"):
-        deck_of(cluster_of(INV, [BUF]), "glitch", netlist, tmp_path)
+    with pytest.raises(LumpedError, match="unknown analysis family 'sideways'"):
+        deck_of(cluster_of(INV, [BUF]), "sideways", netlist, tmp_path)
 
 
 def test_sink_without_side_input_levels_raises(netlist, tmp_path):
@@ -422,10 +423,19 @@ def test_lumped_point_with_a_missing_grid_point_raises():
         sense.lumped_point(pushouts)
 
 
+def constant_table(rise_ps, fall_ps):
+    slews = analyses.CALIBRATION_SLEWS
+    return analyses.DelayTable(slews, (rise_ps * 1e-12,) * len(slews), (fall_ps * 1e-12,) * len(slews))
+
+
 def frame_of():
+    """Two drawn aggressors: a, whose node rises 10 ps and falls 20 ps after its input, and b, 30 and 40 ps."""
     windows = ((analyses.Window(0.5e-9, 0.2e-9), analyses.Window(1.5e-9, 0.3e-9)),
                (analyses.Window(0.4e-9, 0.4e-9), analyses.Window(1.3e-9, 0.5e-9)))
-    return analyses.Frame((0.3e-9, 1.2e-9), windows, 2.5e-9)
+    glitch = analyses.GlitchFrame(2.0e-9, ((analyses.Window(0.6e-9, 0.0), analyses.Window(2.6e-9, 0.0)),
+                                           (analyses.Window(0.4e-9, 0.4e-9), analyses.Window(2.35e-9, 0.5e-9))),
+                                  ((0.0, 2.0e-9), (2.3e-9, 3.2e-9)), 3.2e-9)
+    return analyses.Frame((0.3e-9, 1.2e-9), windows, 2.5e-9, (constant_table(10, 20), constant_table(30, 40)), glitch)
 
 
 def test_lumped_stimuli_time_each_aggressor_in_its_windows():
@@ -440,14 +450,77 @@ def test_lumped_stimuli_time_each_aggressor_in_its_windows():
 
     assert [stimulus.name for stimulus in grid] == [f"t{point}" for point in range(len(sense.GRID))]
     for share, stimulus in zip(sense.GRID, grid):
-        # b is drawn second, c is not drawn and follows a, the strongest
+        # b is drawn second, c is not drawn and follows a, the strongest; in a slowdown each node falls
+        # on the victim's rising edge and rises on its falling edge
         b, c, a = stimulus.crossings
-        assert b == pytest.approx((0.4e-9 + share * 0.4e-9, 1.3e-9 + share * 0.5e-9), rel=0, abs=1e-15)
-        assert a == pytest.approx((0.5e-9 + share * 0.2e-9, 1.5e-9 + share * 0.3e-9), rel=0, abs=1e-15)
+        assert b == pytest.approx((0.4e-9 + share * 0.4e-9 - 40e-12, 1.3e-9 + share * 0.5e-9 - 30e-12), rel=0,
+                                  abs=1e-15)
+        assert a == pytest.approx((0.5e-9 + share * 0.2e-9 - 20e-12, 1.5e-9 + share * 0.3e-9 - 10e-12), rel=0,
+                                  abs=1e-15)
         assert c == a
         assert stimulus.slews == (analyses.VICTIM_SLEW,) * 3
         assert stimulus.victim_start == frame.victim_start
     assert sense.GRID[0] == 0.0 and sense.GRID[-1] == 1.0
+
+
+def test_glitch_stimuli_hold_the_strongest_and_move_the_others():
+    frame = frame_of()
+    aggressors = (net_of("b", BUF), net_of("c", INV), net_of("a", INV))
+    grid = sense.glitch_stimuli(frame, ["a", "b"], aggressors)
+    assert [stimulus.name for stimulus in grid] == [f"t{point}" for point in range(len(sense.GRID))]
+    for share, stimulus in zip(sense.GRID, grid):
+        # each node rises while the victim is held low and falls while it is held high
+        b, c, a = stimulus.crossings
+        assert a == pytest.approx((0.6e-9 - 10e-12, 2.6e-9 - 20e-12), rel=0, abs=1e-15)
+        assert c == a
+        assert b == pytest.approx((0.4e-9 + share * 0.4e-9 - 30e-12, 2.35e-9 + share * 0.5e-9 - 40e-12), rel=0,
+                                  abs=1e-15)
+        assert stimulus.victim_start == (2.0e-9, lumped.HOLD)
+
+    # and the reduced deck's alignment at the same point
+    assert sense.glitch_alignment(0.25, 2) == analyses.Alignment(((0.5, 0.5), (0.25, 0.25)),
+                                                                 (analyses.VICTIM_SLEW,) * 2)
+
+
+def grid_peaks(**given):
+    """Lumped glitch peak of every grid point and held rail, 1 mV unless given as t<point>_<held>."""
+    out = {f"t{point}": {held: 1e-3 for held in analyses.HELD_RAILS} for point in range(len(sense.GRID))}
+    for key, value in given.items():
+        point, held = key.split("_")
+        out[point][held] = value
+    return out
+
+
+@pytest.mark.parametrize("given, expected", [
+    ({"t3_low": 0.09, "t12_high": -0.08}, (3, "low")),
+    ({"t3_low": 0.08, "t12_high": -0.09}, (12, "high")),
+    ({"t5_low": -0.06, "t5_high": 0.07}, (5, "high")),
+    ({"t5_low": 0.07, "t5_high": -0.06}, (5, "low")),
+    ({"t4_high": -0.09, "t10_low": 0.09}, (4, "high")),
+])
+def test_glitch_point_picks_the_largest_magnitude(given, expected):
+    assert sense.glitch_point_of(grid_peaks(**given)) == expected
+
+
+def test_glitch_point_refuses():
+    peaks = {f"t{point}": {held: 0.0 for held in analyses.HELD_RAILS} for point in range(len(sense.GRID))}
+    with pytest.raises(sense.SenseError, match="no glitch on the grid"):
+        sense.glitch_point_of(peaks)
+    peaks["t2"]["low"] = float("nan")
+    with pytest.raises(sense.SenseError, match="grid point 2, held low, is nan"):
+        sense.glitch_point_of(peaks)
+
+
+@pytest.mark.parametrize("reduced, lumped_value, expected", [(-0.3, 0.6, -0.5), (0.3, -0.6, -0.5),
+                                                             (-0.9, -0.6, 1.5)])
+def test_glitch_ratio_keeps_the_sign(reduced, lumped_value, expected):
+    assert sense.GlitchPoint(0.5, "high", reduced, lumped_value).ratio == pytest.approx(expected, rel=1e-12)
+
+
+def test_lumped_glitch_run_needs_the_glitch_deck(netlist, tmp_path):
+    deck = deck_of(cluster_of(INV, [BUF]), "slowdown", netlist, tmp_path)
+    with pytest.raises(LumpedError, match="a glitch run needs the glitch deck, not the slowdown one"):
+        lumped.run_lumped_glitch(deck, [], 2e-12, 3e-9, ((0.0, 1e-9), (2e-9, 3e-9)), tmp_path)
 
 
 @pytest.mark.parametrize("reduced, lumped_value, expected", [(-3e-12, 6e-12, -0.5), (3e-12, 6e-12, 0.5),

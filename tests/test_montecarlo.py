@@ -89,3 +89,53 @@ def test_rank():
         montecarlo.rank_pct(math.nan, sweep)
     with pytest.raises(ValueError):
         montecarlo.rank_pct(1.0, np.array([]))
+
+
+def test_rank_of_known_population():
+    population = np.arange(1.0, 101.0)
+    assert montecarlo.rank_pct(91.0, population) == 9.0
+    assert montecarlo.rank_pct(100.0, population) == 0.0
+    assert montecarlo.rank_pct(0.5, population) == 100.0
+
+
+def test_rank_ties_are_not_worse():
+    sweep = np.array([1.0, 2.0, 3.0, 3.0, 3.0, 4.0])
+    assert montecarlo.rank_pct(3.0, sweep) == pytest.approx(100.0 / 6)
+    assert montecarlo.rank_pct(1.0, sweep, larger_is_worse=False) == 0.0
+    assert montecarlo.rank_pct(3.0, np.full(5, 3.0)) == 0.0
+
+
+def test_rank_ignores_where_the_worst_value_sits():
+    rest = np.linspace(1e-12, 20e-12, 39)
+    first = np.concatenate(([50e-12], rest))
+    last = np.concatenate((rest, [50e-12]))
+    for sampled in (15e-12, 20e-12, 50e-12):
+        assert montecarlo.rank_pct(sampled, first) == montecarlo.rank_pct(sampled, last)
+    assert montecarlo.rank_pct(20e-12, first) == 2.5
+
+
+def test_rank_of_speedup():
+    # most negative is worst
+    ascending = -np.arange(100.0, 0.0, -1.0) * 1e-12
+    descending = ascending[::-1]
+    for sweep in (ascending, descending):
+        assert montecarlo.rank_pct(-91e-12, sweep, larger_is_worse=False) == 9.0
+        assert montecarlo.rank_pct(-100e-12, sweep, larger_is_worse=False) == 0.0
+        assert montecarlo.rank_pct(-91e-12, sweep, larger_is_worse=True) == 90.0
+
+
+@pytest.mark.parametrize(
+    "sampled, sweep",
+    [
+        (1.0, []),
+        (1.0, [1.0, math.nan]),
+        (1.0, [1.0, math.inf]),
+        (1.0, [-math.inf, 2.0]),
+        (math.nan, [1.0, 2.0]),
+        (math.inf, [1.0, 2.0]),
+        (-math.inf, [1.0, 2.0]),
+    ],
+)
+def test_rank_rejects_bad_values(sampled, sweep):
+    with pytest.raises(ValueError, match="finite"):
+        montecarlo.rank_pct(sampled, np.array(sweep))

@@ -28,6 +28,7 @@ make check    # extraction and reduction at every corner, unit tests, OpenSTA re
 | `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists |
 | `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning |
 | `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet |
+| `isocross report` | per-victim table, error histograms (text and PNG) and missed nets from the benches' result files |
 | `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows |
 
 `C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`. `isocross --block DIR STAGE` runs a stage on a block folder of the user's own (see below).
@@ -66,23 +67,45 @@ The other inputs of the receiving sink are tied to the levels that let the victi
 |---|---|
 | victim input slew | 100 ps, straight ramp on the Liberty slew thresholds |
 | aggressor input slews | uniform over 20 to 400 ps |
-| alignment window | victim's quiet sink transition (slew thresholds), widened on each side by the aggressor's quiet delay plus slew at 400 ps input slew |
+| alignment window | the aggressor's crossing at its coupling node, uniform over the victim's quiet sink transition (slew thresholds) widened on each side by the aggressor's quiet output slew there |
+| input time | the window's crossing less the aggressor's quiet stage delay to its coupling node at the drawn slew, interpolated over quiet runs at 20, 115, 210, 305 and 400 ps |
 | drawn aggressors | the three strongest; the others switch with the strongest |
-| families | slowdown (aggressors against the victim) and speedup (with it); each trial holds the victim's rising and then falling edge |
+| delay families | slowdown (aggressors against the victim) and speedup (with it); each trial holds the victim's rising and then falling edge |
+| glitch trials | clock and enable victims and the latch's D: held low with every aggressor net rising, then held high with them falling, in one transient |
 | trials | 44 a family at tt (k = 10%, p = 0.99); 8 unseen a family at every corner |
 | seeds | `SeedSequence` of 20261222, the CRC32 of victim, pin, family and corner, and the stream (0 Monte Carlo, 1 unseen) |
-| output step | 10 ps |
+| output step | 5 ps for delays, 2 ps for glitches |
 | stage delay | driver input 50% to sink pin 50%; slowdown at the last sink crossing, speedup at the first |
+| glitch peak | the largest excursion of the sink pin from its held rail, with its sign |
 
-A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. Every batch runs its own quiet trial first, and push-out is a trial's stage delay less the quiet delay of the same model. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps.
+The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch runs its own quiet trial first, and push-out is a trial's stage delay less the quiet delay of the same model. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
 
-The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response.
+In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. On the dfxtp_1 CLK victim at tt the worst peaks were 105.7 mV held low and -451.0 mV held high (`signoff sim` of xt_dfxtp_1 on two cores, 2026-12-23). The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS.
 
-One ngspice process runs one victim's batch for one model, and batches run in a pool of single-threaded processes. Under signoff, which starts the three corners of a bench at once, the pool holds a third of the cores in the affinity mask. Each batch keeps its deck, log and `figures.csv`.
+Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 ps within 1 mV, which `tests/test_step_ngspice.py` checks on one trial of each on `v[0]`. At a 10 ps step the quiet fall delay of `v[0]` was 0.14 ps from the 1 ps run and the worst of eight trials on each victim 0.16 ps, and at 5 ps 0.05 ps, so the delay step is 5 ps.
+
+The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response. The glitch measurement is held to the same victim. An aggressor ramp of duration t_r injects C_c V / t_r into the held sink, so the peak is (C_c / C) (tau / t_r) V (1 - exp(-t_r / tau)) with tau = R C. ngspice gives 255.83 mV held low and -256.46 mV held high at a 20 ps aggressor slew, against 255.91 mV, and 100.74 and -100.81 mV at 200 ps against 100.77 mV.
+
+One ngspice process runs one victim's batch for one model, and batches run in a pool of single-threaded processes. Under signoff, which starts the three corners of a bench at once, the pool holds a third of the cores in the affinity mask. Each batch keeps its deck, log, `figures.csv` and, where it ran glitch trials, `glitch.csv`.
+
+## Alignment sweep
+
+The sweep checks the Monte Carlo sampler at tt on one slowdown analysis per victim, in which only the strongest aggressor is drawn and the other drawn aggressors are driven at its input times and slew. Its 44 trials and the sweep share one box of time (the strongest aggressor's two windows) and input slew. The sweep covers the box on a cell-centred grid of equal weights, with the time share stepped so that neither window is stepped by more than 20 ps, and four slews (67.5, 162.5, 257.5 and 352.5 ps). One grid point sets both victim edges, so each run gives a rising and a falling push-out. A grid of more than 300 runs stops the bench. The rank of each edge is the share of the sweep's push-outs strictly greater than the sampled worst slowdown, in percent, and `topk_rank_pct` is the largest over the victims and edges. A rank above 10% is a statistical event (about 1% of analyses). It is listed in `signoff/pending` as `miss:topk:NET` with its rank, and the seed is never changed to turn it into a hit.
+
+| Victim | Sweep runs | Rank, rise | Rank, fall |
+|---|---|---|---|
+| `v[0]` dfxtp_1 CLK | 104 | 0.96% | 1.92% |
+| `v[1]` dfxtp_1 D | 100 | 3.00% | 4.00% |
+
+These ranks come from `signoff sim signoff/isocross.toml xt_dfxtp_1` on two cores on 2026-12-23.
+
+## Report
+
+`isocross report` (`make report`) reads the result files that the benches write to `build/results/CORNER/BENCH.json` and prints a table per bench and corner, with the pin kind, the node count before and after reduction, the grounded coupling share, the quiet delay, the worst slowdown, speedup and glitch, each kind's worst error over its bound and the top-k rank of every victim. It then prints a text histogram of the error over its bound of every unseen point (delay, push-out and glitch), writes the same histograms as PNG files under `build/report/`, and lists every missed net by name with its measured error. A miss of the reduced model stands in `signoff/pending` as `miss:reduction:NET` and a rank miss as `miss:topk:NET`. The report exits with status 1 when a missed net's row is not on the list, and with status 2 when a result file is missing or garbled, naming the file. `make check` runs it after signoff.
 
 ## Sense checks
 
-Four figures are held to a second opinion at one point, because no tool simulates them again. Two benches make them at tt_025C_1v80. `sense_rc` reads the written `build/CORNER/block.spef`, as read back, and the flow's OpenRCX SPEF (`tests/cases/block/xtblock.openrcx.spef`), and starts no ngspice, so a fault in the SPEF is judged in about a second. `sense` runs the lumped second simulation.
+Five figures are held to a second opinion at one point, because no tool simulates them again. Two benches make them at tt_025C_1v80. `sense_rc` reads the written `build/CORNER/block.spef`, as read back, and the flow's OpenRCX SPEF (`tests/cases/block/xtblock.openrcx.spef`), and starts no ngspice, so a fault in the SPEF is judged in about a second. `sense` runs the lumped second simulation.
 
 | Figure | Numerator | Denominator | Rows |
 |---|---|---|---|
@@ -90,21 +113,23 @@ Four figures are held to a second opinion at one point, because no tool simulate
 | `sense_rc.total_vs_openrcx` | total capacitance of each sample victim in `block.spef`, after the pin subtraction | OpenRCX's total of the net | `sense_total` (0.75 to 1.4) |
 | `sense_rc.resistance_vs_openrcx` | resistance of each sample victim in `block.spef` from its driver to its receiving sink pin | OpenRCX's resistance along the same path | `sense_resistance` (0.5733 to 1.0701) |
 | `sense.pushout_vs_lumped` | slowdown push-out of the reduced model of `v[0]` (dfxtp_1 CLK) | the lumped second simulation at the same alignment | `sense_pushout` (0.6 to 1.6), `sense_pushout_tight` (0.75 to 1.4) |
+| `sense.glitch_vs_lumped` | glitch peak of the reduced model of `v[0]`, with its sign | the lumped second simulation at the same alignment | `sense_glitch` (0.6 to 1.6), `sense_glitch_tight` (0.75 to 1.4) |
 
 The three extraction figures are medians over the fifteen sample victims, because single healthy pairs spread widely. `sense_rc` prints one line per victim with its three ratios and the values behind them. A missing or garbled SPEF, or a victim, aggressor or sink pin that one of the two files lacks, stops the bench with the file's name (and the line, for a garbled file) and a non-zero exit.
 
-The lumped second simulation (`isocross/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew. The figure is taken at the grid point and edge where the lumped push-out is largest. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
+The lumped second simulation (`isocross/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
 
 A tight row holds the figure itself where its healthy value lies between 0.8 and 1.3, and the figure over its healthy value elsewhere. The resistance is the one figure outside that range, since every sample victim is written with 0.75 to 0.78 times OpenRCX's resistance. Its row holds 0.75 and 1.4 times the healthy value 0.7644, rounded inward to 0.5733 and 1.0701, and the value is recorded beside the row in `signoff/isocross.toml`. The written resistance of `v[0]`, 152.4 ohm at 25 C, is held to 1% of a hand calculation from its route in `tests/test_route_resistance.py`, which gives 152.41 ohm. OpenRCX gives 199.3 ohm.
 
-`signoff sim signoff/isocross.toml sense_rc --corner tt_025C_1v80` and the same command for `sense`, run on 2026-12-22 after the wire resistance was scaled to the corner's temperature, gave these values:
+`signoff sim signoff/isocross.toml sense_rc --corner tt_025C_1v80`, run on 2026-12-22 after the wire resistance was scaled to the corner's temperature, and the same command for `sense`, run on 2026-12-23 with the windows of the coupling node and the 5 ps delay step, gave these values:
 
 | Figure | Value | Detail |
 |---|---|---|
 | `coupling_vs_openrcx` | 1.083 | from 0.865 (`v[6]`) to 1.327 (`v[8]`) over the fifteen victims |
 | `total_vs_openrcx` | 0.935 | from 0.873 (`v[2]`) to 1.044 (`v[0]`) |
 | `resistance_vs_openrcx` | 0.764 | from 0.751 (`v[6]`) to 0.773 (`v[7]`) |
-| `pushout_vs_lumped` | 1.001 | 96.68 ps reduced against 96.62 ps lumped, at share 0.4375 on the victim's rising edge |
+| `pushout_vs_lumped` | 1.003 | 117.12 ps reduced against 116.82 ps lumped, at share 0.5625 on the victim's rising edge |
+| `glitch_vs_lumped` | 0.999 | -516.69 mV reduced against -517.15 mV lumped, at share 0.5 held high |
 
 The reduced model of `v[0]` keeps two nodes of its 20, so at this corner it is close to a pi section itself, and the two quiet stage delays agree within 0.03 ps. The lumped deck is held to a closed-form RC response in `tests/test_lumped_ngspice.py`.
 

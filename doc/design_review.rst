@@ -40,10 +40,13 @@ Findings
      - serious
      - 10 ps step for delays and 2 ps for glitches, only the receiving sink at transistor level, both edges of a
        family in one transient, Monte Carlo at ss and ff only for path victims, sweep at tt, and a benchmark.
-     - Delay batches run at a 10 ps step with both edges in one transient, and only the receiving sink at
-       transistor level (``decks.py``, ``analyses.py``). ``bench/benchmark.py`` runs after signoff in
-       ``make check`` and prints the 2-core estimate: 9.17 minutes in the clean-clone CI run of commit f9682fa
-       on two cores (2026-12-22), which itself took 7 min 20 s.
+     - Delay batches run with both edges in one transient, and only the receiving sink at transistor level
+       (``decks.py``, ``analyses.py``). The delay step is 5 ps, not 10, because delays at 10 ps lay up to 0.16 ps
+       from a 1 ps run against the 0.1 ps that ``test_step_ngspice.py`` holds, and at 5 ps 0.05 ps (README,
+       Analyses). Glitch trials run
+       at 2 ps. ``bench/benchmark.py`` runs after signoff in ``make check`` and prints the 2-core estimate:
+       18.00 minutes in the clean-clone CI run of commit 0a45138 on two cores (2026-12-23), which itself took
+       13 min 42 s.
    * - 3
      - The top-k rank was taken against grid points, not the sampled population (O, B)
      - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,

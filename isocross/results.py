@@ -8,6 +8,7 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from . import kit
+from .analyses import error_ratio
 
 RESULTS = kit.BUILD / "results"
 
@@ -18,9 +19,7 @@ EDGES = ("rise", "fall")
 # held rail of a glitch analysis
 RAILS = ("low", "high")
 
-# bounds of an unseen point, reduced against full
-RELATIVE_BOUND = 0.05
-FLOOR_BOUND = 2e-12
+# bound of an unseen glitch point, reduced against full; delay and push-out take analyses.error_ratio
 GLITCH_BOUND = 0.015
 
 # bound of the top-k rank, in percent
@@ -71,15 +70,11 @@ def results_path(corner: str, bench: str) -> Path:
     return RESULTS / corner / f"{bench}.json"
 
 
-def point_bound(point: PointRecord) -> float:
-    """Bound of a point in its own unit: seconds for delay and push-out, volts for glitch."""
-    if point.kind == "glitch":
-        return GLITCH_BOUND
-    return max(RELATIVE_BOUND * abs(point.full), FLOOR_BOUND)
-
-
 def point_ratio(point: PointRecord) -> float:
-    return abs(point.reduced - point.full) / point_bound(point)
+    """Error of a point over its bound."""
+    if point.kind == "glitch":
+        return abs(point.reduced - point.full) / GLITCH_BOUND
+    return error_ratio(point.reduced, point.full)
 
 
 def write_results(path, results: BenchResults) -> None:

@@ -82,7 +82,7 @@ The coupling node of an aggressor is the node of its net that holds the most cou
 
 In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. On the dfxtp_1 CLK victim at tt the worst peaks were 105.7 mV held low and -451.0 mV held high (`signoff sim` of xt_dfxtp_1 on two cores, 2026-12-23). The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS.
 
-Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 ps within 1 mV, which `tests/test_step_ngspice.py` checks on one trial of each on `v[0]`. At a 10 ps step the quiet fall delay of `v[0]` was 0.14 ps from the 1 ps run and the worst of eight trials on each victim 0.16 ps, and at 5 ps 0.05 ps, so the delay step is 5 ps.
+Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 ps within 1 mV, which `tests/test_step_ngspice.py` checks on one trial of each on `v[0]`. Run at a 10 ps step on 2026-12-23, the same test put the quiet fall delay of `v[0]` 0.136 ps from the 1 ps run. A one-off run that day of eight slowdown and eight speedup trials on each victim at tt, not kept in the repository, gave a worst difference of 0.162 ps at 10 ps and 0.048 ps at 5 ps, so the delay step is 5 ps.
 
 The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response. The glitch measurement is held to the same victim. An aggressor ramp of duration t_r injects C_c V / t_r into the held sink, so the peak is (C_c / C) (tau / t_r) V (1 - exp(-t_r / tau)) with tau = R C. ngspice gives 255.83 mV held low and -256.46 mV held high at a 20 ps aggressor slew, against 255.91 mV, and 100.74 and -100.81 mV at 200 ps against 100.77 mV.
 
@@ -139,13 +139,14 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 
 | Fault | Planted in | Row that must fail | Figure under the fault |
 |---|---|---|---|
-| `inverted_aggressor` | aggressor sense of the stimulus code (`analyses.py`) | `sense_pushout` | -0.121 |
+| `inverted_aggressor` | aggressor sense of the stimulus code (`analyses.py`) | `sense_pushout` | -0.102 |
 | `coupling_1000` | coupling capacitors of the SPEF writer, written in fF under a pF unit | `sense_coupling` | 1082.8 |
 | `coupling_half`, `coupling_double` | coupling capacitors of the SPEF writer | `sense_coupling_tight` | 0.541, 2.166 |
 | `resistance_half`, `resistance_double` | sheet resistance of every layer in the network builder (`network._sheet`), at half and twice its value | `sense_resistance` | 0.451, 1.389 |
-| `pushout_half`, `pushout_double` | push-out of `analyses.run_trials` | `sense_pushout_tight` | 0.500, 2.001 |
+| `pushout_half`, `pushout_double` | push-out of `analyses.run_trials` | `sense_pushout_tight` | 0.501, 2.005 |
+| `glitch_half`, `glitch_double` | glitch peak of `analyses.measure_glitch` | `sense_glitch_tight` | 0.500, 1.998 |
 
-The coupling and resistance figures were measured on 2026-12-22 in a copy of the project with the patch applied, its build run, and then `signoff sim signoff/isocross.toml sense_rc --corner tt_025C_1v80`. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
+The figures under the faults are those of signoff's fault check in the clean-clone CI run of commit 0a45138 on 2026-12-23. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
 
 ## Benchmark
 
@@ -160,19 +161,19 @@ The coupling and resistance figures were measured on 2026-12-22 in a copy of the
 
 The build of the resistance faults runs Magic at the typical corner in the project's own `build/`, unpatched, so the benchmark remakes `build/tt_025C_1v80/network.npz` and `block.spef` with the same contents. signoff writes `command.log.cmd` before the run waits for a free core, so a fault of `sense_rc` can be counted a little long.
 
-The clean-clone CI run of commit f9682fa on two cores (`taskset -c 0,1`, 2026-12-22) printed:
+The clean-clone CI run of commit 0a45138 on two cores (`taskset -c 0,1`, 2026-12-23) printed:
 
 | Part | Minutes |
 |---|---|
-| stages before signoff (measured) | 3.18 |
-| xt_dfxtp_1 at three corners (56.5 core-s each, 219 runs in 9 processes at tt) | 1.41 |
-| sense at tt (13.8 core-s, 39 runs in 4 processes) | 0.23 |
-| sense_rc at tt (0.3 s, no ngspice) | 0.00 |
-| eight faults, the two resistance faults 0.88 each for their Magic build | 2.71 |
-| the benchmark | 1.64 |
-| estimate | 9.17 |
+| stages before signoff (measured) | 3.60 |
+| xt_dfxtp_1 at three corners (194.7 core-s each, 574 runs in 12 processes at tt) | 4.87 |
+| sense at tt (47.9 core-s, 78 runs in 6 processes) | 0.80 |
+| sense_rc at tt (0.2 s, no ngspice) | 0.00 |
+| ten faults, the two resistance faults about 0.8 each for their Magic build | 5.49 |
+| the benchmark | 3.24 |
+| estimate | 18.00 |
 
-The signoff run itself took 2.50 minutes there and the whole CI 7 min 20 s. ss and ff are counted at the cost of tt, which overstates them, since the Monte Carlo trials run at tt only. A fault is counted at its own run, because a planted fault can slow its bench by far. `make check` runs the benchmark after signoff, whatever signoff's verdict, and fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts.
+The signoff run itself took 6.82 minutes there and the whole CI 13 min 42 s. ss and ff are counted at the cost of tt, which overstates them by far, since the Monte Carlo trials, the glitch Monte Carlo and the sweep run at tt only (in signoff's run the corners took 202, 55 and 42 s). A fault is counted at its own run, because a planted fault can slow its bench by far. `make check` runs the benchmark after signoff, whatever signoff's verdict, and fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts.
 
 ## A block of your own
 
@@ -220,12 +221,12 @@ test case of `--block`.
 
 | Bench | Figures | Victims |
 |---|---|---|
-| `xt_dfxtp_1` | `kit_median_error_pct`, `delay_error_ratio`, `pushout_error_ratio`, `mc_trials` (tt) | `v[0]` dfxtp_1 CLK, `v[1]` dfxtp_1 D |
+| `xt_dfxtp_1` | `kit_median_error_pct`, `delay_error_ratio`, `pushout_error_ratio`, `glitch_error_mv`, `mc_trials` (tt), `topk_rank_pct` (tt) | `v[0]` dfxtp_1 CLK, `v[1]` dfxtp_1 D |
 | `sense_rc` | `coupling_vs_openrcx`, `total_vs_openrcx`, `resistance_vs_openrcx` (tt only) | the fifteen sample victims |
-| `sense` | `pushout_vs_lumped` (tt only) | `v[0]` |
+| `sense` | `pushout_vs_lumped`, `glitch_vs_lumped` (tt only) | `v[0]` |
 
-The bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out) and names the victim, family, trial and edge of each worst value. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
+The bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out and glitch, and the sweep's ranks) and names the victim, family, trial and edge of each worst value. It writes its results to `build/results/CORNER/xt_dfxtp_1.json` for `isocross report`. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
 
 The kit comparison is an accuracy gate at tt_025C_1v80 (`dfxtp_1_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `dfxtp_1_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
 
-In the clean-clone CI run of commit f9682fa every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (12.21% and 12.60%) is printed by a row that gates nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.
+In the clean-clone CI run of commit 0a45138 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (12.18% and 12.66%) is printed by a row that gates nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.

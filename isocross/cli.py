@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, checks, extract, fit, kit, layout, measure, network, pins, reduce, sta, tech, victims
+from . import analyses, bench, checks, extract, fit, kit, layout, measure, network, pins, reduce, sta, tech, victims
 from .cells import instance_cells
 from .liberty import kit_liberty
 from .rc import load_network, save_network
@@ -250,19 +250,23 @@ def measure_corner(corner: str) -> None:
 
 
 def print_table(results: list[measure.VictimResult]) -> None:
-    print(f"  {'':<8} {'':<14} {'quiet ps':^15} {'slowdown ps':^15} {'speedup ps':^15} {'error ratio':^19}")
+    print(f"  {'':<8} {'':<14} {'quiet ps':^15} {'slowdown ps':^15} {'speedup ps':^15} {'glitch mV':^15} "
+          f"{'error ratio':^19} {'rank %':^7}")
     print(f"  {'victim':<8} {'pin':<14} {'rise':>7} {'fall':>7} {'rise':>7} {'fall':>7} {'rise':>7} {'fall':>7} "
-          f"{'delay':>9} {'push-out':>9}")
+          f"{'low':>7} {'high':>7} {'delay':>9} {'push-out':>9} {'':>7}")
     for result in results:
         worst = bench.worst_pushouts(result)
         delays, pushouts = bench.unseen_points([result])
         quiet = result.quiet_reduced.delay_last
         pin = f"{bench.short(result.victim.cell)}:{result.victim.pin}"
+        glitch = " ".join(f"{bench.worst_glitch(result.glitch, held) * 1e3:7.1f}" if result.glitch else f"{'-':>7}"
+                          for held in analyses.HELD_RAILS)
+        rank = f"{max(bench.topk_ranks(result).values()):7.1f}" if result.sweep else f"{'-':>7}"
         print(f"  {result.victim.net:<8} {pin:<14} {quiet['rise'] * 1e12:7.1f} {quiet['fall'] * 1e12:7.1f} "
               f"{worst[('slowdown', 'rise')] * 1e12:7.1f} {worst[('slowdown', 'fall')] * 1e12:7.1f} "
-              f"{worst[('speedup', 'rise')] * 1e12:7.1f} {worst[('speedup', 'fall')] * 1e12:7.1f} "
+              f"{worst[('speedup', 'rise')] * 1e12:7.1f} {worst[('speedup', 'fall')] * 1e12:7.1f} {glitch} "
               f"{bench.greatest(delays, 'delay error').value:9.3f} "
-              f"{bench.greatest(pushouts, 'push-out error').value:9.3f}")
+              f"{bench.greatest(pushouts, 'push-out error').value:9.3f} {rank}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -276,7 +280,7 @@ def main(argv: list[str] | None = None) -> int:
                        ("extract", "extract the block with Magic and build its coupled RC network"),
                        ("fit", "fit the node elimination threshold of each corner on the training alignments"),
                        ("reduce", "reduce the extracted network and write the block's SPEF"),
-                       ("measure", "quiet delay, push-out and unseen validation of the sample victims"),
+                       ("measure", "quiet delay, push-out, glitch, sweep and unseen validation of the sample victims"),
                        ("run", "run every stage that is built, in order")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--corner", default="tt_025C_1v80", help="a corner of the kit Liberty, or all")

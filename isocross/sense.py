@@ -8,7 +8,8 @@ import numpy as np
 
 from . import analyses, lumped
 from .analyses import EDGES, Alignment
-from .measure import Setting, block_networks, calibrate, emit, prepare, run_pool, victims_of
+from .decks import ClusterDeck
+from .measure import Models, Setting, Victim, block_networks, calibrate, emit, prepare, run_pool, victims_of
 
 PS = 1e12
 FF = 1e15
@@ -124,9 +125,11 @@ def glitch_stimuli(frame: analyses.Frame, drawn: list[str], aggressors: tuple[lu
 
 @dataclass
 class SenseSetup:
-    victim: object
-    models: object
-    deck: object
+    """The sense victim with its reduced deck and frame, and its lumped cluster."""
+
+    victim: Victim
+    models: Models
+    deck: ClusterDeck
     frame: analyses.Frame
     cluster: lumped.LumpedCluster
 

@@ -24,7 +24,7 @@ make check    # extraction and reduction at every corner, unit tests, OpenSTA re
 | `isocross extract --corner C` | Magic extracts the block's GDS at the corner's style, with coupling, one process per corner side by side; the network of every net is built and written to `build/CORNER/network.npz`, with `full.spef` |
 | `isocross fit --corner C` | fits the node elimination threshold of each corner on the training alignments and writes it to `isocross/reduction.toml` |
 | `isocross reduce --corner C` | the whole network reduced once at the fitted threshold and written to `build/CORNER/block.spef` |
-| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and unseen validation of the sample victims of the built cells, with a table per victim |
+| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and glitch, the alignment sweep (tt) and unseen validation of the sample victims of the built cells, with a table per victim |
 | `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists |
 | `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning |
 | `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet |

@@ -98,9 +98,13 @@ def topk_ranks(result: VictimResult) -> dict[str, float]:
     if not result.strongest or not result.sweep:
         raise analyses.AnalysisError(f"{result.victim.label}: {len(result.strongest)} sampled and "
                                      f"{len(result.sweep)} swept trials")
-    sampled = {edge: worst_pushout("slowdown", [trial.pushout[edge] for trial in result.strongest]) for edge in EDGES}
     swept = {edge: [trial.pushout[edge] for trial in result.sweep] for edge in EDGES}
-    return sweep.rank_by_edge(sampled, swept)
+    return sweep.rank_by_edge(sampled_worst(result), swept)
+
+
+def sampled_worst(result: VictimResult) -> dict[str, float]:
+    """Worst slowdown of the sweep's analysis over its Monte Carlo trials, per victim edge."""
+    return {edge: worst_pushout("slowdown", [trial.pushout[edge] for trial in result.strongest]) for edge in EDGES}
 
 
 def worst_pushouts(result: VictimResult) -> dict[tuple[str, str], float]:
@@ -170,8 +174,7 @@ def report_victim(result: VictimResult, timings: list[sta.StageTiming]) -> None:
               f"{worst_glitch(result.glitch, 'high') * 1e3:.2f} mV over {len(result.glitch)} trials")
     if result.sweep:
         ranks = topk_ranks(result)
-        sampled = {edge: worst_pushout("slowdown", [trial.pushout[edge] for trial in result.strongest])
-                   for edge in EDGES}
+        sampled = sampled_worst(result)
         swept = {edge: max(trial.pushout[edge] for trial in result.sweep) for edge in EDGES}
         print(f"  sweep of {len(result.sweep)} runs, strongest aggressor drawn: sampled worst slowdown rise "
               f"{sampled['rise'] * PS:.2f} ps (rank {ranks['rise']:.2f}%, sweep's worst {swept['rise'] * PS:.2f} ps), "

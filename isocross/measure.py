@@ -275,15 +275,15 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
             trials = analyses.monte_carlo_trials()
             draws = {family: analyses.draw_alignments(trials, drawn, names[family], analyses.MONTE_CARLO)
                      for family in analyses.FAMILIES}
-            glitch = analyses.draw_glitch_alignments(trials, drawn, names[analyses.GLITCH], analyses.MONTE_CARLO)
+            glitch = analyses.draw_glitch_alignments(trials, drawn, names[analyses.GLITCH],
+                                                     analyses.MONTE_CARLO) if victim.glitch else []
             unseen = [(family, alignment) for family in analyses.FAMILIES for alignment in draws[family][:count]]
-            if victim.glitch:
-                unseen += [(analyses.GLITCH, alignment) for alignment in glitch[:count]]
+            unseen += [(analyses.GLITCH, alignment) for alignment in glitch[:count]]
             jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
             for family in analyses.FAMILIES:
                 plan = [(family, alignment) for alignment in draws[family]]
                 jobs.append((f"{victim.net} {family}", batch_job(reduced, frame, plan, folder / f"reduced_{family}")))
-            if victim.glitch:
+            if glitch:
                 plan = [(analyses.GLITCH, alignment) for alignment in glitch]
                 jobs.append((f"{victim.net} glitch", batch_job(reduced, frame, plan, folder / "reduced_glitch")))
             strongest = analyses.draw_strongest_alignments(trials, drawn, names[analyses.STRONGEST],
@@ -302,26 +302,22 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
 
     batches = run_pool(jobs, models.setting.workers, progress)
     results = []
+    trials = analyses.monte_carlo_trials()
     for victim in models.victims:
         full = batches[f"{victim.net} full"]
         unseen_full = {family: full.family(family) for family in analyses.FAMILIES}
-        result = VictimResult(victim, full.quiet, full.quiet, {}, {}, unseen_full,
-                              unseen_glitch_full=list(full.glitches))
         if layout[victim.net]:
             reduced = {family: batches[f"{victim.net} {family}"] for family in analyses.FAMILIES}
-            result.monte_carlo = {family: reduced[family].family(family) for family in analyses.FAMILIES}
-            result.unseen_reduced = {family: result.monte_carlo[family][:count] for family in analyses.FAMILIES}
-            result.quiet_reduced = reduced[analyses.FAMILIES[0]].quiet
-            if victim.glitch:
-                result.glitch = list(batches[f"{victim.net} glitch"].glitches)
-                result.unseen_glitch_reduced = result.glitch[:count]
+            monte = {family: reduced[family].family(family) for family in analyses.FAMILIES}
+            glitch = list(batches[f"{victim.net} glitch"].glitches) if victim.glitch else []
             swept = batches[f"{victim.net} sweep"].family(analyses.STRONGEST)
-            result.strongest, result.sweep = swept[:analyses.monte_carlo_trials()], swept[analyses.monte_carlo_trials():]
+            results.append(VictimResult(
+                victim, reduced[analyses.FAMILIES[0]].quiet, full.quiet, monte,
+                {family: monte[family][:count] for family in analyses.FAMILIES}, unseen_full,
+                glitch, glitch[:count], list(full.glitches), swept[:trials], swept[trials:]))
         else:
             batch = batches[f"{victim.net} reduced"]
-            result.unseen_reduced = {family: batch.family(family) for family in analyses.FAMILIES}
-            result.quiet_reduced = batch.quiet
-            result.glitch = list(batch.glitches)
-            result.unseen_glitch_reduced = list(batch.glitches)
-        results.append(result)
+            results.append(VictimResult(
+                victim, batch.quiet, full.quiet, {}, {family: batch.family(family) for family in analyses.FAMILIES},
+                unseen_full, list(batch.glitches), list(batch.glitches), list(full.glitches)))
     return results

@@ -79,10 +79,6 @@ def glitch_point_of(peaks: dict[str, dict[str, float]]) -> tuple[int, str]:
     return best[1], best[2]
 
 
-def _driven(frame: analyses.Frame, k: int, family: str, crossings: tuple[float, float], slew: float):
-    return analyses.input_crossings(frame.delay(k), family, crossings, slew)
-
-
 def lumped_stimuli(frame: analyses.Frame, drawn: list[str], aggressors: tuple[lumped.LumpedNet, ...]):
     """The quiet run and the grid, each lumped aggressor driven at the input times of the reduced deck: a drawn
     one where its coupling node crosses at the grid's share of its windows, any other with the strongest."""
@@ -94,7 +90,7 @@ def lumped_stimuli(frame: analyses.Frame, drawn: list[str], aggressors: tuple[lu
         for net in aggressors:
             k = index.get(net.name, 0)
             crossings = tuple(window.at(share) for window in frame.windows[k])
-            inputs.append(_driven(frame, k, "slowdown", crossings, analyses.VICTIM_SLEW))
+            inputs.append(analyses.input_crossings(frame.delay(k), "slowdown", crossings, analyses.VICTIM_SLEW))
         grid.append(lumped.Stimulus(f"t{point}", frame.victim_start, analyses.VICTIM_SLEW, tuple(inputs),
                                     (analyses.VICTIM_SLEW,) * len(aggressors)))
     return quiet, grid
@@ -117,7 +113,7 @@ def glitch_stimuli(frame: analyses.Frame, drawn: list[str], aggressors: tuple[lu
             k = index.get(net.name, 0)
             at = 0.5 if k == 0 else share
             crossings = tuple(window.at(at) for window in glitch.windows[k])
-            inputs.append(_driven(frame, k, analyses.GLITCH, crossings, analyses.VICTIM_SLEW))
+            inputs.append(analyses.input_crossings(frame.delay(k), analyses.GLITCH, crossings, analyses.VICTIM_SLEW))
         grid.append(lumped.Stimulus(f"t{point}", (glitch.victim_start, lumped.HOLD), analyses.VICTIM_SLEW,
                                     tuple(inputs), (analyses.VICTIM_SLEW,) * len(aggressors)))
     return grid

@@ -59,20 +59,31 @@ pending:
 report: install
 	$(PYTHON) -m isocross report
 
-# each bench at tt and the 2-core estimate of CI, which counts each fault at signoff's last run of it
+# each bench at tt: its ngspice processes, transient runs and core-seconds
 benchmark: install
 	$(PYTHON) bench/benchmark.py
 
-# the report and the benchmark run after signoff, whatever its verdict, and the benchmark gets the
-# measured times of the stages
+# each stage before signoff is timed on its own, and the extraction and reduction run again as they do in CI.
+# The report and the benchmark run after signoff, whatever its verdict, and the benchmark estimates CI on 2
+# cores from the stages' times and signoff's folders.
 check:
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory test pins || exit $$?; \
-	before=$$(( $$(date +%s) - start )); \
+	@elapsed() { ms=$$(( ($$(date +%s%N) - $$1) / 1000000 )); printf '%d.%03d' $$((ms / 1000)) $$((ms % 1000)); }; \
+	cores=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); \
+	rm -f $(EXTRACTED) $(REDUCED); \
+	stages=""; \
+	for stage in install extract reduce test pins; do \
+	  start=$$(date +%s%N); \
+	  $(MAKE) --no-print-directory $$stage || exit $$?; \
+	  stages="$$stages --stage $$stage=$$(elapsed $$start)"; \
+	done; \
+	start=$$(date +%s%N); \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	spent=$$(( $$(date +%s) - start - before )); \
+	spent=$$(elapsed $$start); \
+	start=$$(date +%s%N); \
 	$(MAKE) --no-print-directory report || status=$$(( status ? status : $$? )); \
-	$(PYTHON) bench/benchmark.py --before $$before --signoff $$spent || status=$$(( status ? status : $$? )); \
+	stages="$$stages --stage report=$$(elapsed $$start)"; \
+	$(PYTHON) bench/benchmark.py --from-signoff --cores $$cores $$stages --signoff $$spent \
+	  || status=$$(( status ? status : $$? )); \
 	exit $$status
 
 block: install

@@ -271,6 +271,14 @@ def _held_aggressor(deck: ClusterDeck, k: int) -> dict[str, float]:
     return {f"ta1_{k}": HELD, f"ta2_{k}": 2 * HELD, f"sa_{k}": SLEW_RANGE[1], f"al0_{k}": low, f"al1_{k}": high}
 
 
+def _held_at(deck: ClusterDeck, k: int, level: int) -> dict[str, float]:
+    """Drawn aggressor k held with its net at the given logic level for the whole transient."""
+    input_high = bool(level) != deck.inverting[deck.drawn[k]]
+    first = deck.vdd if input_high else 0.0
+    return {f"ta1_{k}": HELD, f"ta2_{k}": 2 * HELD, f"sa_{k}": SLEW_RANGE[1], f"al0_{k}": first,
+            f"al1_{k}": deck.vdd - first}
+
+
 def quiet_values(deck: ClusterDeck, frame: Frame) -> dict[str, float]:
     values = _victim_values(deck, frame.victim_start)
     for k in range(len(deck.drawn)):
@@ -316,7 +324,11 @@ def glitch_values(deck: ClusterDeck, frame: Frame, alignment: Alignment) -> dict
         raise AnalysisError("the frame has no glitch frame")
     _check_alignment(deck, alignment)
     values = _victim_values(deck, (glitch.victim_start, HELD))
+    held = deck.glitch_held
     for k, name in enumerate(deck.drawn):
+        if name in held:
+            values.update(_held_at(deck, k, held[name]))
+            continue
         low, high = aggressor_levels(deck, name, GLITCH)
         slew = alignment.slews[k]
         crossings = tuple(window.at(share) for window, share in zip(glitch.windows[k], alignment.shares[k]))

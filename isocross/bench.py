@@ -14,12 +14,16 @@ from .measure import (MONTE_CARLO_CORNERS, Setting, VictimResult, batch_job, blo
                       measure_victims, prepare, run_pool, victims_of)
 from .rc import load_network
 from .spef import pin_directions, read_spef, write_spef
-from .victims import pin_class
+from .victims import GLITCH_DATA_PINS, pin_class
 
 PS = 1e12
 
 # receiver cell of each bench
-BENCHES = {"xt_dfxtp_1": "sky130_fd_sc_hd__dfxtp_1"}
+BENCHES = {
+    "xt_dfxtp_1": "sky130_fd_sc_hd__dfxtp_1",
+    "xt_dlxtp_1": "sky130_fd_sc_hd__dlxtp_1",
+    "xt_dlclkp_2": "sky130_fd_sc_hd__dlclkp_2",
+}
 
 # benches that start no ngspice process
 NO_SIMULATION = ("sense_rc",)
@@ -169,6 +173,13 @@ def report_victim(result: VictimResult, timings: list[sta.StageTiming]) -> None:
     for family in FAMILIES:
         print(f"  worst {family} push-out rise {worst[(family, 'rise')] * PS:.2f} ps, fall "
               f"{worst[(family, 'fall')] * PS:.2f} ps over {trials[family]} trials")
+    if victim.glitch and (victim.cell, victim.pin) in GLITCH_DATA_PINS:
+        for port, net in sorted(cluster.side_nets.items()):
+            farad = victim.side_coupling[port]
+            how = "an aggressor of the delay trials" if net in cluster.aggressors else "tied in every trial"
+            print(f"  glitch trials hold {port} (net {net}, {how}) where the latch is transparent: "
+                  f"{farad * 1e15:.3f} fF ({100 * farad / cluster.victim_total:.2f}%) of coupling to the victim, "
+                  f"which no glitch trial switches")
     if result.victim.glitch:
         print(f"  worst glitch held low {worst_glitch(result.glitch, 'low') * 1e3:.2f} mV, held high "
               f"{worst_glitch(result.glitch, 'high') * 1e3:.2f} mV over {len(result.glitch)} trials")
@@ -224,10 +235,10 @@ def bench(name: str, setting: Setting | None = None) -> int:
     if monte_carlo:
         counts = [len(result.monte_carlo[family]) for result in measured for family in FAMILIES]
         counts += [len(result.glitch) for result in measured if result.victim.glitch]
-        counts += [len(result.strongest) for result in measured]
+        counts += [len(result.strongest) for result in measured if result.sweep]
         emit("mc_trials", min(counts))
         ranks = [Point(rank, f"{result.victim.label} slowdown, strongest aggressor drawn, victim {edge}")
-                 for result in measured for edge, rank in topk_ranks(result).items()]
+                 for result in measured if result.sweep for edge, rank in topk_ranks(result).items()]
         worst = greatest(ranks, "top-k rank")
         emit("topk_rank_pct", worst.value)
         print(f"worst topk_rank_pct at {worst.where}")

@@ -7,26 +7,7 @@ from pathlib import Path
 
 SUPPLY_LEVELS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
-# levels of the side inputs that let each victim arc through; a flop's clock
-# victim holds D and releases reset, a data victim holds the clock low so that
-# the master latch is transparent and D sees its full load
-SIDE_INPUTS = {
-    ("sky130_fd_sc_hd__dfxtp_1", "CLK"): {"D": 0},
-    ("sky130_fd_sc_hd__dfxtp_1", "D"): {"CLK": 0},
-    ("sky130_fd_sc_hd__dfrtp_4", "CLK"): {"D": 0, "RESET_B": 1},
-    ("sky130_fd_sc_hd__dfrtp_4", "D"): {"CLK": 0, "RESET_B": 1},
-    ("sky130_fd_sc_hd__dlxtp_1", "GATE"): {"D": 0},
-    ("sky130_fd_sc_hd__dlxtp_1", "D"): {"GATE": 1},
-    ("sky130_fd_sc_hd__dlclkp_2", "CLK"): {"GATE": 1},
-    ("sky130_fd_sc_hd__dlclkp_2", "GATE"): {"CLK": 0},
-    ("sky130_fd_sc_hd__sdfxtp_1", "CLK"): {"D": 0, "SCD": 0, "SCE": 0},
-    ("sky130_fd_sc_hd__sdfxtp_1", "D"): {"CLK": 0, "SCD": 0, "SCE": 0},
-    ("sky130_fd_sc_hd__sdfxtp_1", "SCD"): {"CLK": 0, "D": 0, "SCE": 1},
-    ("sky130_fd_sc_hd__sdfxtp_1", "SCE"): {"CLK": 0, "D": 0, "SCD": 1},
-    ("sky130_fd_sc_hd__edfxtp_1", "CLK"): {"D": 0, "DE": 1},
-    ("sky130_fd_sc_hd__edfxtp_1", "D"): {"CLK": 0, "DE": 1},
-    ("sky130_fd_sc_hd__edfxtp_1", "DE"): {"CLK": 0, "D": 1},
-}
+TYPICAL_CORNER = "tt_025C_1v80"
 
 # single-input drivers that a stimulus can switch, with their sense
 DRIVER_PREFIXES = {
@@ -62,6 +43,20 @@ def driver_of(cell: str) -> Driver:
         raise ValueError(f"cell {cell} is not a single-input driver that a stimulus can switch")
     inverting = DRIVER_PREFIXES[base]
     return Driver(cell, "A", "Y" if inverting else "X", inverting)
+
+
+def side_inputs(cell: str, pin: str, liberty=None) -> dict[str, int]:
+    """Levels of the other inputs of a receiving cell that keep the arc from pin live, from its Liberty function.
+
+    The function is the same at every corner, so the typical corner's file stands in by default."""
+    # imported here, since kit and victims import this module
+    from .liberty import cell_logic, kit_liberty, live_levels
+    from .victims import PIN_KINDS, VictimError
+
+    if (cell, pin) not in PIN_KINDS:
+        raise VictimError(f"no side-input levels for {cell} pin {pin}, which is none of the receiver pin kinds")
+    path = kit_liberty(TYPICAL_CORNER) if liberty is None else liberty
+    return dict(live_levels(cell_logic(path, cell), pin))
 
 
 @lru_cache(maxsize=None)

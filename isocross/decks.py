@@ -5,9 +5,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .cells import SIDE_INPUTS, SUPPLY_LEVELS, driver_of, subckt_ports
+from .cells import SUPPLY_LEVELS, driver_of, side_inputs, subckt_ports
 from .clusters import DRAWN_AGGRESSORS, Cluster, split_side_inputs
 from .liberty import Thresholds, kit_liberty, read_thresholds
+from .victims import GLITCH_DATA_PINS
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 
@@ -140,6 +141,7 @@ class ClusterDeck:
         self.inverting: dict[str, bool] = {}
         self.self_driven: list[str] = []
         self.probes = self._build()
+        self.glitch_held = self._glitch_held()
 
     def _network_lines(self) -> list[str]:
         network = self.cluster.network
@@ -204,11 +206,8 @@ class ClusterDeck:
 
         # receiving sink at transistor level
         sink_cell = self._cell(cluster.sink.instance)
-        key = (sink_cell, cluster.sink.pin)
-        if key not in SIDE_INPUTS:
-            raise KeyError(f"no side-input levels for {sink_cell} pin {cluster.sink.pin}")
         connections = {cluster.sink.pin: self.node[sink_node]}
-        self.ties, self.joined = split_side_inputs(cluster, SIDE_INPUTS[key])
+        self.ties, self.joined = split_side_inputs(cluster, side_inputs(sink_cell, cluster.sink.pin))
         for port, level in self.ties.items():
             connections[port] = "vpwr" if level else "0"
         joined_nodes = set()
@@ -268,6 +267,15 @@ class ClusterDeck:
         coupling = [self.node[self._coupling_node(victim, network.net_index(name))] for name in self.drawn]
         return Probes(victim_in, victim_out, self.node[sink_node], probes_in, probes_out, follow_in, follow_out,
                       coupling)
+
+    def _glitch_held(self) -> dict[str, int]:
+        """Joined side inputs that a latch's data glitch holds where the latch is transparent, as net to level."""
+        sink = self.cluster.sink
+        key = (self._cell(sink.instance), sink.pin)
+        if key not in GLITCH_DATA_PINS:
+            return {}
+        levels = side_inputs(*key)
+        return {net: levels[port] for port, net in self.joined.items()}
 
     def _coupling_node(self, victim: int, aggressor: int) -> int:
         """Node of the aggressor net that holds the most coupling to the victim net; the lowest of equal ones."""

@@ -9,12 +9,13 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import dijkstra
 
-from .cells import SIDE_INPUTS, driver_of
+from .cells import driver_of, side_inputs
 from .clusters import side_nets_of
 from .decks import PORT_LOAD, TEMPLATES, instance_line, ramp_times
 from .liberty import Thresholds
 from .ngspice import SimulationError, run_batch
 from .rc import Pin, RCNetwork
+from .victims import VictimError
 from .waveform import MeasureError, glitch_peak, stage_delay
 
 # the analyses as the plan defines them: in a slowdown every aggressor net moves against the
@@ -123,6 +124,13 @@ def lumped_net(network: RCNetwork, name: str, coupled: set[str], cells: dict[str
     return LumpedNet(name, driver, cells[driver.instance] if driver.instance else "", distance[end], ground, loads)
 
 
+def _side_inputs(cell: str, pin: str) -> dict[str, int]:
+    try:
+        return side_inputs(cell, pin)
+    except VictimError as exc:
+        raise LumpedError(str(exc)) from None
+
+
 def lumped_cluster(network: RCNetwork, victim: str, sink: Pin, aggressors: list[str], cells: dict[str, str],
                    pin_loads: dict[tuple[str, str], float]) -> LumpedCluster:
     """The victim and its switching aggressors from the extraction's totals.
@@ -135,7 +143,7 @@ def lumped_cluster(network: RCNetwork, victim: str, sink: Pin, aggressors: list[
         driver = network.pins[network.driver_node(network.net_index(name))]
         if driver.instance != sink.instance:
             switching.append(name)
-    levels = SIDE_INPUTS.get((cells[sink.instance], sink.pin), {})
+    levels = _side_inputs(cells[sink.instance], sink.pin)
     joined = {port: net for port, net in side_nets_of(network, sink).items() if port in levels and net in switching}
     victim_net = lumped_net(network, victim, set(switching), cells, pin_loads, far=sink)
     index = network.net_index(victim)
@@ -197,12 +205,9 @@ class LumpedDeck:
             self.network += [f"CC{k}_near v_near a{k}_near {farad / 2:.6g}",
                              f"CC{k}_far v_far a{k}_far {farad / 2:.6g}"]
 
-        key = (cluster.sink_cell, cluster.sink.pin)
-        if key not in SIDE_INPUTS:
-            raise LumpedError(f"no side-input levels for {key[0]} pin {key[1]}")
         index = {net.name: k for k, net in enumerate(cluster.aggressors)}
         side = {}
-        for port, level in SIDE_INPUTS[key].items():
+        for port, level in _side_inputs(cluster.sink_cell, cluster.sink.pin).items():
             net = cluster.joined.get(port)
             if net is None:
                 side[port] = "vpwr" if level else "0"

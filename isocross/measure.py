@@ -57,8 +57,9 @@ class Setting:
         if not header.is_file():
             raise MeasureSetupError(f"SIGNOFF_HEADER {header} is not a file")
 
-        # nproc reads 1 inside a bench, and signoff runs every corner of a bench at once
-        workers = max(1, cores() // len(kit.CORNERS))
+        # nproc reads 1 inside a bench; the bench processes that signoff runs at once share the ngspice slots of
+        # every core in the affinity mask, so each may start as many threads as there are cores
+        workers = cores()
         return cls(corner, vdd, header, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
                    workers)
 
@@ -84,6 +85,8 @@ class Victim:
     sink: Pin
     reduced: Cluster
     full: Cluster
+    # coupling of each side input's net to the victim, by sink pin
+    side_coupling: dict[str, float] = field(default_factory=dict)
 
     @property
     def label(self) -> str:
@@ -130,7 +133,11 @@ def victims_of(cells: tuple[str, ...], full: RCNetwork, reduced: RCNetwork) -> l
     found = []
     for net, cell, pin, sink in sample_victims(full):
         if cell in cells:
-            found.append(Victim(net, cell, pin, sink, make_cluster(reduced, net, sink), make_cluster(full, net, sink)))
+            cluster = make_cluster(reduced, net, sink)
+            coupling = reduced.coupling_of(reduced.net_index(net))
+            side = {port: coupling.get(reduced.net_index(side_net), 0.0)
+                    for port, side_net in cluster.side_nets.items()}
+            found.append(Victim(net, cell, pin, sink, cluster, make_cluster(full, net, sink), side))
     if not found:
         raise MeasureSetupError(f"no sample victim on {', '.join(cells)}")
     return found
@@ -253,13 +260,23 @@ def sweep_plan(frame: Frame, drawn: int) -> list[tuple[str, Alignment]]:
             for share, slew in grid.points()]
 
 
+def sweep_victims(victims: list[Victim]) -> set[str]:
+    """Nets of the victims that get the sweep: the first of each receiver cell."""
+    chosen = {}
+    for victim in victims:
+        chosen.setdefault(victim.cell, victim.net)
+    return set(chosen.values())
+
+
 def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[VictimResult]:
     """Monte Carlo on the reduced model, and reduced against full on unseen alignments.
 
-    With Monte Carlo the glitch analyses and the sweep's analysis run too, with the sweep itself."""
+    With Monte Carlo the glitch analyses and the sweep's analysis run too, with the sweep itself on the first victim
+    of each cell. Every analysis of one victim and model runs in one ngspice process, so the models load once."""
     corner = models.setting.corner
-    jobs, layout = [], {}
+    jobs = []
     count = analyses.UNSEEN_TRIALS
+    swept = sweep_victims(models.victims)
     for victim in models.victims:
         reduced, full = models.reduced[victim.net], models.full[victim.net]
         frame = models.frames[victim.net]
@@ -275,49 +292,39 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
             trials = analyses.monte_carlo_trials()
             draws = {family: analyses.draw_alignments(trials, drawn, names[family], analyses.MONTE_CARLO)
                      for family in analyses.FAMILIES}
-            glitch = analyses.draw_glitch_alignments(trials, drawn, names[analyses.GLITCH],
-                                                     analyses.MONTE_CARLO) if victim.glitch else []
-            unseen = [(family, alignment) for family in analyses.FAMILIES for alignment in draws[family][:count]]
-            unseen += [(analyses.GLITCH, alignment) for alignment in glitch[:count]]
-            jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
-            for family in analyses.FAMILIES:
-                plan = [(family, alignment) for alignment in draws[family]]
-                jobs.append((f"{victim.net} {family}", batch_job(reduced, frame, plan, folder / f"reduced_{family}")))
-            if glitch:
-                plan = [(analyses.GLITCH, alignment) for alignment in glitch]
-                jobs.append((f"{victim.net} glitch", batch_job(reduced, frame, plan, folder / "reduced_glitch")))
-            strongest = analyses.draw_strongest_alignments(trials, drawn, names[analyses.STRONGEST],
-                                                           analyses.MONTE_CARLO)
-            plan = [(analyses.STRONGEST, alignment) for alignment in strongest] + sweep_plan(frame, drawn)
-            jobs.append((f"{victim.net} sweep", batch_job(reduced, frame, plan, folder / "reduced_sweep")))
+            if victim.glitch:
+                draws[analyses.GLITCH] = analyses.draw_glitch_alignments(trials, drawn, names[analyses.GLITCH],
+                                                                         analyses.MONTE_CARLO)
+            plan = [(family, alignment) for family, alignments in draws.items() for alignment in alignments]
+            unseen = [(family, alignment) for family, alignments in draws.items() for alignment in alignments[:count]]
+            if victim.net in swept:
+                strongest = analyses.draw_strongest_alignments(trials, drawn, names[analyses.STRONGEST],
+                                                               analyses.MONTE_CARLO)
+                plan += [(analyses.STRONGEST, alignment) for alignment in strongest] + sweep_plan(frame, drawn)
         else:
             unseen = [(family, alignment) for family in analyses.FAMILIES
                       for alignment in analyses.draw_alignments(count, drawn, names[family], analyses.UNSEEN)]
             if victim.glitch:
                 unseen += [(analyses.GLITCH, alignment) for alignment in
                            analyses.draw_glitch_alignments(count, drawn, names[analyses.GLITCH], analyses.UNSEEN)]
-            jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
-            jobs.append((f"{victim.net} reduced", batch_job(reduced, frame, unseen, folder / "reduced")))
-        layout[victim.net] = monte_carlo
+            plan = unseen
+        jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
+        jobs.append((f"{victim.net} reduced", batch_job(reduced, frame, plan, folder / "reduced")))
 
     batches = run_pool(jobs, models.setting.workers, progress)
     results = []
-    trials = analyses.monte_carlo_trials()
     for victim in models.victims:
-        full = batches[f"{victim.net} full"]
+        full, reduced = batches[f"{victim.net} full"], batches[f"{victim.net} reduced"]
         unseen_full = {family: full.family(family) for family in analyses.FAMILIES}
-        if layout[victim.net]:
-            reduced = {family: batches[f"{victim.net} {family}"] for family in analyses.FAMILIES}
-            monte = {family: reduced[family].family(family) for family in analyses.FAMILIES}
-            glitch = list(batches[f"{victim.net} glitch"].glitches) if victim.glitch else []
-            swept = batches[f"{victim.net} sweep"].family(analyses.STRONGEST)
+        runs = {family: reduced.family(family) for family in analyses.FAMILIES}
+        glitch = list(reduced.glitches)
+        if monte_carlo:
+            strongest = reduced.family(analyses.STRONGEST)
+            trials = analyses.monte_carlo_trials()
             results.append(VictimResult(
-                victim, reduced[analyses.FAMILIES[0]].quiet, full.quiet, monte,
-                {family: monte[family][:count] for family in analyses.FAMILIES}, unseen_full,
-                glitch, glitch[:count], list(full.glitches), swept[:trials], swept[trials:]))
+                victim, reduced.quiet, full.quiet, runs, {family: runs[family][:count] for family in analyses.FAMILIES},
+                unseen_full, glitch, glitch[:count], list(full.glitches), strongest[:trials], strongest[trials:]))
         else:
-            batch = batches[f"{victim.net} reduced"]
-            results.append(VictimResult(
-                victim, batch.quiet, full.quiet, {}, {family: batch.family(family) for family in analyses.FAMILIES},
-                unseen_full, list(batch.glitches), list(batch.glitches), list(full.glitches)))
+            results.append(VictimResult(victim, reduced.quiet, full.quiet, {}, runs, unseen_full, glitch, glitch,
+                                        list(full.glitches)))
     return results

@@ -8,6 +8,7 @@ from collections.abc import Sequence
 from pathlib import Path
 
 from isocross.raw import RawError, RawPlot, read_raw
+from isocross.slots import slot
 
 
 class SimulationError(RuntimeError):
@@ -102,7 +103,8 @@ def run_batch(
 
     try:
         try:
-            returncode = _run_logged(["ngspice", "-b", deck_path.name], folder, environment, log_path)
+            with slot():
+                returncode = _run_logged(["ngspice", "-b", deck_path.name], folder, environment, log_path)
         except FileNotFoundError:
             raise SimulationError(f"ngspice not found on PATH, so {deck_path} was not simulated") from None
 

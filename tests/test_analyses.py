@@ -35,7 +35,7 @@ def stub_deck(inverting, aggressor_in=(), aggressor_out=()):
     probes = SimpleNamespace(victim_in="in_v", victim_sink="n2", aggressor_in=list(aggressor_in),
                              aggressor_out=list(aggressor_out), aggressor_coupling=list(aggressor_out))
     return SimpleNamespace(thresholds=SKEWED, vdd=VDD, inverting=dict(inverting),
-                           drawn=[name for name in inverting if name != "vic"],
+                           drawn=[name for name in inverting if name != "vic"], glitch_held={},
                            cluster=SimpleNamespace(victim="vic"), probes=probes)
 
 
@@ -338,6 +338,24 @@ def test_glitch_values():
     assert (values["al0_1"], values["al1_1"]) == (VDD, 0.0)
     assert values["ta1_1"] == pytest.approx((950 - 4.5 - 33.75) * PS, rel=0, abs=1e-18)
     assert values["ta2_1"] == pytest.approx((3550 + 9 - 16.875) * PS, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("level, inputs", [(1, {"a0": (VDD, 0.0), "a1": (0.0, VDD)}),
+                                           (0, {"a0": (0.0, VDD), "a1": (VDD, 0.0)})])
+def test_glitch_values_hold_a_joined_side_input(level, inputs):
+    """A latch's D glitch keeps its GATE where the latch is transparent, whichever driver sense the GATE net has."""
+    alignment = Alignment(((0.5, 0.5), (0.25, 0.5)), (350 * PS, 67.5 * PS))
+    for name in ("a0", "a1"):
+        deck = trial_deck()
+        deck.glitch_held = {name: level}
+        values = analyses.glitch_values(deck, GLITCH_FRAME, alignment)
+        k = deck.drawn.index(name)
+        assert (values[f"ta1_{k}"], values[f"ta2_{k}"]) == (decks.HELD, 2 * decks.HELD)
+        assert (values[f"al0_{k}"], values[f"al1_{k}"]) == inputs[name]
+
+        # the other aggressor is drawn as before
+        other = 1 - k
+        assert values[f"ta1_{other}"] < decks.HELD
 
 
 def test_glitch_values_need_a_glitch_frame():

@@ -267,8 +267,8 @@ def test_setting_header_not_a_file(signoff, monkeypatch, tmp_path):
         Setting.from_signoff()
 
 
-@pytest.mark.parametrize("cores, workers", [(1, 1), (2, 1), (3, 1), (5, 1), (6, 2), (8, 2)])
-def test_setting_pool_is_a_third_of_the_cores(signoff, monkeypatch, cores, workers):
+@pytest.mark.parametrize("cores, workers", [(1, 1), (2, 2), (3, 3), (8, 8)])
+def test_setting_pool_takes_every_core_of_the_mask(signoff, monkeypatch, cores, workers):
     monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: set(range(cores)))
     assert Setting.from_signoff().workers == workers
 
@@ -315,7 +315,7 @@ def test_unknown_bench(capsys):
     assert bench.bench("nokit_bench") == 2
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "unknown bench nokit_bench; benches are sense, sense_rc, xt_dfxtp_1" in captured.err
+    assert "unknown bench nokit_bench; benches are sense, sense_rc, xt_dfxtp_1, xt_dlclkp_2, xt_dlxtp_1" in captured.err
 
 
 # batch plans
@@ -330,7 +330,8 @@ def planned_models(corner, tmp_path, pin="CLK", glitch=True):
     def deck(model):
         return SimpleNamespace(drawn=["a0", "a1", "a2"], model=model)
 
-    victim = SimpleNamespace(net="v[0]", pin=pin, tag="v_0", label=f"v[0] dfxtp_1:{pin}", glitch=glitch)
+    victim = SimpleNamespace(net="v[0]", cell="sky130_fd_sc_hd__dfxtp_1", pin=pin, tag="v_0",
+                             label=f"v[0] dfxtp_1:{pin}", glitch=glitch)
     setting = Setting(corner, 1.8, tmp_path / "header.spice", None, tmp_path, 2)
     return measure.Models(setting, [victim], {}, tmp_path / "cells.spice", {"v[0]": deck("reduced")},
                           {"v[0]": deck("full")}, {"v[0]": PLAN_FRAME})
@@ -356,14 +357,16 @@ def plans(monkeypatch):
 
 def test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones(plans, tmp_path):
     results = measure.measure_victims(planned_models("tt_025C_1v80", tmp_path), monte_carlo=True)
+
+    # one ngspice process per model of the victim
     runs = {(model, folder): plan for model, folder, plan in plans}
-    assert set(runs) == {("full", "full"), ("reduced", "reduced_slowdown"), ("reduced", "reduced_speedup"),
-                         ("reduced", "reduced_glitch"), ("reduced", "reduced_sweep")}
+    assert set(runs) == {("full", "full"), ("reduced", "reduced")}
+    reduced = runs[("reduced", "reduced")]
     for family in ("slowdown", "speedup", analyses.GLITCH):
-        monte = runs[("reduced", f"reduced_{family}")]
-        assert len(monte) == 44 and {f for f, _ in monte} == {family}
+        monte = [alignment for f, alignment in reduced if f == family]
+        assert len(monte) == 44
         full = [alignment for f, alignment in runs[("full", "full")] if f == family]
-        assert full == [alignment for _, alignment in monte[:8]]
+        assert full == monte[:8]
     for family in ("slowdown", "speedup"):
         assert len(results[0].monte_carlo[family]) == 44
         assert len(results[0].unseen_reduced[family]) == len(results[0].unseen_full[family]) == 8
@@ -371,8 +374,8 @@ def test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones(plans, tmp_pat
     assert len(results[0].unseen_glitch_reduced) == len(results[0].unseen_glitch_full) == 8
 
     # the sweep's analysis: 44 drawn trials, then 17 shares of the wider window by four slews
-    swept = runs[("reduced", "reduced_sweep")]
-    assert {f for f, _ in swept} == {analyses.STRONGEST}
+    swept = [(f, alignment) for f, alignment in reduced if f == analyses.STRONGEST]
+    assert reduced[-len(swept):] == swept
     assert swept[:44] == [(analyses.STRONGEST, alignment) for alignment in analyses.draw_strongest_alignments(
         44, 3, ("v[0]", "CLK", analyses.STRONGEST, "tt_025C_1v80"), analyses.MONTE_CARLO)]
     assert len(swept) == 44 + 17 * 4
@@ -382,12 +385,27 @@ def test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones(plans, tmp_pat
     assert len(results[0].strongest) == 44 and len(results[0].sweep) == 68
 
 
-def test_data_victim_has_no_glitch_batch(plans, tmp_path):
+def test_sweep_runs_on_the_first_victim_of_each_cell(plans, tmp_path):
+    models = planned_models("tt_025C_1v80", tmp_path)
+    first = models.victims[0]
+    victims = [first, SimpleNamespace(**{**vars(first), "net": "v[1]", "pin": "D", "tag": "v_1", "glitch": False}),
+               SimpleNamespace(**{**vars(first), "net": "v[2]", "cell": "sky130_fd_sc_hd__dlxtp_1", "tag": "v_2"})]
+    models.victims = victims
+    for victim in victims[1:]:
+        models.reduced[victim.net], models.full[victim.net] = models.reduced["v[0]"], models.full["v[0]"]
+        models.frames[victim.net] = PLAN_FRAME
+    results = measure.measure_victims(models, monte_carlo=True)
+    assert [len(result.sweep) for result in results] == [68, 0, 68]
+    assert [len(result.strongest) for result in results] == [44, 0, 44]
+    assert measure.sweep_victims(victims) == {"v[0]", "v[2]"}
+    assert measure.sweep_victims(victims[::-1]) == {"v[1]", "v[2]"}
+
+
+def test_data_victim_has_no_glitch_trial(plans, tmp_path):
     results = measure.measure_victims(planned_models("tt_025C_1v80", tmp_path, "D", glitch=False),
                                       monte_carlo=True)
-    runs = {(model, folder): plan for model, folder, plan in plans}
-    assert ("reduced", "reduced_glitch") not in runs
-    assert analyses.GLITCH not in {f for f, _ in runs[("full", "full")]}
+    for _, _, plan in plans:
+        assert analyses.GLITCH not in {f for f, _ in plan}
     assert results[0].glitch == [] and results[0].unseen_glitch_full == []
 
 

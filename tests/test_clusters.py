@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from isocross import kit
-from isocross.cells import SIDE_INPUTS, instance_cells, subckt_ports
+from isocross.cells import instance_cells, side_inputs, subckt_ports
 from isocross.clusters import make_cluster, side_nets_of, split_side_inputs
 from isocross.decks import ClusterDeck, Trial
 from isocross.liberty import Thresholds
@@ -107,7 +107,7 @@ def test_first_dfxtp_side_input_is_an_aggressor_not_a_tie(block, pin, side, aggr
         values.update({t1: 300e-12 + 10e-12 * k, t2: 1.5e-9, slew: 100e-12, l0: 0.0, l1: 1.8})
     text, _ = deck.render([Trial("t0", values)], 10e-12, 3e-9)
 
-    assert side in SIDE_INPUTS[(FLOP, pin)]
+    assert side in side_inputs(FLOP, pin)
     assert cluster.side_nets[side] == aggressor
     assert aggressor in cluster.aggressors
 

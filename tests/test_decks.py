@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from isocross import decks
-from isocross.cells import SIDE_INPUTS, instance_cells
+from isocross.cells import instance_cells
 from isocross.clusters import make_cluster
 from isocross.kit import corner_header_of
 from isocross.liberty import Thresholds, kit_liberty, read_thresholds
@@ -457,3 +457,35 @@ def test_coupling_node_holds_the_most_coupling(tmp_path, first_ff, second_ff, sw
     index = int(deck.probes.aggressor_coupling[0].removeprefix("n"))
     assert cluster.network.node_names[index] == node
     assert deck.probes.aggressor_coupling[0] in deck.probes.vectors()
+
+
+# a latch's data glitch holds its gate open
+
+def side_joined(sink_cell, victim_pin, side_pin):
+    """A victim from an inv_2 to victim_pin of the sink, and one aggressor whose net also reaches side_pin."""
+    names = ["dv:Y", "vic:1", f"ff:{victim_pin}", "da0:Y", "a0:1", f"ff:{side_pin}"]
+    nets = np.array([0, 0, 0, 1, 1, 1], dtype=np.int64)
+    pins = {0: Pin("dv", "Y", "O"), 2: Pin("ff", victim_pin, "I"), 3: Pin("da0", "Y", "O"),
+            5: Pin("ff", side_pin, "I")}
+    network = RCNetwork(
+        node_names=names, node_net=nets, net_names=["vic", "a0"], ground_cap=np.full(6, 0.5e-15),
+        res_a=np.array([0, 1, 3, 4], dtype=np.int64), res_b=np.array([1, 2, 4, 5], dtype=np.int64),
+        res_ohm=np.full(4, 100.0), cc_a=np.array([1], dtype=np.int64), cc_b=np.array([4], dtype=np.int64),
+        cc_farad=np.array([2e-15]), pins=pins)
+    network.validate()
+    return make_cluster(network, "vic", Pin("ff", victim_pin)), {"dv": INV, "da0": INV, "ff": sink_cell}
+
+
+@pytest.mark.parametrize("sink_cell, victim_pin, side_pin, held", [
+    (PREFIX + "dlxtp_1", "D", "GATE", {"a0": 1}),
+    (FLOP, "D", "CLK", {}),
+    (PREFIX + "dlxtp_1", "GATE", "D", {}),
+])
+def test_glitch_holds_a_joined_gate_of_a_latch_data_victim(tmp_path, sink_cell, victim_pin, side_pin, held):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {INV} {PORTS[INV]}\n.ends\n.subckt {FLOP} {PORTS[FLOP]}\n.ends\n"
+                       f".subckt {PREFIX}dlxtp_1 D GATE VGND VNB VPB VPWR Q\n.ends\n")
+    cluster, cells = side_joined(sink_cell, victim_pin, side_pin)
+    deck = decks.ClusterDeck(cluster, cells, netlist, tmp_path / "header.spice", VDD, CORNER, "test", {}, SKEWED)
+    assert deck.joined == {side_pin: "a0"} and deck.drawn == ["a0"]
+    assert deck.glitch_held == held

@@ -1,6 +1,9 @@
+from contextlib import contextmanager
+
 import numpy as np
 import pytest
 
+from isocross import ngspice
 from isocross.kit import corner_header, kit_cell_spice
 from isocross.ngspice import SPICEINIT, SimulationError, alarm_lines, run_batch
 
@@ -210,6 +213,30 @@ def test_ngspice_not_found(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(SimulationError, match=r"ngspice not found on PATH, so .*deck\.sp was not simulated"):
         run_batch(rc_deck(), tmp_path / "batch", ["step.raw"])
+
+
+def test_ngspice_runs_inside_a_slot(tmp_path, monkeypatch):
+    events = []
+    run_logged = ngspice._run_logged
+
+    @contextmanager
+    def slot():
+        events.append("take")
+        try:
+            yield
+        finally:
+            events.append("free")
+
+    def logged(*args):
+        events.append("run")
+        return run_logged(*args)
+
+    monkeypatch.setattr(ngspice, "slot", slot)
+    monkeypatch.setattr(ngspice, "_run_logged", logged)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="ngspice not found on PATH"):
+        run_batch(rc_deck(), tmp_path / "batch", ["step.raw"])
+    assert events == ["take", "run", "free"]
 
 
 @pytest.mark.slow

@@ -29,7 +29,7 @@ make check    # extraction and reduction at every corner, unit tests, OpenSTA re
 | `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning |
 | `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet |
 | `isocross report` | per-victim table, error histograms (text and PNG) and missed nets from the benches' result files |
-| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows |
+| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `xt_dlxtp_1`, `xt_dlclkp_2`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows |
 
 `C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`. `isocross --block DIR STAGE` runs a stage on a block folder of the user's own (see below).
 
@@ -59,9 +59,11 @@ Nodes with one or two resistive neighbours and a time constant below the corner'
 
 ## Analyses
 
-The victims are the sample nets (`rx[0]` receivers) of the cells whose bench exists, at present dfxtp_1 CLK (`v[0]`) and D (`v[1]`). The reduced model is built from `block.spef` as read back, the full model from `network.npz`. Each cluster holds the victim, every net coupled to it by at least 1% of its total capacitance, the drivers and the receiving sink at transistor level, and every other pin as its measured capacitance.
+The victims are the sample nets (`rx[0]` receivers) of the cells whose bench exists, at present six pin kinds: dfxtp_1 CLK (`v[0]`) and D (`v[1]`), dlxtp_1 GATE (`v[4]`) and D (`v[5]`), and dlclkp_2 CLK (`v[6]`) and GATE (`v[7]`). The reduced model is built from `block.spef` as read back, the full model from `network.npz`. Each cluster holds the victim, every net coupled to it by at least 1% of its total capacitance, the drivers and the receiving sink at transistor level, and every other pin as its measured capacitance.
 
-The other inputs of the receiving sink are tied to the levels that let the victim's arc through (a flop's D is held low while its clock is the victim, and its clock is held low while D is). A side input whose net couples to the victim by 1% or more is not tied. Its net is an aggressor like any other, switched by its own driver, and the sink's pin is joined to that net at transistor level. On the block this holds for both dfxtp_1 victims, whose CLK and D nets couple by 7.5 fF. A deck that would tie a switching net is refused.
+The other inputs of the receiving sink are tied to the levels that let the victim's arc through, and the levels are read from the cell's own function in the kit's Liberty file (`cells.side_inputs`). Each storage element is taken as a level-sensitive next value: a latch loads `data_in` while `enable` holds, a flip-flop's master loads `next_state` while `clocked_on` is low, and a `statetable` gives its rows. Clear and preset are held inactive. For a data victim the other inputs take the first assignment, counted from all zeros with the pins in name order, under which the loaded value follows the victim. For a clock victim they take the first under which the element loads a value that does not depend on what it held at one clock level and holds at the other, and every output whose function names the clock follows it. This holds dlxtp_1 GATE high while D is the victim, dlclkp_2 CLK low while GATE is the victim (its latch is open) and GATE high while CLK is (GCLK follows CLK), and a flop's D low while its clock is the victim. `tests/test_liberty.py` checks every tie of the fifteen pin kinds on the cell's function.
+
+A side input whose net couples to the victim by 1% or more is not tied. Its net is an aggressor like any other, switched by its own driver, and the sink's pin is joined to that net at transistor level. On the block this holds for both dfxtp_1 victims, whose CLK and D nets couple by 7.5 fF, and for both dlclkp_2 victims, whose nets couple by 0.36 fF (1.4% of CLK's and 1.5% of GATE's total). A deck that would tie a switching net is refused. The glitch trials of the latch's D hold every joined side input at its tie level, so that the latch stays transparent, and the bench prints the coupling that this leaves still. On the block the GATE net of `v[5]` couples 0.064 fF (0.35%), below the aggressor share, so it is tied in every trial.
 
 | Item | Value |
 |---|---|
@@ -86,18 +88,19 @@ Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 p
 
 The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response. The glitch measurement is held to the same victim. An aggressor ramp of duration t_r injects C_c V / t_r into the held sink, so the peak is (C_c / C) (tau / t_r) V (1 - exp(-t_r / tau)) with tau = R C. ngspice gives 255.83 mV held low and -256.46 mV held high at a 20 ps aggressor slew, against 255.91 mV, and 100.74 and -100.81 mV at 200 ps against 100.77 mV.
 
-One ngspice process runs one victim's batch for one model, and batches run in a pool of single-threaded processes. Under signoff, which starts the three corners of a bench at once, the pool holds a third of the cores in the affinity mask. Each batch keeps its deck, log, `figures.csv` and, where it ran glitch trials, `glitch.csv`.
+Every analysis of one victim and model runs in one ngspice process, so the models load once per victim and model after the calibration. At tt the reduced process holds the 44 trials of each delay and glitch family and, on the first victim of each cell, the sweep's analysis and the sweep; the full process holds the unseen trials. Each process takes a slot of one pool that every bench process shares, kept as lock files in `build/slots/` and sized to the cores of the affinity mask (`isocross/slots.py`). signoff starts several benches and corners at once, so the typical corner, whose work is the largest, takes the cores that ss and ff free. A slot is a `flock` on its file, which the kernel frees when a process dies. Each batch keeps its deck, log, `figures.csv` and, where it ran glitch trials, `glitch.csv`.
 
 ## Alignment sweep
 
-The sweep checks the Monte Carlo sampler at tt on one slowdown analysis per victim, in which only the strongest aggressor is drawn and the other drawn aggressors are driven at its input times and slew. Its 44 trials and the sweep share one box of time (the strongest aggressor's two windows) and input slew. The sweep covers the box on a cell-centred grid of equal weights, with the time share stepped so that neither window is stepped by more than 20 ps, and four slews (67.5, 162.5, 257.5 and 352.5 ps). One grid point sets both victim edges, so each run gives a rising and a falling push-out. A grid of more than 300 runs stops the bench. The rank of each edge is the share of the sweep's push-outs strictly greater than the sampled worst slowdown, in percent, and `topk_rank_pct` is the largest over the victims and edges. A rank above 10% is a statistical event (about 1% of analyses). It is listed in `signoff/pending` as `miss:topk:NET` with its rank, and the seed is never changed to turn it into a hit.
+The sweep checks the Monte Carlo sampler at tt on one slowdown analysis of the first victim of each receiver cell, in which only the strongest aggressor is drawn and the other drawn aggressors are driven at its input times and slew. Its 44 trials and the sweep share one box of time (the strongest aggressor's two windows) and input slew. The sweep covers the box on a cell-centred grid of equal weights, with the time share stepped so that neither window is stepped by more than 20 ps, and four slews (67.5, 162.5, 257.5 and 352.5 ps). One grid point sets both victim edges, so each run gives a rising and a falling push-out. A grid of more than 300 runs stops the bench. The rank of each edge is the share of the sweep's push-outs strictly greater than the sampled worst slowdown, in percent, and `topk_rank_pct` is the largest over the victims and edges. A rank above 10% is a statistical event (about 1% of analyses). It is listed in `signoff/pending` as `miss:topk:NET` with its rank, and the seed is never changed to turn it into a hit.
 
 | Victim | Sweep runs | Rank, rise | Rank, fall |
 |---|---|---|---|
 | `v[0]` dfxtp_1 CLK | 104 | 0.96% | 1.92% |
-| `v[1]` dfxtp_1 D | 100 | 3.00% | 4.00% |
+| `v[4]` dlxtp_1 GATE | 88 | 1.14% | 1.14% |
+| `v[6]` dlclkp_2 CLK | 128 | 6.25% | 0.78% |
 
-These ranks come from `signoff sim signoff/isocross.toml xt_dfxtp_1` on two cores on 2026-12-23.
+These ranks come from `signoff sim signoff/isocross.toml BENCH` of the three cell benches on eight cores on 2026-12-23. The sweep of `v[1]` (dfxtp_1 D), run at the first landing, ranked 3.00% and 4.00% over 100 runs. It no longer runs in CI, because the plan's budget holds one sweep per cell.
 
 ## Report
 
@@ -222,11 +225,13 @@ test case of `--block`.
 | Bench | Figures | Victims |
 |---|---|---|
 | `xt_dfxtp_1` | `kit_median_error_pct`, `delay_error_ratio`, `pushout_error_ratio`, `glitch_error_mv`, `mc_trials` (tt), `topk_rank_pct` (tt) | `v[0]` dfxtp_1 CLK, `v[1]` dfxtp_1 D |
+| `xt_dlxtp_1` | the same | `v[4]` dlxtp_1 GATE, `v[5]` dlxtp_1 D |
+| `xt_dlclkp_2` | the same | `v[6]` dlclkp_2 CLK, `v[7]` dlclkp_2 GATE |
 | `sense_rc` | `coupling_vs_openrcx`, `total_vs_openrcx`, `resistance_vs_openrcx` (tt only) | the fifteen sample victims |
 | `sense` | `pushout_vs_lumped`, `glitch_vs_lumped` (tt only) | `v[0]` |
 
-The bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out and glitch, and the sweep's ranks) and names the victim, family, trial and edge of each worst value. It writes its results to `build/results/CORNER/xt_dfxtp_1.json` for `isocross report`. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
+Each cell bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out and glitch, and the sweep's ranks) and names the victim, family, trial and edge of each worst value. It writes its results to `build/results/CORNER/BENCH.json` for `isocross report`. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
 
-The kit comparison is an accuracy gate at tt_025C_1v80 (`dfxtp_1_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `dfxtp_1_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
+The kit comparison is an accuracy gate at tt_025C_1v80 (`CELL_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `CELL_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
 
 In the clean-clone CI run of commit 0a45138 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (12.18% and 12.66%) is printed by a row that gates nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.

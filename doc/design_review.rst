@@ -45,8 +45,8 @@ Findings
        from a 1 ps run against the 0.1 ps that ``test_step_ngspice.py`` holds, and at 5 ps 0.05 ps (README,
        Analyses). Glitch trials run
        at 2 ps. ``bench/benchmark.py`` runs after signoff in ``make check`` and prints the 2-core estimate:
-       18.00 minutes in the clean-clone CI run of commit 0a45138 on two cores (2026-12-23), which itself took
-       13 min 42 s.
+       15.46 minutes in the clean-clone CI run of commit bf80c64 on two cores (2026-12-23), which itself took
+       15 min 23 s with three cell benches.
    * - 3
      - The top-k rank was taken against grid points, not the sampled population (O, B)
      - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,
@@ -292,10 +292,15 @@ Findings
      - One pool of slots shared by the three corner processes, all families of a victim and model in one ngspice
        process, the SPEF figures in ``sense_rc``, fault builds that remake only the corners judged, and an
        estimate that models the corner schedule.
-     - Built: ``sense_rc`` (0.2 s in the clean-clone CI run of commit f9682fa, whose eight faults took 89 s
-       together) and fault builds that remake the typical corner only. Not built
-       yet: the shared pool, one process per victim and model, and the scheduled estimate
-       (``brief:budget:shared-pool``, ``brief:budget:one-process``, ``brief:budget:estimate``).
+     - ``sense_rc`` (0.2 s in the clean-clone CI run of commit f9682fa, whose eight faults took 89 s
+       together) and fault builds that remake the typical corner only. The pool of slots in ``build/slots/``
+       (``isocross/slots.py``), held to at most its count across processes and freed by a killed holder in
+       ``test_slots.py``. One reduced and one full process per victim in
+       ``test_bench.py::test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones``. The scheduled
+       estimate in ``bench/benchmark.py``, held to hand-worked schedules in ``test_benchmark.py``: 15.46
+       minutes for three cell benches and 22.25 projected for six, against 15 min 23 s measured, in the
+       clean-clone CI run of commit bf80c64 on two cores. The calibration of each victim stays a process of
+       its own, because the trials need the frame that it sets.
    * - 28
      - The alignment window was widened by the aggressor's stage delay instead of shifted by it
      - An aggressor behind clkdlybuf4s50_1 (0.6 to 0.7 ns of delay) gets a 2 ns window, most of it after the

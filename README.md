@@ -82,7 +82,15 @@ A side input whose net couples to the victim by 1% or more is not tied. Its net 
 
 The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch runs its own quiet trial first, and push-out is a trial's stage delay less the quiet delay of the same model. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
 
-In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. On the dfxtp_1 CLK victim at tt the worst peaks were 105.7 mV held low and -451.0 mV held high (`signoff sim` of xt_dfxtp_1 on two cores, 2026-12-23). The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS.
+In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS. The clean-clone CI run of commit bf80c64 on two cores (2026-12-23) gave these worst peaks over the 44 Monte Carlo trials at tt, with the largest error of the reduced model against the full one over the unseen trials at any corner:
+
+| Victim | Held low, mV | Held high, mV | Worst error, mV |
+|---|---|---|---|
+| `v[0]` dfxtp_1 CLK | 105.7 | -451.0 | 1.92 (ss) |
+| `v[4]` dlxtp_1 GATE | 89.6 | -340.4 | 1.18 (ss) |
+| `v[5]` dlxtp_1 D | 35.6 | -126.0 | 0.40 (tt and ss) |
+| `v[6]` dlclkp_2 CLK | 107.4 | -365.0 | 1.01 (ss) |
+| `v[7]` dlclkp_2 GATE | 55.9 | -159.6 | 0.62 (ss) |
 
 Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 ps within 1 mV, which `tests/test_step_ngspice.py` checks on one trial of each on `v[0]`. Run at a 10 ps step on 2026-12-23, the same test put the quiet fall delay of `v[0]` 0.136 ps from the 1 ps run. A one-off run that day of eight slowdown and eight speedup trials on each victim at tt, not kept in the repository, gave a worst difference of 0.162 ps at 10 ps and 0.048 ps at 5 ps, so the delay step is 5 ps.
 
@@ -153,30 +161,32 @@ The figures under the faults are those of signoff's fault check in the clean-clo
 
 ## Benchmark
 
-`bench/benchmark.py` (`make benchmark`) runs every bench once at tt_025C_1v80 in `build/benchmark/NAME` and counts, from the batch folders left behind, the ngspice processes, the transient runs, the core-seconds (each batch from its deck's write to its log's last write) and the disk used. A bench that starts no ngspice (`sense_rc`) must leave no deck behind, and it is counted as one core for the time its own run took. It then estimates the whole CI on 2 cores, in minutes:
+`bench/benchmark.py` estimates the whole CI on 2 cores, and `make check` runs it after signoff whatever signoff's verdict. It fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts. With `--from-signoff` it reads signoff's last run in `build/signoff/isocross/` and reruns nothing. `make benchmark` alone runs every bench once at tt_025C_1v80 in `build/benchmark/NAME` and prints, per bench, the ngspice processes, the transient runs, the core-seconds (each batch from its log's creation to its last write) and the disk used.
 
 | Part | Counted as |
 |---|---|
-| stages before signoff | measured in the same `make check` (install, Magic, tests, reduction, pin loads) |
-| each bench | its tt core-seconds at every corner of its rows, over min(2, corners), because signoff starts the corners of a bench at once and each gets one process on 2 cores |
-| each fault | its build, timed once per distinct command and run through bash as signoff runs it, plus the cost of its bench in signoff's own run of the planted copy: the core-seconds of its batches, or for a bench that starts no ngspice the time from signoff's write of `command.log.cmd` to the last write of `command.log` |
+| install, reduction, tests, pin loads, report | measured in the same `make check`, stage by stage, as serial work |
+| Magic extraction | the three corner runs from their logs, in two rounds on 2 cores, and the rest of the stage serially |
+| signoff's cell extractions | their Magic and netgen runs, one after another |
+| benches | a schedule of every bench at every corner of its rows, in signoff's order of rows, two runs at once as signoff hands out 2 cores, and their ngspice jobs on 2 slots shared by all runs |
+| faults | the same schedule over the fault runs, each from the making of its folder to its `run.log` |
 | the benchmark | its own wall time |
 
-The build of the resistance faults runs Magic at the typical corner in the project's own `build/`, unpatched, so the benchmark remakes `build/tt_025C_1v80/network.npz` and `block.spef` with the same contents. signoff writes `command.log.cmd` before the run waits for a free core, so a fault of `sense_rc` can be counted a little long.
+A bench run in the schedule is its pin loads, its calibration and its trial batches in turn, each phase a set of ngspice jobs of measured length, with the bench's own set-up and closing time around them. Where more ngspice processes ran at once than the machine had cores, a job counts only its share of a core. The estimate also prints a projection for six receiver-cell benches, in which the measured cell benches' runs are repeated in turn up to six. The projection gates nothing.
 
-The clean-clone CI run of commit 0a45138 on two cores (`taskset -c 0,1`, 2026-12-23) printed:
+The clean-clone CI run of commit bf80c64 on two cores (`taskset -c 0,1`, 2026-12-23) took 15 min 23 s and printed:
 
 | Part | Minutes |
 |---|---|
-| stages before signoff (measured) | 3.60 |
-| xt_dfxtp_1 at three corners (194.7 core-s each, 574 runs in 12 processes at tt) | 4.87 |
-| sense at tt (47.9 core-s, 78 runs in 6 processes) | 0.80 |
-| sense_rc at tt (0.2 s, no ngspice) | 0.00 |
-| ten faults, the two resistance faults about 0.8 each for their Magic build | 5.49 |
-| the benchmark | 3.24 |
-| estimate | 18.00 |
+| install, reduction, tests, pin loads and report | 2.65 |
+| Magic extraction at three corners (46.4, 51.4 and 50.5 s) | 1.72 |
+| signoff's cell extractions | 0.05 |
+| eleven bench runs (xt_dfxtp_1, xt_dlxtp_1 and xt_dlclkp_2 at three corners, sense and sense_rc at tt) | 7.25 |
+| ten faults | 3.78 |
+| estimate | 15.46 |
+| projection for six cell benches | 22.25 |
 
-The signoff run itself took 6.82 minutes there and the whole CI 13 min 42 s. ss and ff are counted at the cost of tt, which overstates them by far, since the Monte Carlo trials, the glitch Monte Carlo and the sweep run at tt only (in signoff's run the corners took 202, 55 and 42 s). A fault is counted at its own run, because a planted fault can slow its bench by far. `make check` runs the benchmark after signoff, whatever signoff's verdict, and fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts.
+The signoff run itself took 10.99 minutes, against 11.08 in the schedule. At tt the benches' ngspice work was 160.2 core-s for xt_dfxtp_1, 109.2 for xt_dlxtp_1 and 251.6 for xt_dlclkp_2, whose `v[6]` draws three aggressors and sweeps 128 runs. A planted fault runs in signoff's own copy of the project, whose `build/slots/` is its own, so two faults that run at once can hold four ngspice processes on two cores. The schedule counts each at its share of a core.
 
 ## A block of your own
 
@@ -234,4 +244,4 @@ Each cell bench prints a block per victim (node counts, grounded coupling share,
 
 The kit comparison is an accuracy gate at tt_025C_1v80 (`CELL_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `CELL_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
 
-In the clean-clone CI run of commit 0a45138 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (12.18% and 12.66%) is printed by a row that gates nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.
+In the clean-clone CI run of commit bf80c64 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (11.38% to 12.18% at ss, 12.66% to 16.73% at ff over the three cell benches) is printed by rows that gate nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.

@@ -173,7 +173,7 @@ def report_victim(result: VictimResult, timings: list[sta.StageTiming]) -> None:
     for family in FAMILIES:
         print(f"  worst {family} push-out rise {worst[(family, 'rise')] * PS:.2f} ps, fall "
               f"{worst[(family, 'fall')] * PS:.2f} ps over {trials[family]} trials")
-    if victim.glitch and (victim.cell, victim.pin) in GLITCH_DATA_PINS:
+    if (victim.cell, victim.pin) in GLITCH_DATA_PINS:
         for port, net in sorted(cluster.side_nets.items()):
             farad = victim.side_coupling[port]
             how = "an aggressor of the delay trials" if net in cluster.aggressors else "tied in every trial"

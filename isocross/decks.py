@@ -207,7 +207,8 @@ class ClusterDeck:
         # receiving sink at transistor level
         sink_cell = self._cell(cluster.sink.instance)
         connections = {cluster.sink.pin: self.node[sink_node]}
-        self.ties, self.joined = split_side_inputs(cluster, side_inputs(sink_cell, cluster.sink.pin))
+        self.side_levels = side_inputs(sink_cell, cluster.sink.pin)
+        self.ties, self.joined = split_side_inputs(cluster, self.side_levels)
         for port, level in self.ties.items():
             connections[port] = "vpwr" if level else "0"
         joined_nodes = set()
@@ -271,11 +272,9 @@ class ClusterDeck:
     def _glitch_held(self) -> dict[str, int]:
         """Joined side inputs that a latch's data glitch holds where the latch is transparent, as net to level."""
         sink = self.cluster.sink
-        key = (self._cell(sink.instance), sink.pin)
-        if key not in GLITCH_DATA_PINS:
+        if (self._cell(sink.instance), sink.pin) not in GLITCH_DATA_PINS:
             return {}
-        levels = side_inputs(*key)
-        return {net: levels[port] for port, net in self.joined.items()}
+        return {net: self.side_levels[port] for port, net in self.joined.items()}
 
     def _coupling_node(self, victim: int, aggressor: int) -> int:
         """Node of the aggressor net that holds the most coupling to the victim net; the lowest of equal ones."""

@@ -4,7 +4,9 @@ Design review
 The plan of isocross was read four times against the specification. The first round hunted one kind of failure
 each across the whole design: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). The
 second round read the plan and the specification again, and the third read the fixed plan together with the work
-items. A fourth reading followed the runs of the first cell's benches and gave findings 23 to 29. Each finding
+items. A fourth reading followed the runs of the first cell's benches and gave findings 23 to 29. A fifth reading
+followed the first cell's landed benches, with a seeded draw of code mutants against the tests, and gave findings
+30 to 33 below; its findings 34 to 40, on a user's block and its drivers, come with the work that builds them. Each finding
 below keeps the failing case that showed it, the fix, and the test or run that holds the project to the fix. A
 finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` under its
 ``brief:`` key.
@@ -324,6 +326,52 @@ Findings
        ``test_listed_route_is_the_def_route`` and ``tests/test_temperature.py`` for the kit's coefficients. The
        row ``sense_resistance`` holds ``sense_rc.resistance_vs_openrcx`` to 0.75 and 1.4 times its healthy value
        of 0.7644, and the faults ``resistance_half`` and ``resistance_double`` move it to 0.451 and 1.389.
+   * - 30
+     - The quiet reference held every aggressor at its slowdown start level, for both families and both edges
+     - A held aggressor still loads the victim, and on both dfxtp_1 victims the strongest aggressor is the
+       receiver's other input, so the flop's state sets the pin load. ``v[0]`` at tt: the quiet rise read
+       132.46 ps held at the slowdown levels and 135.98 ps at the speedup levels, so 9 of 44 speedup trials
+       read about +3.5 ps of push-out; on ``v[1]`` 19 of 44 read +2.11 ps, and the slowdown fall figures
+       carried +1.92 and +1.26 ps. Reduced and full runs carry the same bias, so no error ratio sees it.
+     - serious
+     - Each batch runs two quiet trials, the aggressors held at the slowdown and at the speedup start levels. A
+       family's rising-edge reference is the quiet trial at its own start levels, and its falling-edge
+       reference the other one, since a trial leaves its aggressors at the other family's start levels after
+       the first edge. The lumped second simulation is held the same way.
+     - ``tests/test_quiet_ngspice.py::test_far_aggressors_give_no_pushout``: on ``v[0]``'s reduced model at tt,
+       every aggressor switches 2 ns after each victim edge has settled, and each family's push-out stays
+       within 0.1 ps of zero on both edges, where the single reference gave +3.53 ps (speedup rise) and
+       +1.92 ps (slowdown fall). ``test_analyses.py::test_run_trials_pushout_against_the_quiet_run_of_each_edge``,
+       ``test_run_trials_with_the_quiet_runs_swapped`` and ``test_quiet_reference_of_each_family`` hold the
+       choice of reference on hand waveforms, and
+       ``test_lumped.py::test_run_lumped_times_each_edge_against_its_own_quiet_run`` that of the lumped deck.
+   * - 31
+     - The push-out hand test took its aggressor sense from the code under test
+     - ``tests/test_analyses_ngspice.py`` read ``analyses.AGGRESSOR_SENSE``, so with
+       ``tests/faults/inverted_aggressor.patch`` applied its four hand cases still passed.
+     - minor
+     - The sense is written into the test: -1 for slowdown, +1 for speedup.
+     - ``test_analyses_ngspice.py::test_pushout_of_an_rc_victim_against_hand_calculation``: with the
+       inverted-aggressor patch applied to the working tree on 2026-12-23, all four cases failed.
+   * - 32
+     - The fit's fingerprint ignored resistance
+     - ``fit.fingerprint`` counted nodes, resistors, couplings and total capacitance, so ``isocross reduce``
+       accepted a threshold fitted before a change of sheet or contact resistance.
+     - minor
+     - The fingerprint holds the total resistance, and ``reduce`` refuses a fit whose total differs by more than
+       one part in a million. ``isocross/reduction.toml`` was fitted again with it, and each corner kept its
+       threshold.
+     - ``test_fit.py::test_reduce_refuses_a_threshold_fitted_before_a_change_of_sheet_resistance`` (met1's
+       sheet resistance 1% higher) and ``test_fitted_threshold_just_inside_and_past_the_resistance_bound``.
+   * - 33
+     - Two limits had no case just past them
+     - The mutants ``abs(share - theirs) >= bound`` in ``checks.half_misses`` and ``len(words) <= 3`` in the
+       kit's ``.model`` reader survived every test.
+     - minor
+     - A case at each limit.
+     - ``test_checks.py::test_half_misses_exactly_at_the_bound_and_just_past_it`` and
+       ``test_temperature.py::test_model_line_with_no_parameters_is_read_and_fails_on_what_it_lacks``; each
+       fails with its mutant applied.
 
 Repairs of the landed core
 --------------------------

@@ -30,6 +30,13 @@ BASE_FAMILY = {"slowdown": "slowdown", "speedup": "speedup", STRONGEST: "slowdow
 # sink crossing of each family, latest for slowdown and earliest for speedup
 SENSE = {"slowdown": "slowdown", "speedup": "speedup", STRONGEST: "slowdown"}
 
+# Each batch runs one quiet trial per family, every aggressor held at that family's start level. A trial
+# starts with its aggressors at its family's start levels and leaves them at the other family's after the
+# victim's first edge, so a family's rising-edge reference is its own quiet trial and its falling-edge
+# reference the other family's. A held aggressor sets the victim's load, and a side input of the receiving
+# cell that is an aggressor sets the cell's state.
+QUIET_TRIALS = {family: f"quiet_{family}" for family in FAMILIES}
+
 SLEW_RANGE = (20e-12, 400e-12)
 VICTIM_SLEW = 100e-12
 # a 10 ps output step put delays up to 0.16 ps from a 1 ps run, 5 ps holds them within 0.05 ps
@@ -200,11 +207,41 @@ class GlitchFigures:
     peak: dict[str, float]
 
 
+def other_family(family: str) -> str:
+    """The delay family whose start levels a trial of `family` leaves its aggressors at after the first edge."""
+    if family not in BASE_FAMILY:
+        raise AnalysisError(f"unknown analysis family {family!r}")
+    return "speedup" if BASE_FAMILY[family] == "slowdown" else "slowdown"
+
+
+def quiet_reference(quiets: dict[str, Quiet], family: str) -> dict[str, float]:
+    """Quiet delay of each victim edge that a trial of `family` is measured against: the rising edge's from the
+    quiet trial held at the family's own start levels, the falling edge's from the one held at the other
+    family's, each at the family's crossing."""
+    if family not in BASE_FAMILY:
+        raise AnalysisError(f"unknown analysis family {family!r}")
+    missing = [state for state in FAMILIES if state not in quiets]
+    if missing:
+        raise AnalysisError(f"no quiet trial held at the {missing[0]} start levels")
+    held = {"rise": BASE_FAMILY[family], "fall": other_family(family)}
+    return {edge: quiets[held[edge]].delay(family)[edge] for edge in EDGES}
+
+
 @dataclass
 class Batch:
-    quiet: Quiet
+    """The quiet trials, one per family's start levels, and the figures of every planned trial."""
+
+    quiets: dict[str, Quiet]
     trials: list[TrialFigures]
     glitches: list[GlitchFigures] = field(default_factory=list)
+
+    @property
+    def quiet(self) -> Quiet:
+        """The quiet trial held at the slowdown start levels, whose figures the benches report."""
+        return self.quiets["slowdown"]
+
+    def reference(self, family: str) -> dict[str, float]:
+        return quiet_reference(self.quiets, family)
 
     def family(self, name: str) -> list[TrialFigures]:
         return [trial for trial in self.trials if trial.family == name]
@@ -266,8 +303,9 @@ def _victim_values(deck: ClusterDeck, starts: tuple[float, float]) -> dict[str, 
     return {"tv1": starts[0], "tv2": starts[1], "sv": VICTIM_SLEW, "vl0": low, "vl1": high}
 
 
-def _held_aggressor(deck: ClusterDeck, k: int) -> dict[str, float]:
-    low, high = aggressor_levels(deck, deck.drawn[k], "slowdown")
+def _held_aggressor(deck: ClusterDeck, k: int, family: str) -> dict[str, float]:
+    """Drawn aggressor k held at its start level in the family for the whole transient."""
+    low, high = aggressor_levels(deck, deck.drawn[k], family)
     return {f"ta1_{k}": HELD, f"ta2_{k}": 2 * HELD, f"sa_{k}": SLEW_RANGE[1], f"al0_{k}": low, f"al1_{k}": high}
 
 
@@ -279,10 +317,13 @@ def _held_at(deck: ClusterDeck, k: int, level: int) -> dict[str, float]:
             f"al1_{k}": deck.vdd - first}
 
 
-def quiet_values(deck: ClusterDeck, frame: Frame) -> dict[str, float]:
+def quiet_values(deck: ClusterDeck, frame: Frame, family: str) -> dict[str, float]:
+    """The victim's two edges with every drawn aggressor held at the family's start level."""
+    if family not in FAMILIES:
+        raise AnalysisError(f"a quiet trial is held at the start levels of {' or '.join(FAMILIES)}, not {family!r}")
     values = _victim_values(deck, frame.victim_start)
     for k in range(len(deck.drawn)):
-        values.update(_held_aggressor(deck, k))
+        values.update(_held_aggressor(deck, k, family))
     return values
 
 
@@ -403,7 +444,7 @@ def _calibrate_in(deck: ClusterDeck, folder: Path, scale: float) -> Calibration:
     stop = CALIBRATION_STOP * scale
     values = _victim_values(deck, (first, second))
     for k in range(len(deck.drawn)):
-        values.update(_held_aggressor(deck, k))
+        values.update(_held_aggressor(deck, k, "slowdown"))
     trials = [Trial("victim", values)]
     if deck.drawn:
         for index, slew in enumerate(CALIBRATION_SLEWS):
@@ -587,10 +628,11 @@ def measure_glitch(plot, deck: ClusterDeck, glitch: GlitchFrame, label: str) -> 
 
 def run_trials(deck: ClusterDeck, frame: Frame, plan: list[tuple[str, Alignment]], folder: Path,
                step: float | None = None) -> Batch:
-    """The quiet trial and then every planned (family, alignment), in one ngspice process.
+    """The quiet trials and then every planned (family, alignment), in one ngspice process.
 
     Delay trials run at DELAY_STEP and glitch trials at GLITCH_STEP, unless `step` sets one for every trial."""
-    trials = [Trial("quiet", quiet_values(deck, frame), step or DELAY_STEP, frame.stop)]
+    trials = [Trial(QUIET_TRIALS[state], quiet_values(deck, frame, state), step or DELAY_STEP, frame.stop)
+              for state in FAMILIES]
     families = []
     for index, (family, alignment) in enumerate(plan):
         if family == GLITCH:
@@ -605,21 +647,23 @@ def run_trials(deck: ClusterDeck, frame: Frame, plan: list[tuple[str, Alignment]
     text, raws = deck.render(trials, step or DELAY_STEP, frame.stop)
     plots = run_batch(text, folder, raws)
 
+    quiet_count = len(FAMILIES)
     try:
-        quiet = measure_quiet(plots[raws[0]][0], deck, frame, f"{folder} quiet")
+        quiets = {state: measure_quiet(plots[raw][0], deck, frame, f"{folder} {trial.name}")
+                  for state, trial, raw in zip(FAMILIES, trials, raws)}
         figures, glitches = [], []
-        for trial, raw, family in zip(trials[1:], raws[1:], families):
+        for trial, raw, family in zip(trials[quiet_count:], raws[quiet_count:], families):
             if family == GLITCH:
                 glitches.append(GlitchFigures(trial.name, measure_glitch(plots[raw][0], deck, frame.glitch,
                                                                          f"{folder} {trial.name} (glitch)")))
                 continue
             delay = _edge_delays(plots[raw][0], deck, frame, SENSE[family], f"{folder} {trial.name} ({family})")
-            reference = quiet.delay(family)
+            reference = quiet_reference(quiets, family)
             figures.append(TrialFigures(trial.name, family, delay,
                                         {edge: delay[edge] - reference[edge] for edge in EDGES}))
     except MeasureError as error:
         raise SimulationError(str(error)) from None
-    return Batch(quiet, figures, glitches)
+    return Batch(quiets, figures, glitches)
 
 
 # figures

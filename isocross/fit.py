@@ -19,7 +19,7 @@ CANDIDATES_PS = (0.0, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 # share of the unseen-alignment bound that the training alignments may use
 FIT_LIMIT = 0.5
 
-# relative difference of the extraction's total capacitance that marks another extraction
+# relative difference of the extraction's total capacitance or resistance that marks another extraction
 SAME_TOTAL = 1e-6
 
 
@@ -41,10 +41,14 @@ class Candidate:
 
 @dataclass(frozen=True)
 class Fingerprint:
+    """Counts and totals of an extraction: a change of sheet or contact resistance moves total_ohm, one of
+    capacitance moves total_ff."""
+
     nodes: int
     resistors: int
     couplings: int
     total_ff: float
+    total_ohm: float
 
 
 @dataclass(frozen=True)
@@ -77,12 +81,17 @@ def choose(candidates: list[Candidate], limit: float = FIT_LIMIT) -> Candidate:
 
 def fingerprint(network: RCNetwork) -> Fingerprint:
     total = float(network.ground_cap.sum() + network.cc_farad.sum()) * 1e15
-    return Fingerprint(len(network.node_names), len(network.res_ohm), len(network.cc_farad), total)
+    return Fingerprint(len(network.node_names), len(network.res_ohm), len(network.cc_farad), total,
+                       float(network.res_ohm.sum()))
+
+
+def _close(a: float, b: float) -> bool:
+    return abs(a - b) <= SAME_TOTAL * max(abs(a), abs(b))
 
 
 def _same(a: Fingerprint, b: Fingerprint) -> bool:
     return (a.nodes, a.resistors, a.couplings) == (b.nodes, b.resistors, b.couplings) and \
-        abs(a.total_ff - b.total_ff) <= SAME_TOTAL * max(abs(a.total_ff), abs(b.total_ff))
+        _close(a.total_ff, b.total_ff) and _close(a.total_ohm, b.total_ohm)
 
 
 def _string(text: str) -> str:
@@ -102,7 +111,7 @@ def write_fitted(path: Path, fits: list[Fitted], command: str) -> None:
             f"run = {_string(fit.run)}",
             f"victims = [{', '.join(_string(victim) for victim in fit.victims)}]",
             f"extraction = {{ nodes = {print_.nodes}, resistors = {print_.resistors}, "
-            f"couplings = {print_.couplings}, total_ff = {print_.total_ff!r} }}",
+            f"couplings = {print_.couplings}, total_ff = {print_.total_ff!r}, total_ohm = {print_.total_ohm!r} }}",
         ]
         for candidate in fit.candidates:
             lines += ["", f"[[{fit.corner}.candidate]]", f"tau_ps = {candidate.tau_ps!r}",
@@ -152,9 +161,11 @@ def read_fitted(path: Path, corner: str) -> Fitted:
     extraction = table.get("extraction")
     if not isinstance(extraction, dict):
         raise FitError(f"{where}: no extraction fingerprint")
-    print_ = Fingerprint(*(_number(extraction, key, f"{where} extraction", kind)
-                           for key, kind in (("nodes", int), ("resistors", int), ("couplings", int),
-                                             ("total_ff", float))))
+    keys = (("nodes", int), ("resistors", int), ("couplings", int), ("total_ff", float), ("total_ohm", float))
+    unknown = sorted(set(extraction) - {key for key, _ in keys})
+    if unknown:
+        raise FitError(f"{where} extraction: unknown key {unknown[0]}")
+    print_ = Fingerprint(*(_number(extraction, key, f"{where} extraction", kind) for key, kind in keys))
     entries = table.get("candidate", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise FitError(f"{where}: candidate is not an array of tables")
@@ -189,9 +200,10 @@ def fitted_threshold(path: Path, corner: str, network: RCNetwork) -> Fitted:
     fitted = read_fitted(path, corner)
     now = fingerprint(network)
     if not _same(fitted.fingerprint, now):
-        raise FitError(f"{path} [{corner}]: fitted on an extraction of {fitted.fingerprint.nodes} nodes and "
-                       f"{fitted.fingerprint.total_ff:.3f} fF, this one has {now.nodes} nodes and "
-                       f"{now.total_ff:.3f} fF; run isocross fit --corner {corner}")
+        was = fitted.fingerprint
+        raise FitError(f"{path} [{corner}]: fitted on an extraction of {was.nodes} nodes, {was.total_ff:.3f} fF "
+                       f"and {was.total_ohm:.3f} ohm, this one has {now.nodes} nodes, {now.total_ff:.3f} fF and "
+                       f"{now.total_ohm:.3f} ohm; run isocross fit --corner {corner}")
     missing = [net for net in fitted.full_nets if net not in network.net_names]
     if missing:
         raise FitError(f"{path} [{corner}]: net {missing[0]} kept whole is not in the network")

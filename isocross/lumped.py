@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
@@ -57,14 +57,17 @@ class LumpedCluster:
 
 @dataclass(frozen=True)
 class Stimulus:
-    """Victim input ramp starts and slew, and the input threshold crossing times and slews of every aggressor;
-    no crossings hold the aggressors."""
+    """Victim input ramp starts and slew, and the input threshold crossing times and slews of every aggressor.
+
+    No crossings hold the aggressors: at their start levels, or with `held_after` at the levels that their
+    first edge leads to."""
 
     name: str
     victim_start: tuple[float, float]
     victim_slew: float
     crossings: tuple[tuple[float, float], ...] | None = None
     slews: tuple[float, ...] = ()
+    held_after: bool = False
 
 
 def _distances(network: RCNetwork, net: int, source: int) -> dict[int, float]:
@@ -191,9 +194,9 @@ class LumpedDeck:
             source, inverting = near, False
         rises = net_rises_first != inverting
         self.input_rises_first.append(rises)
-        low, high = (0.0, self.vdd) if rises else (self.vdd, 0.0)
-        self.sources.append(f"V{tag} {source} 0 PWL(0 {low:g} {{t1_{tag}}} {low:g} {{t1_{tag}+r1_{tag}}} {high:g} "
-                            f"{{t2_{tag}}} {high:g} {{t2_{tag}+r2_{tag}}} {low:g})")
+        first, then = f"{{l0_{tag}}}", f"{{l1_{tag}}}"
+        self.sources.append(f"V{tag} {source} 0 PWL(0 {first} {{t1_{tag}}} {first} {{t1_{tag}+r1_{tag}}} {then} "
+                            f"{{t2_{tag}}} {then} {{t2_{tag}+r2_{tag}}} {first})")
 
     def _build(self) -> None:
         cluster = self.cluster
@@ -221,16 +224,24 @@ class LumpedDeck:
     def victim_in(self) -> str:
         return "in_v" if self.cluster.victim.driver.instance else "v_near"
 
+    def _levels(self, tag: str, rises: bool) -> dict[str, float]:
+        """Start level and first-edge level of a source."""
+        low, high = (0.0, self.vdd) if rises else (self.vdd, 0.0)
+        return {f"l0_{tag}": low, f"l1_{tag}": high}
+
     def _values(self, stimulus: Stimulus) -> dict[str, float]:
         values = {}
         rise, fall = ramp_times(stimulus.victim_slew, self.thresholds)
         first, second = (rise, fall) if self.input_rises_first[0] else (fall, rise)
         values.update({"t1_v": stimulus.victim_start[0], "t2_v": stimulus.victim_start[1], "r1_v": first,
                        "r2_v": second})
+        values.update(self._levels("v", self.input_rises_first[0]))
         count = len(self.cluster.aggressors)
         if stimulus.crossings is not None and (len(stimulus.crossings) != count or len(stimulus.slews) != count):
             raise LumpedError(f"stimulus {stimulus.name} times {len(stimulus.crossings)} aggressors, the lumped "
                               f"cluster holds {count}")
+        if stimulus.crossings is not None and stimulus.held_after:
+            raise LumpedError(f"stimulus {stimulus.name} both holds and switches its aggressors")
         th = self.thresholds
         for k in range(count):
             tag = f"a{k}"
@@ -248,6 +259,7 @@ class LumpedDeck:
             first, second = (rise, fall) if rises else (fall, rise)
             values.update({f"t1_{tag}": starts[0], f"t2_{tag}": starts[1], f"r1_{tag}": first,
                            f"r2_{tag}": second})
+            values.update(self._levels(tag, rises != stimulus.held_after))
 
         # a PWL whose second edge starts inside the first simulates another waveform
         for tag in ["v", *(f"a{k}" for k in range(count))]:
@@ -278,6 +290,8 @@ class LumpedDeck:
 
 @dataclass
 class LumpedRun:
+    """The quiet delay that each victim edge is measured against, and each trial's push-out per edge."""
+
     quiet: dict[str, float]
     pushout: dict[str, dict[str, float]]
 
@@ -286,10 +300,14 @@ def run_lumped(deck: LumpedDeck, quiet: Stimulus, trials: list[Stimulus], step: 
                folder: Path) -> LumpedRun:
     """Stage delay of each victim edge, quiet and in each trial, and the trial's push-out over the quiet run.
 
-    The sink is timed at its latest crossing in a slowdown and its earliest in a speedup."""
-    if quiet.crossings is not None:
-        raise LumpedError(f"quiet stimulus {quiet.name} switches its aggressors")
-    text, raws = deck.render([quiet, *trials], step, stop)
+    The quiet stimulus runs twice: with the aggressors held at their start levels, the rising edge's
+    reference, and held at the levels that their first edge leads to, the falling edge's, since a trial
+    leaves them there after the victim's first edge. The sink is timed at its latest crossing in a slowdown
+    and its earliest in a speedup."""
+    if quiet.crossings is not None or quiet.held_after:
+        raise LumpedError(f"quiet stimulus {quiet.name} does not hold its aggressors at their start levels")
+    after = replace(quiet, name=f"{quiet.name}_after", held_after=True)
+    text, raws = deck.render([quiet, after, *trials], step, stop)
     plots = run_batch(text, folder, raws)
     regions = {"rise": (quiet.victim_start[0], quiet.victim_start[1]), "fall": (quiet.victim_start[1], stop)}
     sense = "max" if deck.family == "slowdown" else "min"
@@ -308,9 +326,10 @@ def run_lumped(deck: LumpedDeck, quiet: Stimulus, trials: list[Stimulus], step: 
         return out
 
     try:
-        reference = delays(raws[0], f"{folder} {quiet.name}")
+        reference = {"rise": delays(raws[0], f"{folder} {quiet.name}")["rise"],
+                     "fall": delays(raws[1], f"{folder} {after.name}")["fall"]}
         pushout = {}
-        for stimulus, raw in zip(trials, raws[1:]):
+        for stimulus, raw in zip(trials, raws[2:]):
             delay = delays(raw, f"{folder} {stimulus.name}")
             pushout[stimulus.name] = {edge: delay[edge] - reference[edge] for edge in regions}
     except MeasureError as error:

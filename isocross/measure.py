@@ -213,8 +213,9 @@ def write_figures(batch: Batch, path: Path) -> None:
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["trial", "family", "edge", "delay_ps", "pushout_ps"])
-        for edge in analyses.EDGES:
-            writer.writerow(["quiet", "", edge, f"{batch.quiet.delay_last[edge] * 1e12:.4f}", ""])
+        for state, quiet in batch.quiets.items():
+            for edge in analyses.EDGES:
+                writer.writerow([analyses.QUIET_TRIALS[state], "", edge, f"{quiet.delay_last[edge] * 1e12:.4f}", ""])
         for trial in batch.trials:
             for edge in analyses.EDGES:
                 writer.writerow([trial.name, trial.family, edge, f"{trial.delay[edge] * 1e12:.4f}",

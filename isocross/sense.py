@@ -181,8 +181,9 @@ def sense_points(setting: Setting) -> tuple[PushoutPoint, GlitchPoint]:
     batch, second = runs["reduced"], runs["lumped"]
 
     print_cluster(setup)
-    print(f"  quiet stage delay rise {second.quiet['rise'] * PS:.2f} ps, fall {second.quiet['fall'] * PS:.2f} ps "
-          f"(reduced model {batch.quiet.delay_last['rise'] * PS:.2f} and {batch.quiet.delay_last['fall'] * PS:.2f} ps)")
+    reference = batch.reference("slowdown")
+    print(f"  slowdown quiet reference rise {second.quiet['rise'] * PS:.2f} ps, fall {second.quiet['fall'] * PS:.2f} ps "
+          f"(reduced model {reference['rise'] * PS:.2f} and {reference['fall'] * PS:.2f} ps)")
     point, edge = lumped_point(second.pushout)
     pushout = PushoutPoint(GRID[point], edge, batch.trials[point].pushout[edge], second.pushout[f"t{point}"][edge])
     print(f"  largest lumped slowdown push-out {pushout.lumped * PS:.2f} ps at share {pushout.share:g}, victim {edge}; "

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from isocross import analyses, decks
-from isocross.analyses import (CALIBRATION_SLEWS, DELAY_STEP, LEAD, MARGIN, SLEW_RANGE, Alignment, AnalysisError,
+from isocross.analyses import (CALIBRATION_SLEWS, DELAY_STEP, LEAD, MARGIN, SLEW_RANGE, Alignment, AnalysisError, Quiet,
                                Calibration, DelayTable, Frame, Window)
 from isocross.liberty import Thresholds
 from isocross.ngspice import SimulationError
@@ -379,11 +379,22 @@ def test_net_rises_first(family, rises):
     assert analyses.net_rises_first(family) is rises
 
 
-def test_quiet_values_hold_every_aggressor():
-    values = analyses.quiet_values(trial_deck(), TRIAL_FRAME)
+# a0 drives through a buffer and a1 through an inverter; each net starts falling in a slowdown and rising
+# in a speedup, so each quiet trial holds it at the other level
+@pytest.mark.parametrize("family, inputs", [("slowdown", {0: (VDD, 0.0), 1: (0.0, VDD)}),
+                                            ("speedup", {0: (0.0, VDD), 1: (VDD, 0.0)})])
+def test_quiet_values_hold_every_aggressor_at_the_family_start(family, inputs):
+    values = analyses.quiet_values(trial_deck(), TRIAL_FRAME, family)
     assert (values["tv1"], values["tv2"]) == (1 * NS, 4 * NS)
     for k in (0, 1):
         assert (values[f"ta1_{k}"], values[f"ta2_{k}"]) == (decks.HELD, 2 * decks.HELD)
+        assert (values[f"al0_{k}"], values[f"al1_{k}"]) == inputs[k]
+
+
+@pytest.mark.parametrize("family", [analyses.STRONGEST, analyses.GLITCH, "sideways"])
+def test_quiet_values_of_no_delay_family_fail(family):
+    with pytest.raises(AnalysisError, match=f"not {family!r}"):
+        analyses.quiet_values(trial_deck(), TRIAL_FRAME, family)
 
 
 # frame
@@ -723,46 +734,91 @@ def run_deck():
     return rendering(stub_deck({"vic": False, "a0": False}))
 
 
-def test_run_trials_pushout_against_the_same_batch(monkeypatch, tmp_path):
+# the quiet run held at the speedup start levels: crosses 0.8 V rising once at 1.26 ns and falls through
+# 1.2 V at 3.30 ns, so its delays are 0.22 and 0.26 ns against the slowdown-held run's 0.20 or 0.28 and 0.24
+OTHER_QUIET_SINK = wave((0, 0.0), (1.2, 0.0), (1.32, 1.6), (1.36, VDD), (3.22, VDD), (3.42, 0.0), (5.0, 0.0))
+
+
+def run_plots(**changed):
+    plots = {"quiet_slowdown": quiet_plot(), "quiet_speedup": quiet_plot(OTHER_QUIET_SINK),
+             "t0": quiet_plot(EARLY_SINK), "t1": quiet_plot(LATE_SINK)}
+    plots.update(changed)
+    return plots
+
+
+def test_run_trials_pushout_against_the_quiet_run_of_each_edge(monkeypatch, tmp_path):
     deck = run_deck()
-    calls = fake_batch(monkeypatch, {"quiet": quiet_plot(), "t0": quiet_plot(EARLY_SINK),
-                                     "t1": quiet_plot(LATE_SINK)})
+    calls = fake_batch(monkeypatch, run_plots())
     plan = [("speedup", RUN_ALIGNMENT), ("slowdown", RUN_ALIGNMENT)]
     batch = analyses.run_trials(deck, RUN_FRAME, plan, tmp_path)
 
-    # one process for the quiet trial and both planned ones
-    assert len(calls) == 1 and calls[0][2] == ["quiet.raw", "t0.raw", "t1.raw"]
+    # one process for both quiet trials and both planned ones
+    assert len(calls) == 1 and calls[0][2] == ["quiet_slowdown.raw", "quiet_speedup.raw", "t0.raw", "t1.raw"]
     trials, step, stop = deck.rendered[0]
     assert (step, stop) == (DELAY_STEP, RUN_FRAME.stop)
-    assert [trial.name for trial in trials] == ["quiet", "t0", "t1"]
-    assert trials[0].values["ta1_0"] == decks.HELD
-    assert trials[1].values == analyses.trial_values(deck, RUN_FRAME, "speedup", RUN_ALIGNMENT)
-    assert trials[2].values == analyses.trial_values(deck, RUN_FRAME, "slowdown", RUN_ALIGNMENT)
+    assert [trial.name for trial in trials] == ["quiet_slowdown", "quiet_speedup", "t0", "t1"]
+    assert trials[0].values == analyses.quiet_values(deck, RUN_FRAME, "slowdown")
+    assert trials[1].values == analyses.quiet_values(deck, RUN_FRAME, "speedup")
+    assert trials[2].values == analyses.trial_values(deck, RUN_FRAME, "speedup", RUN_ALIGNMENT)
+    assert trials[3].values == analyses.trial_values(deck, RUN_FRAME, "slowdown", RUN_ALIGNMENT)
 
+    # the reported quiet run is the one held at the slowdown start levels
     assert batch.quiet.delay_first["rise"] == pytest.approx(0.20 * NS, rel=0, abs=1e-18)
     assert batch.quiet.delay_last["rise"] == pytest.approx(0.28 * NS, rel=0, abs=1e-18)
+    assert batch.quiets["speedup"].delay_last == {"rise": pytest.approx(0.22 * NS, rel=0, abs=1e-18),
+                                                  "fall": pytest.approx(0.26 * NS, rel=0, abs=1e-18)}
     speedup, slowdown = batch.trials
     assert (speedup.name, speedup.family, slowdown.name, slowdown.family) == ("t0", "speedup", "t1", "slowdown")
     assert batch.family("speedup") == [speedup] and batch.family("slowdown") == [slowdown]
 
-    # speedup at its first crossing against the quiet first crossing: 0.15 - 0.20, 0.14 - 0.24 ns
+    # speedup at its first crossing, rising against the speedup-held run and falling against the
+    # slowdown-held one: 0.15 - 0.22, 0.14 - 0.24 ns
     assert speedup.delay == {"rise": pytest.approx(0.15 * NS, rel=0, abs=1e-18),
                              "fall": pytest.approx(0.14 * NS, rel=0, abs=1e-18)}
-    assert speedup.pushout == {"rise": pytest.approx(-0.05 * NS, rel=0, abs=1e-18),
+    assert speedup.pushout == {"rise": pytest.approx(-0.07 * NS, rel=0, abs=1e-18),
                                "fall": pytest.approx(-0.10 * NS, rel=0, abs=1e-18)}
 
-    # slowdown at its last crossing against the quiet last crossing: 0.30 - 0.28, 0.34 - 0.24 ns
+    # slowdown at its last crossing, rising against the slowdown-held run and falling against the
+    # speedup-held one: 0.30 - 0.28, 0.34 - 0.26 ns
     assert slowdown.delay == {"rise": pytest.approx(0.30 * NS, rel=0, abs=1e-18),
                               "fall": pytest.approx(0.34 * NS, rel=0, abs=1e-18)}
     assert slowdown.pushout == {"rise": pytest.approx(0.02 * NS, rel=0, abs=1e-18),
+                                "fall": pytest.approx(0.08 * NS, rel=0, abs=1e-18)}
+
+
+def test_run_trials_with_the_quiet_runs_swapped(monkeypatch, tmp_path):
+    """The same trials against swapped quiet runs give other push-outs, so neither run stands in for the other."""
+    fake_batch(monkeypatch, run_plots(quiet_slowdown=quiet_plot(OTHER_QUIET_SINK), quiet_speedup=quiet_plot()))
+    batch = analyses.run_trials(run_deck(), RUN_FRAME, [("speedup", RUN_ALIGNMENT), ("slowdown", RUN_ALIGNMENT)],
+                                tmp_path)
+    speedup, slowdown = batch.trials
+
+    # 0.15 - 0.20, 0.14 - 0.26 ns and 0.30 - 0.22, 0.34 - 0.24 ns
+    assert speedup.pushout == {"rise": pytest.approx(-0.05 * NS, rel=0, abs=1e-18),
+                               "fall": pytest.approx(-0.12 * NS, rel=0, abs=1e-18)}
+    assert slowdown.pushout == {"rise": pytest.approx(0.08 * NS, rel=0, abs=1e-18),
                                 "fall": pytest.approx(0.10 * NS, rel=0, abs=1e-18)}
 
 
-@pytest.mark.parametrize("failing", ["quiet", "t1"])
+@pytest.mark.parametrize("family, rise, fall", [("slowdown", 28.0, 26.0), ("speedup", 22.0, 24.0),
+                                                (analyses.STRONGEST, 28.0, 26.0)])
+def test_quiet_reference_of_each_family(family, rise, fall):
+    quiets = {"slowdown": Quiet({"rise": 20.0, "fall": 24.0}, {"rise": 28.0, "fall": 24.0}),
+              "speedup": Quiet({"rise": 22.0, "fall": 25.0}, {"rise": 22.0, "fall": 26.0})}
+    assert analyses.quiet_reference(quiets, family) == {"rise": rise, "fall": fall}
+
+
+def test_quiet_reference_refuses():
+    quiets = {"slowdown": Quiet({"rise": 1.0, "fall": 1.0}, {"rise": 1.0, "fall": 1.0})}
+    with pytest.raises(AnalysisError, match="no quiet trial held at the speedup start levels"):
+        analyses.quiet_reference(quiets, "slowdown")
+    with pytest.raises(AnalysisError, match="unknown analysis family 'glitch'"):
+        analyses.quiet_reference({**quiets, "speedup": quiets["slowdown"]}, analyses.GLITCH)
+
+
+@pytest.mark.parametrize("failing", ["quiet_slowdown", "quiet_speedup", "t1"])
 def test_run_trials_failed_trial_fails_the_batch(monkeypatch, tmp_path, failing):
-    plots = {"quiet": quiet_plot(), "t0": quiet_plot(EARLY_SINK), "t1": quiet_plot(LATE_SINK)}
-    plots[failing] = quiet_plot(STALLED_SINK)
-    fake_batch(monkeypatch, plots)
+    fake_batch(monkeypatch, run_plots(**{failing: quiet_plot(STALLED_SINK)}))
     plan = [("speedup", RUN_ALIGNMENT), ("slowdown", RUN_ALIGNMENT)]
     with pytest.raises(SimulationError, match=rf" {failing}( \(slowdown\))?: victim sink: no rising crossing"):
         analyses.run_trials(run_deck(), RUN_FRAME, plan, tmp_path)
@@ -791,14 +847,13 @@ def test_run_trials_glitch_at_its_own_step_and_stop(monkeypatch, tmp_path):
     deck = rendering(stub_deck({"vic": False, "a0": False}))
     frame = Frame(RUN_FRAME.victim_start, RUN_FRAME.windows, RUN_FRAME.stop, (NO_DELAY,), analyses.GlitchFrame(
         2 * NS, ((Window(1.0 * NS, 0.0), Window(3.5 * NS, 0.0)),), ((0.0, 2 * NS), (3 * NS, 5 * NS)), 5.5 * NS))
-    calls = fake_batch(monkeypatch, {"quiet": quiet_plot(), "t0": FakePlot({"in_v": RISING_INPUT, "n2": GLITCH_SINK}),
-                                     "t1": quiet_plot(LATE_SINK)})
+    calls = fake_batch(monkeypatch, run_plots(t0=FakePlot({"in_v": RISING_INPUT, "n2": GLITCH_SINK})))
     alignment = Alignment(((0.5, 0.5),), (100 * PS,))
     batch = analyses.run_trials(deck, frame, [(analyses.GLITCH, alignment), ("slowdown", RUN_ALIGNMENT)], tmp_path)
 
     assert len(calls) == 1
     trials, _, _ = deck.rendered[0]
-    assert [(trial.step, trial.stop) for trial in trials] == [(DELAY_STEP, frame.stop),
+    assert [(trial.step, trial.stop) for trial in trials] == [(DELAY_STEP, frame.stop), (DELAY_STEP, frame.stop),
                                                               (analyses.GLITCH_STEP, 5.5 * NS),
                                                               (DELAY_STEP, frame.stop)]
     assert [glitch.name for glitch in batch.glitches] == ["t0"]
@@ -809,7 +864,7 @@ def test_run_trials_glitch_at_its_own_step_and_stop(monkeypatch, tmp_path):
     # a step given to the batch holds for every trial
     analyses.run_trials(deck, frame, [(analyses.GLITCH, alignment), ("slowdown", RUN_ALIGNMENT)], tmp_path,
                         step=1e-12)
-    assert [trial.step for trial in deck.rendered[1][0]] == [1e-12] * 3
+    assert [trial.step for trial in deck.rendered[1][0]] == [1e-12] * 4
 
 
 def test_run_trials_glitch_without_a_glitch_frame(monkeypatch, tmp_path):
@@ -1006,7 +1061,8 @@ def test_cluster_deck_renders_every_corner_of_the_box(tmp_path):
                               (SLOW_TABLE, FAST_TABLE), SETTLE)
     frame = analyses.lay_out(calibration, SKEWED)
 
-    trials = [decks.Trial("quiet", analyses.quiet_values(deck, frame))]
+    trials = [decks.Trial(f"quiet_{state}", analyses.quiet_values(deck, frame, state))
+              for state in analyses.FAMILIES]
     for family in (*analyses.FAMILIES, analyses.STRONGEST, analyses.GLITCH):
         for shares in ((0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (1.0, 1.0)):
             for slews in (SLEW_RANGE, SLEW_RANGE[::-1]):
@@ -1018,6 +1074,6 @@ def test_cluster_deck_renders_every_corner_of_the_box(tmp_path):
                     values = analyses.trial_values(deck, frame, family, alignment)
                     trials.append(decks.Trial(f"t{len(trials)}", values))
     text, raws = deck.render(trials, DELAY_STEP, frame.stop)
-    assert len(raws) == len(trials) == 33
-    assert text.count(f"tran {DELAY_STEP:.6g} {frame.stop:.6g}") == 25
+    assert len(raws) == len(trials) == 34
+    assert text.count(f"tran {DELAY_STEP:.6g} {frame.stop:.6g}") == 26
     assert text.count(f"tran {analyses.GLITCH_STEP:.6g} {frame.glitch.stop:.6g}") == 8

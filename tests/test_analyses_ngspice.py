@@ -37,6 +37,9 @@ def test_quiet_delay_is_the_same_in_every_batch(runs):
     slowdown, speedup = batches["slowdown"].quiet, batches["speedup"].quiet
     for edge in analyses.EDGES:
         assert slowdown.delay_last[edge] == pytest.approx(speedup.delay_last[edge], rel=0, abs=1e-15)
+        for state in analyses.FAMILIES:
+            assert batches["slowdown"].quiets[state].delay_last[edge] == pytest.approx(
+                batches["speedup"].quiets[state].delay_last[edge], rel=0, abs=1e-15)
         assert slowdown.delay_first[edge] == pytest.approx(slowdown.delay_last[edge], rel=0, abs=1e-15)
         assert 10e-12 < slowdown.delay_last[edge] < 500e-12
 
@@ -62,6 +65,10 @@ COUPLING = 10e-15
 # dfxtp_1 CLK at tt, the mean of its rise and fall charge capacitance
 PIN = 1.63e-15
 AGGRESSOR_SLEW = 20e-12
+
+# the analyses as the plan defines them, written here and not read from the code under test: in a slowdown
+# the aggressor net moves against the victim net (-1), in a speedup with it (+1)
+SENSE = {"slowdown": -1, "speedup": 1}
 
 
 def rc_victim():
@@ -103,7 +110,7 @@ def hand_pushout(family, edge, thresholds):
     middle = brentq(lambda t: quiet(t) - 0.5, 1e-15, 20 * tau)
 
     # against the victim for slowdown, with it for speedup; the aggressor's own ramp is the one of its direction
-    sense = analyses.AGGRESSOR_SENSE[family]
+    sense = SENSE[family]
     aggressor_rises = (sense > 0) == (edge == "rise")
     span = a_rise if aggressor_rises else a_fall
     start = middle - 0.5 * span

@@ -348,7 +348,7 @@ def plans(monkeypatch):
                   for k, (family, _) in enumerate(plan) if family != analyses.GLITCH]
         glitches = [analyses.GlitchFigures(f"t{k}", {"low": 0.01, "high": -0.01})
                     for k, (family, _) in enumerate(plan) if family == analyses.GLITCH]
-        return measure.Batch(quiet, trials, glitches)
+        return measure.Batch({"slowdown": quiet, "speedup": quiet}, trials, glitches)
 
     monkeypatch.setattr(measure.analyses, "run_trials", fake_run)
     monkeypatch.setattr(measure, "write_figures", lambda batch, path: None)

@@ -20,6 +20,16 @@ def chain(r1, r2, cc_victim=(1,), cc=(2e-15,), other_cc=1e-15):
         pins={0: Pin("u", "Y", "O"), 2: Pin("f", "D", "I"), 5: Pin("w", "A", "I"), 6: Pin("w", "B", "I")})
 
 
+def test_half_misses_exactly_at_the_bound_and_just_past_it():
+    ours, theirs = chain(300.0, 100.0), chain(100.0, 300.0)
+    gap = abs(checks.driver_half_share(ours, "v") - checks.driver_half_share(theirs, "v"))
+    for first, second in ((ours, theirs), (theirs, ours)):
+        # a gap of exactly the bound is within it
+        assert checks.half_misses(first, second, ["v"], "tt_025C_1v80", bound=gap) == {}
+        past = checks.half_misses(first, second, ["v"], "tt_025C_1v80", bound=math.nextafter(gap, 0.0))
+        assert list(past) == ["miss:coupling-halves:v"]
+
+
 def test_half_share_by_hand():
     # v:1 is fed over 300 ohm, the far pin is 400 ohm away, so 200/300 of its coupling is in the driver half
     assert checks.driver_half_share(chain(300.0, 100.0), "v") == pytest.approx(2 / 3, rel=0, abs=1e-12)

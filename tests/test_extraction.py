@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from isocross import checks, extract, kit, layout, network, tech, victims

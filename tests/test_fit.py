@@ -1,11 +1,12 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
 from isocross import fit, kit
 from isocross.fit import FIT_LIMIT, Candidate, Fingerprint, FitError, Fitted
-from isocross.rc import Pin
+from isocross.rc import Pin, RCNetwork
 from isocross.reduce import reduce_network
 from test_reduce import make_network
 
@@ -70,14 +71,14 @@ def test_max_ratio():
 
 # fitted file
 
-def fitted(corner=CORNER, tau=1.0, full_nets=("v[3]", "clk"), fingerprint=Fingerprint(12, 10, 4, 5.375)):
+def fitted(corner=CORNER, tau=1.0, full_nets=("v[3]", "clk"), fingerprint=Fingerprint(12, 10, 4, 5.375, 812.5)):
     return Fitted(corner, tau, full_nets, f"isocross fit --corner {corner}", ("v[0]", "v[1]"), fingerprint,
                   (Candidate(0.0, 12, 0.0, 0.0), Candidate(1.0, 8, 0.1659, 0.0705), Candidate(3.0, 8, 0.25, 0.5)))
 
 
 def test_round_trip(tmp_path):
     path = tmp_path / "reduction.toml"
-    fits = [fitted(), fitted("ff_n40C_1v95", 3.0, (), Fingerprint(3275, 2995, 18866, 1562.6617448323002))]
+    fits = [fitted(), fitted("ff_n40C_1v95", 3.0, (), Fingerprint(3275, 2995, 18866, 1562.6617448323002, 48123.25))]
     fit.write_fitted(path, fits, "isocross fit")
     assert fit.read_fitted(path, CORNER) == fits[0]
     assert fit.read_fitted(path, "ff_n40C_1v95") == fits[1]
@@ -110,6 +111,9 @@ def garbled(tmp_path, pattern, replacement):
     (r"nodes = 12,", "nodes = 12.0,", r"\[tt_025C_1v80\] extraction: nodes is 12.0, not an integer"),
     (r"couplings = 4,", "", r"extraction: couplings is None, not an integer"),
     (r"^extraction = .*\n", "", r"no extraction fingerprint"),
+    (r", total_ohm = 812.5", "", r"extraction: total_ohm is None, not a number"),
+    (r"total_ohm = 812.5", "total_ohm = \"812.5\"", r"extraction: total_ohm is '812.5', not a number"),
+    (r"total_ohm = 812.5", "total_ohm = 812.5, sheet_ohm = 1.0", r"extraction: unknown key sheet_ohm"),
     (r"^nodes = 8$", "nodes = 8.5", r"\[tt_025C_1v80\] candidate 2: nodes is 8.5, not an integer"),
     (r"^pushout_ratio = 0.5$", "pushout_ratio = nan", r"candidate 3: pushout_ratio is nan, not a number"),
 ])
@@ -174,10 +178,11 @@ def twin_chains(internal=12, extra=()):
 def test_fingerprint():
     network = twin_chains()
 
-    # 28 nodes at 1 fF and 14 couplings of 0.5 fF
+    # 28 nodes at 1 fF, 14 couplings of 0.5 fF and 26 resistors of 20 ohm
     print_ = fit.fingerprint(network)
     assert (print_.nodes, print_.resistors, print_.couplings) == (28, 26, 14)
     assert print_.total_ff == pytest.approx(35.0, rel=1e-12, abs=0)
+    assert print_.total_ohm == pytest.approx(520.0, rel=1e-12, abs=0)
 
 
 def fitted_for(tmp_path, network, full_nets=("victim",)):
@@ -195,7 +200,7 @@ def test_fitted_threshold_of_the_same_extraction(tmp_path):
 def test_fitted_threshold_refuses_one_more_node(tmp_path):
     path = fitted_for(tmp_path, twin_chains())
     grown = twin_chains(extra=[("u5:A", "victim", 0.0)])
-    with pytest.raises(FitError, match=r"fitted on an extraction of 28 nodes .* this one has 29 nodes"):
+    with pytest.raises(FitError, match=r"fitted on an extraction of 28 nodes, .* this one has 29 nodes, "):
         fit.fitted_threshold(path, CORNER, grown)
 
 
@@ -260,3 +265,65 @@ def test_fitted_corners_of_a_garbled_file_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(FitError, match=message):
         fit.fitted_corners(path, kit.CORNERS)
+
+
+def scaled(network, factor):
+    """The same network with every resistor scaled, as a change of every sheet and contact resistance gives."""
+    from dataclasses import replace as replaced
+    return replaced(network, res_ohm=network.res_ohm * factor)
+
+
+@pytest.mark.parametrize("factor, same", [(1 + 0.5 * fit.SAME_TOTAL, True), (1 + 2 * fit.SAME_TOTAL, False),
+                                          (1 - 2 * fit.SAME_TOTAL, False)])
+def test_fitted_threshold_just_inside_and_past_the_resistance_bound(tmp_path, factor, same):
+    path = fitted_for(tmp_path, twin_chains())
+    if same:
+        assert fit.fitted_threshold(path, CORNER, scaled(twin_chains(), factor)).full_nets == ("victim",)
+    else:
+        with pytest.raises(FitError, match=r"and 520.000 ohm, this one has 28 nodes, 35.000 fF and 5(19.999|20.001) ohm"):
+            fit.fitted_threshold(path, CORNER, scaled(twin_chains(), factor))
+
+
+def routed_pair(style):
+    """A met1 route and a met2 route beside it, as the network builder gives them from the style's sheet
+    resistance."""
+    from isocross import network as builder_module
+    from isocross.layout import Segment
+
+    builder = builder_module._Builder()
+    builder_module.route_network(builder, "victim", 0, (Segment("met1", 0.0, 0.0, 30.0, 0.0, 0.14),), (), style,
+                                 10.0)
+    builder_module.route_network(builder, "aggressor", 1, (Segment("met2", 0.0, 0.5, 30.0, 0.5, 0.14),), (),
+                                 style, 10.0)
+    count = len(builder.names)
+    res = np.array(builder.res, dtype=float).reshape(-1, 3)
+    return RCNetwork(list(builder.names), np.array(builder.net_of, dtype=np.int64), ["victim", "aggressor"],
+                     np.full(count, 1.0 * FF), res[:, 0].astype(np.int64), res[:, 1].astype(np.int64), res[:, 2],
+                     np.array([0]), np.array([count - 1]), np.array([0.5 * FF]), {})
+
+
+def test_reduce_refuses_a_threshold_fitted_before_a_change_of_sheet_resistance(tmp_path, monkeypatch):
+    from dataclasses import replace as replaced
+
+    from isocross import cli
+    from isocross.rc import save_network
+    from isocross.tech import read_tech_style
+
+    style = read_tech_style("ngspice()")
+    path = fitted_for(tmp_path, routed_pair(style), full_nets=())
+
+    # met1's sheet resistance 1% higher: the same nodes, resistors and capacitance
+    changed = replaced(style, sheet_ohm_sq={**style.sheet_ohm_sq, "met1": style.sheet_ohm_sq["met1"] * 1.01})
+    now = routed_pair(changed)
+    before = fit.fingerprint(routed_pair(style))
+    after = fit.fingerprint(now)
+    assert (after.nodes, after.resistors, after.couplings, after.total_ff) == \
+        (before.nodes, before.resistors, before.couplings, before.total_ff)
+    assert after.total_ohm > before.total_ohm
+
+    save_network(now, tmp_path / "network.npz")
+    monkeypatch.setattr(cli, "network_path", lambda corner: tmp_path / "network.npz")
+    monkeypatch.setattr(cli, "fitted_file", lambda corner=None: path)
+    with pytest.raises(FitError, match=rf"{re.escape(str(path))} \[{CORNER}\]: fitted on an extraction of .* ohm, "
+                                       rf"this one has .* ohm; run isocross fit"):
+        cli.reduce_block(CORNER, None)

@@ -172,10 +172,17 @@ def source_line(text, tag):
     return found[0]
 
 
+def level_of(word, values):
+    """A PWL level, given as a number or as a parameter of the first trial."""
+    bare = word.strip("{}")
+    return values[bare] if bare in values else float(bare)
+
+
 def levels(text, tag):
     """Start level and first-edge level of a source."""
     words = source_line(text, tag)[1].split()
-    return float(words[1]), float(words[5])
+    values = params(text)
+    return level_of(words[1], values), level_of(words[5], values)
 
 
 def params(text):
@@ -194,7 +201,7 @@ def waveform(text, tag):
             times.append(values[start] + values[ramp])
         else:
             times.append(values[expression] if expression in values else float(expression))
-        volts.append(float(level))
+        volts.append(level_of(level, values))
     return np.array(times), np.array(volts)
 
 
@@ -308,6 +315,61 @@ def test_quiet_stimulus_holds_every_aggressor(netlist, tmp_path):
     for k in range(2):
         assert values[f"t1_a{k}"] == pytest.approx(lumped.HOLD, rel=0, abs=1e-15)
         assert values[f"t2_a{k}"] == pytest.approx(2 * lumped.HOLD, rel=0, abs=1e-15)
+
+
+@pytest.mark.parametrize("family", ["slowdown", "speedup"])
+def test_quiet_held_after_the_first_edge_swaps_the_aggressor_levels(netlist, tmp_path, family):
+    deck = deck_of(cluster_of(INV, [INV, BUF]), family, netlist, tmp_path)
+    start = params(render(deck, Stimulus("quiet", (0.4e-9, 1.4e-9), analyses.VICTIM_SLEW)))
+    after = params(render(deck, Stimulus("quiet", (0.4e-9, 1.4e-9), analyses.VICTIM_SLEW, held_after=True)))
+    for k in range(2):
+        assert (after[f"l0_a{k}"], after[f"l1_a{k}"]) == (start[f"l1_a{k}"], start[f"l0_a{k}"])
+        assert start[f"l0_a{k}"] != start[f"l1_a{k}"]
+        assert after[f"t1_a{k}"] == pytest.approx(lumped.HOLD, rel=0, abs=1e-15)
+
+    # the victim moves as in every other run
+    assert (after["l0_v"], after["l1_v"]) == (start["l0_v"], start["l1_v"])
+
+
+def test_stimulus_that_holds_and_switches_fails(netlist, tmp_path):
+    deck = deck_of(cluster_of(INV, [BUF]), "slowdown", netlist, tmp_path)
+    stimulus = Stimulus("t0", (0.4e-9, 1.4e-9), analyses.VICTIM_SLEW, ((0.6e-9, 1.6e-9),), (50e-12,),
+                        held_after=True)
+    with pytest.raises(LumpedError, match="stimulus t0 both holds and switches its aggressors"):
+        render(deck, stimulus)
+
+
+@pytest.mark.parametrize("quiet", [Stimulus("quiet", (0.4e-9, 1.4e-9), analyses.VICTIM_SLEW, held_after=True),
+                                   Stimulus("quiet", (0.4e-9, 1.4e-9), analyses.VICTIM_SLEW,
+                                            ((0.6e-9, 1.6e-9),), (50e-12,))])
+def test_run_lumped_needs_a_quiet_stimulus_held_at_the_start(netlist, tmp_path, quiet):
+    deck = deck_of(cluster_of(INV, [BUF]), "slowdown", netlist, tmp_path)
+    with pytest.raises(LumpedError, match="quiet stimulus quiet does not hold its aggressors at their start levels"):
+        lumped.run_lumped(deck, quiet, [], 1e-12, 3e-9, tmp_path)
+
+
+def test_run_lumped_times_each_edge_against_its_own_quiet_run(netlist, tmp_path, monkeypatch):
+    """The rising edge against the run held at the start levels, the falling edge against the one held after
+    the first edge: the sink ramps of the three runs are the same shape, shifted by unequal times."""
+    from test_analyses import FakePlot, wave
+
+    deck = deck_of(cluster_of(INV, [BUF]), "slowdown", netlist, tmp_path)
+    drive = wave((0, VDD), (1.0, VDD), (1.05, 0.0), (3.0, 0.0), (3.05, VDD), (5.0, VDD))
+
+    def sink(rise_shift, fall_shift):
+        return wave((0, 0.0), (1.1 + rise_shift, 0.0), (1.3 + rise_shift, VDD), (3.1 + fall_shift, VDD),
+                    (3.3 + fall_shift, 0.0), (5.0, 0.0))
+
+    plots = {"quiet.raw": sink(0.0, 0.0), "quiet_after.raw": sink(0.02, 0.05), "t0.raw": sink(0.1, 0.1)}
+    monkeypatch.setattr(lumped, "run_batch", lambda text, folder, raws: {
+        raw: [FakePlot({deck.victim_in: drive, "v_far": plots[raw]})] for raw in raws})
+    quiet = Stimulus("quiet", (1.0e-9, 3.0e-9), analyses.VICTIM_SLEW)
+    run = lumped.run_lumped(deck, quiet, [trial(((1.2e-9, 3.2e-9),), (50e-12,), (1.0e-9, 3.0e-9))], 1e-12,
+                            5e-9, tmp_path)
+    assert run.pushout["t0"] == {"rise": pytest.approx(0.1e-9, rel=0, abs=1e-18),
+                                 "fall": pytest.approx(0.05e-9, rel=0, abs=1e-18)}
+    alone = lumped.run_lumped(deck, quiet, [], 1e-12, 5e-9, tmp_path)
+    assert alone.quiet == run.quiet
 
 
 def test_later_trials_are_altered_in_order(netlist, tmp_path):

@@ -142,7 +142,7 @@ def test_terminal_alone_maps_to_its_net():
 
 
 def test_node_joining_two_nets_fails_naming_both():
-    with pytest.raises(NetworkError, match=rf"Magic node in joins DEF nets in, out$"):
+    with pytest.raises(NetworkError, match=r"Magic node in joins DEF nets in, out$"):
         classify(["in"], ("in", f"{B1}/X"))
 
 
@@ -152,7 +152,7 @@ def test_node_joining_a_net_to_a_supply_fails():
 
 
 def test_node_joining_a_net_to_a_cell_supply_fails():
-    with pytest.raises(NetworkError, match=rf"Magic node in joins DEF net in to a supply"):
+    with pytest.raises(NetworkError, match=r"Magic node in joins DEF net in to a supply"):
         classify(["in"], ("in", f"{B1}/VGND"))
 
 

@@ -112,6 +112,21 @@ def test_garbled_model_line_fails(tmp_path):
         read_coefficients(copy)
 
 
+def test_model_line_with_no_parameters_is_read_and_fails_on_what_it_lacks(tmp_path):
+    # a name and a type are a whole .model line; it is not garbled, and it gives no tc1
+    old = ".model mrcl1 r tc1 = {tc1rcl1} tc2 = {tc2rcl1} res = {rcl1} tref = 30"
+    copy, line = edited(tmp_path, old, ".model mrcl1 r")
+    with pytest.raises(TechError, match=rf"{copy}:{line}: model mrcl1 gives no tc1"):
+        read_coefficients(copy)
+
+
+def test_model_line_without_a_type_is_garbled(tmp_path):
+    old = ".model mrcl1 r tc1 = {tc1rcl1} tc2 = {tc2rcl1} res = {rcl1} tref = 30"
+    copy, line = edited(tmp_path, old, ".model mrcl1")
+    with pytest.raises(TechError, match=rf"{copy}:{line}: garbled .model line for mrcl1"):
+        read_coefficients(copy)
+
+
 def test_model_without_tref_fails(tmp_path):
     old = next(line for line in MODELS.read_text().split("\n")
                if line.startswith(".model sky130_fd_pr__res_generic_m3 "))

@@ -80,7 +80,7 @@ A side input whose net couples to the victim by 1% or more is not tied. Its net 
 | stage delay | driver input 50% to sink pin 50%; slowdown at the last sink crossing, speedup at the first |
 | glitch peak | the largest excursion of the sink pin from its held rail, with its sign |
 
-The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch runs its own quiet trial first, and push-out is a trial's stage delay less the quiet delay of the same model. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
+The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch first runs two quiet trials of its own model, one with each drawn aggressor held at its slowdown start level and one at its speedup start level. A trial starts with its aggressors at its family's start levels and leaves them at the other family's after the victim's first edge, so a rising-edge push-out is the trial's stage delay less the quiet delay at the family's own start levels, and a falling-edge push-out less the quiet delay at the other family's. A held aggressor still loads the victim, and an aggressor that is a side input of the receiver sets the receiver's state: the quiet rise of `v[0]` at tt reads 132.47 ps held at the slowdown levels and 136.01 ps at the speedup levels. `tests/test_quiet_ngspice.py` switches every aggressor of `v[0]`'s reduced model 2 ns after each victim edge has settled and holds the push-out of each family and edge within 0.1 ps of zero; with one quiet trial held at the slowdown levels, as before, the speedup rise read +3.53 ps and the slowdown fall +1.92 ps. The quiet delays that the benches report and compare with the kit's tables are the ones held at the slowdown start levels. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
 
 In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS. The clean-clone CI run of commit bf80c64 on two cores (2026-12-23) gave these worst peaks over the 44 Monte Carlo trials at tt, with the largest error of the reduced model against the full one over the unseen trials at any corner:
 
@@ -128,7 +128,7 @@ Five figures are held to a second opinion at one point, because no tool simulate
 
 The three extraction figures are medians over the fifteen sample victims, because single healthy pairs spread widely. `sense_rc` prints one line per victim with its three ratios and the values behind them. A missing or garbled SPEF, or a victim, aggressor or sink pin that one of the two files lacks, stops the bench with the file's name (and the line, for a garbled file) and a non-zero exit.
 
-The lumped second simulation (`isocross/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
+The lumped second simulation (`isocross/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped quiet run is held in the same way as the reduced one: with the aggressors at their start levels for the rising edge, and at the levels after their first edge for the falling edge. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
 
 A tight row holds the figure itself where its healthy value lies between 0.8 and 1.3, and the figure over its healthy value elsewhere. The resistance is the one figure outside that range, since every sample victim is written with 0.75 to 0.78 times OpenRCX's resistance. Its row holds 0.75 and 1.4 times the healthy value 0.7644, rounded inward to 0.5733 and 1.0701, and the value is recorded beside the row in `signoff/isocross.toml`. The written resistance of `v[0]`, 152.4 ohm at 25 C, is held to 1% of a hand calculation from its route in `tests/test_route_resistance.py`, which gives 152.41 ohm. OpenRCX gives 199.3 ohm.
 

@@ -370,7 +370,7 @@ Findings
      - minor
      - A case at each limit.
      - ``test_checks.py::test_half_misses_exactly_at_the_bound_and_just_past_it`` and
-       ``test_temperature.py::test_model_line_with_no_parameters_is_read_and_fails_on_what_it_lacks``; each
+       ``test_temperature.py::test_cut_model_line_fails`` with ``.model mrcl1 r``; each
        fails with its mutant applied.
 
 Repairs of the landed core

@@ -327,3 +327,22 @@ def test_reduce_refuses_a_threshold_fitted_before_a_change_of_sheet_resistance(t
     with pytest.raises(FitError, match=rf"{re.escape(str(path))} \[{CORNER}\]: fitted on an extraction of .* ohm, "
                                        rf"this one has .* ohm; run isocross fit"):
         cli.reduce_block(CORNER, None)
+
+
+def test_fault_builds_that_extract_again_reduce_at_the_committed_threshold():
+    """A fault planted in the network builder moves the extraction's resistance, so its build cannot use the
+    fitted threshold, which is refused for another extraction; it gives the same threshold by hand."""
+    import shlex
+    import tomllib
+
+    spec = tomllib.loads((kit.ROOT / "signoff" / "isocross.toml").read_text())
+    extracting = [fault for fault in spec["fault"] if " extract " in f" {fault['build']} "]
+    assert {fault["name"] for fault in extracting} == {"resistance_half", "resistance_double"}
+    for fault in extracting:
+        for step in fault["build"].split("&&"):
+            words = shlex.split(step)
+            if "reduce" not in words:
+                continue
+            corner = words[words.index("--corner") + 1]
+            tau = float(words[words.index("--tau") + 1])
+            assert tau == fit.read_fitted(fit.FITTED, corner).tau_ps, fault["name"]

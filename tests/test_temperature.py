@@ -105,25 +105,17 @@ def test_model_with_an_expression_fails(tmp_path):
         read_coefficients(copy)
 
 
-def test_garbled_model_line_fails(tmp_path):
+# a name and a type are a whole .model line, which is read and then fails on the first parameter it lacks;
+# a line cut inside a parameter, or before its type, is garbled
+@pytest.mark.parametrize("new, message", [
+    (".model mrcl1 r tc1 = {tc1rcl1} tc2 = ", "garbled .model line for mrcl1"),
+    (".model mrcl1", "garbled .model line for mrcl1"),
+    (".model mrcl1 r", "model mrcl1 gives no tc1"),
+])
+def test_cut_model_line_fails(tmp_path, new, message):
     old = ".model mrcl1 r tc1 = {tc1rcl1} tc2 = {tc2rcl1} res = {rcl1} tref = 30"
-    copy, line = edited(tmp_path, old, ".model mrcl1 r tc1 = {tc1rcl1} tc2 = ")
-    with pytest.raises(TechError, match=rf"{copy}:{line}: garbled .model line for mrcl1"):
-        read_coefficients(copy)
-
-
-def test_model_line_with_no_parameters_is_read_and_fails_on_what_it_lacks(tmp_path):
-    # a name and a type are a whole .model line; it is not garbled, and it gives no tc1
-    old = ".model mrcl1 r tc1 = {tc1rcl1} tc2 = {tc2rcl1} res = {rcl1} tref = 30"
-    copy, line = edited(tmp_path, old, ".model mrcl1 r")
-    with pytest.raises(TechError, match=rf"{copy}:{line}: model mrcl1 gives no tc1"):
-        read_coefficients(copy)
-
-
-def test_model_line_without_a_type_is_garbled(tmp_path):
-    old = ".model mrcl1 r tc1 = {tc1rcl1} tc2 = {tc2rcl1} res = {rcl1} tref = 30"
-    copy, line = edited(tmp_path, old, ".model mrcl1")
-    with pytest.raises(TechError, match=rf"{copy}:{line}: garbled .model line for mrcl1"):
+    copy, line = edited(tmp_path, old, new)
+    with pytest.raises(TechError, match=rf"{copy}:{line}: {message}"):
         read_coefficients(copy)
 
 

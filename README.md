@@ -55,7 +55,7 @@ The styles carry no temperature, so each layer's sheet resistance and each conta
 
 ## Reduction
 
-Nodes with one or two resistive neighbours and a time constant below the corner's threshold are eliminated, and only driver and sink pins are protected. The threshold is fitted by `isocross fit` (`make fit`) on the sample victims of the built cells. Each candidate from 0 to 100 ps reduces the whole block, is written as SPEF and read back, and runs the four training alignments (aggressor edges at 0, 25, 50 and 75% of their windows, 210 ps input slew) of both delay families against the full network. The threshold that leaves the fewest nodes while every training point stays within half of its error bound is kept, the smallest of equal ones. `isocross/reduction.toml` is written by the fit and committed, with the run that made it, the error of every candidate and a fingerprint of the extraction. `isocross reduce` refuses a threshold that was fitted on another extraction. A net named in `full_nets` is written with its full network.
+Nodes with one or two resistive neighbours and a time constant below the corner's threshold are eliminated, and only driver and sink pins are protected. The threshold is fitted by `isocross fit` (`make fit`) on the sample victims of the built cells. Each candidate from 0 to 100 ps reduces the whole block, is written as SPEF and read back, and runs the four training alignments (aggressor edges at 0, 25, 50 and 75% of their windows, 210 ps input slew) of both delay families against the full network. The threshold that leaves the fewest nodes while every training point stays within half of its error bound is kept, the smallest of equal ones. `isocross/reduction.toml` is written by the fit and committed, with the run that made it, the error of every candidate and a fingerprint of the extraction: its node, resistor and coupling counts, its total capacitance and its total resistance. `isocross reduce` refuses a threshold that was fitted on another extraction, including one whose sheet or contact resistance has changed. The fit of 2026-12-23 04:05 UTC, run after the quiet references were held per family and edge, kept the thresholds of 1, 3 and 1 ps at tt, ss and ff. A net named in `full_nets` is written with its full network.
 
 ## Analyses
 
@@ -80,7 +80,7 @@ A side input whose net couples to the victim by 1% or more is not tied. Its net 
 | stage delay | driver input 50% to sink pin 50%; slowdown at the last sink crossing, speedup at the first |
 | glitch peak | the largest excursion of the sink pin from its held rail, with its sign |
 
-The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch first runs two quiet trials of its own model, one with each drawn aggressor held at its slowdown start level and one at its speedup start level. A trial starts with its aggressors at its family's start levels and leaves them at the other family's after the victim's first edge, so a rising-edge push-out is the trial's stage delay less the quiet delay at the family's own start levels, and a falling-edge push-out less the quiet delay at the other family's. A held aggressor still loads the victim, and an aggressor that is a side input of the receiver sets the receiver's state: the quiet rise of `v[0]` at tt reads 132.47 ps held at the slowdown levels and 136.01 ps at the speedup levels. `tests/test_quiet_ngspice.py` switches every aggressor of `v[0]`'s reduced model 2 ns after each victim edge has settled and holds the push-out of each family and edge within 0.1 ps of zero; with one quiet trial held at the slowdown levels, as before, the speedup rise read +3.53 ps and the slowdown fall +1.92 ps. The quiet delays that the benches report and compare with the kit's tables are the ones held at the slowdown start levels. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
+The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch first runs two quiet trials of its own model, one with each drawn aggressor held at its slowdown start level and one at its speedup start level. A trial starts with its aggressors at its family's start levels and leaves them at the other family's after the victim's first edge, so a rising-edge push-out is the trial's stage delay less the quiet delay at the family's own start levels, and a falling-edge push-out less the quiet delay at the other family's. A held aggressor still loads the victim, and an aggressor that is a side input of the receiver sets the receiver's state. `tests/test_quiet_ngspice.py` switches every aggressor of `v[0]`'s reduced model 2 ns after each victim edge has settled and holds the push-out of each family and edge within 0.1 ps of zero. Its run of 2026-12-23 at tt read the quiet rise at 132.47 ps held at the slowdown levels and 136.01 ps at the speedup levels, and the quiet fall at 75.41 and 77.33 ps, so one quiet trial held at the slowdown levels, as the benches had before, gave those trials +3.53 ps of speedup rise and +1.92 ps of slowdown fall. The quiet delays that the benches report and compare with the kit's tables are the ones held at the slowdown start levels. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
 
 In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS. The clean-clone CI run of commit bf80c64 on two cores (2026-12-23) gave these worst peaks over the 44 Monte Carlo trials at tt, with the largest error of the reduced model against the full one over the unseen trials at any corner:
 
@@ -146,7 +146,7 @@ The reduced model of `v[0]` keeps two nodes of its 20, so at this corner it is c
 
 ## Faults
 
-Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff plants it in a copy of the project, runs its build through bash, and expects the named row to fail. Most builds run `isocross reduce --corner tt_025C_1v80`, which writes the SPEF again with the planted code. The resistance faults sit in the network builder, so their build runs `isocross extract --corner tt_025C_1v80 && isocross reduce --corner tt_025C_1v80`, which runs Magic again at the typical corner (50 s) before it writes the SPEF.
+Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff plants it in a copy of the project, runs its build through bash, and expects the named row to fail. Most builds run `isocross reduce --corner tt_025C_1v80`, which writes the SPEF again with the planted code. The resistance faults sit in the network builder, so their build runs `isocross extract --corner tt_025C_1v80 && isocross reduce --corner tt_025C_1v80 --tau 1`, which runs Magic again at the typical corner (50 s) before it writes the SPEF. The fitted threshold's fingerprint holds the extraction's total resistance, so `reduce` refuses the fit for the planted network; the build gives the typical corner's threshold, 1 ps, by hand, and `tests/test_fit.py` holds it equal to the one in `isocross/reduction.toml`.
 
 | Fault | Planted in | Row that must fail | Figure under the fault |
 |---|---|---|---|

@@ -157,7 +157,7 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 | `pushout_half`, `pushout_double` | push-out of `analyses.run_trials` | `sense_pushout_tight` | 0.501, 2.005 |
 | `glitch_half`, `glitch_double` | glitch peak of `analyses.measure_glitch` | `sense_glitch_tight` | 0.500, 1.998 |
 
-The figures under the faults are those of signoff's fault check in the clean-clone CI run of commit 0a45138 on 2026-12-23. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
+The figures under the faults are those of signoff's fault check in the clean-clone CI run of commit aa2be40 on two cores on 2026-12-23, the same as in the run of commit 0a45138. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
 
 ## Benchmark
 
@@ -174,19 +174,19 @@ The figures under the faults are those of signoff's fault check in the clean-clo
 
 A bench run in the schedule is its pin loads, its calibration and its trial batches in turn, each phase a set of ngspice jobs of measured length, with the bench's own set-up and closing time around them. Where more ngspice processes ran at once than the machine had cores, a job counts only its share of a core. The estimate also prints a projection for six receiver-cell benches, in which the measured cell benches' runs are repeated in turn up to six. The projection gates nothing.
 
-The clean-clone CI run of commit bf80c64 on two cores (`taskset -c 0,1`, 2026-12-23) took 15 min 23 s and printed:
+The clean-clone CI run of commit aa2be40 on two cores (`taskset -c 0,1`, 2026-12-23) took 15 min 11 s and printed:
 
 | Part | Minutes |
 |---|---|
-| install, reduction, tests, pin loads and report | 2.65 |
-| Magic extraction at three corners (46.4, 51.4 and 50.5 s) | 1.72 |
-| signoff's cell extractions | 0.05 |
-| eleven bench runs (xt_dfxtp_1, xt_dlxtp_1 and xt_dlclkp_2 at three corners, sense and sense_rc at tt) | 7.25 |
-| ten faults | 3.78 |
-| estimate | 15.46 |
-| projection for six cell benches | 22.25 |
+| install, reduction, tests, pin loads and report | 2.40 |
+| Magic extraction at three corners (48.0, 47.2 and 45.4 s) | 1.64 |
+| signoff's cell extractions | 0.04 |
+| eleven bench runs (xt_dfxtp_1, xt_dlxtp_1 and xt_dlclkp_2 at three corners, sense and sense_rc at tt) | 7.55 |
+| ten faults | 3.62 |
+| estimate | 15.27 |
+| projection for six cell benches | 22.31 |
 
-The signoff run itself took 10.99 minutes, against 11.08 in the schedule. At tt the benches' ngspice work was 160.2 core-s for xt_dfxtp_1, 109.2 for xt_dlxtp_1 and 251.6 for xt_dlclkp_2, whose `v[6]` draws three aggressors and sweeps 128 runs. A planted fault runs in signoff's own copy of the project, whose `build/slots/` is its own, so two faults that run at once can hold four ngspice processes on two cores. The schedule counts each at its share of a core.
+The signoff run itself took 11.12 minutes, against 11.21 in the schedule. At tt the benches' ngspice work was 177.9 core-s for xt_dfxtp_1, 121.9 for xt_dlxtp_1 and 226.7 for xt_dlclkp_2, whose `v[6]` draws three aggressors and sweeps 128 runs. A planted fault runs in signoff's own copy of the project, whose `build/slots/` is its own, so two faults that run at once can hold four ngspice processes on two cores. The schedule counts each at its share of a core.
 
 ## A block of your own
 
@@ -244,4 +244,4 @@ Each cell bench prints a block per victim (node counts, grounded coupling share,
 
 The kit comparison is an accuracy gate at tt_025C_1v80 (`CELL_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `CELL_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
 
-In the clean-clone CI run of commit bf80c64 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (11.38% to 12.18% at ss, 12.66% to 16.73% at ff over the three cell benches) is printed by rows that gate nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.
+In the clean-clone CI runs of commits bf80c64 and aa2be40 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (11.38% to 12.18% at ss, 12.66% to 16.73% at ff over the three cell benches) is printed by rows that gate nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.

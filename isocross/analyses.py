@@ -207,13 +207,6 @@ class GlitchFigures:
     peak: dict[str, float]
 
 
-def other_family(family: str) -> str:
-    """The delay family whose start levels a trial of `family` leaves its aggressors at after the first edge."""
-    if family not in BASE_FAMILY:
-        raise AnalysisError(f"unknown analysis family {family!r}")
-    return "speedup" if BASE_FAMILY[family] == "slowdown" else "slowdown"
-
-
 def quiet_reference(quiets: dict[str, Quiet], family: str) -> dict[str, float]:
     """Quiet delay of each victim edge that a trial of `family` is measured against: the rising edge's from the
     quiet trial held at the family's own start levels, the falling edge's from the one held at the other
@@ -223,7 +216,8 @@ def quiet_reference(quiets: dict[str, Quiet], family: str) -> dict[str, float]:
     missing = [state for state in FAMILIES if state not in quiets]
     if missing:
         raise AnalysisError(f"no quiet trial held at the {missing[0]} start levels")
-    held = {"rise": BASE_FAMILY[family], "fall": other_family(family)}
+    own = BASE_FAMILY[family]
+    held = {"rise": own, "fall": "speedup" if own == "slowdown" else "slowdown"}
     return {edge: quiets[held[edge]].delay(family)[edge] for edge in EDGES}
 
 
@@ -304,9 +298,9 @@ def _victim_values(deck: ClusterDeck, starts: tuple[float, float]) -> dict[str, 
 
 
 def _held_aggressor(deck: ClusterDeck, k: int, family: str) -> dict[str, float]:
-    """Drawn aggressor k held at its start level in the family for the whole transient."""
-    low, high = aggressor_levels(deck, deck.drawn[k], family)
-    return {f"ta1_{k}": HELD, f"ta2_{k}": 2 * HELD, f"sa_{k}": SLEW_RANGE[1], f"al0_{k}": low, f"al1_{k}": high}
+    """Drawn aggressor k held at its start level in the family for the whole transient: a net that rises
+    first starts low."""
+    return _held_at(deck, k, 0 if net_rises_first(family) else 1)
 
 
 def _held_at(deck: ClusterDeck, k: int, level: int) -> dict[str, float]:

@@ -131,11 +131,18 @@ def hand_pushout(family, edge, thresholds):
 
 
 @pytest.fixture(scope="module")
-def rc_runs(tmp_path_factory, extracted_cells):
+def rc_deck(tmp_path_factory, extracted_cells):
+    """The linear victim's deck and frame, calibrated once for the push-out and the glitch cases."""
     folder = tmp_path_factory.mktemp("rc")
     deck = decks.ClusterDeck(rc_victim(), {"ff": FLOP}, extracted_cells(FLOP), header_file(folder), VDD, CORNER,
                              "hand", {})
     frame = analyses.lay_out(analyses.calibrate(deck, folder / "calibrate"), deck.thresholds)
+    return deck, frame, folder
+
+
+@pytest.fixture(scope="module")
+def rc_runs(rc_deck):
+    deck, frame, folder = rc_deck
     quiet = analyses.run_trials(deck, frame, [], folder / "quiet").quiet
 
     # the aggressor's input crossing on the victim's quiet sink crossing, at each edge
@@ -182,13 +189,10 @@ def hand_glitch(held, slew, thresholds):
 
 
 @pytest.fixture(scope="module")
-def glitch_runs(tmp_path_factory, extracted_cells):
-    folder = tmp_path_factory.mktemp("glitch")
-    deck = decks.ClusterDeck(rc_victim(), {"ff": FLOP}, extracted_cells(FLOP), header_file(folder), VDD, CORNER,
-                             "hand", {})
-    frame = analyses.lay_out(analyses.calibrate(deck, folder / "calibrate"), deck.thresholds)
+def glitch_runs(rc_deck):
+    deck, frame, folder = rc_deck
     plan = [(analyses.GLITCH, analyses.Alignment(((0.5, 0.5),), (slew,))) for slew in (20e-12, 200e-12)]
-    return deck, analyses.run_trials(deck, frame, plan, folder / "trials")
+    return deck, analyses.run_trials(deck, frame, plan, folder / "glitch")
 
 
 @pytest.mark.parametrize("index, slew", [(0, 20e-12), (1, 200e-12)])

@@ -330,8 +330,8 @@ def test_reduce_refuses_a_threshold_fitted_before_a_change_of_sheet_resistance(t
 
 
 def test_fault_builds_that_extract_again_reduce_at_the_committed_threshold():
-    """A fault planted in the network builder moves the extraction's resistance, so its build cannot use the
-    fitted threshold, which is refused for another extraction; it gives the same threshold by hand."""
+    """A fault planted in the network builder moves the extraction's resistance, so reduce refuses the fitted
+    threshold for its network; its build names the same threshold with --tau."""
     import shlex
     import tomllib
 

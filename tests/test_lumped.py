@@ -437,13 +437,18 @@ def test_aggressor_ramp_at_time_zero_raises(netlist, tmp_path, family, late, fai
 
 # sense bench helpers
 
+def grid_values(keys, default, given):
+    """A value of every grid point and key, the default unless given as t<point>_<key>."""
+    out = {f"t{point}": {key: default for key in keys} for point in range(len(sense.GRID))}
+    for name, value in given.items():
+        point, key = name.split("_")
+        out[point][key] = value
+    return out
+
+
 def grid_pushouts(**given):
     """Lumped push-out of every grid point and edge, 1 ps unless given as t<point>_<edge>."""
-    out = {f"t{point}": {edge: 1e-12 for edge in analyses.EDGES} for point in range(len(sense.GRID))}
-    for key, value in given.items():
-        point, edge = key.split("_")
-        out[point][edge] = value
-    return out
+    return grid_values(analyses.EDGES, 1e-12, given)
 
 
 @pytest.mark.parametrize("given, expected", [
@@ -546,11 +551,7 @@ def test_glitch_stimuli_hold_the_strongest_and_move_the_others():
 
 def grid_peaks(**given):
     """Lumped glitch peak of every grid point and held rail, 1 mV unless given as t<point>_<held>."""
-    out = {f"t{point}": {held: 1e-3 for held in analyses.HELD_RAILS} for point in range(len(sense.GRID))}
-    for key, value in given.items():
-        point, held = key.split("_")
-        out[point][held] = value
-    return out
+    return grid_values(analyses.HELD_RAILS, 1e-3, given)
 
 
 @pytest.mark.parametrize("given, expected", [

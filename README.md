@@ -146,7 +146,7 @@ The reduced model of `v[0]` keeps two nodes of its 20, so at this corner it is c
 
 ## Faults
 
-Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff plants it in a copy of the project, runs its build through bash, and expects the named row to fail. Most builds run `isocross reduce --corner tt_025C_1v80`, which writes the SPEF again with the planted code. The resistance faults sit in the network builder, so their build runs `isocross extract --corner tt_025C_1v80 && isocross reduce --corner tt_025C_1v80 --tau 1`, which runs Magic again at the typical corner (50 s) before it writes the SPEF. The fitted threshold's fingerprint holds the extraction's total resistance, so `reduce` refuses the fit for the planted network; the build gives the typical corner's threshold, 1 ps, by hand, and `tests/test_fit.py` holds it equal to the one in `isocross/reduction.toml`.
+Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. signoff plants it in a copy of the project, runs its build through bash, and expects the named row to fail. Most builds run `isocross reduce --corner tt_025C_1v80`, which writes the SPEF again with the planted code. The resistance faults sit in the network builder, so their build runs `isocross extract --corner tt_025C_1v80 && isocross reduce --corner tt_025C_1v80 --tau 1`, which runs Magic again at the typical corner (50 s) before it writes the SPEF. The fitted threshold's fingerprint holds the extraction's total resistance, so `reduce` refuses the fit for the planted network; the build names the typical corner's threshold, 1 ps, with `--tau`, and `tests/test_fit.py` holds it equal to the one in `isocross/reduction.toml`.
 
 | Fault | Planted in | Row that must fail | Figure under the fault |
 |---|---|---|---|

@@ -7,7 +7,7 @@ BLOCK := tests/cases/block
 XTPAIR := tests/cases/xtpair
 FLOW_WORK := build/flow
 
-.PHONY: install demo check test run extract fit reduce pins signoff pending report benchmark block xtpair clean
+.PHONY: install demo check lint test run extract fit reduce pins signoff pending report benchmark block xtpair clean
 
 install: $(VENV)/installed
 
@@ -22,10 +22,15 @@ demo: install
 # the block's extraction at every corner, which the tests read
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(VENV)/installed $(BLOCK)/xtblock.gds $(BLOCK)/xtblock.def tcl/extract.tcl isocross/extract.py \
-  isocross/network.py isocross/layout.py isocross/odb_dump.py isocross/tech.py
+$(EXTRACTED): $(VENV)/installed $(BLOCK)/xtblock.gds $(BLOCK)/xtblock.def tcl/extract.tcl \
+  isocross/extraction/magic.py isocross/extraction/network.py isocross/extraction/routes.py \
+  isocross/extraction/tech.py isocross/block/odb_dump.py
 	$(PYTHON) -m isocross extract --corner all
 	touch $@
+
+# the layer and acyclic contracts of pyproject.toml
+lint: install
+	$(VENV)/bin/lint-imports
 
 # the tests read the extraction and the reduced SPEF of every corner
 test: install $(REDUCED)
@@ -37,7 +42,7 @@ fit: $(EXTRACTED)
 
 reduce: $(REDUCED)
 
-$(REDUCED): $(EXTRACTED) isocross/reduction.toml isocross/reduce.py isocross/spef.py
+$(REDUCED): $(EXTRACTED) isocross/reduction.toml isocross/reduction/reduce.py isocross/reduction/spef.py
 	$(PYTHON) -m isocross reduce --corner all
 	touch $@
 
@@ -63,41 +68,34 @@ report: install
 benchmark: install
 	$(PYTHON) bench/benchmark.py
 
-# each stage before signoff is timed on its own, and the extraction and reduction run again as they do in CI.
-# The report and the benchmark run after signoff, whatever its verdict, and the benchmark estimates CI on 2
-# cores from the stages' times and signoff's folders.
+# the extraction and reduction run again as they do in CI. The report and the benchmark run after
+# signoff, whatever its verdict, and the benchmark reads signoff's bench folders without running them again.
 check:
-	@elapsed() { ms=$$(( ($$(date +%s%N) - $$1) / 1000000 )); printf '%d.%03d' $$((ms / 1000)) $$((ms % 1000)); }; \
-	cores=$$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc); \
-	rm -f $(EXTRACTED) $(REDUCED); \
-	stages=""; \
-	for stage in install extract reduce test pins; do \
-	  start=$$(date +%s%N); \
-	  $(MAKE) --no-print-directory $$stage || exit $$?; \
-	  stages="$$stages --stage $$stage=$$(elapsed $$start)"; \
-	done; \
-	start=$$(date +%s%N); \
-	$(MAKE) --no-print-directory signoff; status=$$?; \
-	spent=$$(elapsed $$start); \
-	start=$$(date +%s%N); \
+	rm -f $(EXTRACTED) $(REDUCED)
+	$(MAKE) --no-print-directory install
+	$(MAKE) --no-print-directory lint
+	$(MAKE) --no-print-directory extract
+	$(MAKE) --no-print-directory reduce
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory pins
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory report || status=$$(( status ? status : $$? )); \
-	stages="$$stages --stage report=$$(elapsed $$start)"; \
-	$(PYTHON) bench/benchmark.py --from-signoff --cores $$cores $$stages --signoff $$spent \
-	  || status=$$(( status ? status : $$? )); \
+	$(PYTHON) bench/benchmark.py --from-signoff || status=$$(( status ? status : $$? )); \
 	exit $$status
 
 block: install
 	mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  FLOW_DIR=$(CURDIR)/flow WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)
-	$(PYTHON) -m isocross.blockcopy $(FLOW_WORK)/results/sky130hd/xtblock/base $(BLOCK)
+	$(PYTHON) -m isocross.block.copy $(FLOW_WORK)/results/sky130hd/xtblock/base $(BLOCK)
 
 # the second block, on which the tests run isocross --block
 xtpair: install
 	mkdir -p $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/xtpair/config.mk \
 	  FLOW_DIR=$(CURDIR)/flow/xtpair WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)
-	$(PYTHON) -m isocross.blockcopy $(FLOW_WORK)/results/sky130hd/xtpair/base $(XTPAIR)
+	$(PYTHON) -m isocross.block.copy $(FLOW_WORK)/results/sky130hd/xtpair/base $(XTPAIR)
 
 clean:
 	rm -rf build

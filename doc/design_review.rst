@@ -6,9 +6,11 @@ each across the whole design: ordinary operation (O), limits, errors and mode ch
 second round read the plan and the specification again, and the third read the fixed plan together with the work
 items. A fourth reading followed the runs of the first cell's benches and gave findings 23 to 29. A fifth reading
 followed the first cell's landed benches, with a seeded draw of code mutants against the tests, and gave findings
-30 to 33 below; its findings 34 to 40, on a user's block and its drivers, come with the work that builds them. Each finding
-below keeps the failing case that showed it, the fix, and the test or run that holds the project to the fix. A
-finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` under its
+30 to 33 below; its findings 34 to 40, on a user's block and its drivers, come with the work that builds them. A
+sixth reading, after the latch and clock-gate benches, gave findings 41 to 49. Findings 46 and 47 below came with
+the split of the package into layered subpackages, and the others come with the work that builds them. Each
+finding below keeps the failing case that showed it, the fix, and the test or run that holds the project to the
+fix. A finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` under its
 ``brief:`` key.
 
 Findings
@@ -177,7 +179,7 @@ Findings
      - At tt the xt_dfxtp_1 bench runs the first eight Monte Carlo trials of each family again on the full
        network, and at ss and ff only eight trials of a separate stream on both models
        (``test_analyses.py`` holds the first eight of 44 draws equal to eight drawn alone). The benchmark's
-       estimate fails ``make check`` at 45 minutes (``test_benchmark.py::test_estimate_at_the_budget``).
+       estimate was replaced by CI's own two-core time (finding 47), and ``.ci/run`` fails at 60 minutes.
    * - 17
      - The sense bands could not catch a factor of two (second review, case 6)
      - A band catches a factor of two at every healthy value only when its top is under twice its bottom.
@@ -196,8 +198,8 @@ Findings
      - serious
      - The estimate counts every corner, and the sample at ss and ff is one victim per cell, never dropping a
        listed miss.
-     - The benchmark counts each bench at every corner of its rows, at the typical corner's measured cost, and
-       each fault at signoff's own run of it (``test_benchmark.py``).
+     - CI runs every corner of every row on two cores, and its wall time is measured there (finding 47). The
+       benchmark's estimate that counted them was removed.
    * - 19
      - Monte Carlo at ss and ff was stated three ways
      - Eight trials reach the top 10% with a probability of 57%, so the SDF maximum at ss would miss the top 10%
@@ -296,12 +298,12 @@ Findings
        estimate that models the corner schedule.
      - ``sense_rc`` (0.2 s in the clean-clone CI run of commit f9682fa, whose eight faults took 89 s
        together) and fault builds that remake the typical corner only. The pool of slots in ``build/slots/``
-       (``isocross/slots.py``), held to at most its count across processes and freed by a killed holder in
-       ``test_slots.py``. One reduced and one full process per victim in
+       (``isocross/spice/slots.py``), held to at most its count across processes and freed by a killed holder
+       in ``test_slots.py``. One reduced and one full process per victim in
        ``test_bench.py::test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones``. The scheduled
-       estimate in ``bench/benchmark.py``, held to hand-worked schedules in ``test_benchmark.py``: 15.46
-       minutes for three cell benches and 22.25 projected for six, against 15 min 23 s measured, in the
-       clean-clone CI run of commit bf80c64 on two cores. The calibration of each victim stays a process of
+       estimate of the benchmark gave 15.46 minutes for three cell benches and 22.25 projected for six, against
+       15 min 23 s measured, in the clean-clone CI run of commit bf80c64 on two cores. It was removed when CI
+       began to measure its own two-core time (finding 47). The calibration of each victim stays a process of
        its own, because the trials need the frame that it sets.
    * - 28
      - The alignment window was widened by the aggressor's stage delay instead of shifted by it
@@ -372,6 +374,28 @@ Findings
      - ``test_checks.py::test_half_misses_exactly_at_the_bound_and_just_past_it`` and
        ``test_temperature.py::test_cut_model_line_fails`` with ``.model mrcl1 r``; each
        fails with its mutant applied.
+   * - 46
+     - The layer table could not pass, and a layers contract does not see a circle inside a layer
+     - ``pins`` imported the pending list's reader from two layers up, the block folder's checks called
+       ``def_sections`` in the routes module, the SDF writer needs the analysis results beside it, and the old
+       circle of ``cells``, ``kit``, ``layout``, ``liberty`` and ``victims`` lies wholly inside the kit layer.
+     - serious
+     - ``isocross.pending`` is the lowest layer, ``def_sections`` and ``def_design`` live in
+       ``isocross.block.block``, ``isocross.sta`` has its own layer above ``isocross.analysis``, the pin kinds
+       and ``VictimError`` are in ``isocross.kit.cells``, and an ``acyclic_siblings`` contract in
+       ``pyproject.toml`` holds the modules inside each subpackage free of circles.
+     - ``lint-imports`` in ``make check`` before the unit tests, and ``tests/test_imports.py``: on a copy of the
+       package, an import of ``isocross.extraction.victims`` from ``isocross/kit/cells.py`` breaks the layers
+       contract, and one of ``isocross.kit.cells`` from ``isocross/kit/liberty.py`` breaks the acyclic
+       contract while the layers contract is kept. The unchanged copy keeps both.
+   * - 47
+     - Nothing in CI could fail on CI's time
+     - With the benchmark's estimate gone, a landing that takes 70 minutes on two cores would land green on an
+       8-core machine.
+     - serious
+     - ``.ci/run`` runs ``make check`` on two cores of its affinity mask (``taskset``) under a 60-minute
+       ``timeout`` and prints its wall time as its last line. A time-out fails CI.
+     - CI itself, on every landing.
 
 Repairs of the landed core
 --------------------------

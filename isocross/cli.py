@@ -7,13 +7,20 @@ import sys
 import time
 from pathlib import Path
 
-from . import analyses, bench, checks, extract, fit, kit, layout, measure, network, pins, reduce, sta, tech, victims
-from .cells import instance_cells
-from .liberty import kit_liberty
-from .rc import load_network, save_network
-from .report import report_results
-from .results import RESULTS
-from .spef import pin_directions, read_spef, write_spef
+from isocross.analysis import analyses, fit, measure
+from isocross.analysis.results import RESULTS
+from isocross.benches import bench, checks
+from isocross.benches.report import report_results
+from isocross.block import block as blocks
+from isocross.block.block import instance_cells
+from isocross.extraction import magic, network, routes, tech, victims
+from isocross.extraction.rc import load_network, save_network
+from isocross.kit import pdk
+from isocross.kit.liberty import kit_liberty
+from isocross.reduction import reduce
+from isocross.reduction.spef import pin_directions, read_spef, write_spef
+from isocross.spice import pins
+from isocross.sta import sta
 
 # stages of the plan that later work items build
 NOT_BUILT = (
@@ -24,14 +31,14 @@ NOT_BUILT = (
 
 def corners(name: str) -> list[str]:
     if name == "all":
-        return list(kit.CORNERS)
-    kit.corner(name)
+        return list(pdk.CORNERS)
+    pdk.corner(name)
     return [name]
 
 
 def block_loads(spef: Path) -> list[tuple[str, str]]:
     """Cell and input pin of every instance pin that loads a net of the block."""
-    netlist = kit.current_block().file("v")
+    netlist = blocks.current_block().file("v")
     cells = instance_cells(netlist)
     network = read_spef(spef)
     loads = set()
@@ -47,13 +54,13 @@ def block_loads(spef: Path) -> list[tuple[str, str]]:
 
 
 def measure_pins(corner: str, spef: Path) -> Path:
-    process, vdd, temp = kit.corner(corner)
+    process, vdd, temp = pdk.corner(corner)
     loads = block_loads(spef)
-    folder = kit.BUILD / corner / "pins"
-    netlist = kit.cell_netlist({cell for cell, _ in loads}, folder / "cells.spice")
-    caps = pins.measure_pin_caps(loads, kit.corner_header(process, temp), netlist, vdd, folder / "run")
+    folder = blocks.BUILD / corner / "pins"
+    netlist = pdk.cell_netlist({cell for cell, _ in loads}, folder / "cells.spice")
+    caps = pins.measure_pin_caps(loads, pdk.corner_header(process, temp), netlist, vdd, folder / "run")
 
-    table = kit.BUILD / corner / "pins.csv"
+    table = blocks.BUILD / corner / "pins.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cell", "pin", "rise_fF", "fall_fF"])
@@ -64,15 +71,15 @@ def measure_pins(corner: str, spef: Path) -> Path:
     print(f"  {'cell':<32} {'pin':<8} {'rise fF':>8} {'fall fF':>8}")
     for cell, pin in loads:
         print(f"  {cell:<32} {pin:<8} {caps[(cell, pin, 'rise')] * 1e15:8.3f} {caps[(cell, pin, 'fall')] * 1e15:8.3f}")
-    print(f"  written to {kit.shown(table)}")
+    print(f"  written to {pdk.shown(table)}")
     return table
 
 
 def read_in_sta(corner: str, spef: Path) -> None:
-    block = kit.current_block()
+    block = blocks.current_block()
     check = sta.check_spef(block.file("v"), kit_liberty(corner), spef, block.file("sdc"), block.top,
                            block.build / corner / "sta")
-    print(f"OpenSTA read {kit.shown(spef)} at {corner} with no warning; every routed net is annotated "
+    print(f"OpenSTA read {pdk.shown(spef)} at {corner} with no warning; every routed net is annotated "
           f"({len(check.unrouted)} unrouted drivers)")
 
 
@@ -81,7 +88,7 @@ def cores() -> int:
 
 
 def network_path(corner: str) -> Path:
-    return kit.BUILD / corner / "network.npz"
+    return blocks.BUILD / corner / "network.npz"
 
 
 def femto(farad: float) -> str:
@@ -89,11 +96,11 @@ def femto(farad: float) -> str:
 
 
 def extract_block(corner_list: list[str]) -> None:
-    current = kit.current_block()
-    print(f"block {current.top} from {kit.shown(current.folder)}, built in {kit.shown(current.build)}")
-    runs = extract.extract_corners(current.file("gds"), current.top, corner_list, current.build,
+    current = blocks.current_block()
+    print(f"block {current.top} from {pdk.shown(current.folder)}, built in {pdk.shown(current.build)}")
+    runs = magic.extract_corners(current.file("gds"), current.top, corner_list, current.build,
                                    min(len(corner_list), cores()))
-    design = layout.read_def(current.file("def"))
+    design = routes.read_def(current.file("def"))
     openrcx = read_spef(current.openrcx) if current.openrcx else None
     for corner, run in runs.items():
         start = time.monotonic()
@@ -143,7 +150,7 @@ def print_subtraction(block: network.Block) -> None:
 
 
 def print_openrcx(ours, openrcx) -> None:
-    sample = [(net, f"{cell.removeprefix(kit.LIBRARY + '__')}:{pin}")
+    sample = [(net, f"{cell.removeprefix(pdk.LIBRARY + '__')}:{pin}")
               for net, cell, pin, _ in victims.sample_victims(ours)]
     rows = checks.against_openrcx(ours, openrcx, sample)
     print(f"  {'victim':<8} {'kind':<14} {'total fF':>8} {'OpenRCX':>8} {'ratio':>6}  {'aggressor':<10} "
@@ -168,9 +175,9 @@ def reduce_block(corner: str, tau_ps: float | None) -> Path:
         if keep:
             print(f"  written with their full networks: {', '.join(keep)}")
     reduced = reduce.reduce_network(full, tau_ps * 1e-12, keep)
-    spef = kit.BUILD / corner / "block.spef"
+    spef = blocks.BUILD / corner / "block.spef"
     directions, ports = pin_directions(reduced)
-    write_spef(reduced, spef, kit.TOP, directions, ports)
+    write_spef(reduced, spef, blocks.TOP, directions, ports)
     back = read_spef(spef)
     if sorted(back.net_names) != sorted(full.net_names):
         raise ValueError(f"{spef}: read back with {len(back.net_names)} nets, written with {len(full.net_names)}")
@@ -179,19 +186,19 @@ def reduce_block(corner: str, tau_ps: float | None) -> Path:
           f"{len(reduced.node_names)} after")
     for net, cell, pin, _ in victims.sample_victims(full):
         before, after = counts[net]
-        print(f"  {net:<8} {cell.removeprefix(kit.LIBRARY + '__') + ':' + pin:<14} {before:5d} -> {after:5d} nodes")
+        print(f"  {net:<8} {cell.removeprefix(pdk.LIBRARY + '__') + ':' + pin:<14} {before:5d} -> {after:5d} nodes")
     read_in_sta(corner, spef)
     return spef
 
 
 def command(stage: str) -> str:
-    block = kit.current_block()
+    block = blocks.current_block()
     return f"isocross {stage}" if block.committed else f"isocross --block {block.folder} {stage}"
 
 
 def fitted_file(corner: str | None = None) -> Path:
     """The committed block's thresholds are in the package; another block's are in its own build folder."""
-    block = kit.current_block()
+    block = blocks.current_block()
     if block.committed:
         return fit.FITTED
     path = block.build / "reduction.toml"
@@ -202,15 +209,15 @@ def fitted_file(corner: str | None = None) -> Path:
 
 
 def fit_thresholds(corner_list: list[str]) -> None:
-    run_command = f"{command('fit')} --corner {'all' if len(corner_list) == len(kit.CORNERS) else corner_list[0]}"
+    run_command = f"{command('fit')} --corner {'all' if len(corner_list) == len(pdk.CORNERS) else corner_list[0]}"
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     path = fitted_file()
-    previous = fit.fitted_corners(path, kit.CORNERS)
+    previous = fit.fitted_corners(path, pdk.CORNERS)
     fits = []
     for corner in corner_list:
         keep = previous[corner].full_nets if corner in previous else ()
         start = time.monotonic()
-        setting = measure.Setting.local(corner, kit.BUILD / corner / "fit")
+        setting = measure.Setting.local(corner, blocks.BUILD / corner / "fit")
         run = f"{run_command}, {stamp}, {setting.workers} cores"
         fitted = bench.fit_corner(setting, bench.built_cells(), keep, run)
         print(f"threshold fit at {corner} on {', '.join(fitted.victims)} ({time.monotonic() - start:.0f} s)")
@@ -223,10 +230,10 @@ def fit_thresholds(corner_list: list[str]) -> None:
 
     # corners not fitted now keep their entry
     fits += [fitted for corner, fitted in previous.items() if corner not in corner_list]
-    fits.sort(key=lambda fitted: list(kit.CORNERS).index(fitted.corner))
+    fits.sort(key=lambda fitted: list(pdk.CORNERS).index(fitted.corner))
     path.parent.mkdir(parents=True, exist_ok=True)
     fit.write_fitted(path, fits, command("fit"))
-    print(f"written to {kit.shown(path)}")
+    print(f"written to {pdk.shown(path)}")
 
 
 def progress_line(done: int, total: int, name: str) -> None:
@@ -236,9 +243,9 @@ def progress_line(done: int, total: int, name: str) -> None:
 
 
 def measure_corner(corner: str) -> None:
-    setting = measure.Setting.local(corner, kit.BUILD / corner / "measure")
+    setting = measure.Setting.local(corner, blocks.BUILD / corner / "measure")
     cells = bench.built_cells()
-    print(f"measuring the sample victims of {', '.join(c.removeprefix(kit.LIBRARY + '__') for c in cells)} at "
+    print(f"measuring the sample victims of {', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in cells)} at "
           f"{corner}, pool of {setting.workers}")
     results, models = bench.run_measurement(setting, cells, corner in measure.MONTE_CARLO_CORNERS,
                                             progress_line)
@@ -296,10 +303,10 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("report", help="victim table, error histograms and missed nets of the benches' "
                                                  "results at every corner")
     command.add_argument("--results", type=Path, default=RESULTS, metavar="DIR",
-                         help=f"folder of CORNER/BENCH.json result files (default: {kit.shown(RESULTS)})")
-    command.add_argument("--out", type=Path, default=kit.BUILD / "report", metavar="DIR",
-                         help=f"folder of the PNG histograms (default: {kit.shown(kit.BUILD / 'report')})")
-    command.add_argument("--pending", type=Path, default=kit.ROOT / "signoff" / "pending", metavar="FILE",
+                         help=f"folder of CORNER/BENCH.json result files (default: {pdk.shown(RESULTS)})")
+    command.add_argument("--out", type=Path, default=blocks.BUILD / "report", metavar="DIR",
+                         help=f"folder of the PNG histograms (default: {pdk.shown(blocks.BUILD / 'report')})")
+    command.add_argument("--pending", type=Path, default=pdk.ROOT / "signoff" / "pending", metavar="FILE",
                          help="pending list that must hold every missed net (default: signoff/pending)")
     args = parser.parse_args(argv)
     if args.command == "bench":
@@ -312,21 +319,22 @@ def main(argv: list[str] | None = None) -> int:
         return report_results(args.results, args.out, args.pending)
     corner_list = corners(args.corner)
 
-    # the stages read the current block from kit, so an in-process caller gets its own block back afterwards
-    previous = kit.current_block()
+    # the stages read the current block from isocross.block.block, so an in-process caller gets its own block
+    # back afterwards
+    previous = blocks.current_block()
     try:
         try:
-            block = kit.use_block(args.block)
+            block = blocks.use_block(args.block)
             if args.command in ("pins", "sta") and args.spef is None:
                 if block.openrcx is None:
-                    raise kit.BlockError(f"{block.file('openrcx.spef')}: no such file, so there is no default "
+                    raise blocks.BlockError(f"{block.file('openrcx.spef')}: no such file, so there is no default "
                                          f"SPEF; give --spef")
                 args.spef = block.openrcx
-        except kit.BlockError as error:
+        except blocks.BlockError as error:
             parser.error(str(error))
         return run_stages(args, corner_list)
     finally:
-        kit.set_block(previous)
+        blocks.set_block(previous)
 
 
 def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:

@@ -1,6 +1,6 @@
 import pytest
 
-from isocross.kit import cell_netlist
+from isocross.kit.pdk import cell_netlist
 
 
 @pytest.fixture(scope="session")

@@ -5,12 +5,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from isocross import analyses, decks
-from isocross.analyses import (CALIBRATION_SLEWS, DELAY_STEP, LEAD, MARGIN, SLEW_RANGE, Alignment, AnalysisError, Quiet,
-                               Calibration, DelayTable, Frame, Window)
-from isocross.liberty import Thresholds
-from isocross.ngspice import SimulationError
-from isocross.waveform import MeasureError
+from isocross.analysis import analyses
+from isocross.analysis.analyses import (Alignment, AnalysisError, CALIBRATION_SLEWS, Calibration, DELAY_STEP,
+                                        DelayTable, Frame, LEAD, MARGIN, Quiet, SLEW_RANGE, Window)
+from isocross.kit.liberty import Thresholds
+from isocross.spice import decks
+from isocross.spice.ngspice import SimulationError
+from isocross.spice.waveform import MeasureError
 from test_decks import synthetic
 
 NS = 1e-9

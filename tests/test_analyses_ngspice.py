@@ -1,6 +1,7 @@
 import pytest
 
-from isocross import analyses, decks
+from isocross.analysis import analyses
+from isocross.spice import decks
 from test_decks import BUF, CORNER, FLOP, INV, VDD, header_file, synthetic
 
 pytestmark = pytest.mark.slow
@@ -74,8 +75,8 @@ SENSE = {"slowdown": -1, "speedup": 1}
 def rc_victim():
     """An input port drives a dfxtp_1 CLK through 2 kohm, with 50 fF to ground and 10 fF to a port-driven net."""
     import numpy as np
-    from isocross.clusters import make_cluster
-    from isocross.rc import Pin, RCNetwork
+    from isocross.extraction.rc import Pin, RCNetwork
+    from isocross.spice.clusters import make_cluster
 
     network = RCNetwork(
         node_names=["vic", "ff:CLK", "agg"], node_net=np.array([0, 0, 1]), net_names=["vic", "agg"],

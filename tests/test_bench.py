@@ -3,13 +3,15 @@ from types import SimpleNamespace
 
 import pytest
 
-from isocross import analyses, bench, kit, measure
-from isocross.analyses import AnalysisError, Quiet, TrialFigures
-from isocross.bench import Point
-from isocross.measure import MeasureSetupError, Setting
-from isocross.rc import Pin
-from isocross.sta import Stage, StageTiming
-from isocross.sweep import SweepError
+from isocross.analysis import analyses, measure
+from isocross.analysis.analyses import AnalysisError, Quiet, TrialFigures
+from isocross.analysis.measure import MeasureSetupError, Setting
+from isocross.analysis.sweep import SweepError
+from isocross.benches import bench
+from isocross.benches.bench import Point
+from isocross.extraction.rc import Pin
+from isocross.kit import pdk
+from isocross.sta.sta import Stage, StageTiming
 
 PS = 1e-12
 
@@ -242,11 +244,11 @@ def test_setting_vdd_of_another_corner(signoff, monkeypatch, corner, vdd):
         Setting.from_signoff()
 
 
-@pytest.mark.parametrize("corner", list(kit.CORNERS))
+@pytest.mark.parametrize("corner", list(pdk.CORNERS))
 def test_setting_vdd_of_each_corner(signoff, monkeypatch, corner):
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    monkeypatch.setenv("SIGNOFF_VDD", f"{kit.CORNERS[corner][1]:g}")
-    assert Setting.from_signoff().vdd == kit.CORNERS[corner][1]
+    monkeypatch.setenv("SIGNOFF_VDD", f"{pdk.CORNERS[corner][1]:g}")
+    assert Setting.from_signoff().vdd == pdk.CORNERS[corner][1]
 
 
 def test_setting_vdd_nan(signoff, monkeypatch):
@@ -446,7 +448,7 @@ def test_models_that_draw_differently_fail(plans, tmp_path):
 # result file of the bench, as the report reads it
 
 def test_bench_results_carry_the_bench_figures(tmp_path):
-    from isocross import results
+    from isocross.analysis import results
 
     victim = SimpleNamespace(net="v[0]", cell="sky130_fd_sc_hd__dfxtp_1", pin="CLK", glitch=True,
                              label="v[0] dfxtp_1:CLK", nodes=lambda: (20, 2),

@@ -4,11 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isocross import sta
-from isocross.cells import instance_cells
-from isocross.kit import KIT, LIBRARY, pdk_root
-from isocross.rc import Pin, RCNetwork
-from isocross.spef import pin_directions, read_spef, res_is_tree, write_spef
+from isocross.block.block import instance_cells
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.kit.pdk import KIT, LIBRARY, pdk_root
+from isocross.reduction.spef import pin_directions, read_spef, res_is_tree, write_spef
+from isocross.sta import sta
 
 BLOCK = Path(__file__).resolve().parent / "cases" / "block"
 NETLIST = BLOCK / "xtblock.v"

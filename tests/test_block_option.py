@@ -4,11 +4,15 @@ import shutil
 import numpy as np
 import pytest
 
-from isocross import cli, fit, kit, victims
-from isocross.rc import Pin, RCNetwork, load_network
-from isocross.spef import read_spef
+from isocross import cli
+from isocross.analysis import fit
+from isocross.block import block as blocks
+from isocross.extraction import victims
+from isocross.extraction.rc import Pin, RCNetwork, load_network
+from isocross.kit import pdk
+from isocross.reduction.spef import read_spef
 
-PAIR = kit.ROOT / "tests" / "cases" / "xtpair"
+PAIR = pdk.ROOT / "tests" / "cases" / "xtpair"
 CORNER = "tt_025C_1v80"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
@@ -17,7 +21,7 @@ DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 @pytest.fixture(autouse=True)
 def committed_block_after():
     yield
-    kit.use_block()
+    blocks.use_block()
 
 
 @pytest.fixture
@@ -42,27 +46,27 @@ def fails(folder, capsys, *words):
 
 def test_default_is_the_committed_block(monkeypatch):
     seen = []
-    monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(kit.current_block()) or 0)
+    monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(blocks.current_block()) or 0)
     assert cli.main(["reduce", "--tau", "1"]) == 0
-    assert seen[0].folder == kit.COMMITTED_BLOCK and seen[0].top == "xtblock"
-    assert seen[0].build == kit.ROOT / "build" and seen[0].committed
+    assert seen[0].folder == blocks.COMMITTED_BLOCK and seen[0].top == "xtblock"
+    assert seen[0].build == pdk.ROOT / "build" and seen[0].committed
 
 
 def test_block_option_sets_the_block_and_its_own_build(monkeypatch):
     seen = []
-    monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(kit.current_block()) or 0)
+    monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(blocks.current_block()) or 0)
     assert cli.main(["--block", str(PAIR), "reduce", "--tau", "1"]) == 0
     assert seen[0].folder == PAIR and seen[0].top == "xtpair" and not seen[0].committed
-    assert seen[0].build == kit.ROOT / "build" / "blocks" / "xtpair"
-    assert kit.current_block().folder == kit.COMMITTED_BLOCK
+    assert seen[0].build == pdk.ROOT / "build" / "blocks" / "xtpair"
+    assert blocks.current_block().folder == blocks.COMMITTED_BLOCK
 
 
 def test_copy_of_the_committed_block_builds_apart(tmp_path):
     folder = tmp_path / "copy"
-    shutil.copytree(kit.COMMITTED_BLOCK, folder)
-    block = kit.read_block(folder)
+    shutil.copytree(blocks.COMMITTED_BLOCK, folder)
+    block = blocks.read_block(folder)
     assert block.top == "xtblock" and not block.committed
-    assert block.build == kit.ROOT / "build" / "blocks" / "xtblock"
+    assert block.build == pdk.ROOT / "build" / "blocks" / "xtblock"
 
 
 def test_bench_refuses_a_block(capsys):
@@ -160,24 +164,24 @@ def test_top_that_is_not_a_cell_name(pair, capsys):
 
 def test_openrcx_is_optional_but_sta_names_it(pair, capsys):
     (pair / "xtpair.openrcx.spef").unlink()
-    block = kit.read_block(pair)
+    block = blocks.read_block(pair)
     assert block.openrcx is None
     fails(pair, capsys, f"{pair / 'xtpair.openrcx.spef'}: no such file, so there is no default SPEF; give --spef")
 
 
 def test_reduce_of_another_block_wants_tau_or_its_own_fit(pair, tmp_path, monkeypatch):
-    monkeypatch.setattr(kit, "build_folder", lambda folder, top: tmp_path / "build")
-    kit.use_block(pair)
-    with pytest.raises(fit.FitError, match=rf"{re.escape(str(kit.BUILD / 'reduction.toml'))}: no threshold "
+    monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
+    blocks.use_block(pair)
+    with pytest.raises(fit.FitError, match=rf"{re.escape(str(blocks.BUILD / 'reduction.toml'))}: no threshold "
                                            rf"fitted for xtpair; give --tau PS, or run isocross --block "):
         cli.fitted_file(CORNER)
-    kit.use_block()
+    blocks.use_block()
     assert cli.fitted_file(CORNER) == fit.FITTED
 
 
 def test_fit_of_another_block_is_in_its_build_folder(pair, tmp_path, monkeypatch):
-    monkeypatch.setattr(kit, "build_folder", lambda folder, top: tmp_path / "build")
-    kit.use_block(pair)
+    monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
+    blocks.use_block(pair)
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / "reduction.toml").write_text("")
     assert cli.fitted_file(CORNER) == tmp_path / "build" / "reduction.toml"
@@ -250,7 +254,7 @@ def test_pin_of_an_instance_not_in_the_netlist(tmp_path):
 
 
 def test_sample_of_the_second_block():
-    kit.use_block(PAIR)
+    blocks.use_block(PAIR)
     sample = victims.sample_victims(read_spef(PAIR / "xtpair.openrcx.spef"))
     assert [(net, cell, pin, sink.instance) for net, cell, pin, sink in sample] == [
         ("v[0]", DFXTP, "CLK", "rx[0].dfxtp"), ("v[1]", DFXTP, "D", "rx[0].dfxtp"),
@@ -258,7 +262,7 @@ def test_sample_of_the_second_block():
 
 
 def test_sample_of_the_committed_block_is_rx0():
-    sample = victims.sample_victims(read_spef(kit.COMMITTED_BLOCK / "xtblock.openrcx.spef"))
+    sample = victims.sample_victims(read_spef(blocks.COMMITTED_BLOCK / "xtblock.openrcx.spef"))
     assert len(sample) == len(victims.PIN_KINDS)
     assert {sink.instance.split(".")[0] for *_, sink in sample} == {"rx[0]"}
 
@@ -267,8 +271,8 @@ def test_sample_of_the_committed_block_is_rx0():
 
 def committed_build_holds_only_xtblock():
     # judged by content, since the committed block may be extracted again while this test runs
-    for corner in kit.CORNERS:
-        folder = kit.ROOT / "build" / corner
+    for corner in pdk.CORNERS:
+        folder = pdk.ROOT / "build" / corner
         assert not list(folder.glob("magic/xtpair*"))
         for name in ("full.spef", "block.spef"):
             if (folder / name).is_file():
@@ -282,7 +286,7 @@ def committed_build_holds_only_xtblock():
 
 @pytest.mark.slow
 def test_second_block_extract_reduce_and_sta(capsys):
-    build = kit.ROOT / "build" / "blocks" / "xtpair" / CORNER
+    build = pdk.ROOT / "build" / "blocks" / "xtpair" / CORNER
     for name in ("network.npz", "full.spef", "block.spef"):
         (build / name).unlink(missing_ok=True)
 
@@ -307,7 +311,7 @@ def test_second_block_extract_reduce_and_sta(capsys):
 @pytest.mark.slow
 def test_extract_says_when_openrcx_is_absent(pair, tmp_path, monkeypatch, capsys):
     (pair / "xtpair.openrcx.spef").unlink()
-    monkeypatch.setattr(kit, "build_folder", lambda folder, top: tmp_path / "build")
+    monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
     assert cli.main(["--block", str(pair), "extract", "--corner", CORNER]) == 0
     out = capsys.readouterr().out
     assert "no OpenRCX SPEF in the block folder (xtpair.openrcx.spef is absent), so the comparison with OpenRCX " \

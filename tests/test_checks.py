@@ -2,8 +2,8 @@ import math
 import numpy as np
 import pytest
 
-from isocross import checks
-from isocross.rc import Pin, RCNetwork
+from isocross.benches import checks
+from isocross.extraction.rc import Pin, RCNetwork
 
 
 def chain(r1, r2, cc_victim=(1,), cc=(2e-15,), other_cc=1e-15):

@@ -1,7 +1,8 @@
 import pytest
 
-from isocross import cli, kit
-from isocross.spef import SpefError
+from isocross import cli
+from isocross.block import block as blocks
+from isocross.reduction.spef import SpefError
 
 
 def test_subcommands_are_the_built_stages(capsys):
@@ -23,7 +24,7 @@ def test_corner_all_is_every_kit_corner():
 
 
 def test_block_loads_cover_every_receiver_pin():
-    loads = cli.block_loads(kit.COMMITTED_BLOCK / "xtblock.openrcx.spef")
+    loads = cli.block_loads(blocks.COMMITTED_BLOCK / "xtblock.openrcx.spef")
     for pin in ("dfxtp_1/CLK", "dfxtp_1/D", "dfrtp_4/CLK", "dfrtp_4/D", "dlxtp_1/GATE", "dlxtp_1/D",
                 "dlclkp_2/CLK", "dlclkp_2/GATE", "sdfxtp_1/CLK", "sdfxtp_1/D", "sdfxtp_1/SCD", "sdfxtp_1/SCE",
                 "edfxtp_1/CLK", "edfxtp_1/D", "edfxtp_1/DE"):

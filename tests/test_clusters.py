@@ -4,14 +4,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isocross import kit
-from isocross.cells import instance_cells, side_inputs, subckt_ports
-from isocross.clusters import make_cluster, side_nets_of, split_side_inputs
-from isocross.decks import ClusterDeck, Trial
-from isocross.liberty import Thresholds
-from isocross.rc import Pin, RCNetwork
-from isocross.spef import read_spef
-from isocross.victims import sample_victims
+from isocross.block import block as blocks
+from isocross.block.block import instance_cells
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.extraction.victims import sample_victims
+from isocross.kit import pdk
+from isocross.kit.cells import side_inputs, subckt_ports
+from isocross.kit.liberty import Thresholds
+from isocross.reduction.spef import read_spef
+from isocross.spice.clusters import make_cluster, side_nets_of, split_side_inputs
+from isocross.spice.decks import ClusterDeck, Trial
 
 FF = 1e-15
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -66,7 +68,7 @@ def test_victim_on_two_pins_of_its_sink_fails():
 
 @pytest.fixture(scope="module")
 def block():
-    spef = kit.BUILD / CORNER / "block.spef"
+    spef = blocks.BUILD / CORNER / "block.spef"
     if not spef.is_file():
         pytest.fail(f"{spef} is missing; run isocross reduce --corner {CORNER}")
     return read_spef(spef)
@@ -97,7 +99,7 @@ def test_first_dfxtp_side_input_is_an_aggressor_not_a_tie(block, pin, side, aggr
     net, _, _, sink = next(v for v in sample_victims(block) if v[1] == FLOP and v[2] == pin)
     cluster = make_cluster(block, net, sink)
     cells = instance_cells(BLOCK / "xtblock.v")
-    netlist = kit.kit_cell_spice()
+    netlist = pdk.kit_cell_spice()
     loads = {(cells[p.instance], p.pin): 1.5 * FF for p in cluster.network.pins.values() if p.instance}
     deck = ClusterDeck(cluster, cells, netlist, Path("header.spice"), 1.8, CORNER, "reduced", loads, THRESHOLDS)
     values = {}

@@ -6,17 +6,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isocross import decks
-from isocross.cells import instance_cells
-from isocross.clusters import make_cluster
-from isocross.kit import corner_header_of
-from isocross.liberty import Thresholds, kit_liberty, read_thresholds
-from isocross.ngspice import run_batch
-from isocross.pins import measure_pin_caps
-from isocross.rc import Pin, RCNetwork
-from isocross.spef import read_spef
-from isocross.sta import stage_timing
-from isocross.waveform import crossings, transition
+from isocross.block.block import instance_cells
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.kit.liberty import Thresholds, kit_liberty, read_thresholds
+from isocross.kit.pdk import corner_header_of
+from isocross.reduction.spef import read_spef
+from isocross.spice import decks
+from isocross.spice.clusters import make_cluster
+from isocross.spice.ngspice import run_batch
+from isocross.spice.pins import measure_pin_caps
+from isocross.spice.waveform import crossings, transition
+from isocross.sta.sta import stage_timing
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "tests" / "cases" / "block"

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from isocross import extract
-from isocross.extract import MagicError
+from isocross.extraction import magic
+from isocross.extraction.magic import MagicError
 
 CASES = Path(__file__).parent / "cases" / "extract"
 CLEAN_LOG = CASES / "magic_clean.txt"
@@ -45,14 +45,14 @@ def line_of(path: Path, text: str) -> int:
 # magic log
 
 def test_clean_log_gives_netlist_line_count():
-    assert extract.check_log(CLEAN_LOG) == 16213
+    assert magic.check_log(CLEAN_LOG) == 16213
 
 
 def test_clean_log_without_the_diode_notice_passes(tmp_path):
     feedback = line_of(CLEAN_LOG, "ISOCROSS FEEDBACK 1")
     log = edited(tmp_path, CLEAN_LOG,
-                 lambda lines: without(*extract.KIT_NOTICES)(replaced(feedback, "ISOCROSS FEEDBACK 0")(lines)))
-    assert extract.check_log(log) == 16213
+                 lambda lines: without(*magic.KIT_NOTICES)(replaced(feedback, "ISOCROSS FEEDBACK 0")(lines)))
+    assert magic.check_log(log) == 16213
 
 
 def test_unknown_log_line_fails_naming_file_and_line(tmp_path):
@@ -60,53 +60,53 @@ def test_unknown_log_line_fails_naming_file_and_line(tmp_path):
     log = edited(tmp_path, CLEAN_LOG, inserted(number, "Error: no such layer met7"))
     with pytest.raises(MagicError, match=rf"{re.escape(str(log))}:{number + 1}: unexpected Magic output "
                                          r"'Error: no such layer met7'"):
-        extract.check_log(log)
+        magic.check_log(log)
 
 
 def test_failed_line_fails_with_its_message(tmp_path):
     number = line_of(CLEAN_LOG, 'Reading "xtblock".')
     log = edited(tmp_path, CLEAN_LOG, inserted(number, "ISOCROSS EXTRACT FAILED: /tmp/x.gds holds no cell xtblock"))
     with pytest.raises(MagicError, match=rf"{re.escape(str(log))}:{number + 1}: /tmp/x\.gds holds no cell xtblock$"):
-        extract.check_log(log)
+        magic.check_log(log)
 
 
 @pytest.mark.parametrize("cut", ["ISOCROSS EXTRACT DONE", "ISOCROSS NETLIST LINES 16213", "ISOCROSS FEEDBACK 1"])
 def test_log_cut_short_fails(tmp_path, cut):
     log = edited(tmp_path, CLEAN_LOG, without(cut))
     with pytest.raises(MagicError, match=rf"{re.escape(str(log))}: Magic stopped before the end"):
-        extract.check_log(log)
+        magic.check_log(log)
 
 
 @pytest.mark.parametrize("kept", range(3))
 def test_part_of_the_diode_notice_fails(tmp_path, kept):
     # one line of the three is left in, with the feedback count as Magic would print it
-    dropped = [line for k, line in enumerate(extract.KIT_NOTICES) if k != kept]
+    dropped = [line for k, line in enumerate(magic.KIT_NOTICES) if k != kept]
     log = edited(tmp_path, CLEAN_LOG, without(*dropped))
     with pytest.raises(MagicError, match=rf"{re.escape(str(log))}: 1 feedback entries, but only the diode_2"):
-        extract.check_log(log)
+        magic.check_log(log)
 
 
 def test_second_feedback_entry_with_the_diode_notice_fails(tmp_path):
     log = edited(tmp_path, CLEAN_LOG, replaced(line_of(CLEAN_LOG, "ISOCROSS FEEDBACK 1"), "ISOCROSS FEEDBACK 2"))
     with pytest.raises(MagicError, match=rf"{re.escape(str(log))}: 2 feedback entries"):
-        extract.check_log(log)
+        magic.check_log(log)
 
 
 def test_feedback_count_without_the_notice_fails(tmp_path):
-    log = edited(tmp_path, CLEAN_LOG, without(*extract.KIT_NOTICES))
+    log = edited(tmp_path, CLEAN_LOG, without(*magic.KIT_NOTICES))
     with pytest.raises(MagicError, match=r"1 feedback entries, but only the diode_2 notice is known"):
-        extract.check_log(log)
+        magic.check_log(log)
 
 
 def test_missing_log_fails_naming_it(tmp_path):
     with pytest.raises(MagicError, match=rf"{re.escape(str(tmp_path / 'magic.log'))}: Magic wrote no log"):
-        extract.check_log(tmp_path / "magic.log")
+        magic.check_log(tmp_path / "magic.log")
 
 
 # .ext files
 
 def test_cell_ext_units_ports_and_nodes():
-    cell = extract.read_ext(CASES / "buf.ext")
+    cell = magic.read_ext(CASES / "buf.ext")
 
     assert cell.name == "buf"
     assert cell.unit_um == approx(500000 * 1e-8)
@@ -122,7 +122,7 @@ def test_cell_ext_units_ports_and_nodes():
 
 
 def test_top_ext_uses_and_merges():
-    top = extract.read_ext(CASES / "top.ext")
+    top = magic.read_ext(CASES / "top.ext")
 
     assert top.unit_um == approx(0.005)
     assert [(u.cell, u.name, u.transform) for u in top.uses] == [
@@ -141,7 +141,7 @@ def test_top_ext_uses_and_merges():
 
 
 def test_pin_capacitance_of_a_cell():
-    pins = extract.read_ext(CASES / "buf.ext").pin_capacitance()
+    pins = magic.read_ext(CASES / "buf.ext").pin_capacitance()
 
     # ground is the substrate node capacitance plus the caps to the supplies and the substrate node
     assert sorted(pins) == ["A", "X"]
@@ -161,7 +161,7 @@ def test_garbled_ext_line_fails_naming_file_and_line(tmp_path, old, new):
     number = line_of(CASES / "buf.ext", old)
     ext = edited(tmp_path, CASES / "buf.ext", replaced(number, new))
     with pytest.raises(MagicError, match=rf"{re.escape(str(ext))}:{number}: garbled line"):
-        extract.read_ext(ext)
+        magic.read_ext(ext)
 
 
 def test_garbled_use_line_fails_naming_file_and_line(tmp_path):
@@ -169,7 +169,7 @@ def test_garbled_use_line_fails_naming_file_and_line(tmp_path):
     number = line_of(CASES / "top.ext", old)
     ext = edited(tmp_path, CASES / "top.ext", replaced(number, old.rsplit(" ", 1)[0]))
     with pytest.raises(MagicError, match=rf"{re.escape(str(ext))}:{number}: garbled line"):
-        extract.read_ext(ext)
+        magic.read_ext(ext)
 
 
 def test_unknown_ext_keyword_fails_naming_file_and_line(tmp_path):
@@ -177,24 +177,24 @@ def test_unknown_ext_keyword_fails_naming_file_and_line(tmp_path):
     number = line_of(CASES / "buf.ext", 'cap "X" "A" 4')
     ext = edited(tmp_path, CASES / "buf.ext", replaced(number, 'ca "X" "A" 4'))
     with pytest.raises(MagicError, match=rf"{re.escape(str(ext))}:{number}:"):
-        extract.read_ext(ext)
+        magic.read_ext(ext)
 
 
 def test_ext_without_scale_line_fails(tmp_path):
     ext = edited(tmp_path, CASES / "buf.ext", without("scale 1000 2 500000"))
     with pytest.raises(MagicError, match=rf"{re.escape(str(ext))}: no scale line"):
-        extract.read_ext(ext)
+        magic.read_ext(ext)
 
 
 def test_missing_ext_fails_naming_it(tmp_path):
     with pytest.raises(MagicError, match=rf"{re.escape(str(tmp_path / 'nokit.ext'))}: no such \.ext file"):
-        extract.read_ext(tmp_path / "nokit.ext")
+        magic.read_ext(tmp_path / "nokit.ext")
 
 
 # flat netlist
 
 def test_netlist_caps_in_farad_without_zeros():
-    caps = extract.read_netlist_caps(CASES / "netlist.spice", 9)
+    caps = magic.read_netlist_caps(CASES / "netlist.spice", 9)
     assert caps == [
         ("u1/X", "u1/A", approx(1.5e-15)),
         ("u1/A", "VSS", approx(250e-18)),
@@ -207,7 +207,7 @@ def test_netlist_caps_in_farad_without_zeros():
 def test_truncated_netlist_fails(tmp_path):
     netlist = edited(tmp_path, CASES / "netlist.spice", lambda lines: lines[:7])
     with pytest.raises(MagicError, match=rf"{re.escape(str(netlist))}: 7 lines, but Magic wrote 9"):
-        extract.read_netlist_caps(netlist, 9)
+        magic.read_netlist_caps(netlist, 9)
 
 
 @pytest.mark.parametrize("new, error", [
@@ -223,30 +223,30 @@ def test_bad_netlist_line_fails_naming_file_and_line(tmp_path, new, error):
     number = line_of(CASES / "netlist.spice", "C1 u1/A VSS 250a")
     netlist = edited(tmp_path, CASES / "netlist.spice", replaced(number, new))
     with pytest.raises(MagicError, match=rf"{re.escape(str(netlist))}:{number}: {error}"):
-        extract.read_netlist_caps(netlist, 9)
+        magic.read_netlist_caps(netlist, 9)
 
 
 def test_missing_netlist_fails_naming_it(tmp_path):
     with pytest.raises(MagicError, match=rf"{re.escape(str(tmp_path / 'xtblock.spice'))}: no such netlist"):
-        extract.read_netlist_caps(tmp_path / "xtblock.spice", 9)
+        magic.read_netlist_caps(tmp_path / "xtblock.spice", 9)
 
 
 # magic run
 
 def test_unknown_corner_has_no_style():
     with pytest.raises(MagicError, match=r"no Magic extraction style for corner 'nokit'; corners are tt_025C_1v80"):
-        extract.style_of("nokit")
+        magic.style_of("nokit")
 
 
 def test_corner_styles():
-    assert [extract.style_of(c) for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")] == [
+    assert [magic.style_of(c) for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")] == [
         "ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"]
 
 
 def test_missing_gds_fails_naming_it(tmp_path):
     gds = tmp_path / "nokit.gds"
     with pytest.raises(MagicError, match=rf"{re.escape(str(gds))}: no such GDS file"):
-        extract.extract_block(gds, "xtblock", "tt_025C_1v80", tmp_path / "magic")
+        magic.extract_block(gds, "xtblock", "tt_025C_1v80", tmp_path / "magic")
     assert not (tmp_path / "magic").exists()
 
 
@@ -255,4 +255,4 @@ def test_gds_without_the_top_cell_fails_naming_gds_and_cell(tmp_path):
     gds = tmp_path / "cells.gds"
     shutil.copyfile(KIT_GDS, gds)
     with pytest.raises(MagicError, match=rf"magic\.log:\d+: {re.escape(str(gds))} holds no cell nokit_top$"):
-        extract.extract_block(gds, "nokit_top", "tt_025C_1v80", tmp_path / "magic")
+        magic.extract_block(gds, "nokit_top", "tt_025C_1v80", tmp_path / "magic")

@@ -1,23 +1,25 @@
 import pytest
 
-from isocross import checks, extract, kit, layout, network, tech, victims
+from isocross.benches import checks
+from isocross.extraction import magic, network, routes, tech, victims
+from isocross.kit import pdk
 from isocross.pending import read_pending
-from isocross.spef import read_spef, res_is_tree
+from isocross.reduction.spef import read_spef, res_is_tree
 
-BLOCK = kit.ROOT / "tests" / "cases" / "block"
+BLOCK = pdk.ROOT / "tests" / "cases" / "block"
 CORNER = "tt_025C_1v80"
 pytestmark = pytest.mark.slow
 
 
 @pytest.fixture(scope="module")
 def design():
-    return layout.read_def(BLOCK / "xtblock.def")
+    return routes.read_def(BLOCK / "xtblock.def")
 
 
 @pytest.fixture(scope="module")
 def run():
     # the block's extraction is made by `isocross extract`, which make runs before the tests
-    return extract.load_extraction("xtblock", CORNER, kit.ROOT / "build" / CORNER / "magic")
+    return magic.load_extraction("xtblock", CORNER, pdk.ROOT / "build" / CORNER / "magic")
 
 
 @pytest.fixture(scope="module")
@@ -45,8 +47,8 @@ def test_every_net_is_a_tree(block):
 
 def test_subtracted_pin_capacitance_is_the_cell_alone_extraction(block, tmp_path):
     # dfxtp_1 extracted alone from the block's own GDS, in the same style
-    alone = extract.extract_block(BLOCK / "xtblock.gds", "sky130_fd_sc_hd__dfxtp_1", CORNER, tmp_path)
-    cell = extract.read_ext(alone.ext("sky130_fd_sc_hd__dfxtp_1"))
+    alone = magic.extract_block(BLOCK / "xtblock.gds", "sky130_fd_sc_hd__dfxtp_1", CORNER, tmp_path)
+    cell = magic.read_ext(alone.ext("sky130_fd_sc_hd__dfxtp_1"))
     whole = {pin: sum(parts.values()) for pin, parts in cell.pin_capacitance().items()}
     assert whole["CLK"] == pytest.approx(0.49e-15, abs=0.01e-15)
     for net, pin in (("v[0]", "CLK"), ("v[1]", "D")):
@@ -66,15 +68,16 @@ def test_sample_victims_hold_coupling_after_the_subtraction(block):
 def test_coupling_halves_against_openrcx_are_the_listed_misses(block, openrcx):
     nets = [net for net, *_ in victims.sample_victims(block.network)]
     wanted = checks.half_misses(block.network, openrcx, nets, CORNER)
-    listed = {row.key: row.reason for row in read_pending(kit.ROOT / "signoff" / "pending")
+    listed = {row.key: row.reason for row in read_pending(pdk.ROOT / "signoff" / "pending")
               if row.key.startswith("miss:coupling-halves:")}
     assert listed == wanted
 
 
 def test_reduced_block_spef_reads_in_opensta(block, tmp_path):
-    from isocross import reduce, sta
-    from isocross.liberty import kit_liberty
-    from isocross.spef import pin_directions, write_spef
+    from isocross.kit.liberty import kit_liberty
+    from isocross.reduction import reduce
+    from isocross.reduction.spef import pin_directions, write_spef
+    from isocross.sta import sta
 
     reduced = reduce.reduce_network(block.network, 0.1e-12)
     assert len(reduced.node_names) < len(block.network.node_names) / 2

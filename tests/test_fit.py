@@ -4,10 +4,11 @@ import re
 import numpy as np
 import pytest
 
-from isocross import fit, kit
-from isocross.fit import FIT_LIMIT, Candidate, Fingerprint, FitError, Fitted
-from isocross.rc import Pin, RCNetwork
-from isocross.reduce import reduce_network
+from isocross.analysis import fit
+from isocross.analysis.fit import Candidate, FIT_LIMIT, Fingerprint, FitError, Fitted
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.kit import pdk
+from isocross.reduction.reduce import reduce_network
 from test_reduce import make_network
 
 FF = 1e-15
@@ -146,7 +147,7 @@ def test_candidate_as_a_single_table(tmp_path):
 
 
 def test_committed_thresholds_read_at_every_corner():
-    for corner in kit.CORNERS:
+    for corner in pdk.CORNERS:
         fitted_here = fit.read_fitted(fit.FITTED, corner)
         assert fitted_here.corner == corner
         assert fitted_here.tau_ps in fit.CANDIDATES_PS
@@ -154,7 +155,7 @@ def test_committed_thresholds_read_at_every_corner():
 
 
 def test_committed_thresholds_are_the_chosen_ones():
-    for corner in kit.CORNERS:
+    for corner in pdk.CORNERS:
         fitted_here = fit.read_fitted(fit.FITTED, corner)
         assert [c.tau_ps for c in fitted_here.candidates] == list(fit.CANDIDATES_PS)
         assert fit.choose(list(fitted_here.candidates)).tau_ps == fitted_here.tau_ps, corner
@@ -248,11 +249,11 @@ def test_kept_net_unknown():
 
 
 def test_fitted_corners_of_no_file(tmp_path):
-    assert fit.fitted_corners(tmp_path / "reduction.toml", kit.CORNERS) == {}
+    assert fit.fitted_corners(tmp_path / "reduction.toml", pdk.CORNERS) == {}
 
 
 def test_fitted_corners_of_the_committed_file():
-    assert sorted(fit.fitted_corners(fit.FITTED, kit.CORNERS)) == sorted(kit.CORNERS)
+    assert sorted(fit.fitted_corners(fit.FITTED, pdk.CORNERS)) == sorted(pdk.CORNERS)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -264,7 +265,7 @@ def test_fitted_corners_of_a_garbled_file_fail(tmp_path, text, message):
     path = tmp_path / "reduction.toml"
     path.write_text(text)
     with pytest.raises(FitError, match=message):
-        fit.fitted_corners(path, kit.CORNERS)
+        fit.fitted_corners(path, pdk.CORNERS)
 
 
 def scaled(network, factor):
@@ -287,8 +288,8 @@ def test_fitted_threshold_just_inside_and_past_the_resistance_bound(tmp_path, fa
 def routed_pair(style):
     """A met1 route and a met2 route beside it, as the network builder gives them from the style's sheet
     resistance."""
-    from isocross import network as builder_module
-    from isocross.layout import Segment
+    from isocross.extraction import network as builder_module
+    from isocross.extraction.routes import Segment
 
     builder = builder_module._Builder()
     builder_module.route_network(builder, "victim", 0, (Segment("met1", 0.0, 0.0, 30.0, 0.0, 0.14),), (), style,
@@ -306,8 +307,8 @@ def test_reduce_refuses_a_threshold_fitted_before_a_change_of_sheet_resistance(t
     from dataclasses import replace as replaced
 
     from isocross import cli
-    from isocross.rc import save_network
-    from isocross.tech import read_tech_style
+    from isocross.extraction.rc import save_network
+    from isocross.extraction.tech import read_tech_style
 
     style = read_tech_style("ngspice()")
     path = fitted_for(tmp_path, routed_pair(style), full_nets=())
@@ -335,7 +336,7 @@ def test_fault_builds_that_extract_again_reduce_at_the_committed_threshold():
     import shlex
     import tomllib
 
-    spec = tomllib.loads((kit.ROOT / "signoff" / "isocross.toml").read_text())
+    spec = tomllib.loads((pdk.ROOT / "signoff" / "isocross.toml").read_text())
     extracting = [fault for fault in spec["fault"] if " extract " in f" {fault['build']} "]
     assert {fault["name"] for fault in extracting} == {"resistance_half", "resistance_double"}
     for fault in extracting:

@@ -1,9 +1,9 @@
 import pytest
 
-from isocross.kit import (CORNERS, CellNetlistError, cell_netlist, corner, corner_header, corner_header_of,
-                          kit_cell_spice)
-from isocross.ngspice import run_batch
-from isocross.waveform import crossing
+from isocross.kit.pdk import (CORNERS, CellNetlistError, cell_netlist, corner, corner_header, corner_header_of,
+                              kit_cell_spice)
+from isocross.spice.ngspice import run_batch
+from isocross.spice.waveform import crossing
 
 TT_HEADER = """.param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0

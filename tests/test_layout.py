@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from isocross import layout
-from isocross.layout import Connection, LayoutError, Net, Segment, Shape, Via
+from isocross.extraction import routes
+from isocross.extraction.routes import Connection, LayoutError, Net, Segment, Shape, Via
 
 CASES = Path(__file__).parent / "cases" / "layout"
 BLOCK_DEF = Path(__file__).parent / "cases" / "block" / "xtblock.def"
@@ -19,7 +19,7 @@ def approx(value):
 # json loading
 
 def test_small_json_gives_micrometres_and_plain_names():
-    design = layout.load_json(CASES / "small.json")
+    design = routes.load_json(CASES / "small.json")
 
     assert design.name == "small"
     assert design.dbu == 1000
@@ -54,12 +54,12 @@ def test_garbled_json_fails_naming_file_and_line(tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text(text[: len(text) // 2])
     with pytest.raises(LayoutError, match=rf"{re.escape(str(garbled))}:\d+: not valid JSON"):
-        layout.load_json(garbled)
+        routes.load_json(garbled)
 
 
 def test_missing_json_fails_naming_file(tmp_path):
     with pytest.raises(LayoutError, match=re.escape(str(tmp_path / "none.json"))):
-        layout.load_json(tmp_path / "none.json")
+        routes.load_json(tmp_path / "none.json")
 
 
 def edited_json(tmp_path, edit):
@@ -73,13 +73,13 @@ def edited_json(tmp_path, edit):
 def test_net_without_segments_fails_naming_net(tmp_path):
     path = edited_json(tmp_path, lambda data: data["nets"][1].pop("segments"))
     with pytest.raises(LayoutError, match=rf"{re.escape(str(path))}: net v\[3\]: missing key 'segments'"):
-        layout.load_json(path)
+        routes.load_json(path)
 
 
 def test_short_segment_fails_naming_net(tmp_path):
     path = edited_json(tmp_path, lambda data: data["nets"][1]["segments"][0].pop())
     with pytest.raises(LayoutError, match=r"net v\[3\]: not enough values"):
-        layout.load_json(path)
+        routes.load_json(path)
 
 
 def test_feedthrough_pin_fails_naming_pin(tmp_path):
@@ -87,7 +87,7 @@ def test_feedthrough_pin_fails_naming_pin(tmp_path):
         data["nets"][1]["connections"][1]["io"] = "FEEDTHRU"
 
     with pytest.raises(LayoutError, match=r"net v\[3\]: ff:D has direction 'FEEDTHRU'"):
-        layout.load_json(edited_json(tmp_path, edit))
+        routes.load_json(edited_json(tmp_path, edit))
 
 
 def test_text_coordinate_fails_naming_pin(tmp_path):
@@ -95,7 +95,7 @@ def test_text_coordinate_fails_naming_pin(tmp_path):
         data["nets"][1]["connections"][0]["shapes"][0][2] = "3000"
 
     with pytest.raises(LayoutError, match=r"net v\[3\]: drv\[3\]\.u:Y: coordinate '3000'"):
-        layout.load_json(edited_json(tmp_path, edit))
+        routes.load_json(edited_json(tmp_path, edit))
 
 
 def test_unplaced_component_fails_naming_it(tmp_path):
@@ -103,13 +103,13 @@ def test_unplaced_component_fails_naming_it(tmp_path):
         data["components"][1]["status"] = "UNPLACED"
 
     with pytest.raises(LayoutError, match=r"component ff: not placed"):
-        layout.load_json(edited_json(tmp_path, edit))
+        routes.load_json(edited_json(tmp_path, edit))
 
 
 def test_net_twice_fails(tmp_path):
     path = edited_json(tmp_path, lambda data: data["nets"].append(dict(data["nets"][2])))
     with pytest.raises(LayoutError, match=r"net in: appears twice"):
-        layout.load_json(path)
+        routes.load_json(path)
 
 
 # def checks that need no openroad
@@ -117,32 +117,32 @@ def test_net_twice_fails(tmp_path):
 def test_missing_def_fails_naming_file(tmp_path):
     missing = tmp_path / "none.def"
     with pytest.raises(LayoutError, match=rf"{re.escape(str(missing))}: no such DEF file"):
-        layout.read_def(missing)
+        routes.read_def(missing)
 
 
 def test_truncated_nets_section_fails_before_openroad(monkeypatch):
-    monkeypatch.setattr(layout.shutil, "which", lambda name: None)
+    monkeypatch.setattr(routes.shutil, "which", lambda name: None)
     path = CASES / "truncated.def"
     with pytest.raises(LayoutError, match=rf"{re.escape(str(path))}:36: NETS section has no END NETS"):
-        layout.read_def(path)
+        routes.read_def(path)
 
 
 def test_missing_openroad_fails_naming_def(monkeypatch):
-    monkeypatch.setattr(layout.shutil, "which", lambda name: None)
+    monkeypatch.setattr(routes.shutil, "which", lambda name: None)
     with pytest.raises(LayoutError, match=r"openroad is not on PATH, so .*tiny\.def cannot be read"):
-        layout.read_def(CASES / "tiny.def")
+        routes.read_def(CASES / "tiny.def")
 
 
 def test_counts_against_the_def_header():
     declared = {"COMPONENTS": 3, "PINS": 2, "SPECIALNETS": 2, "NETS": 4}
     read = {"components": 3, "ports": 2, "special_nets": 2, "nets": 4}
-    layout.check_counts(Path("x.def"), declared, read)
+    routes.check_counts(Path("x.def"), declared, read)
     with pytest.raises(LayoutError, match=r"x\.def: NETS declares 4 items, odb read 3"):
-        layout.check_counts(Path("x.def"), declared, {**read, "nets": 3})
+        routes.check_counts(Path("x.def"), declared, {**read, "nets": 3})
     with pytest.raises(LayoutError, match=r"x\.def: NETS declares 4 items, odb read 5"):
-        layout.check_counts(Path("x.def"), declared, {**read, "nets": 5})
+        routes.check_counts(Path("x.def"), declared, {**read, "nets": 5})
     with pytest.raises(LayoutError, match=r"PINS declares 0 items, odb read 2"):
-        layout.check_counts(Path("x.def"), {**declared, "PINS": 0}, read)
+        routes.check_counts(Path("x.def"), {**declared, "PINS": 0}, read)
 
 
 def fake_openroad(tmp_path, monkeypatch, body):
@@ -157,7 +157,7 @@ def fake_openroad(tmp_path, monkeypatch, body):
 def test_openroad_exit_status_fails(tmp_path, monkeypatch):
     fake_openroad(tmp_path, monkeypatch, 'echo "[ERROR ODB-0421] DEF parser returns an error!"; exit 1')
     with pytest.raises(LayoutError, match=r"tiny\.def: openroad failed to read it \(exit 1.*\n\[ERROR ODB-0421\]"):
-        layout.read_def(CASES / "tiny.def", workdir=tmp_path / "run")
+        routes.read_def(CASES / "tiny.def", workdir=tmp_path / "run")
 
 
 def test_openroad_error_line_fails_despite_exit_zero(tmp_path, monkeypatch):
@@ -165,13 +165,13 @@ def test_openroad_error_line_fails_despite_exit_zero(tmp_path, monkeypatch):
     fake_openroad(tmp_path, monkeypatch, f'echo "[WARNING ODB-0003] ERROR (DEFPARS-6002): Incomplete def file."\n'
                                          f'for last; do :; done; /bin/cp {CASES / "small.json"} "$last"')
     with pytest.raises(LayoutError, match=r"tiny\.def: openroad failed to read it \(exit 0.*\n.*DEFPARS-6002"):
-        layout.read_def(CASES / "tiny.def", workdir=tmp_path / "run")
+        routes.read_def(CASES / "tiny.def", workdir=tmp_path / "run")
 
 
 def test_openroad_without_json_fails(tmp_path, monkeypatch):
     fake_openroad(tmp_path, monkeypatch, "exit 0")
     with pytest.raises(LayoutError, match=r"tiny\.def: openroad wrote no .*tiny\.json"):
-        layout.read_def(CASES / "tiny.def", workdir=tmp_path / "run")
+        routes.read_def(CASES / "tiny.def", workdir=tmp_path / "run")
 
 
 # connectivity and drivers
@@ -183,20 +183,20 @@ def pin(label, direction, *shapes):
 
 def test_tee_joins_within_half_width():
     net = Net("n", "SIGNAL", (), (Segment("met1", 0, 0, 10, 0, 0.14), Segment("met1", 5, 0.07, 5, 3, 0.14)), ())
-    assert len(layout.pieces(net)) == 1
+    assert len(routes.pieces(net)) == 1
 
 
 @pytest.mark.parametrize("start, count", [(1.139, 1), (1.141, 2)])
 def test_gap_just_past_two_half_widths_splits(start, count):
     net = Net("n", "SIGNAL", (), (Segment("met1", 0, 0, 1, 0, 0.14), Segment("met1", start, 0, 2, 0, 0.14)), ())
-    assert len(layout.pieces(net)) == count
+    assert len(routes.pieces(net)) == count
 
 
 def test_layers_join_only_through_a_via():
     segments = (Segment("met1", 0, 0, 2, 0, 0.14), Segment("met2", 2, 0, 2, 3, 0.14))
-    assert len(layout.pieces(Net("n", "SIGNAL", (), segments, ()))) == 2
+    assert len(routes.pieces(Net("n", "SIGNAL", (), segments, ()))) == 2
     via = Via(2, 0, "met1", "met2", 1, "M1M2_PR")
-    assert len(layout.pieces(Net("n", "SIGNAL", (), segments, (via,)))) == 1
+    assert len(routes.pieces(Net("n", "SIGNAL", (), segments, (via,)))) == 1
 
 
 def test_pin_joins_through_via_on_its_layer():
@@ -204,22 +204,22 @@ def test_pin_joins_through_via_on_its_layer():
     wire = (Segment("met1", 0.45, 1.1, 4, 1.1, 0.14),)
     on_pin = Via(0.45, 1.1, "li1", "met1", 1, "L1M1_PR_MR")
     off_pin = Via(3.0, 1.1, "li1", "met1", 1, "L1M1_PR_MR")
-    assert len(layout.pieces(Net("n", "SIGNAL", (sink,), wire, (on_pin,)))) == 1
-    groups = layout.pieces(Net("n", "SIGNAL", (sink,), wire, (off_pin,)))
+    assert len(routes.pieces(Net("n", "SIGNAL", (sink,), wire, (on_pin,)))) == 1
+    groups = routes.pieces(Net("n", "SIGNAL", (sink,), wire, (off_pin,)))
     assert sorted(map(sorted, groups)) == [["segment 0 met1", "via 0 L1M1_PR_MR"], ["u1:A"]]
 
 
 def test_drivers_are_outputs_and_input_ports():
     connections = (pin("u1:Y", "O"), pin("u2:A", "I"), pin(":in", "I"), pin(":out", "O"), pin("u3:Z", "B"))
     net = Net("n", "SIGNAL", connections, (), ())
-    assert [c.label for c in layout.drivers(net)] == ["u1:Y", "in"]
+    assert [c.label for c in routes.drivers(net)] == ["u1:Y", "in"]
 
 
 # openroad runs
 
 @pytest.mark.slow
 def test_tiny_def_geometry(tmp_path):
-    design = layout.read_def(CASES / "tiny.def", workdir=tmp_path)
+    design = routes.read_def(CASES / "tiny.def", workdir=tmp_path)
 
     assert design.name == "tiny"
     assert design.power_nets == ("VPWR", "VGND")
@@ -251,7 +251,7 @@ def test_tiny_def_geometry(tmp_path):
     clock = next(c for c in net.connections if c.pin == "CLK")
     assert (clock.instance, clock.direction) == ("u2[0]", "I")
     assert clock.shapes == (Shape("li1", approx(5.61), approx(3.815), approx(5.96), approx(4.465)),)
-    assert len(layout.pieces(net)) == 1
+    assert len(routes.pieces(net)) == 1
 
     assert design.nets["q"].segments == ()
     assert (tmp_path / "tiny.json").is_file()
@@ -261,19 +261,19 @@ def test_tiny_def_geometry(tmp_path):
 def test_odb_rejects_a_def_cut_inside_nets(tmp_path):
     path = CASES / "truncated.def"
     with pytest.raises(LayoutError, match=rf"{re.escape(str(path))}: openroad failed to read it.*\n.*DEFPARS"):
-        layout.dump_def(path, tmp_path / "truncated.json")
+        routes.dump_def(path, tmp_path / "truncated.json")
 
 
 @pytest.mark.slow
 def test_nets_section_shorter_than_its_count_fails():
     with pytest.raises(LayoutError, match=r"short_nets\.def: NETS declares 5 items, odb read 4"):
-        layout.read_def(CASES / "short_nets.def")
+        routes.read_def(CASES / "short_nets.def")
 
 
 @pytest.fixture(scope="module")
 def block():
     start = time.monotonic()
-    design = layout.read_def(BLOCK_DEF)
+    design = routes.read_def(BLOCK_DEF)
     print(f"\n{BLOCK_DEF.name} read through odb in {time.monotonic() - start:.2f} s")
     return design
 
@@ -291,8 +291,8 @@ def test_block_counts(block):
 
 @pytest.mark.slow
 def test_block_nets_have_one_driver(block):
-    wrong = {name: [c.label for c in layout.drivers(net)] for name, net in block.nets.items()
-             if len(layout.drivers(net)) != 1}
+    wrong = {name: [c.label for c in routes.drivers(net)] for name, net in block.nets.items()
+             if len(routes.drivers(net)) != 1}
     assert not wrong, f"nets without exactly one driver: {wrong}"
 
 
@@ -306,7 +306,7 @@ def test_block_victim_pins(block):
 
 @pytest.mark.slow
 def test_block_flop_has_its_lef_size(block):
-    text = layout.kit_cell_lef().read_text()
+    text = routes.kit_cell_lef().read_text()
     size = re.search(r"^MACRO sky130_fd_sc_hd__dfxtp_1\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)
     width, height = float(size.group(1)), float(size.group(2))
     flops = [c for c in block.components.values() if c.cell == "sky130_fd_sc_hd__dfxtp_1"]
@@ -329,7 +329,7 @@ def test_block_connections_have_shapes(block):
 @pytest.mark.slow
 def test_block_routes_are_connected(block):
     unrouted = [name for name, net in block.nets.items() if not net.segments]
-    broken = {name: layout.pieces(net) for name, net in block.nets.items()}
+    broken = {name: routes.pieces(net) for name, net in block.nets.items()}
     broken = {name: groups for name, groups in broken.items() if len(groups) != 1}
     assert not unrouted, f"nets without segments: {unrouted}"
     assert not broken, f"nets that fall apart: {broken}"

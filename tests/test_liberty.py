@@ -2,10 +2,10 @@ import re
 
 import pytest
 
-from isocross.cells import side_inputs
-from isocross.liberty import (LibertyError, Thresholds, cell_logic, kit_liberty, live_levels, parse_function,
-                              pin_directions, read_thresholds)
-from isocross.victims import PIN_CLASS, PIN_KINDS, VictimError
+from isocross.extraction.victims import PIN_CLASS
+from isocross.kit.cells import PIN_KINDS, VictimError, side_inputs
+from isocross.kit.liberty import (LibertyError, Thresholds, cell_logic, kit_liberty, live_levels, parse_function,
+                                  pin_directions, read_thresholds)
 
 HEADER = """library ("small") {
     /* thresholds of a made-up library */

@@ -3,10 +3,12 @@ import re
 import numpy as np
 import pytest
 
-from isocross import analyses, decks, lumped, sense
-from isocross.liberty import Thresholds
-from isocross.lumped import AGAINST_VICTIM, LumpedCluster, LumpedDeck, LumpedError, LumpedNet, Stimulus
-from isocross.rc import Pin, RCNetwork
+from isocross.analysis import analyses
+from isocross.benches import sense
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.kit.liberty import Thresholds
+from isocross.spice import decks, lumped
+from isocross.spice.lumped import AGAINST_VICTIM, LumpedCluster, LumpedDeck, LumpedError, LumpedNet, Stimulus
 
 PREFIX = "sky130_fd_sc_hd__"
 INV = PREFIX + "inv_2"

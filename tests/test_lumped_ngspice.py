@@ -2,11 +2,13 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from isocross import analyses, decks, kit, lumped
-from isocross.liberty import kit_liberty, read_thresholds
-from isocross.lumped import LumpedCluster, LumpedDeck, LumpedNet, Stimulus
-from isocross.pins import measure_pin_caps
-from isocross.rc import Pin
+from isocross.analysis import analyses
+from isocross.extraction.rc import Pin
+from isocross.kit import pdk
+from isocross.kit.liberty import kit_liberty, read_thresholds
+from isocross.spice import decks, lumped
+from isocross.spice.lumped import LumpedCluster, LumpedDeck, LumpedNet, Stimulus
+from isocross.spice.pins import measure_pin_caps
 
 pytestmark = pytest.mark.slow
 
@@ -82,7 +84,7 @@ def runs(tmp_path_factory, extracted_cells):
     folder = tmp_path_factory.mktemp("lumped")
     netlist = extracted_cells(FLOP)
     header = folder / "header.spice"
-    header.write_text(kit.corner_header("tt", 25))
+    header.write_text(pdk.corner_header("tt", 25))
     thresholds = read_thresholds(kit_liberty(CORNER))
     pin = measure_pin_caps([(FLOP, "CLK")], header, netlist, VDD, folder / "pins")
     sink = {edge: pin[(FLOP, "CLK", edge)] for edge in analyses.EDGES}

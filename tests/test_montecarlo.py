@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from isocross import montecarlo
+from isocross.analysis import montecarlo
 
 
 def test_bound_by_search():

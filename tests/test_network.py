@@ -3,12 +3,12 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from isocross import network
-from isocross.extract import ExtCell, Use
-from isocross.layout import Component, Connection, Design, Net, Segment, Shape, Via
-from isocross.network import NetworkError, NodeClass, Piece
-from isocross.rc import Pin, RCNetwork
-from isocross.tech import read_tech_style
+from isocross.extraction import network
+from isocross.extraction.magic import ExtCell, Use
+from isocross.extraction.network import NetworkError, NodeClass, Piece
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.extraction.routes import Component, Connection, Design, Net, Segment, Shape, Via
+from isocross.extraction.tech import read_tech_style
 
 FF = 1e-15
 BUF = "sky130_fd_sc_hd__buf_1"

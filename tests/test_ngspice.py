@@ -3,9 +3,9 @@ from contextlib import contextmanager
 import numpy as np
 import pytest
 
-from isocross import ngspice
-from isocross.kit import corner_header, kit_cell_spice
-from isocross.ngspice import SPICEINIT, SimulationError, alarm_lines, run_batch
+from isocross.kit.pdk import corner_header, kit_cell_spice
+from isocross.spice import ngspice
+from isocross.spice.ngspice import SPICEINIT, SimulationError, alarm_lines, run_batch
 
 RC_DECK = """{title}
 vin in 0 pwl({pwl})

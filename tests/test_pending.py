@@ -1,6 +1,6 @@
 import pytest
 
-from isocross.kit import ROOT
+from isocross.kit.pdk import ROOT
 from isocross.pending import PendingError, accuracy_rows, read_pending
 
 PENDING = ROOT / "signoff" / "pending"

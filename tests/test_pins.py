@@ -6,13 +6,12 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from isocross.kit import corner, corner_header, corner_header_of, kit_cell_spice
-from isocross.liberty import kit_liberty
-from isocross import pins
-from isocross.ngspice import SimulationError
-from isocross.pins import (
-    SETTLE_LIMIT, TAIL_SHARE, PinLoadError, edge_charge, held_high, measure_pin_caps, read_subckts, render_deck,
-)
+from isocross.kit.liberty import kit_liberty
+from isocross.kit.pdk import corner, corner_header, corner_header_of, kit_cell_spice
+from isocross.spice import pins
+from isocross.spice.ngspice import SimulationError
+from isocross.spice.pins import (PinLoadError, SETTLE_LIMIT, TAIL_SHARE, edge_charge, held_high, measure_pin_caps,
+                                 read_subckts, render_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"

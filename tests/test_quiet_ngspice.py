@@ -1,8 +1,8 @@
 import pytest
 
-from isocross import analyses, measure
-from isocross.analyses import Alignment, Frame, Window
-from isocross.kit import LIBRARY
+from isocross.analysis import analyses, measure
+from isocross.analysis.analyses import Alignment, Frame, Window
+from isocross.kit.pdk import LIBRARY
 
 pytestmark = pytest.mark.slow
 

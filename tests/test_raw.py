@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from isocross.raw import RawError, RawPlot, read_raw
+from isocross.spice.raw import RawError, RawPlot, read_raw
 
 RC_DECK = """raw reader rc step
 vin in 0 pwl(0 0 1n 1.8)

@@ -4,9 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from isocross.rc import Pin, RCNetwork
-from isocross.reduce import node_counts, reduce_network
-from isocross.spef import res_is_tree
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.reduction.reduce import node_counts, reduce_network
+from isocross.reduction.spef import res_is_tree
 
 FF = 1e-15
 

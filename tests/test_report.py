@@ -4,9 +4,9 @@ import re
 import pytest
 
 from isocross import cli
-from isocross.report import BIN_LABELS, bin_counts, find_misses, report_results, worst_points
-from isocross.results import (BenchResults, PointRecord, ResultsError, VictimRecord, point_ratio, read_results,
-                              write_results)
+from isocross.analysis.results import (BenchResults, PointRecord, ResultsError, VictimRecord, point_ratio,
+                                       read_results, write_results)
+from isocross.benches.report import BIN_LABELS, bin_counts, find_misses, report_results, worst_points
 
 CORNER = "tt_025C_1v80"
 BENCH = "xt_dfxtp_1"

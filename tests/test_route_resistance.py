@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from isocross import checks, kit, layout
-from isocross.rc import Pin, RCNetwork
-from isocross.spef import read_spef
+from isocross.benches import checks
+from isocross.block import block as blocks
+from isocross.extraction import routes
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.reduction.spef import read_spef
 
 
 def network(names, resistors, pins, nets=None):
@@ -143,7 +145,7 @@ def hand_resistance(corner: str) -> float:
 
 @pytest.mark.slow
 def test_listed_route_is_the_def_route():
-    net = layout.read_def(kit.BLOCK / "xtblock.def").nets["v[0]"]
+    net = routes.read_def(blocks.BLOCK / "xtblock.def").nets["v[0]"]
     assert sorted((s.layer, round(abs(s.x1 - s.x0) + abs(s.y1 - s.y0), 6), s.width) for s in net.segments) == \
         sorted((layer, round(length, 6), width) for layer, length, width in WIRES)
     names = {("li1", "met1"): "mcon", ("met1", "met2"): "via1"}
@@ -158,5 +160,5 @@ def test_listed_route_is_the_def_route():
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", list(CELSIUS))
 def test_v0_against_the_hand_calculation(corner):
-    written = checks.driver_sink_resistance(read_spef(kit.BUILD / corner / "block.spef"), "v[0]", SINK)
+    written = checks.driver_sink_resistance(read_spef(blocks.BUILD / corner / "block.spef"), "v[0]", SINK)
     assert written == pytest.approx(hand_resistance(corner), rel=0.01, abs=0)

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from isocross import checks, kit, sense_rc
-from isocross.rc import Pin, RCNetwork
-from isocross.spef import pin_directions, write_spef
+from isocross.benches import checks, sense_rc
+from isocross.block import block as blocks
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.reduction.spef import pin_directions, write_spef
 
 FF = 1e-15
 SINK = Pin("rx", "CLK", "I")
@@ -138,7 +139,7 @@ def test_sink_that_openrcx_lacks(tmp_path):
 
 
 def test_bench_stops_on_a_missing_spef(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    monkeypatch.setattr(blocks, "BUILD", tmp_path)
     assert sense_rc.bench("tt_025C_1v80") == 1
     captured = capsys.readouterr()
     assert captured.out == ""

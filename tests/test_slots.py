@@ -7,7 +7,7 @@ import time
 
 import pytest
 
-from isocross.slots import FOLDER_VARIABLE, SlotError, Slots, slot
+from isocross.spice.slots import FOLDER_VARIABLE, SlotError, Slots, slot
 
 CONTEXT = multiprocessing.get_context("spawn")
 

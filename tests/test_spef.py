@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isocross.rc import Pin, RCNetwork
-from isocross import spef
-from isocross.spef import SpefError, pin_directions, read_spef, res_is_tree, write_spef
+from isocross.extraction.rc import Pin, RCNetwork
+from isocross.reduction import spef
+from isocross.reduction.spef import SpefError, pin_directions, read_spef, res_is_tree, write_spef
 
 FIXTURES = Path(__file__).parent / "fixtures"
 FF = 1e-15

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from isocross import sta
-from isocross.kit import KIT, LIBRARY, pdk_root
-from isocross.sta import StaError
+from isocross.kit.pdk import KIT, LIBRARY, pdk_root
+from isocross.sta import sta
+from isocross.sta.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "tests" / "cases" / "block"

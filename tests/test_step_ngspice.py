@@ -1,7 +1,7 @@
 import pytest
 
-from isocross import analyses, measure
-from isocross.kit import LIBRARY
+from isocross.analysis import analyses, measure
+from isocross.kit.pdk import LIBRARY
 
 pytestmark = pytest.mark.slow
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from isocross import montecarlo, sweep
-from isocross.sweep import SweepError
+from isocross.analysis import montecarlo, sweep
+from isocross.analysis.sweep import SweepError
 
 
 def test_grid_is_cell_centred():

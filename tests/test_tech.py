@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from isocross.tech import ROUTING_LAYERS, TECH, TechError, read_tech_style
+from isocross.extraction.tech import ROUTING_LAYERS, TECH, TechError, read_tech_style
 
 # values as written in the kit's sky130A.tech, extract section, style ngspice:
 # resistances in milliohm per square or per cut, capacitances in aF/um^2 and aF/um, offsets in um

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from isocross import network, tech
-from isocross.extract import STYLES, Extraction
-from isocross.tech import Coefficients, TechError, at_corner, at_temperature, read_coefficients, read_tech_style
+from isocross.extraction import network, tech
+from isocross.extraction.magic import Extraction, STYLES
+from isocross.extraction.tech import (Coefficients, TechError, at_corner, at_temperature, read_coefficients,
+                                      read_tech_style)
 
 MODELS = tech.resistor_models()
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from isocross.tech import read_tech_style
+from isocross.extraction.tech import read_tech_style
 
 SCRIPT = Path(__file__).parent / "cases" / "twowire" / "twowire.tcl"
 MAGIC_RC = Path("/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc")

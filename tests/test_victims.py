@@ -1,6 +1,7 @@
 import pytest
 
-from isocross.victims import PIN_CLASS, PIN_KINDS, VictimError, has_glitch, pin_class
+from isocross.extraction.victims import PIN_CLASS, has_glitch, pin_class
+from isocross.kit.cells import PIN_KINDS, VictimError
 
 PREFIX = "sky130_fd_sc_hd__"
 

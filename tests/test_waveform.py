@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from isocross.liberty import Thresholds
-from isocross.waveform import MeasureError, crossing, crossings, glitch_peak, stage_delay, transition
+from isocross.kit.liberty import Thresholds
+from isocross.spice.waveform import MeasureError, crossing, crossings, glitch_peak, stage_delay, transition
 
 PS = 1e-12
 KIT = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)

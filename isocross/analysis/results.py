@@ -1,0 +1,240 @@
+from __future__ import annotations
+
+import json
+import math
+import numbers
+import os
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+from isocross.analysis.analyses import error_ratio
+from isocross.block import block as blocks
+from isocross.kit import pdk
+
+RESULTS = blocks.BUILD / "results"
+
+KINDS = ("delay", "pushout", "glitch")
+PIN_KINDS = ("clock", "data", "enable")
+EDGES = ("rise", "fall")
+
+# held rail of a glitch analysis
+RAILS = ("low", "high")
+
+# bound of an unseen glitch point, reduced against full; delay and push-out take analyses.error_ratio
+GLITCH_BOUND = 0.015
+
+# bound of the top-k rank, in percent
+TOPK_BOUND_PCT = 10.0
+
+
+class ResultsError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class PointRecord:
+    victim: str
+    kind: str
+    family: str
+    trial: int
+    edge: str
+    reduced: float
+    full: float
+
+
+@dataclass(frozen=True)
+class VictimRecord:
+    net: str
+    cell: str
+    pin: str
+    pin_kind: str
+    nodes_full: int
+    nodes_reduced: int
+    grounded_share: float
+    total_farad: float
+    quiet_delay: dict[str, float]
+    worst_slowdown: dict[str, float]
+    worst_speedup: dict[str, float]
+    worst_glitch: dict[str, float]
+    topk_rank_pct: dict[str, float]
+
+
+@dataclass(frozen=True)
+class BenchResults:
+    bench: str
+    corner: str
+    victims: tuple[VictimRecord, ...]
+    points: tuple[PointRecord, ...]
+
+
+def results_path(corner: str, bench: str) -> Path:
+    return RESULTS / corner / f"{bench}.json"
+
+
+def point_ratio(point: PointRecord) -> float:
+    """Error of a point over its bound."""
+    if point.kind == "glitch":
+        return abs(point.reduced - point.full) / GLITCH_BOUND
+    return error_ratio(point.reduced, point.full)
+
+
+def write_results(path, results: BenchResults) -> None:
+    path = Path(path)
+
+    # numpy scalars come back from the check as plain numbers, so json can write them
+    data = as_json(parse(as_json(results), path))
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # written aside and renamed, so a report never reads half a file
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
+    os.replace(partial, path)
+
+
+def as_json(results: BenchResults) -> dict:
+    return {"bench": results.bench, "corner": results.corner,
+            "victims": [asdict(victim) for victim in results.victims],
+            "points": [asdict(point) for point in results.points]}
+
+
+def read_results(path) -> BenchResults:
+    path = Path(path)
+    try:
+        content = path.read_text()
+    except OSError as exc:
+        raise ResultsError(f"{path}: cannot read the results ({exc.strerror or exc})") from None
+    try:
+        data = json.loads(content, object_pairs_hook=lambda pairs: unique_keys(pairs, path))
+    except json.JSONDecodeError as exc:
+        raise ResultsError(f"{path}:{exc.lineno}: not JSON ({exc.msg})") from None
+    return parse(data, path)
+
+
+def unique_keys(pairs: list[tuple[str, object]], path: Path) -> dict:
+    # json keeps the last of repeated keys without a word
+    data = {}
+    for key, value in pairs:
+        if key in data:
+            raise ResultsError(f"{path}: key {key!r} is given twice in one object")
+        data[key] = value
+    return data
+
+
+def parse(data, path: Path) -> BenchResults:
+    check_keys(data, ("bench", "corner", "victims", "points"), path, "results")
+    bench = string(data["bench"], path, "bench")
+    corner = string(data["corner"], path, "corner")
+    if corner not in pdk.CORNERS:
+        raise ResultsError(f"{path}: corner {corner!r} is none of {', '.join(pdk.CORNERS)}")
+
+    # victims
+    if not isinstance(data["victims"], list) or not data["victims"]:
+        raise ResultsError(f"{path}: victims must be a non-empty list")
+    victims = tuple(parse_victim(item, path, f"victims[{index}]") for index, item in enumerate(data["victims"]))
+    nets = [victim.net for victim in victims]
+    for net in nets:
+        if nets.count(net) > 1:
+            raise ResultsError(f"{path}: victim {net} is given {nets.count(net)} times")
+
+    # points
+    if not isinstance(data["points"], list):
+        raise ResultsError(f"{path}: points must be a list")
+    points = tuple(parse_point(item, path, f"points[{index}]") for index, item in enumerate(data["points"]))
+    seen = set()
+    for index, point in enumerate(points):
+        if point.victim not in nets:
+            raise ResultsError(f"{path}: points[{index}]: victim {point.victim} is not among the victims")
+        key = (point.victim, point.kind, point.family, point.trial, point.edge)
+        if key in seen:
+            raise ResultsError(f"{path}: points[{index}]: {point.victim} {point.kind} {point.family} trial "
+                               f"{point.trial} {point.edge} is given twice")
+        seen.add(key)
+    return BenchResults(bench, corner, victims, points)
+
+
+def parse_victim(data, path: Path, where: str) -> VictimRecord:
+    check_keys(data, [field.name for field in fields(VictimRecord)], path, where)
+    pin_kind = string(data["pin_kind"], path, f"{where}.pin_kind")
+    if pin_kind not in PIN_KINDS:
+        raise ResultsError(f"{path}: {where}.pin_kind {pin_kind!r} is none of {', '.join(PIN_KINDS)}")
+    nodes = {name: integer(data[name], path, f"{where}.{name}", 1) for name in ("nodes_full", "nodes_reduced")}
+    share = number(data["grounded_share"], path, f"{where}.grounded_share")
+    if not 0 <= share <= 1:
+        raise ResultsError(f"{path}: {where}.grounded_share {share!r} lies outside 0 to 1")
+    farad = number(data["total_farad"], path, f"{where}.total_farad")
+    if not farad > 0:
+        raise ResultsError(f"{path}: {where}.total_farad {farad!r} is not positive")
+    ranks = edge_table(data["topk_rank_pct"], EDGES, path, f"{where}.topk_rank_pct", optional=True)
+    for edge, rank in ranks.items():
+        if not 0 <= rank <= 100:
+            raise ResultsError(f"{path}: {where}.topk_rank_pct.{edge} {rank!r} lies outside 0 to 100")
+    return VictimRecord(
+        net=string(data["net"], path, f"{where}.net"),
+        cell=string(data["cell"], path, f"{where}.cell"),
+        pin=string(data["pin"], path, f"{where}.pin"),
+        pin_kind=pin_kind,
+        grounded_share=share,
+        total_farad=farad,
+        quiet_delay=edge_table(data["quiet_delay"], EDGES, path, f"{where}.quiet_delay"),
+        worst_slowdown=edge_table(data["worst_slowdown"], EDGES, path, f"{where}.worst_slowdown"),
+        worst_speedup=edge_table(data["worst_speedup"], EDGES, path, f"{where}.worst_speedup"),
+        worst_glitch=edge_table(data["worst_glitch"], RAILS, path, f"{where}.worst_glitch", optional=True),
+        topk_rank_pct=ranks,
+        **nodes)
+
+
+def parse_point(data, path: Path, where: str) -> PointRecord:
+    check_keys(data, [field.name for field in fields(PointRecord)], path, where)
+    kind = string(data["kind"], path, f"{where}.kind")
+    if kind not in KINDS:
+        raise ResultsError(f"{path}: {where}.kind {kind!r} is none of {', '.join(KINDS)}")
+    edge = string(data["edge"], path, f"{where}.edge")
+    edges = RAILS if kind == "glitch" else EDGES
+    if edge not in edges:
+        raise ResultsError(f"{path}: {where}.edge {edge!r} of a {kind} point is none of {', '.join(edges)}")
+    return PointRecord(
+        victim=string(data["victim"], path, f"{where}.victim"),
+        kind=kind,
+        family=string(data["family"], path, f"{where}.family"),
+        trial=integer(data["trial"], path, f"{where}.trial", 0),
+        edge=edge,
+        reduced=number(data["reduced"], path, f"{where}.reduced"),
+        full=number(data["full"], path, f"{where}.full"))
+
+
+def check_keys(data, names, path: Path, where: str) -> None:
+    if not isinstance(data, dict):
+        raise ResultsError(f"{path}: {where} must be an object, not {type(data).__name__}")
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ResultsError(f"{path}: {where} has no {', '.join(missing)}")
+    extra = [name for name in data if name not in names]
+    if extra:
+        raise ResultsError(f"{path}: {where} has unknown keys {', '.join(map(str, extra))}")
+
+
+def string(value, path: Path, where: str) -> str:
+    if not isinstance(value, str) or not value.strip():
+        raise ResultsError(f"{path}: {where} must be a non-empty string, not {value!r}")
+    return value
+
+
+def integer(value, path: Path, where: str, least: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
+        raise ResultsError(f"{path}: {where} must be an integer of at least {least}, not {value!r}")
+    return int(value)
+
+
+def number(value, path: Path, where: str) -> float:
+    # json reads NaN and Infinity, so they are refused here
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ResultsError(f"{path}: {where} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def edge_table(data, names: tuple[str, ...], path: Path, where: str, optional: bool = False) -> dict[str, float]:
+    """Values by edge or rail; an optional table is either empty or complete."""
+    if optional and data == {}:
+        return {}
+    check_keys(data, names, path, where)
+    return {name: number(data[name], path, f"{where}.{name}") for name in names}

@@ -12,26 +12,45 @@ The machine needs Magic, ngspice, OpenSTA (`sta`), OpenROAD, Yosys, the sky130A 
 
 ```
 make demo     # extraction, reduction and the victim table on the committed block at tt_025C_1v80
-make check    # extraction and reduction at every corner, unit tests, OpenSTA reads, signoff run, the pending list and the benchmark
+make check    # import contracts, extraction and reduction at every corner, unit tests, OpenSTA reads, signoff run, the pending list and the benchmark
 ```
 
-`make check` is the test command, and CI runs it through `.ci/run` with an empty `HOME`.
+`make check` is the test command, and CI runs it through `.ci/run` with an empty `HOME`, on two cores under a 60-minute time-out.
 
 ## Stages
 
-| Command | Stage |
-|---|---|
-| `isocross extract --corner C` | Magic extracts the block's GDS at the corner's style, with coupling, one process per corner side by side; the network of every net is built and written to `build/CORNER/network.npz`, with `full.spef` |
-| `isocross fit --corner C` | fits the node elimination threshold of each corner on the training alignments and writes it to `isocross/reduction.toml` |
-| `isocross reduce --corner C` | the whole network reduced once at the fitted threshold and written to `build/CORNER/block.spef` |
-| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and glitch, the alignment sweep (tt) and unseen validation of the sample victims of the built cells, with a table per victim |
-| `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists |
-| `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning |
-| `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet |
-| `isocross report` | per-victim table, error histograms (text and PNG) and missed nets from the benches' result files |
-| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `xt_dlxtp_1`, `xt_dlclkp_2`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows |
+| Command | Stage | Modules |
+|---|---|---|
+| `isocross extract --corner C` | Magic extracts the block's GDS at the corner's style, with coupling, one process per corner side by side; the network of every net is built and written to `build/CORNER/network.npz`, with `full.spef` | `isocross.extraction.magic`, `.routes`, `.network`, `.tech` |
+| `isocross fit --corner C` | fits the node elimination threshold of each corner on the training alignments and writes it to `isocross/reduction.toml` | `isocross.analysis.fit` |
+| `isocross reduce --corner C` | the whole network reduced once at the fitted threshold and written to `build/CORNER/block.spef` | `isocross.reduction.reduce`, `.spef` |
+| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and glitch, the alignment sweep (tt) and unseen validation of the sample victims of the built cells, with a table per victim | `isocross.analysis.measure`, `.analyses`, `.sweep` |
+| `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists | `isocross.spice.pins` |
+| `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning | `isocross.sta.sta` |
+| `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet | `isocross.cli` |
+| `isocross report` | per-victim table, error histograms (text and PNG) and missed nets from the benches' result files | `isocross.benches.report` |
+| `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `xt_dlxtp_1`, `xt_dlclkp_2`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows | `isocross.benches.bench`, `.sense`, `.sense_rc` |
 
 `C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`. `isocross --block DIR STAGE` runs a stage on a block folder of the user's own (see below).
+
+## Package
+
+The package follows the data flow, one subpackage per stage. Each subpackage imports only from those below it in the table, and no two modules inside one subpackage import each other in a circle. Both rules are import-linter contracts in `pyproject.toml` (a `layers` contract and an `acyclic_siblings` one), and `make check` runs `lint-imports` before the unit tests, so an upward import or a circle fails CI.
+
+| Layer | Subpackage | Modules |
+|---|---|---|
+| 1 | `isocross.cli` | the command line |
+| 2 | `isocross.benches` | `bench`, `sense`, `sense_rc`, `checks`, `report` |
+| 3 | `isocross.sta` | `sta` |
+| 4 | `isocross.analysis` | `analyses`, `montecarlo`, `sweep`, `fit`, `measure`, `results` |
+| 5 | `isocross.spice` | `ngspice`, `raw`, `waveform`, `slots`, `pins`, `clusters`, `decks`, `lumped` |
+| 6 | `isocross.reduction` | `reduce`, `spef` |
+| 7 | `isocross.extraction` | `magic` (the Magic run and its log check), `tech`, `routes` (the DEF routes), `network`, `rc`, `victims` |
+| 8 | `isocross.block` | `block` (a block folder, its checks, its DEF sections, instance cells and escaped names), `copy`, `odb_dump` |
+| 9 | `isocross.kit` | `pdk` (kit paths, corners, corner headers, cell netlists), `liberty`, `cells` (functions, side-input ties, drivers, pin kinds) |
+| 10 | `isocross.pending` | the pending list's reader, which imports nothing of the package |
+
+The current block (its folder, top cell and build folder) is held by `isocross.block.block`, which `isocross --block` sets before a stage runs.
 
 ## Extraction
 
@@ -41,11 +60,13 @@ make check    # extraction and reduction at every corner, unit tests, OpenSTA re
 | ss_100C_1v60 | `ngspice(hrhc)` |
 | ff_n40C_1v95 | `ngspice(lrlc)` |
 
-Magic (`tcl/extract.tcl`) reads the GDS, loads the top cell with `-dereference`, extracts hierarchically with capacitance and coupling and writes a flat netlist with `cthresh 0`. Every line that Magic prints must be one of the forms in `isocross/extract.py`, and the only warning let through is the one that the kit's diode_2 layout gives in every style.
+Magic (`tcl/extract.tcl`) reads the GDS, loads the top cell with `-dereference`, extracts hierarchically with capacitance and coupling and writes a flat netlist with `cthresh 0`. Every line that Magic prints must be one of the forms in `isocross/extraction/magic.py`, and the only warning let through is the one that the kit's diode_2 layout gives in every style.
 
-The DEF is read through OpenROAD's database (`isocross/odb_dump.py`, run by `openroad -python`). Each Magic instance is matched to its DEF component by cell and the lower-left corner of the placed cell, and each Magic node is mapped to its DEF net through the cell terminals that it touches. A node outside the cells that maps to no net, or to two, stops the run.
+The DEF is read through OpenROAD's database (`isocross/block/odb_dump.py`, run by `openroad -python`). Each Magic instance is matched to its DEF component by cell and the lower-left corner of the placed cell, and each Magic node is mapped to its DEF net through the cell terminals that it touches. A node outside the cells that maps to no net, or to two, stops the run.
 
 Each cell's own `.ext` file holds that cell extracted alone in the same style. The whole capacitance of each pin node in it (to ground, to the cell's other pins and to its internal nodes) is subtracted at the block's pin node, because the extracted cell netlists and the Liberty pin capacitance already hold it. Coupling that is left to nodes inside cells comes from routing over them and is grounded; `build/CORNER/nets.csv` gives it per net.
+
+Magic's output is not repeatable to its last printed digit. Two runs of the committed GDS at ff_n40C_1v95 on 2026-12-23, side by side on one machine, wrote their 14,340 capacitors in another order, and 14 of them differed in the last digit (2.39228 fF against 2.39229 fF from `agg_q[1]` to VDD, for example). Two more runs under `setarch -R`, which turns off address randomisation, wrote identical netlists, so the order follows Magic's hash tables of pointers. The figures of two clean builds can therefore differ in their fifth or sixth digit.
 
 Resistors come from the DEF routes at the style's own sheet and contact resistance, cut into pieces of at most 10 um. Magic's `extresist` is not used, because Magic 8.3.629 extracts only the 126 labelled port and supply nets of this block with it and reports 50,328 errors with resistance on.
 
@@ -61,7 +82,7 @@ Nodes with one or two resistive neighbours and a time constant below the corner'
 
 The victims are the sample nets (`rx[0]` receivers) of the cells whose bench exists, at present six pin kinds: dfxtp_1 CLK (`v[0]`) and D (`v[1]`), dlxtp_1 GATE (`v[4]`) and D (`v[5]`), and dlclkp_2 CLK (`v[6]`) and GATE (`v[7]`). The reduced model is built from `block.spef` as read back, the full model from `network.npz`. Each cluster holds the victim, every net coupled to it by at least 1% of its total capacitance, the drivers and the receiving sink at transistor level, and every other pin as its measured capacitance.
 
-The other inputs of the receiving sink are tied to the levels that let the victim's arc through, and the levels are read from the cell's own function in the kit's Liberty file (`cells.side_inputs`). Each storage element is taken as a level-sensitive next value: a latch loads `data_in` while `enable` holds, a flip-flop's master loads `next_state` while `clocked_on` is low, and a `statetable` gives its rows. Clear and preset are held inactive. For a data victim the other inputs take the first assignment, counted from all zeros with the pins in name order, under which the loaded value follows the victim. For a clock victim they take the first under which the element loads a value that does not depend on what it held at one clock level and holds at the other, and every output whose function names the clock follows it. This holds dlxtp_1 GATE high while D is the victim, dlclkp_2 CLK low while GATE is the victim (its latch is open) and GATE high while CLK is (GCLK follows CLK), and a flop's D low while its clock is the victim. `tests/test_liberty.py` checks every tie of the fifteen pin kinds on the cell's function.
+The other inputs of the receiving sink are tied to the levels that let the victim's arc through, and the levels are read from the cell's own function in the kit's Liberty file (`isocross.kit.cells.side_inputs`). Each storage element is taken as a level-sensitive next value: a latch loads `data_in` while `enable` holds, a flip-flop's master loads `next_state` while `clocked_on` is low, and a `statetable` gives its rows. Clear and preset are held inactive. For a data victim the other inputs take the first assignment, counted from all zeros with the pins in name order, under which the loaded value follows the victim. For a clock victim they take the first under which the element loads a value that does not depend on what it held at one clock level and holds at the other, and every output whose function names the clock follows it. This holds dlxtp_1 GATE high while D is the victim, dlclkp_2 CLK low while GATE is the victim (its latch is open) and GATE high while CLK is (GCLK follows CLK), and a flop's D low while its clock is the victim. `tests/test_liberty.py` checks every tie of the fifteen pin kinds on the cell's function.
 
 A side input whose net couples to the victim by 1% or more is not tied. Its net is an aggressor like any other, switched by its own driver, and the sink's pin is joined to that net at transistor level. On the block this holds for both dfxtp_1 victims, whose CLK and D nets couple by 7.5 fF, and for both dlclkp_2 victims, whose nets couple by 0.36 fF (1.4% of CLK's and 1.5% of GATE's total). A deck that would tie a switching net is refused. The glitch trials of the latch's D hold every joined side input at its tie level, so that the latch stays transparent, and the bench prints the coupling that this leaves still. On the block the GATE net of `v[5]` couples 0.064 fF (0.35%), below the aggressor share, so it is tied in every trial.
 
@@ -96,7 +117,7 @@ Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 p
 
 The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response. The glitch measurement is held to the same victim. An aggressor ramp of duration t_r injects C_c V / t_r into the held sink, so the peak is (C_c / C) (tau / t_r) V (1 - exp(-t_r / tau)) with tau = R C. ngspice gives 255.83 mV held low and -256.46 mV held high at a 20 ps aggressor slew, against 255.91 mV, and 100.74 and -100.81 mV at 200 ps against 100.77 mV.
 
-Every analysis of one victim and model runs in one ngspice process, so the models load once per victim and model after the calibration. At tt the reduced process holds the 44 trials of each delay and glitch family and, on the first victim of each cell, the sweep's analysis and the sweep; the full process holds the unseen trials. Each process takes a slot of one pool that every bench process shares, kept as lock files in `build/slots/` and sized to the cores of the affinity mask (`isocross/slots.py`). signoff starts several benches and corners at once, so the typical corner, whose work is the largest, takes the cores that ss and ff free. A slot is a `flock` on its file, which the kernel frees when a process dies. Each batch keeps its deck, log, `figures.csv` and, where it ran glitch trials, `glitch.csv`.
+Every analysis of one victim and model runs in one ngspice process, so the models load once per victim and model after the calibration. At tt the reduced process holds the 44 trials of each delay and glitch family and, on the first victim of each cell, the sweep's analysis and the sweep; the full process holds the unseen trials. Each process takes a slot of one pool that every bench process shares, kept as lock files in `build/slots/` and sized to the cores of the affinity mask (`isocross/spice/slots.py`). signoff starts several benches and corners at once, so the typical corner, whose work is the largest, takes the cores that ss and ff free. A slot is a `flock` on its file, which the kernel frees when a process dies. Each batch keeps its deck, log, `figures.csv` and, where it ran glitch trials, `glitch.csv`.
 
 ## Alignment sweep
 
@@ -128,7 +149,7 @@ Five figures are held to a second opinion at one point, because no tool simulate
 
 The three extraction figures are medians over the fifteen sample victims, because single healthy pairs spread widely. `sense_rc` prints one line per victim with its three ratios and the values behind them. A missing or garbled SPEF, or a victim, aggressor or sink pin that one of the two files lacks, stops the bench with the file's name (and the line, for a garbled file) and a non-zero exit.
 
-The lumped second simulation (`isocross/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped quiet run is held in the same way as the reduced one: with the aggressors at their start levels for the rising edge, and at the levels after their first edge for the falling edge. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
+The lumped second simulation (`isocross/spice/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped quiet run is held in the same way as the reduced one: with the aggressors at their start levels for the rising edge, and at the levels after their first edge for the falling edge. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
 
 A tight row holds the figure itself where its healthy value lies between 0.8 and 1.3, and the figure over its healthy value elsewhere. The resistance is the one figure outside that range, since every sample victim is written with 0.75 to 0.78 times OpenRCX's resistance. Its row holds 0.75 and 1.4 times the healthy value 0.7644, rounded inward to 0.5733 and 1.0701, and the value is recorded beside the row in `signoff/isocross.toml`. The written resistance of `v[0]`, 152.4 ohm at 25 C, is held to 1% of a hand calculation from its route in `tests/test_route_resistance.py`, which gives 152.41 ohm. OpenRCX gives 199.3 ohm.
 
@@ -150,7 +171,7 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 
 | Fault | Planted in | Row that must fail | Figure under the fault |
 |---|---|---|---|
-| `inverted_aggressor` | aggressor sense of the stimulus code (`analyses.py`) | `sense_pushout` | -0.102 |
+| `inverted_aggressor` | aggressor sense of the stimulus code (`isocross/analysis/analyses.py`) | `sense_pushout` | -0.102 |
 | `coupling_1000` | coupling capacitors of the SPEF writer, written in fF under a pF unit | `sense_coupling` | 1082.8 |
 | `coupling_half`, `coupling_double` | coupling capacitors of the SPEF writer | `sense_coupling_tight` | 0.541, 2.166 |
 | `resistance_half`, `resistance_double` | sheet resistance of every layer in the network builder (`network._sheet`), at half and twice its value | `sense_resistance` | 0.451, 1.389 |
@@ -161,32 +182,20 @@ The figures under the faults are those of signoff's fault check in the clean-clo
 
 ## Benchmark
 
-`bench/benchmark.py` estimates the whole CI on 2 cores, and `make check` runs it after signoff whatever signoff's verdict. It fails when the estimate reaches 45 minutes. Above that, the fixed sample of victims at ss and ff is made smaller, never a row's counts. With `--from-signoff` it reads signoff's last run in `build/signoff/isocross/` and reruns nothing. `make benchmark` alone runs every bench once at tt_025C_1v80 in `build/benchmark/NAME` and prints, per bench, the ngspice processes, the transient runs, the core-seconds (each batch from its log's creation to its last write) and the disk used.
+CI's time is measured by CI itself. `.ci/run` runs `make check` on two cores of its affinity mask (`taskset`) under a 60-minute `timeout`, so the budget of 60 minutes on two cores holds on a machine of any size, and a time-out fails CI. Its last line gives the wall time.
 
-| Part | Counted as |
+`bench/benchmark.py` measures what each bench costs at tt_025C_1v80. `make benchmark` runs every bench once in `build/benchmark/NAME`, and `make check` runs it with `--from-signoff` after signoff, whatever the verdict, to read signoff's bench folders in `build/signoff/isocross/spec/` without running them again. Each batch is one ngspice process, timed from the making of its `deck.log` (after any wait for a slot) to the log's last write, and its runs are the `tran` lines of its deck. The model load is the wall time of ngspice on the bench's first reduced deck with a control block that runs no analysis, measured once per bench. The seconds per trial of a model are its batches' time, less one model load each, over their runs.
+
+| Figure | Meaning |
 |---|---|
-| install, reduction, tests, pin loads, report | measured in the same `make check`, stage by stage, as serial work |
-| Magic extraction | the three corner runs from their logs, in two rounds on 2 cores, and the rest of the stage serially |
-| signoff's cell extractions | their Magic and netgen runs, one after another |
-| benches | a schedule of every bench at every corner of its rows, in signoff's order of rows, two runs at once as signoff hands out 2 cores, and their ngspice jobs on 2 slots shared by all runs |
-| faults | the same schedule over the fault runs, each from the making of its folder to its `run.log` |
-| the benchmark | its own wall time |
+| `BENCH.processes`, `BENCH.runs` | ngspice processes and transient runs of the bench |
+| `BENCH.load_s` | seconds of one model load |
+| `BENCH.reduced_s_per_trial`, `BENCH.full_s_per_trial` | seconds per trial of the reduced and the full model |
+| `BENCH.VICTIM.full_over_reduced` | full over reduced seconds per trial of one victim, the speed-up that the reduced model buys |
+| `BENCH.disk_mb`, `BENCH.wall_s` | bytes left in the bench folder and the bench's wall time |
+| `magic.CORNER_s` | seconds of the last Magic run of each corner |
 
-A bench run in the schedule is its pin loads, its calibration and its trial batches in turn, each phase a set of ngspice jobs of measured length, with the bench's own set-up and closing time around them. Where more ngspice processes ran at once than the machine had cores, a job counts only its share of a core. The estimate also prints a projection for six receiver-cell benches, in which the measured cell benches' runs are repeated in turn up to six. The projection gates nothing.
-
-The clean-clone CI run of commit aa2be40 on two cores (`taskset -c 0,1`, 2026-12-23) took 15 min 11 s and printed:
-
-| Part | Minutes |
-|---|---|
-| install, reduction, tests, pin loads and report | 2.40 |
-| Magic extraction at three corners (48.0, 47.2 and 45.4 s) | 1.64 |
-| signoff's cell extractions | 0.04 |
-| eleven bench runs (xt_dfxtp_1, xt_dlxtp_1 and xt_dlclkp_2 at three corners, sense and sense_rc at tt) | 7.55 |
-| ten faults | 3.62 |
-| estimate | 15.27 |
-| projection for six cell benches | 22.31 |
-
-The signoff run itself took 11.12 minutes, against 11.21 in the schedule. At tt the benches' ngspice work was 177.9 core-s for xt_dfxtp_1, 121.9 for xt_dlxtp_1 and 226.7 for xt_dlclkp_2, whose `v[6]` draws three aggressors and sweeps 128 runs. A planted fault runs in signoff's own copy of the project, whose `build/slots/` is its own, so two faults that run at once can hold four ngspice processes on two cores. The schedule counts each at its share of a core.
+At tt the reduced process holds the Monte Carlo, glitch and sweep trials, and the full one only the unseen trials, so the two models' trial mixes differ (the glitch trials use the 2 ps step). No figure of the benchmark gates CI. A missing folder or log, a log older than its deck, a deck without a `tran` line, a failed load run and a trial time of zero or less each stop it with the file named and exit status 2.
 
 ## A block of your own
 
@@ -201,7 +210,7 @@ folder, named after the top cell as in `tests/cases/block/`:
 | `TOP.sdc` | timing constraints | yes |
 | `TOP.openrcx.spef` | the flow's OpenRCX SPEF | no |
 
-`python -m isocross.blockcopy RESULTS DIR` writes such a folder from an ORFS results folder
+`python -m isocross.block.copy RESULTS DIR` writes such a folder from an ORFS results folder
 (`results/sky130hd/NICKNAME/base`), and names the files after the DESIGN line of `6_final.def`. Every stage then
 takes the folder with `--block`, given before the stage. For a folder `work/counter` that holds `counter.def`:
 

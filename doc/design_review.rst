@@ -47,10 +47,9 @@ Findings
      - Delay batches run with both edges in one transient, and only the receiving sink at transistor level
        (``decks.py``, ``analyses.py``). The delay step is 5 ps, not 10, because delays at 10 ps lay up to 0.16 ps
        from a 1 ps run against the 0.1 ps that ``test_step_ngspice.py`` holds, and at 5 ps 0.05 ps (README,
-       Analyses). Glitch trials run
-       at 2 ps. ``bench/benchmark.py`` runs after signoff in ``make check`` and prints the 2-core estimate:
-       15.46 minutes in the clean-clone CI run of commit bf80c64 on two cores (2026-12-23), which itself took
-       15 min 23 s with three cell benches.
+       Analyses). Glitch trials run at 2 ps. ``.ci/run`` runs ``make check`` on two cores under a 60-minute
+       time-out and prints its wall time (finding 47), and ``bench/benchmark.py`` prints the seconds per reduced
+       and full trial of each bench from signoff's run.
    * - 3
      - The top-k rank was taken against grid points, not the sampled population (O, B)
      - A third of a 25 x 3 grid sat on the 20 ps slew edge, so a one-aggressor glitch ranked 33% with certainty,

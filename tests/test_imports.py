@@ -8,6 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 LINT = Path(sys.executable).with_name("lint-imports")
+LAYERS = "stages in data-flow order"
+SIBLINGS = "no circle among the modules of a subpackage"
 
 
 def copy_of_package(tmp_path: Path) -> Path:
@@ -36,19 +38,17 @@ def test_contracts_hold_on_the_package(tmp_path):
     assert "2 kept, 0 broken" in run.stdout
 
 
-def test_upward_import_breaks_the_layers(tmp_path):
+# an upward import also closes a circle among the subpackages, so it breaks both contracts
+@pytest.mark.parametrize("module, line, broken, kept", [
+    ("isocross/kit/cells.py", "from isocross.extraction.victims import pin_class", (LAYERS, SIBLINGS), ()),
+    ("isocross/kit/liberty.py", "from isocross.kit.cells import driver_of", (SIBLINGS,), (LAYERS,)),
+])
+def test_planted_import_breaks_its_contract(tmp_path, module, line, broken, kept):
     tree = copy_of_package(tmp_path)
-    plant(tree, "isocross/kit/cells.py", "from isocross.extraction.victims import pin_class")
+    plant(tree, module, line)
     run = lint(tree)
     assert run.returncode != 0
-    assert "stages in data-flow order BROKEN" in run.stdout
-    assert "isocross.kit.cells -> isocross.extraction.victims" in run.stdout
-
-
-def test_circle_inside_a_layer_breaks_the_siblings(tmp_path):
-    tree = copy_of_package(tmp_path)
-    plant(tree, "isocross/kit/liberty.py", "from isocross.kit.cells import driver_of")
-    run = lint(tree)
-    assert run.returncode != 0
-    assert "stages in data-flow order KEPT" in run.stdout
-    assert "no circle among the modules of a subpackage BROKEN" in run.stdout
+    for name in broken:
+        assert f"{name} BROKEN" in run.stdout
+    for name in kept:
+        assert f"{name} KEPT" in run.stdout

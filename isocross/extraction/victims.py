@@ -32,6 +32,7 @@ PIN_CLASS = {
 # a latch's D glitch reaches its output while the latch is transparent
 GLITCH_DATA_PINS = {("sky130_fd_sc_hd__dlxtp_1", "D")}
 
+# the receiver of each cell whose nets form the fixed sample
 SAMPLE_INSTANCE = {
     "sky130_fd_sc_hd__dfxtp_1": "rx[0].dfxtp",
     "sky130_fd_sc_hd__dfrtp_4": "rx[0].dfrtp",

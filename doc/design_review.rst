@@ -8,7 +8,8 @@ items. A fourth reading followed the runs of the first cell's benches and gave f
 followed the first cell's landed benches, with a seeded draw of code mutants against the tests, and gave findings
 30 to 33 below; its findings 34 to 40, on a user's block and its drivers, come with the work that builds them. A
 sixth reading, after the latch and clock-gate benches, gave findings 41 to 49. Findings 46 and 47 below came with
-the split of the package into layered subpackages, and the others come with the work that builds them. Each
+the split of the package into layered subpackages, findings 41, 42 and 49 with the repair of the references
+and double edges, and the others come with the work that builds them. Each
 finding below keeps the failing case that showed it, the fix, and the test or run that holds the project to the
 fix. A finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` under its
 ``brief:`` key.
@@ -373,6 +374,38 @@ Findings
      - ``test_checks.py::test_half_misses_exactly_at_the_bound_and_just_past_it`` and
        ``test_temperature.py::test_cut_model_line_fails`` with ``.model mrcl1 r``; each
        fails with its mutant applied.
+   * - 41
+     - The reference of a trial was at the wrong aggressor level when an aggressor had switched before the
+       victim's edge
+     - Each window opens one aggressor slew before the victim's transition, and each batch ran two quiet
+       trials, one at each family's start levels. With every aggressor of ``v[0]`` switched 2 ns before each
+       victim edge, where every push-out should read zero, the run of 2026-12-23 at tt read +3.53 ps of
+       slowdown rise and -1.92 ps of slowdown fall, and -3.53 and +1.92 ps in the speedup family.
+     - serious
+     - Each batch runs one quiet trial per combination of the drawn aggressors' net levels (at most eight), with
+       the followers at their leader's. A trial and edge is measured against the quiet trial at the levels that
+       its drawn aggressors hold at the victim's quiet 50% sink crossing, judged from each one's own
+       coupling-node crossing. The trial keeps its reference and quiet delay, and the results keep those of
+       each worst push-out.
+     - ``tests/test_quiet_ngspice.py``, whose case of aggressors 2 ns before each edge failed on the landed
+       code with the figures above and reads within 0.002 ps of zero after the repair, next to the case of
+       aggressors 2 ns after each settled edge. ``tests/test_analyses.py`` holds the choice of reference on
+       hand waveforms, with a node just before and just after the sink's crossing and two aggressors in both
+       orders.
+   * - 42
+     - A double clock edge was reported as a slowdown
+     - ``v[0]`` at tt, sweep share 0.60: the CLK sink crosses 50% at 1824 ps, dips to 0.827 V and crosses again
+       at 1918 ps, and it was reported only as 92.7 ps of slowdown.
+     - serious
+     - The waveform code returns every crossing of an edge in its own direction and the deepest dip between
+       the first and the last, and fails an edge whose region ends mid-dip. A trial keeps its crossings, the
+       report and the bench printout list every double edge with the depth of its dip, a clock or enable
+       victim's double edges are counted as hazards of the block, and a disagreement of the two models on an
+       unseen trial is a miss of the victim.
+     - ``tests/test_waveform.py``: a dip that reaches the threshold and one that passes it by 0.1 mV, on
+       rising and falling edges, two dips of unequal depth in both orders, and an edge that ends mid-dip,
+       which fails. ``tests/test_report.py`` and ``tests/test_bench.py`` hold the listing, the hazard count
+       and the miss of either model's double edge alone.
    * - 46
      - The layer table could not pass, and a layers contract does not see a circle inside a layer
      - ``pins`` imported the pending list's reader from two layers up, the block folder's checks called
@@ -395,6 +428,16 @@ Findings
      - ``.ci/run`` runs ``make check`` on two cores of its affinity mask (``taskset``) under a 60-minute
        ``timeout`` and prints its wall time as its last line. A time-out fails CI.
      - CI itself, on every landing.
+   * - 49
+     - Two code mutants survived in output paths that no test read
+     - ``pending[stream] + b"\n"`` turned to ``-`` in the ngspice log writer (the last line of a run whose
+       output ends without a newline), and ``* FF`` turned to ``/ FF`` in the OpenRCX total column of the
+       ``sense_rc`` printout, passed every test.
+     - minor
+     - None was needed in the code.
+     - ``tests/test_ngspice.py::test_last_line_without_newline_is_ended`` and
+       ``tests/test_sense_rc.py::test_printed_totals_in_femtofarad``, each of which fails with its mutant
+       applied.
 
 Repairs of the landed core
 --------------------------

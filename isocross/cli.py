@@ -17,16 +17,24 @@ from isocross.extraction import magic, network, routes, tech, victims
 from isocross.extraction.rc import load_network, save_network
 from isocross.kit import pdk
 from isocross.kit.liberty import kit_liberty
+from isocross.pending import PendingError, read_pending
 from isocross.reduction import reduce
 from isocross.reduction.spef import pin_directions, read_spef, write_spef
 from isocross.spice import pins
 from isocross.sta import sta
 
-# stages of the plan that later work items build
-NOT_BUILT = (
-    "measure of the victims of dfrtp_4, dlxtp_1, dlclkp_2, sdfxtp_1 and edfxtp_1",
-    "paths (timed paths in OpenSTA and ngspice, SDF)",
-)
+PENDING = pdk.SIGNOFF_CONFIG.parent / "pending"
+
+
+def print_not_built(path: Path) -> None:
+    rows = [row for row in read_pending(path) if row.key.startswith("brief:")]
+    if not rows:
+        print(f"every part is built (no brief: row in {pdk.shown(path)})")
+        return
+    print(f"parts not built yet (brief: rows of {pdk.shown(path)}):")
+    width = max(len(row.key) for row in rows)
+    for row in rows:
+        print(f"  {row.key:<{width}}  {row.reason}")
 
 
 def corners(name: str) -> list[str]:
@@ -306,7 +314,7 @@ def main(argv: list[str] | None = None) -> int:
                          help=f"folder of CORNER/BENCH.json result files (default: {pdk.shown(RESULTS)})")
     command.add_argument("--out", type=Path, default=blocks.BUILD / "report", metavar="DIR",
                          help=f"folder of the PNG histograms (default: {pdk.shown(blocks.BUILD / 'report')})")
-    command.add_argument("--pending", type=Path, default=pdk.ROOT / "signoff" / "pending", metavar="FILE",
+    command.add_argument("--pending", type=Path, default=PENDING, metavar="FILE",
                          help="pending list that must hold every missed net (default: signoff/pending)")
     args = parser.parse_args(argv)
     if args.command == "bench":
@@ -352,9 +360,11 @@ def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
         if args.command in ("measure", "run"):
             measure_corner(corner)
     if args.command == "run":
-        print("stages not built yet (see signoff/pending):")
-        for stage in NOT_BUILT:
-            print(f"  {stage}")
+        try:
+            print_not_built(PENDING)
+        except PendingError as error:
+            print(f"isocross run: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

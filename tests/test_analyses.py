@@ -7,7 +7,7 @@ import pytest
 
 from isocross.analysis import analyses
 from isocross.analysis.analyses import (Alignment, AnalysisError, CALIBRATION_SLEWS, Calibration, DELAY_STEP,
-                                        DelayTable, Frame, LEAD, MARGIN, Quiet, SLEW_RANGE, Window)
+                                        DelayTable, Frame, LEAD, MARGIN, SLEW_RANGE, Window)
 from isocross.kit.liberty import Thresholds
 from isocross.spice import decks
 from isocross.spice.ngspice import SimulationError
@@ -380,22 +380,85 @@ def test_net_rises_first(family, rises):
     assert analyses.net_rises_first(family) is rises
 
 
-# a0 drives through a buffer and a1 through an inverter; each net starts falling in a slowdown and rising
-# in a speedup, so each quiet trial holds it at the other level
-@pytest.mark.parametrize("family, inputs", [("slowdown", {0: (VDD, 0.0), 1: (0.0, VDD)}),
-                                            ("speedup", {0: (0.0, VDD), 1: (VDD, 0.0)})])
-def test_quiet_values_hold_every_aggressor_at_the_family_start(family, inputs):
-    values = analyses.quiet_values(trial_deck(), TRIAL_FRAME, family)
+# a0 drives through a buffer and a1 through an inverter, so a net held high has a0's input high and a1's low
+@pytest.mark.parametrize("levels, inputs", [((1, 0), {0: (VDD, 0.0), 1: (VDD, 0.0)}),
+                                            ((0, 1), {0: (0.0, VDD), 1: (0.0, VDD)}),
+                                            ((1, 1), {0: (VDD, 0.0), 1: (0.0, VDD)})])
+def test_quiet_values_hold_each_aggressor_net_at_its_level(levels, inputs):
+    values = analyses.quiet_values(trial_deck(), TRIAL_FRAME, levels)
     assert (values["tv1"], values["tv2"]) == (1 * NS, 4 * NS)
     for k in (0, 1):
         assert (values[f"ta1_{k}"], values[f"ta2_{k}"]) == (decks.HELD, 2 * decks.HELD)
         assert (values[f"al0_{k}"], values[f"al1_{k}"]) == inputs[k]
 
 
-@pytest.mark.parametrize("family", [analyses.STRONGEST, analyses.GLITCH, "sideways"])
-def test_quiet_values_of_no_delay_family_fail(family):
-    with pytest.raises(AnalysisError, match=f"not {family!r}"):
-        analyses.quiet_values(trial_deck(), TRIAL_FRAME, family)
+@pytest.mark.parametrize("levels", [(1,), (1, 0, 1), (1, 2), ("slowdown", "speedup")])
+def test_quiet_values_refuse_levels_that_do_not_fit(levels):
+    with pytest.raises(AnalysisError, match="drawn aggressors at 0 or 1"):
+        analyses.quiet_values(trial_deck(), TRIAL_FRAME, levels)
+
+
+def test_quiet_states_and_names():
+    assert analyses.quiet_states(0) == [()]
+    assert analyses.quiet_states(2) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert len(analyses.quiet_states(3)) == 8
+    assert [analyses.quiet_name(levels) for levels in ((), (1,), (1, 0, 0))] == ["quiet", "quiet_H", "quiet_HLL"]
+    with pytest.raises(AnalysisError, match="not all 0 or 1"):
+        analyses.quiet_name((1, 2))
+
+
+@pytest.mark.parametrize("family, rise, fall", [("slowdown", (1, 1), (0, 0)), ("speedup", (0, 0), (1, 1)),
+                                                (analyses.STRONGEST, (1, 1), (0, 0))])
+def test_opening_levels(family, rise, fall):
+    assert analyses.start_levels(family, 2) == rise
+    assert analyses.opening_levels(family, 2, "rise") == rise
+    assert analyses.opening_levels(family, 2, "fall") == fall
+    with pytest.raises(AnalysisError, match="no victim edge 'up'"):
+        analyses.opening_levels(family, 2, "up")
+
+
+# held levels at a sink crossing of 1.0 ns, the slowdown's nets starting high
+
+@pytest.mark.parametrize("first, second, level", [
+    # not yet crossed, crossed at the same time, crossed just before
+    (1.001, 3.0, 1), (1.0, 3.0, 1), (0.999, 3.0, 0),
+    # both edges before the sink: back at the start level
+    (0.5, 0.999, 1), (0.5, 1.0, 0),
+])
+def test_held_levels_of_one_aggressor(first, second, level):
+    assert analyses.held_levels("slowdown", [(first * NS, second * NS)], 1.0 * NS) == (level,)
+    assert analyses.held_levels("speedup", [(first * NS, second * NS)], 1.0 * NS) == (1 - level,)
+
+
+def test_held_levels_judge_each_aggressor_from_its_own_crossing():
+    early, late = (0.9 * NS, 3.0 * NS), (1.1 * NS, 3.0 * NS)
+    assert analyses.held_levels("slowdown", [early, late], 1.0 * NS) == (0, 1)
+    assert analyses.held_levels("slowdown", [late, early], 1.0 * NS) == (1, 0)
+    assert analyses.held_levels("speedup", [early, late], 1.0 * NS) == (1, 0)
+
+
+@pytest.mark.parametrize("crossings, sink", [([(1 * NS, 0.5 * NS)], 1 * NS), ([(math.nan, 2 * NS)], 1 * NS),
+                                             ([(0.5 * NS, 2 * NS)], math.inf)])
+def test_held_levels_refuse(crossings, sink):
+    with pytest.raises(AnalysisError, match="not two times in order|is not a time"):
+        analyses.held_levels("slowdown", crossings, sink)
+
+
+def test_node_crossings_of_followers_in_the_sweep():
+    # a0 is placed in its windows; a1 is driven at a0's input times and crosses its own stage delay later
+    alignment = analyses.strongest_alignment((0.37, 0.8), 350 * PS, 2)
+    crossings = analyses.node_crossings(trial_deck(), DELAY_FRAME, analyses.STRONGEST, alignment)
+    values = analyses.trial_values(trial_deck(), DELAY_FRAME, analyses.STRONGEST, alignment)
+    assert crossings[0] == pytest.approx((1148 * PS, 4260 * PS), rel=0, abs=1e-18)
+
+    # a1's inputs cross with a0's, 32.58 ps before a0's node falls and 60 ps before it rises; a1's node falls
+    # 9.84 ps after its input (FAST_TABLE's fall row at 350 ps) and rises 17.37 ps after it
+    assert crossings[1] == pytest.approx(((1148 - (25 + 16 * 45 / 95) + (7 + 6 * 45 / 95)) * PS,
+                                          (4260 - 60 + (15 + 5 * 45 / 95)) * PS), rel=0, abs=1e-18)
+
+    # the same times from a1's ramps: its rising input crosses 87.5 ps into its start and its falling one 175 ps
+    assert crossings[1] == pytest.approx((values["ta1_1"] + (87.5 + 7 + 6 * 45 / 95) * PS,
+                                          values["ta2_1"] + (175 + 15 + 5 * 45 / 95) * PS), rel=0, abs=1e-18)
 
 
 # frame
@@ -674,15 +737,13 @@ def quiet_plot(sink=DIPPING_SINK, drive=RISING_INPUT):
     return FakePlot({"in_v": drive, "n2": sink})
 
 
-def test_edge_delays_speedup_first_slowdown_last():
-    deck = stub_deck({"vic": False})
-    plot = quiet_plot()
-    speedup = analyses._edge_delays(plot, deck, QUIET_FRAME, "speedup", "quiet")
-    slowdown = analyses._edge_delays(plot, deck, QUIET_FRAME, "slowdown", "quiet")
-    assert speedup["rise"] == pytest.approx(0.20 * NS, rel=0, abs=1e-18)
-    assert slowdown["rise"] == pytest.approx(0.28 * NS, rel=0, abs=1e-18)
-    assert speedup["fall"] == pytest.approx(0.24 * NS, rel=0, abs=1e-18)
-    assert slowdown["fall"] == pytest.approx(0.24 * NS, rel=0, abs=1e-18)
+def test_sink_edges_give_every_crossing_of_each_edge():
+    edges = analyses._sink_edges(quiet_plot(), stub_deck({"vic": False}), QUIET_FRAME, "quiet")
+    (rise_in, rise), (fall_in, fall) = edges["rise"], edges["fall"]
+    assert (rise_in, fall_in) == (pytest.approx(1.04 * NS, rel=0, abs=1e-18), pytest.approx(3.04 * NS, rel=0, abs=1e-18))
+    assert rise.times == pytest.approx((1.24 * NS, 1.32 * NS), rel=0, abs=1e-18)
+    assert rise.dip == pytest.approx(0.6, rel=0, abs=1e-12) and rise.double
+    assert fall.times == pytest.approx((3.28 * NS,), rel=0, abs=1e-18) and not fall.double
 
 
 def test_measure_quiet_gives_both_crossings_and_slews():
@@ -695,6 +756,8 @@ def test_measure_quiet_gives_both_crossings_and_slews():
     # (1.425 - 1.21) / 0.5 and (3.34 - 3.26) / 0.5
     assert quiet.slew == {"rise": pytest.approx(0.43 * NS, rel=0, abs=1e-18),
                           "fall": pytest.approx(0.16 * NS, rel=0, abs=1e-18)}
+    assert quiet.sink_time == {"rise": pytest.approx(1.32 * NS, rel=0, abs=1e-18),
+                               "fall": pytest.approx(3.28 * NS, rel=0, abs=1e-18)}
     assert quiet.delay("speedup") is quiet.delay_first
     assert quiet.delay("slowdown") is quiet.delay_last
 
@@ -720,13 +783,16 @@ def test_sink_that_never_crosses():
 # trials with ngspice stood in for
 
 RUN_FRAME = Frame((1 * NS, 3 * NS), ((Window(1.0 * NS, 0.4 * NS), Window(3.0 * NS, 0.4 * NS)),), 5 * NS, (NO_DELAY,))
-RUN_ALIGNMENT = Alignment(((0.5, 0.5),), (100 * PS,))
 
-# crosses 0.8 V at 1.19 ns, dips, and again at 1.27 ns; falls through 1.2 V at 3.18 ns
+# the aggressor's node crosses at 1.2 and 3.2 ns, or at 1.4 and 3.4 ns
+RUN_ALIGNMENT = Alignment(((0.5, 0.5),), (100 * PS,))
+LATE_ALIGNMENT = Alignment(((1.0, 1.0),), (100 * PS,))
+
+# crosses 0.8 V at 1.19 ns, dips to 0.6 V, and again at 1.27 ns; falls through 1.2 V at 3.18 ns
 EARLY_SINK = wave((0, 0.0), (1.15, 0.0), (1.2, 1.0), (1.25, 0.6), (1.35, 1.6), (1.4, VDD), (3.1, VDD), (3.3, 0.0),
                   (5.0, 0.0))
 
-# crosses 0.8 V at 1.24 ns, dips, and again at 1.34 ns; falls through 1.2 V at 3.38 ns
+# crosses 0.8 V at 1.24 ns, dips to 0.6 V, and again at 1.34 ns; falls through 1.2 V at 3.38 ns
 LATE_SINK = wave((0, 0.0), (1.2, 0.0), (1.25, 1.0), (1.3, 0.6), (1.5, 1.6), (1.6, VDD), (3.3, VDD), (3.5, 0.0),
                  (5.0, 0.0))
 
@@ -735,94 +801,118 @@ def run_deck():
     return rendering(stub_deck({"vic": False, "a0": False}))
 
 
-# the quiet run held at the speedup start levels: crosses 0.8 V rising once at 1.26 ns and falls through
-# 1.2 V at 3.30 ns, so its delays are 0.22 and 0.26 ns against the slowdown-held run's 0.20 or 0.28 and 0.24
+# the quiet run with the aggressor net held low: crosses 0.8 V rising once at 1.26 ns and falls through
+# 1.2 V at 3.30 ns, so its delays are 0.22 and 0.26 ns against the held-high run's 0.20 or 0.28 and 0.24
 OTHER_QUIET_SINK = wave((0, 0.0), (1.2, 0.0), (1.32, 1.6), (1.36, VDD), (3.22, VDD), (3.42, 0.0), (5.0, 0.0))
 
 
 def run_plots(**changed):
-    plots = {"quiet_slowdown": quiet_plot(), "quiet_speedup": quiet_plot(OTHER_QUIET_SINK),
-             "t0": quiet_plot(EARLY_SINK), "t1": quiet_plot(LATE_SINK)}
+    plots = {"quiet_H": quiet_plot(), "quiet_L": quiet_plot(OTHER_QUIET_SINK), "t0": quiet_plot(EARLY_SINK),
+             "t1": quiet_plot(LATE_SINK)}
     plots.update(changed)
     return plots
 
 
-def test_run_trials_pushout_against_the_quiet_run_of_each_edge(monkeypatch, tmp_path):
+RUN_PLAN = [("speedup", RUN_ALIGNMENT), ("slowdown", LATE_ALIGNMENT)]
+
+
+def test_run_trials_pushout_against_the_levels_held_at_the_sink_crossing(monkeypatch, tmp_path):
     deck = run_deck()
     calls = fake_batch(monkeypatch, run_plots())
-    plan = [("speedup", RUN_ALIGNMENT), ("slowdown", RUN_ALIGNMENT)]
-    batch = analyses.run_trials(deck, RUN_FRAME, plan, tmp_path)
+    batch = analyses.run_trials(deck, RUN_FRAME, RUN_PLAN, tmp_path)
 
     # one process for both quiet trials and both planned ones
-    assert len(calls) == 1 and calls[0][2] == ["quiet_slowdown.raw", "quiet_speedup.raw", "t0.raw", "t1.raw"]
+    assert len(calls) == 1 and calls[0][2] == ["quiet_L.raw", "quiet_H.raw", "t0.raw", "t1.raw"]
     trials, step, stop = deck.rendered[0]
     assert (step, stop) == (DELAY_STEP, RUN_FRAME.stop)
-    assert [trial.name for trial in trials] == ["quiet_slowdown", "quiet_speedup", "t0", "t1"]
-    assert trials[0].values == analyses.quiet_values(deck, RUN_FRAME, "slowdown")
-    assert trials[1].values == analyses.quiet_values(deck, RUN_FRAME, "speedup")
+    assert trials[0].values == analyses.quiet_values(deck, RUN_FRAME, (0,))
+    assert trials[1].values == analyses.quiet_values(deck, RUN_FRAME, (1,))
     assert trials[2].values == analyses.trial_values(deck, RUN_FRAME, "speedup", RUN_ALIGNMENT)
-    assert trials[3].values == analyses.trial_values(deck, RUN_FRAME, "slowdown", RUN_ALIGNMENT)
+    assert trials[3].values == analyses.trial_values(deck, RUN_FRAME, "slowdown", LATE_ALIGNMENT)
 
-    # the reported quiet run is the one held at the slowdown start levels
+    # the reported quiet run is the one held at the slowdown start levels, the net high
+    assert batch.quiet_levels == (1,) and batch.quiet is batch.quiets[(1,)]
     assert batch.quiet.delay_first["rise"] == pytest.approx(0.20 * NS, rel=0, abs=1e-18)
     assert batch.quiet.delay_last["rise"] == pytest.approx(0.28 * NS, rel=0, abs=1e-18)
-    assert batch.quiets["speedup"].delay_last == {"rise": pytest.approx(0.22 * NS, rel=0, abs=1e-18),
-                                                  "fall": pytest.approx(0.26 * NS, rel=0, abs=1e-18)}
+    assert batch.quiets[(0,)].delay_last == {"rise": pytest.approx(0.22 * NS, rel=0, abs=1e-18),
+                                             "fall": pytest.approx(0.26 * NS, rel=0, abs=1e-18)}
     speedup, slowdown = batch.trials
     assert (speedup.name, speedup.family, slowdown.name, slowdown.family) == ("t0", "speedup", "t1", "slowdown")
     assert batch.family("speedup") == [speedup] and batch.family("slowdown") == [slowdown]
 
-    # speedup at its first crossing, rising against the speedup-held run and falling against the
-    # slowdown-held one: 0.15 - 0.22, 0.14 - 0.24 ns
+    # speedup, the net starting low: its rising node at 1.2 ns is before the low-held run's sink crossing
+    # (1.26 ns), so the rising edge is against the high-held run; its falling node at 3.2 ns is before the
+    # high-held run's 3.28 ns, so the falling edge is against the low-held run. At the first crossing
+    # that is 0.15 - 0.20 and 0.14 - 0.26 ns
+    assert speedup.reference == {"rise": "quiet_H", "fall": "quiet_L"}
     assert speedup.delay == {"rise": pytest.approx(0.15 * NS, rel=0, abs=1e-18),
                              "fall": pytest.approx(0.14 * NS, rel=0, abs=1e-18)}
-    assert speedup.pushout == {"rise": pytest.approx(-0.07 * NS, rel=0, abs=1e-18),
-                               "fall": pytest.approx(-0.10 * NS, rel=0, abs=1e-18)}
+    assert speedup.quiet == {"rise": pytest.approx(0.20 * NS, rel=0, abs=1e-18),
+                             "fall": pytest.approx(0.26 * NS, rel=0, abs=1e-18)}
+    assert speedup.pushout == {"rise": pytest.approx(-0.05 * NS, rel=0, abs=1e-18),
+                               "fall": pytest.approx(-0.12 * NS, rel=0, abs=1e-18)}
 
-    # slowdown at its last crossing, rising against the slowdown-held run and falling against the
-    # speedup-held one: 0.30 - 0.28, 0.34 - 0.26 ns
+    # slowdown, the net starting high: its nodes at 1.4 and 3.4 ns come after the high-held run's 1.32 ns
+    # and the low-held run's 3.30 ns, so each edge is against the levels as its region opens. At the last
+    # crossing that is 0.30 - 0.28 and 0.34 - 0.26 ns
+    assert slowdown.reference == {"rise": "quiet_H", "fall": "quiet_L"}
     assert slowdown.delay == {"rise": pytest.approx(0.30 * NS, rel=0, abs=1e-18),
                               "fall": pytest.approx(0.34 * NS, rel=0, abs=1e-18)}
     assert slowdown.pushout == {"rise": pytest.approx(0.02 * NS, rel=0, abs=1e-18),
                                 "fall": pytest.approx(0.08 * NS, rel=0, abs=1e-18)}
 
+    # both rising sinks cross twice and dip to 0.6 V, 0.2 V past the threshold; no falling one does
+    assert speedup.double["rise"].times == pytest.approx((1.19 * NS, 1.27 * NS), rel=0, abs=1e-18)
+    assert slowdown.double["rise"].times == pytest.approx((1.24 * NS, 1.34 * NS), rel=0, abs=1e-18)
+    for trial in batch.trials:
+        assert set(trial.double) == {"rise"}
+        assert trial.double["rise"].depth == pytest.approx(0.2, rel=0, abs=1e-12)
+
+    # the opening levels give the reference that two quiet runs per batch used to
+    assert batch.opening("speedup") == {"rise": pytest.approx(0.22 * NS, rel=0, abs=1e-18),
+                                        "fall": pytest.approx(0.24 * NS, rel=0, abs=1e-18)}
+
 
 def test_run_trials_with_the_quiet_runs_swapped(monkeypatch, tmp_path):
     """The same trials against swapped quiet runs give other push-outs, so neither run stands in for the other."""
-    fake_batch(monkeypatch, run_plots(quiet_slowdown=quiet_plot(OTHER_QUIET_SINK), quiet_speedup=quiet_plot()))
-    batch = analyses.run_trials(run_deck(), RUN_FRAME, [("speedup", RUN_ALIGNMENT), ("slowdown", RUN_ALIGNMENT)],
-                                tmp_path)
+    fake_batch(monkeypatch, run_plots(quiet_H=quiet_plot(OTHER_QUIET_SINK), quiet_L=quiet_plot()))
+    batch = analyses.run_trials(run_deck(), RUN_FRAME, RUN_PLAN, tmp_path)
     speedup, slowdown = batch.trials
 
-    # 0.15 - 0.20, 0.14 - 0.26 ns and 0.30 - 0.22, 0.34 - 0.24 ns
-    assert speedup.pushout == {"rise": pytest.approx(-0.05 * NS, rel=0, abs=1e-18),
-                               "fall": pytest.approx(-0.12 * NS, rel=0, abs=1e-18)}
+    # speedup: node 1.2 ns before the low-held sink's 1.32 ns, then 3.2 ns before the high-held 3.30 ns, so
+    # 0.15 - 0.22 and 0.14 - 0.24 ns; slowdown: nodes after 1.26 and 3.28 ns, so 0.30 - 0.22 and 0.34 - 0.24 ns
+    assert speedup.reference == slowdown.reference == {"rise": "quiet_H", "fall": "quiet_L"}
+    assert speedup.pushout == {"rise": pytest.approx(-0.07 * NS, rel=0, abs=1e-18),
+                               "fall": pytest.approx(-0.10 * NS, rel=0, abs=1e-18)}
     assert slowdown.pushout == {"rise": pytest.approx(0.08 * NS, rel=0, abs=1e-18),
                                 "fall": pytest.approx(0.10 * NS, rel=0, abs=1e-18)}
 
 
-@pytest.mark.parametrize("family, rise, fall", [("slowdown", 28.0, 26.0), ("speedup", 22.0, 24.0),
-                                                (analyses.STRONGEST, 28.0, 26.0)])
-def test_quiet_reference_of_each_family(family, rise, fall):
-    quiets = {"slowdown": Quiet({"rise": 20.0, "fall": 24.0}, {"rise": 28.0, "fall": 24.0}),
-              "speedup": Quiet({"rise": 22.0, "fall": 25.0}, {"rise": 22.0, "fall": 26.0})}
-    assert analyses.quiet_reference(quiets, family) == {"rise": rise, "fall": fall}
+def test_run_trials_reference_just_either_side_of_the_sink_crossing(monkeypatch, tmp_path):
+    """A slowdown node 10 ps after the sink's 1.32 ns quiet crossing leaves the net high, 10 ps before it not."""
+    frame = Frame(RUN_FRAME.victim_start, ((Window(1.31 * NS, 0.02 * NS), Window(3.0 * NS, 0.4 * NS)),), RUN_FRAME.stop,
+                  (NO_DELAY,))
+    fake_batch(monkeypatch, run_plots(t0=quiet_plot(LATE_SINK)))
+    before, after = (Alignment(((share, 1.0),), (100 * PS,)) for share in (0.0, 1.0))
+    batch = analyses.run_trials(run_deck(), frame, [("slowdown", before), ("slowdown", after)], tmp_path)
+    assert [trial.reference["rise"] for trial in batch.trials] == ["quiet_L", "quiet_H"]
+    assert [trial.pushout["rise"] for trial in batch.trials] == [pytest.approx(0.08 * NS, rel=0, abs=1e-18),
+                                                                 pytest.approx(0.02 * NS, rel=0, abs=1e-18)]
 
 
-def test_quiet_reference_refuses():
-    quiets = {"slowdown": Quiet({"rise": 1.0, "fall": 1.0}, {"rise": 1.0, "fall": 1.0})}
-    with pytest.raises(AnalysisError, match="no quiet trial held at the speedup start levels"):
-        analyses.quiet_reference(quiets, "slowdown")
-    with pytest.raises(AnalysisError, match="unknown analysis family 'glitch'"):
-        analyses.quiet_reference({**quiets, "speedup": quiets["slowdown"]}, analyses.GLITCH)
-
-
-@pytest.mark.parametrize("failing", ["quiet_slowdown", "quiet_speedup", "t1"])
+@pytest.mark.parametrize("failing", ["quiet_H", "quiet_L", "t1"])
 def test_run_trials_failed_trial_fails_the_batch(monkeypatch, tmp_path, failing):
     fake_batch(monkeypatch, run_plots(**{failing: quiet_plot(STALLED_SINK)}))
-    plan = [("speedup", RUN_ALIGNMENT), ("slowdown", RUN_ALIGNMENT)]
     with pytest.raises(SimulationError, match=rf" {failing}( \(slowdown\))?: victim sink: no rising crossing"):
-        analyses.run_trials(run_deck(), RUN_FRAME, plan, tmp_path)
+        analyses.run_trials(run_deck(), RUN_FRAME, RUN_PLAN, tmp_path)
+
+
+def test_run_trials_sink_that_ends_mid_dip_fails_the_batch(monkeypatch, tmp_path):
+    # crosses 0.8 V at 1.24 ns and back at 1.275 ns, and stays at 0.6 V until the falling region opens
+    stuck = wave((0, 0.0), (1.2, 0.0), (1.25, 1.0), (1.3, 0.6), (3.2, 0.6), (3.3, 0.0), (5.0, 0.0))
+    fake_batch(monkeypatch, run_plots(t1=quiet_plot(stuck)))
+    with pytest.raises(SimulationError, match=r" t1 \(slowdown\): victim sink: crosses 0.8 V back .* mid-dip"):
+        analyses.run_trials(run_deck(), RUN_FRAME, RUN_PLAN, tmp_path)
 
 
 # glitch peaks on hand waveforms
@@ -1062,8 +1152,8 @@ def test_cluster_deck_renders_every_corner_of_the_box(tmp_path):
                               (SLOW_TABLE, FAST_TABLE), SETTLE)
     frame = analyses.lay_out(calibration, SKEWED)
 
-    trials = [decks.Trial(f"quiet_{state}", analyses.quiet_values(deck, frame, state))
-              for state in analyses.FAMILIES]
+    trials = [decks.Trial(analyses.quiet_name(levels), analyses.quiet_values(deck, frame, levels))
+              for levels in analyses.quiet_states(len(deck.drawn))]
     for family in (*analyses.FAMILIES, analyses.STRONGEST, analyses.GLITCH):
         for shares in ((0.0, 0.0), (1.0, 0.0), (0.0, 1.0), (1.0, 1.0)):
             for slews in (SLEW_RANGE, SLEW_RANGE[::-1]):
@@ -1075,6 +1165,6 @@ def test_cluster_deck_renders_every_corner_of_the_box(tmp_path):
                     values = analyses.trial_values(deck, frame, family, alignment)
                     trials.append(decks.Trial(f"t{len(trials)}", values))
     text, raws = deck.render(trials, DELAY_STEP, frame.stop)
-    assert len(raws) == len(trials) == 34
-    assert text.count(f"tran {DELAY_STEP:.6g} {frame.stop:.6g}") == 26
+    assert len(raws) == len(trials) == 36
+    assert text.count(f"tran {DELAY_STEP:.6g} {frame.stop:.6g}") == 28
     assert text.count(f"tran {analyses.GLITCH_STEP:.6g} {frame.glitch.stop:.6g}") == 8

@@ -34,13 +34,15 @@ def test_frame_keeps_every_source_after_lead(runs):
 
 
 def test_quiet_delay_is_the_same_in_every_batch(runs):
-    _, _, _, batches = runs
+    deck, _, _, batches = runs
     slowdown, speedup = batches["slowdown"].quiet, batches["speedup"].quiet
     for edge in analyses.EDGES:
         assert slowdown.delay_last[edge] == pytest.approx(speedup.delay_last[edge], rel=0, abs=1e-15)
-        for state in analyses.FAMILIES:
-            assert batches["slowdown"].quiets[state].delay_last[edge] == pytest.approx(
-                batches["speedup"].quiets[state].delay_last[edge], rel=0, abs=1e-15)
+        assert set(batches["slowdown"].quiets) == set(batches["speedup"].quiets)
+        assert len(batches["slowdown"].quiets) == 2 ** len(deck.drawn)
+        for levels in batches["slowdown"].quiets:
+            assert batches["slowdown"].quiets[levels].delay_last[edge] == pytest.approx(
+                batches["speedup"].quiets[levels].delay_last[edge], rel=0, abs=1e-15)
         assert slowdown.delay_first[edge] == pytest.approx(slowdown.delay_last[edge], rel=0, abs=1e-15)
         assert 10e-12 < slowdown.delay_last[edge] < 500e-12
 

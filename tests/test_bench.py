@@ -11,6 +11,7 @@ from isocross.benches import bench
 from isocross.benches.bench import Point
 from isocross.extraction.rc import Pin
 from isocross.kit import pdk
+from isocross.spice.waveform import Edge
 from isocross.sta.sta import Stage, StageTiming
 
 PS = 1e-12
@@ -36,9 +37,15 @@ def test_greatest_of_nothing():
 
 # points of the unseen trials
 
-def figures(name, family, delay_ps, pushout_ps):
-    return TrialFigures(name, family, {edge: value * PS for edge, value in zip(("rise", "fall"), delay_ps)},
-                        {edge: value * PS for edge, value in zip(("rise", "fall"), pushout_ps)})
+def figures(name, family, delay_ps, pushout_ps, sink=None):
+    """Trial figures against quiet_HL; `sink` gives the rising edge's crossings in ps, by default one."""
+    pushout = {edge: value * PS for edge, value in zip(("rise", "fall"), pushout_ps)}
+    delay = {edge: value * PS for edge, value in zip(("rise", "fall"), delay_ps)}
+    rise = tuple(time * PS for time in (sink or (1000.0 + delay_ps[0],)))
+    edges = {"rise": Edge(rise, 0.9, True, 0.8 if len(rise) > 1 else None),
+             "fall": Edge((3000.0 * PS + delay["fall"],), 0.9, False)}
+    return TrialFigures(name, family, delay, pushout, {"rise": "quiet_HL", "fall": "quiet_LH"},
+                        {edge: delay[edge] - pushout[edge] for edge in delay}, edges)
 
 
 def victim_result(label, reduced, full, monte_carlo=None):
@@ -350,7 +357,7 @@ def plans(monkeypatch):
                   for k, (family, _) in enumerate(plan) if family != analyses.GLITCH]
         glitches = [analyses.GlitchFigures(f"t{k}", {"low": 0.01, "high": -0.01})
                     for k, (family, _) in enumerate(plan) if family == analyses.GLITCH]
-        return measure.Batch({"slowdown": quiet, "speedup": quiet}, trials, glitches)
+        return measure.Batch({levels: quiet for levels in analyses.quiet_states(len(deck.drawn))}, trials, glitches)
 
     monkeypatch.setattr(measure.analyses, "run_trials", fake_run)
     monkeypatch.setattr(measure, "write_figures", lambda batch, path: None)
@@ -461,7 +468,8 @@ def test_bench_results_carry_the_bench_figures(tmp_path):
     measured.glitch = [glitch("t0", 101.0, -450.0), glitch("t1", 120.0, -300.0)]
     measured.strongest = [figures("t0", analyses.STRONGEST, (0, 0), (9.0, 2.0))]
     measured.sweep = [figures("s0", analyses.STRONGEST, (0, 0), (10.0, 1.0)),
-                      figures("s1", analyses.STRONGEST, (0, 0), (8.0, 1.0))]
+                      figures("s1", analyses.STRONGEST, (0, 0), (8.0, 1.0), sink=(1800.0, 1850.0))]
+    measured.quiet_run = "quiet_HH"
     path = tmp_path / "tt_025C_1v80" / "xt_dfxtp_1.json"
     results.write_results(path, bench.bench_results("xt_dfxtp_1", "tt_025C_1v80", [measured]))
     read = results.read_results(path)
@@ -471,6 +479,16 @@ def test_bench_results_carry_the_bench_figures(tmp_path):
     assert record.worst_glitch == {"low": pytest.approx(0.120), "high": pytest.approx(-0.450)}
     assert record.topk_rank_pct == {"rise": 50.0, "fall": 0.0}
     assert record.worst_slowdown == {"rise": pytest.approx(30e-12), "fall": pytest.approx(9.5e-12)}
+
+    # the worst slowdown (t1) is measured 70 and 50.5 ps after its input, against quiet runs at 70 and 50.5 ps
+    assert record.quiet_run == "quiet_HH"
+    assert record.worst_slowdown_reference == {"rise": "quiet_HL", "fall": "quiet_LH"}
+    assert record.worst_slowdown_quiet == {"rise": pytest.approx(70e-12), "fall": pytest.approx(50.5e-12)}
+    assert record.worst_speedup_quiet == {"rise": pytest.approx(108e-12), "fall": pytest.approx(71e-12)}
+
+    # the sweep's second trial crosses twice, and no unseen trial does
+    assert [(c.model, c.family, c.trial, c.edge, c.crossings, c.dip) for c in read.crossings] == [
+        ("reduced", "sweep", 1, "rise", (1800e-12, 1850e-12), 0.8)]
 
     # each point's error over its bound is the bench's own figure
     delays, pushouts = bench.unseen_points([measured])
@@ -483,3 +501,42 @@ def test_bench_results_carry_the_bench_figures(tmp_path):
     # 16.5 mV over the 15 mV bound, held high
     assert ratios["glitch"] == pytest.approx([point.value / 15e-3 for point in glitches], rel=1e-9)
     assert ratios["glitch"][1] == pytest.approx(1.1, rel=1e-9)
+
+
+# double edges
+
+def double_result(reduced_sink, full_sink, trial=1):
+    """One victim whose unseen slowdown trial `trial` crosses as given in each model."""
+    reduced = [figures(f"t{k}", "slowdown", (100.0, 50.0), (1.0, 1.0), reduced_sink if k == trial else None)
+               for k in range(3)]
+    full = [figures(f"t{k}", "slowdown", (100.0, 50.0), (1.0, 1.0), full_sink if k == trial else None)
+            for k in range(2)]
+    result = victim_result("v[0] dfxtp_1:CLK", {"slowdown": reduced[:2], "speedup": []},
+                           {"slowdown": full, "speedup": []},
+                           {"slowdown": reduced, "speedup": []})
+    result.victim.net = "v[0]"
+    result.strongest, result.sweep = [], []
+    return result
+
+
+@pytest.mark.parametrize("reduced, full, missed", [((1100.0, 1180.0), None, True), (None, (1100.0, 1180.0), True),
+                                                   ((1100.0, 1180.0), (1102.0, 1175.0), False)])
+def test_crossings_of_both_models_on_an_unseen_double_edge(reduced, full, missed):
+    result = double_result(reduced, full)
+    records = bench.crossing_records(result)
+    assert {(record.model, record.trial, record.edge) for record in records} == {("reduced", 1, "rise"),
+                                                                                  ("full", 1, "rise")}
+    found = bench.disagreements(result, records)
+    if missed:
+        assert len(found) == 1 and "unseen slowdown trial 1 victim rise" in found[0]
+        assert "1100.0, 1180.0 ps" in found[0] and "at 1100.0 ps" in found[0]
+    else:
+        assert found == []
+
+
+def test_double_edge_past_the_unseen_trials_is_kept_alone():
+    result = double_result((1100.0, 1180.0), None, trial=2)
+    records = bench.crossing_records(result)
+    assert [(record.model, record.trial) for record in records] == [("reduced", 2)]
+    assert bench.disagreements(result, records) == []
+    assert "dip to 800 mV (100 mV past 900 mV)" in bench.double_edge_text(records[0])

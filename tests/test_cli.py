@@ -1,7 +1,13 @@
+import argparse
+import re
+
 import pytest
 
 from isocross import cli
+from isocross.benches import bench
 from isocross.block import block as blocks
+from isocross.kit import pdk
+from isocross.pending import PendingError
 from isocross.reduction.spef import SpefError
 
 
@@ -44,3 +50,43 @@ def test_garbled_spef_fails(tmp_path):
 def test_sta_reads_the_block(capsys):
     assert cli.main(["sta"]) == 0
     assert "with no warning; every routed net is annotated" in capsys.readouterr().out
+
+
+# parts not built, from the pending list
+
+def test_not_built_list_follows_the_pending_file(capsys):
+    cli.print_not_built(cli.PENDING)
+    printed = capsys.readouterr().out
+    built = {cell.removeprefix(pdk.LIBRARY + "__") for cell in bench.built_cells()}
+    assert {"dfxtp_1", "dlxtp_1", "dlclkp_2"} <= built
+    for cell in built:
+        assert not re.search(rf"(?<![a-z0-9]){cell}(?!\d)", printed), cell
+    assert re.search(r"^  brief:cell:dfrtp_4 +not built: ", printed, re.MULTILINE)
+
+
+GARBLED = "brief:cell:dfrtp_4  not built: bench xt_dfrtp_4\nnokit:row with no known kind\n"
+
+
+def test_garbled_pending_file_names_the_line(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text(GARBLED)
+    with pytest.raises(PendingError, match=rf"^{re.escape(str(path))}:2: key 'nokit:row'"):
+        cli.print_not_built(path)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("text, message", [
+    (GARBLED, ":2: key 'nokit:row' is none of isocross:, brief:, miss:"),
+    (None, ": cannot read the pending list"),
+])
+def test_run_fails_on_a_bad_pending_file(tmp_path, monkeypatch, capsys, text, message):
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(cli, "PENDING", path)
+    for stage in ("extract_block", "reduce_block", "measure_corner"):
+        monkeypatch.setattr(cli, stage, lambda *args: None)
+    assert cli.run_stages(argparse.Namespace(command="run", tau=None), ["tt_025C_1v80"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"isocross run: {path}{message}")

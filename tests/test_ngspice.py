@@ -175,6 +175,20 @@ def test_log_keeps_whole_lines(tmp_path):
         f"filler line {number} of the log" for number in range(400)]
 
 
+def test_last_line_without_newline_is_ended(tmp_path, monkeypatch):
+    # a stand-in for ngspice whose output stops in the middle of a line
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf 'Note: Compatibility modes selected: hs a\\nlast words'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools))
+    assert run_batch(rc_deck(), tmp_path / "batch", []) == {}
+    log = (tmp_path / "batch" / "deck.log").read_bytes()
+    assert log.splitlines(keepends=True)[-1] == b"last words\n"
+    assert log == b"Note: Compatibility modes selected: hs a\nlast words\n"
+
+
 @pytest.mark.slow
 def test_names_holding_error_pass(tmp_path):
     deck = rc_deck(title="error and warning checks", sink="error_net",

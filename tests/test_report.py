@@ -4,21 +4,33 @@ import re
 import pytest
 
 from isocross import cli
-from isocross.analysis.results import (BenchResults, PointRecord, ResultsError, VictimRecord, point_ratio,
-                                       read_results, write_results)
-from isocross.benches.report import BIN_LABELS, bin_counts, find_misses, report_results, worst_points
+from isocross.analysis.results import (BenchResults, CrossingRecord, PointRecord, ResultsError, VictimRecord,
+                                       point_ratio, read_results, write_results)
+from isocross.benches.report import (BIN_LABELS, bin_counts, double_misses, find_misses, print_double_edges,
+                                     report_results, worst_points)
 
 CORNER = "tt_025C_1v80"
 BENCH = "xt_dfxtp_1"
 PS = 1e-12
 
 
-def victim(net="v[0]", ranks=(2.5, 4.0)):
+def victim(net="v[0]", ranks=(2.5, 4.0), pin="CLK", kind="clock"):
     return VictimRecord(
-        net=net, cell="sky130_fd_sc_hd__dfxtp_1", pin="CLK", pin_kind="clock", nodes_full=412, nodes_reduced=37,
+        net=net, cell="sky130_fd_sc_hd__dfxtp_1", pin=pin, pin_kind=kind, nodes_full=412, nodes_reduced=37,
         grounded_share=0.31, total_farad=21.5e-15, quiet_delay={"rise": 48.2 * PS, "fall": 41.7 * PS},
-        worst_slowdown={"rise": 9.4 * PS, "fall": 8.1 * PS}, worst_speedup={"rise": -7.9 * PS, "fall": -6.6 * PS},
+        quiet_run="quiet_HHL", worst_slowdown={"rise": 9.4 * PS, "fall": 8.1 * PS},
+        worst_speedup={"rise": -7.9 * PS, "fall": -6.6 * PS},
+        worst_slowdown_reference={"rise": "quiet_HHL", "fall": "quiet_LLL"},
+        worst_slowdown_quiet={"rise": 48.2 * PS, "fall": 40.9 * PS},
+        worst_speedup_reference={"rise": "quiet_LHH", "fall": "quiet_HHH"},
+        worst_speedup_quiet={"rise": 49.0 * PS, "fall": 41.7 * PS},
         worst_glitch={"low": 0.142, "high": -0.131}, topk_rank_pct=dict(zip(("rise", "fall"), ranks)))
+
+
+def crossings(model="reduced", times=(1824.0, 1918.0), dip=0.827, trial=0, net="v[0]", family="slowdown",
+              edge="rise"):
+    return CrossingRecord(net, model, family, trial, edge, 0.9, tuple(time * PS for time in times),
+                          dip if len(times) > 1 else None)
 
 
 def point(kind="delay", reduced=50 * PS, full=50 * PS, trial=0, net="v[0]", edge=None):
@@ -26,8 +38,8 @@ def point(kind="delay", reduced=50 * PS, full=50 * PS, trial=0, net="v[0]", edge
     return PointRecord(net, kind, family, trial, edge or ("low" if kind == "glitch" else "rise"), reduced, full)
 
 
-def bench_results(points, victims=None, corner=CORNER):
-    return BenchResults(BENCH, corner, tuple(victims or [victim()]), tuple(points))
+def bench_results(points, victims=None, corner=CORNER, records=()):
+    return BenchResults(BENCH, corner, tuple(victims or [victim()]), tuple(points), tuple(records))
 
 
 def folder_of(tmp_path, *sets):
@@ -46,7 +58,8 @@ def pending_list(tmp_path, *rows):
 def test_round_trip(tmp_path):
     results = bench_results([point(), point("pushout", 9 * PS, 8.5 * PS, 1, edge="fall"),
                              point("glitch", 0.14, 0.13, 2, edge="high")],
-                            [victim(), victim("v[1]", ranks=())])
+                            [victim(), victim("v[1]", ranks=())],
+                            records=[crossings(), crossings("full", (1830.0,)), crossings(family="sweep", trial=7)])
     path = tmp_path / CORNER / f"{BENCH}.json"
     write_results(path, results)
     assert read_results(path) == results
@@ -63,6 +76,16 @@ def garble(data, case):
         data["points"][0]["victim"] = "v[9]"
     elif case == "empty victims":
         data["victims"] = []
+    elif case == "crossings out of order":
+        data["crossings"][0]["crossings"] = [2e-9, 1e-9]
+    elif case == "dip of one crossing":
+        data["crossings"][1]["dip"] = 0.8
+    elif case == "no dip":
+        data["crossings"][0]["dip"] = None
+    elif case == "unknown model":
+        data["crossings"][0]["model"] = "lumped"
+    elif case == "unknown quiet run":
+        data["victims"][0]["worst_speedup_reference"]["fall"] = "quiet_HXH"
     text = json.dumps(data, indent=1)
     return text.replace('"bench": "xt_dfxtp_1",', '"bench": "xt_dfxtp_1"') if case == "bad JSON" else text
 
@@ -74,10 +97,15 @@ def garble(data, case):
     ("unknown victim", r": points\[0\]: victim v\[9\] is not among the victims"),
     ("empty victims", r": victims must be a non-empty list"),
     ("bad JSON", r":3: not JSON"),
+    ("crossings out of order", r": crossings\[0\]\.crossings \[2e-09, 1e-09\] are not in increasing order"),
+    ("dip of one crossing", r": crossings\[1\]\.dip 0.8 is given for a single crossing"),
+    ("no dip", r": crossings\[0\]\.dip must be a finite number, not None"),
+    ("unknown model", r": crossings\[0\]\.model 'lumped' is none of reduced, full"),
+    ("unknown quiet run", r": victims\[0\]\.worst_speedup_reference\.fall 'quiet_HXH' names no quiet trial"),
 ])
 def test_garbled_results_fail(tmp_path, case, message):
     path = tmp_path / f"{BENCH}.json"
-    write_results(path, bench_results([point()]))
+    write_results(path, bench_results([point()], records=[crossings(), crossings("full", (1830.0,))]))
     path.write_text(garble(json.loads(path.read_text()), case))
     with pytest.raises(ResultsError, match=re.escape(str(path)) + message):
         read_results(path)
@@ -173,3 +201,54 @@ def test_histograms(tmp_path, capsys):
     for kind in ("delay", "pushout", "glitch"):
         assert (tmp_path / "out" / f"{kind}_error.png").stat().st_size > 0
         assert f"{kind}_error.png" in printed
+
+
+# double edges
+
+@pytest.mark.parametrize("reduced, full, missed", [
+    ((1824.0, 1918.0), (1830.0,), True),
+    ((1830.0,), (1824.0, 1918.0), True),
+    ((1824.0, 1918.0), (1826.0, 1915.0), False),
+    ((1830.0,), (1831.0,), False),
+])
+def test_models_must_agree_on_double_edges(reduced, full, missed):
+    results = bench_results([point()], records=[crossings("reduced", reduced), crossings("full", full)])
+    misses = double_misses(results)
+    assert [miss.row for miss in misses] == (["miss:reduction:v[0]"] if missed else [])
+    if missed:
+        text = misses[0].text()
+        assert "unseen slowdown trial 0, rise" in text
+        assert f"reduced model crosses at {', '.join(f'{time:.1f}' for time in reduced)} ps" in text
+        assert f"full model at {', '.join(f'{time:.1f}' for time in full)} ps" in text
+
+
+def test_double_edge_outside_the_unseen_trials_needs_no_pair():
+    # trial 5 of the Monte Carlo and the sweep's trials have no full run
+    results = bench_results([point()], records=[crossings(trial=5), crossings(family="sweep")])
+    assert double_misses(results) == []
+
+
+def test_unseen_double_edge_of_one_model_fails():
+    with pytest.raises(ResultsError, match=r"unseen slowdown trial 0 rise of v\[0\] holds the crossings of the "
+                                           r"reduced model only"):
+        double_misses(bench_results([point()], records=[crossings()]))
+
+
+def test_double_edges_listed_and_hazards_counted(capsys):
+    records = [crossings(), crossings("full", (1826.0, 1915.0), dip=0.84), crossings("full", (1830.0,), trial=1),
+               crossings(net="v[1]", trial=3, edge="fall", times=(3300.0, 3342.0), dip=0.95)]
+    results = bench_results([point(), point(trial=1), point(net="v[1]")],
+                            [victim(), victim("v[1]", pin="D", kind="data")], records=records)
+    assert print_double_edges([results]) == 1
+    printed = capsys.readouterr().out
+    assert (f"{BENCH} at {CORNER}: v[0] dfxtp_1:CLK slowdown trial 0 (reduced) rise: crosses at 1824.0, 1918.0 ps, "
+            f"dip to 827 mV, 73 mV past the threshold") in printed
+    assert "v[0] dfxtp_1:CLK slowdown trial 0 (full) rise: crosses at 1826.0, 1915.0 ps, dip to 840 mV" in printed
+    assert "v[1] dfxtp_1:D slowdown trial 3 (reduced) fall: crosses at 3300.0, 3342.0 ps, dip to 950 mV, 50 mV" in printed
+    assert "trial 1" not in printed
+    assert "hazards of the block: 1 double edge on clock or enable victims" in printed
+
+
+def test_no_double_edge(capsys):
+    assert print_double_edges([bench_results([point()])]) == 0
+    assert "no double edge" in capsys.readouterr().out

@@ -88,6 +88,19 @@ def test_resistance_follows_the_sink_not_the_branch(tmp_path):
     assert figures.resistance == pytest.approx(0.5, rel=1e-9, abs=0)
 
 
+def test_printed_totals_in_femtofarad(tmp_path, capsys):
+    rows, _ = ratios(tmp_path, ours(), openrcx())
+    sense_rc.report(rows)
+    header, line = capsys.readouterr().out.splitlines()
+
+    # each figure is right-aligned under its heading, and OpenRCX's total is the column after ours
+    ours_end = header.index("total fF") + len("total fF")
+    openrcx_end = header.index("OpenRCX", ours_end) + len("OpenRCX")
+    assert float(line[:ours_end].split()[-1]) == pytest.approx(8.0, abs=1e-3)
+    # four nodes of 0.5 fF to ground, 2 fF to a and 1 fF to b
+    assert float(line[:openrcx_end].split()[-1]) == pytest.approx(5.0, abs=1e-3)
+
+
 # median over the victims
 
 def row(net, coupling, total, resistance):

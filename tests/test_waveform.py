@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from isocross.kit.liberty import Thresholds
-from isocross.spice.waveform import MeasureError, crossing, crossings, glitch_peak, stage_delay, transition
+from isocross.spice.waveform import MeasureError, crossing, crossings, edge, glitch_peak, stage_delay, transition
 
 PS = 1e-12
 KIT = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
@@ -251,3 +251,51 @@ def test_glitch_peak_garbled_input():
         glitch_peak(t, np.zeros(4), float("nan"), 0.0, 30 * PS, label="v(xsink)")
     with pytest.raises(MeasureError, match=r"^v\(xsink\): waveform holds a value that is not finite"):
         glitch_peak(t, np.array([0.0, np.nan, 0.0, 0.0]), 0.0, 0.0, 30 * PS, label="v(xsink)")
+
+
+# double edges at 0.9 V, sampled every 10 ps
+
+STEPS = np.arange(0, 9) * 10 * PS
+
+
+@pytest.mark.parametrize("low, double", [(0.9, False), (0.8999, True)])
+def test_dip_that_reaches_the_threshold_is_one_crossing(low, double):
+    rising = np.array([0.0, 0.5, 1.2, 1.0, low, 1.1, 1.8, 1.8, 1.8])
+    for sign, level in ((1.0, 0.9), (-1.0, -0.9)):
+        found = edge(STEPS, sign * rising, level, sign > 0)
+        assert found.double is double
+        if double:
+            assert found.times[0] == pytest.approx(15.714285714 * PS, rel=1e-8, abs=0)
+            assert found.dip == pytest.approx(sign * low, rel=0, abs=1e-12)
+            assert found.depth == pytest.approx(1e-4, rel=0, abs=1e-12)
+        else:
+            assert len(found.times) == 1 and found.dip is None
+
+
+@pytest.mark.parametrize("dips", [(0.7, 0.5), (0.5, 0.7)])
+def test_deepest_of_two_dips(dips):
+    v = np.array([0.0, 1.2, dips[0], 1.2, dips[1], 1.2, 1.8, 1.8, 1.8])
+    found = edge(STEPS, v, 0.9, True)
+    assert len(found.times) == 3
+    assert found.dip == pytest.approx(0.5, rel=0, abs=1e-12)
+    assert found.depth == pytest.approx(0.4, rel=0, abs=1e-12)
+    falling = edge(STEPS, 1.8 - v, 0.9, False)
+    assert falling.dip == pytest.approx(1.3, rel=0, abs=1e-12) and falling.depth == pytest.approx(0.4, abs=1e-12)
+
+
+def test_edge_that_ends_mid_dip_fails():
+    v = np.array([0.0, 0.5, 1.2, 1.0, 0.6, 0.5, 0.5, 0.5, 0.5])
+    with pytest.raises(MeasureError, match=r"v\(sink\): crosses 0.9 V back at .* mid-dip"):
+        edge(STEPS, v, 0.9, True, label="v(sink)")
+    with pytest.raises(MeasureError, match="mid-dip"):
+        edge(STEPS, 1.8 - v, 0.9, False)
+
+    # the same dip inside a window that ends before it
+    assert edge(STEPS, v, 0.9, True, 0.0, 25 * PS).times == pytest.approx((15.714285714 * PS,), rel=1e-8)
+
+
+def test_edge_with_no_crossing_or_garbled_input_fails():
+    with pytest.raises(MeasureError, match="no rising crossing of 0.9 V"):
+        edge(STEPS, np.full(9, 0.5), 0.9, True)
+    with pytest.raises(MeasureError, match="not finite"):
+        edge(STEPS, np.array([0.0, np.nan, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8]), 0.9, True)

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 from isocross.analysis.montecarlo import analysis_rng, trial_bound
 from isocross.spice.decks import ClusterDeck, HELD, Trial, ramp_times
 from isocross.spice.ngspice import SimulationError, run_batch
-from isocross.spice.waveform import MeasureError, crossing, glitch_peak, stage_delay, transition
+from isocross.spice.waveform import Edge, MeasureError, crossing, glitch_peak, stage_delay, stage_edges, transition
 
 FAMILIES = ("slowdown", "speedup")
 
@@ -30,12 +31,11 @@ BASE_FAMILY = {"slowdown": "slowdown", "speedup": "speedup", STRONGEST: "slowdow
 # sink crossing of each family, latest for slowdown and earliest for speedup
 SENSE = {"slowdown": "slowdown", "speedup": "speedup", STRONGEST: "slowdown"}
 
-# Each batch runs one quiet trial per family, every aggressor held at that family's start level. A trial
-# starts with its aggressors at its family's start levels and leaves them at the other family's after the
-# victim's first edge, so a family's rising-edge reference is its own quiet trial and its falling-edge
-# reference the other family's. A held aggressor sets the victim's load, and a side input of the receiving
-# cell that is an aggressor sets the cell's state.
-QUIET_TRIALS = {family: f"quiet_{family}" for family in FAMILIES}
+# A held aggressor sets the victim's load, and a side input of the receiving cell that is an aggressor sets
+# the cell's state, so each batch runs one quiet trial per combination of the drawn aggressors' net levels,
+# with the followers at their leader's. A trial and edge is measured against the quiet trial at the levels
+# that its drawn aggressors hold at the victim's quiet sink crossing.
+NET_LEVELS = {0: "L", 1: "H"}
 
 SLEW_RANGE = (20e-12, 400e-12)
 VICTIM_SLEW = 100e-12
@@ -186,6 +186,8 @@ class Quiet:
     delay_first: dict[str, float] = field(default_factory=dict)
     delay_last: dict[str, float] = field(default_factory=dict)
     slew: dict[str, float] = field(default_factory=dict)
+    # time of the sink's last crossing of its input threshold, per edge
+    sink_time: dict[str, float] = field(default_factory=dict)
 
     def delay(self, family: str) -> dict[str, float]:
         return self.delay_first if family == "speedup" else self.delay_last
@@ -193,10 +195,21 @@ class Quiet:
 
 @dataclass
 class TrialFigures:
+    """Stage delay and push-out of one delay trial per victim edge, the quiet trial and delay that each edge
+    was measured against, and the sink's crossings of each edge."""
+
     name: str
     family: str
     delay: dict[str, float]
     pushout: dict[str, float]
+    reference: dict[str, str] = field(default_factory=dict)
+    quiet: dict[str, float] = field(default_factory=dict)
+    sink: dict[str, Edge] = field(default_factory=dict)
+
+    @property
+    def double(self) -> dict[str, Edge]:
+        """Edges whose sink crosses its threshold more than once."""
+        return {edge: sink for edge, sink in self.sink.items() if sink.double}
 
 
 @dataclass
@@ -207,35 +220,72 @@ class GlitchFigures:
     peak: dict[str, float]
 
 
-def quiet_reference(quiets: dict[str, Quiet], family: str) -> dict[str, float]:
-    """Quiet delay of each victim edge that a trial of `family` is measured against: the rising edge's from the
-    quiet trial held at the family's own start levels, the falling edge's from the one held at the other
-    family's, each at the family's crossing."""
-    if family not in BASE_FAMILY:
-        raise AnalysisError(f"unknown analysis family {family!r}")
-    missing = [state for state in FAMILIES if state not in quiets]
-    if missing:
-        raise AnalysisError(f"no quiet trial held at the {missing[0]} start levels")
-    own = BASE_FAMILY[family]
-    held = {"rise": own, "fall": "speedup" if own == "slowdown" else "slowdown"}
-    return {edge: quiets[held[edge]].delay(family)[edge] for edge in EDGES}
+def quiet_states(drawn: int) -> list[tuple[int, ...]]:
+    """Net level of each drawn aggressor, strongest first, in every quiet trial of a batch."""
+    return list(itertools.product((0, 1), repeat=drawn))
+
+
+def quiet_name(levels: tuple[int, ...]) -> str:
+    """Name of the quiet trial held at the given net levels, for example quiet_HLL."""
+    if any(level not in NET_LEVELS for level in levels):
+        raise AnalysisError(f"net levels {levels!r} are not all 0 or 1")
+    return "quiet_" + "".join(NET_LEVELS[level] for level in levels) if levels else "quiet"
+
+
+def start_levels(family: str, drawn: int) -> tuple[int, ...]:
+    """Net level of each drawn aggressor before its first edge in a trial of the family."""
+    return (0 if net_rises_first(family) else 1,) * drawn
+
+
+def opening_levels(family: str, drawn: int, edge: str) -> tuple[int, ...]:
+    """Net levels as the edge's region opens: the start levels at the rising edge, and the levels that the
+    first aggressor edge leads to at the falling edge."""
+    if edge not in EDGES:
+        raise AnalysisError(f"no victim edge {edge!r}")
+    start = start_levels(family, drawn)
+    return start if edge == "rise" else tuple(1 - level for level in start)
+
+
+def held_levels(family: str, crossings: list[tuple[float, float]], sink_time: float) -> tuple[int, ...]:
+    """Net level of each drawn aggressor at the victim's sink crossing: its start level, flipped by each of its
+    two coupling-node crossings that comes before the sink's. A crossing at the same time counts as not yet
+    made."""
+    if not math.isfinite(sink_time):
+        raise AnalysisError(f"victim sink crossing {sink_time!r} is not a time")
+    levels = []
+    for level, (first, second) in zip(start_levels(family, len(crossings)), crossings):
+        if not (math.isfinite(first) and math.isfinite(second) and first < second):
+            raise AnalysisError(f"aggressor crossings {first!r} and {second!r} are not two times in order")
+        made = (first < sink_time) + (second < sink_time)
+        levels.append(level if made % 2 == 0 else 1 - level)
+    return tuple(levels)
 
 
 @dataclass
 class Batch:
-    """The quiet trials, one per family's start levels, and the figures of every planned trial."""
+    """The quiet trials, one per combination of the drawn aggressors' net levels, and the figures of every
+    planned trial."""
 
-    quiets: dict[str, Quiet]
+    quiets: dict[tuple[int, ...], Quiet]
     trials: list[TrialFigures]
     glitches: list[GlitchFigures] = field(default_factory=list)
 
     @property
-    def quiet(self) -> Quiet:
-        """The quiet trial held at the slowdown start levels, whose figures the benches report."""
-        return self.quiets["slowdown"]
+    def drawn(self) -> int:
+        return len(next(iter(self.quiets)))
 
-    def reference(self, family: str) -> dict[str, float]:
-        return quiet_reference(self.quiets, family)
+    @property
+    def quiet_levels(self) -> tuple[int, ...]:
+        """Levels of the quiet trial that the benches report: every drawn aggressor at its slowdown start."""
+        return start_levels("slowdown", self.drawn)
+
+    @property
+    def quiet(self) -> Quiet:
+        return self.quiets[self.quiet_levels]
+
+    def opening(self, family: str) -> dict[str, float]:
+        """Quiet delay of each edge with the aggressors held at their levels as the edge's region opens."""
+        return {edge: self.quiets[opening_levels(family, self.drawn, edge)].delay(family)[edge] for edge in EDGES}
 
     def family(self, name: str) -> list[TrialFigures]:
         return [trial for trial in self.trials if trial.family == name]
@@ -297,12 +347,6 @@ def _victim_values(deck: ClusterDeck, starts: tuple[float, float]) -> dict[str, 
     return {"tv1": starts[0], "tv2": starts[1], "sv": VICTIM_SLEW, "vl0": low, "vl1": high}
 
 
-def _held_aggressor(deck: ClusterDeck, k: int, family: str) -> dict[str, float]:
-    """Drawn aggressor k held at its start level in the family for the whole transient: a net that rises
-    first starts low."""
-    return _held_at(deck, k, 0 if net_rises_first(family) else 1)
-
-
 def _held_at(deck: ClusterDeck, k: int, level: int) -> dict[str, float]:
     """Drawn aggressor k held with its net at the given logic level for the whole transient."""
     input_high = bool(level) != deck.inverting[deck.drawn[k]]
@@ -311,13 +355,14 @@ def _held_at(deck: ClusterDeck, k: int, level: int) -> dict[str, float]:
             f"al1_{k}": deck.vdd - first}
 
 
-def quiet_values(deck: ClusterDeck, frame: Frame, family: str) -> dict[str, float]:
-    """The victim's two edges with every drawn aggressor held at the family's start level."""
-    if family not in FAMILIES:
-        raise AnalysisError(f"a quiet trial is held at the start levels of {' or '.join(FAMILIES)}, not {family!r}")
+def quiet_values(deck: ClusterDeck, frame: Frame, levels: tuple[int, ...]) -> dict[str, float]:
+    """The victim's two edges with each drawn aggressor's net held at its given level, 1 high."""
+    if len(levels) != len(deck.drawn) or any(level not in NET_LEVELS for level in levels):
+        raise AnalysisError(f"a quiet trial holds each of the {len(deck.drawn)} drawn aggressors at 0 or 1, not "
+                            f"at {levels!r}")
     values = _victim_values(deck, frame.victim_start)
-    for k in range(len(deck.drawn)):
-        values.update(_held_aggressor(deck, k, family))
+    for k, level in enumerate(levels):
+        values.update(_held_at(deck, k, level))
     return values
 
 
@@ -329,6 +374,35 @@ def _check_alignment(deck: ClusterDeck, alignment: Alignment) -> None:
             raise AnalysisError(f"aggressor slew {slew!r} s lies outside the drawn range")
 
 
+def _driven(frame: Frame, family: str, alignment: Alignment, drawn: int) \
+        -> list[tuple[float, tuple[float, float], tuple[float, float]]]:
+    """Per drawn aggressor: its input slew, its driver input's crossing times and its coupling node's. In the
+    sweep's analysis every one is driven at the strongest one's input times and slew, and its coupling node
+    crosses its own quiet stage delay later."""
+    if family not in BASE_FAMILY:
+        raise AnalysisError(f"unknown analysis family {family!r}")
+    net_first = net_rises_first(family)
+    node_edges = ("rise", "fall") if net_first else ("fall", "rise")
+    out, leader = [], None
+    for k in range(drawn):
+        if family == STRONGEST and k > 0:
+            slew, driven = alignment.slews[0], leader
+            nodes = tuple(time + frame.delay(k).at(slew, node_edge) for time, node_edge in zip(driven, node_edges))
+        else:
+            slew = alignment.slews[k]
+            nodes = tuple(window.at(share) for window, share in zip(frame.windows[k], alignment.shares[k]))
+            driven = input_crossings(frame.delay(k), family, nodes, slew)
+            leader = leader or driven
+        out.append((slew, driven, nodes))
+    return out
+
+
+def node_crossings(deck: ClusterDeck, frame: Frame, family: str, alignment: Alignment) -> list[tuple[float, float]]:
+    """Coupling-node crossing times of each drawn aggressor in a delay trial."""
+    _check_alignment(deck, alignment)
+    return [nodes for _, _, nodes in _driven(frame, family, alignment, len(deck.drawn))]
+
+
 def trial_values(deck: ClusterDeck, frame: Frame, family: str, alignment: Alignment) -> dict[str, float]:
     """A delay trial: each drawn aggressor's coupling node crosses at its share of its windows, or in the sweep's
     analysis every one is driven at the strongest one's input times and slew."""
@@ -336,16 +410,9 @@ def trial_values(deck: ClusterDeck, frame: Frame, family: str, alignment: Alignm
         raise AnalysisError(f"unknown analysis family {family!r}")
     _check_alignment(deck, alignment)
     values = _victim_values(deck, frame.victim_start)
-    leader = None
-    for k, name in enumerate(deck.drawn):
+    for k, (name, (slew, driven, _)) in enumerate(zip(deck.drawn, _driven(frame, family, alignment,
+                                                                           len(deck.drawn)))):
         low, high = aggressor_levels(deck, name, family)
-        if family == STRONGEST and k > 0:
-            slew, driven = alignment.slews[0], leader
-        else:
-            slew = alignment.slews[k]
-            crossings = tuple(window.at(share) for window, share in zip(frame.windows[k], alignment.shares[k]))
-            driven = input_crossings(frame.delay(k), family, crossings, slew)
-            leader = leader or driven
         starts = input_starts(deck, name, family, driven, slew)
         values.update({f"ta1_{k}": starts[0], f"ta2_{k}": starts[1], f"sa_{k}": slew, f"al0_{k}": low,
                        f"al1_{k}": high})
@@ -437,8 +504,8 @@ def _calibrate_in(deck: ClusterDeck, folder: Path, scale: float) -> Calibration:
     first, second = (edge * scale for edge in CALIBRATION_EDGES)
     stop = CALIBRATION_STOP * scale
     values = _victim_values(deck, (first, second))
-    for k in range(len(deck.drawn)):
-        values.update(_held_aggressor(deck, k, "slowdown"))
+    for k, level in enumerate(start_levels("slowdown", len(deck.drawn))):
+        values.update(_held_at(deck, k, level))
     trials = [Trial("victim", values)]
     if deck.drawn:
         for index, slew in enumerate(CALIBRATION_SLEWS):
@@ -584,23 +651,26 @@ def lay_out_glitch(calibration: Calibration, frame: Frame, thresholds) -> Glitch
 
 # trials
 
-def _edge_delays(plot, deck: ClusterDeck, frame: Frame, sense: str, label: str) -> dict[str, float]:
+def _sink_edges(plot, deck: ClusterDeck, frame: Frame, label: str) -> dict[str, tuple[float, Edge]]:
+    """Per victim edge, the driver input's crossing time and every sink crossing."""
     time = plot.vector("time")
     v_in = plot.vector(f"v({deck.probes.victim_in})")
     v_sink = plot.vector(f"v({deck.probes.victim_sink})")
     inverting = deck.inverting[deck.cluster.victim]
-    delays = {}
+    edges = {}
     for edge in EDGES:
         start, stop = frame.region(edge)
         sink_rising = edge == "rise"
-        delays[edge] = stage_delay(time, v_in, v_sink, deck.vdd, deck.thresholds, sink_rising != inverting,
-                                   sink_rising, start, stop, sense=sense,
-                                   labels=(f"{label}: victim input", f"{label}: victim sink"))
-    return delays
+        edges[edge] = stage_edges(time, v_in, v_sink, deck.vdd, deck.thresholds, sink_rising != inverting,
+                                  sink_rising, start, stop, labels=(f"{label}: victim input", f"{label}: victim sink"))
+    return edges
 
 
 def measure_quiet(plot, deck: ClusterDeck, frame: Frame, label: str) -> Quiet:
-    quiet = Quiet(_edge_delays(plot, deck, frame, "min", label), _edge_delays(plot, deck, frame, "max", label))
+    edges = _sink_edges(plot, deck, frame, label)
+    quiet = Quiet({edge: sink.times[0] - t_in for edge, (t_in, sink) in edges.items()},
+                  {edge: sink.times[-1] - t_in for edge, (t_in, sink) in edges.items()},
+                  sink_time={edge: sink.times[-1] for edge, (_, sink) in edges.items()})
     time = plot.vector("time")
     v_sink = plot.vector(f"v({deck.probes.victim_sink})")
     for edge in EDGES:
@@ -608,6 +678,29 @@ def measure_quiet(plot, deck: ClusterDeck, frame: Frame, label: str) -> Quiet:
         quiet.slew[edge] = transition(time, v_sink, deck.vdd, deck.thresholds, edge == "rise", start, stop,
                                       label=f"{label}: victim sink")
     return quiet
+
+
+def measure_trial(plot, deck: ClusterDeck, frame: Frame, family: str, alignment: Alignment,
+                  quiets: dict[tuple[int, ...], Quiet], name: str, label: str) -> TrialFigures:
+    """Stage delay of each victim edge at the family's crossing, against the quiet trial at the levels that the
+    drawn aggressors hold at the victim's quiet sink crossing. That crossing is read from the quiet trial at the
+    levels held as the edge's region opens."""
+    edges = _sink_edges(plot, deck, frame, label)
+    crossings = node_crossings(deck, frame, family, alignment)
+    drawn = len(deck.drawn)
+    first = SENSE[family] == "speedup"
+    figures = TrialFigures(name, family, {}, {})
+    for edge, (t_in, sink) in edges.items():
+        opening = quiets[opening_levels(family, drawn, edge)]
+        levels = held_levels(family, crossings, opening.sink_time[edge])
+        if levels not in quiets:
+            raise AnalysisError(f"{label}: no quiet trial {quiet_name(levels)} for the {edge} edge")
+        figures.delay[edge] = (sink.times[0] if first else sink.times[-1]) - t_in
+        figures.reference[edge] = quiet_name(levels)
+        figures.quiet[edge] = quiets[levels].delay(family)[edge]
+        figures.pushout[edge] = figures.delay[edge] - figures.quiet[edge]
+        figures.sink[edge] = sink
+    return figures
 
 
 def measure_glitch(plot, deck: ClusterDeck, glitch: GlitchFrame, label: str) -> dict[str, float]:
@@ -625,9 +718,9 @@ def run_trials(deck: ClusterDeck, frame: Frame, plan: list[tuple[str, Alignment]
     """The quiet trials and then every planned (family, alignment), in one ngspice process.
 
     Delay trials run at DELAY_STEP and glitch trials at GLITCH_STEP, unless `step` sets one for every trial."""
-    trials = [Trial(QUIET_TRIALS[state], quiet_values(deck, frame, state), step or DELAY_STEP, frame.stop)
-              for state in FAMILIES]
-    families = []
+    states = quiet_states(len(deck.drawn))
+    trials = [Trial(quiet_name(levels), quiet_values(deck, frame, levels), step or DELAY_STEP, frame.stop)
+              for levels in states]
     for index, (family, alignment) in enumerate(plan):
         if family == GLITCH:
             if frame.glitch is None:
@@ -637,24 +730,21 @@ def run_trials(deck: ClusterDeck, frame: Frame, plan: list[tuple[str, Alignment]
         else:
             trials.append(Trial(f"t{index}", trial_values(deck, frame, family, alignment), step or DELAY_STEP,
                                 frame.stop))
-        families.append(family)
     text, raws = deck.render(trials, step or DELAY_STEP, frame.stop)
     plots = run_batch(text, folder, raws)
 
-    quiet_count = len(FAMILIES)
+    quiet_count = len(states)
     try:
-        quiets = {state: measure_quiet(plots[raw][0], deck, frame, f"{folder} {trial.name}")
-                  for state, trial, raw in zip(FAMILIES, trials, raws)}
+        quiets = {levels: measure_quiet(plots[raw][0], deck, frame, f"{folder} {trial.name}")
+                  for levels, trial, raw in zip(states, trials, raws)}
         figures, glitches = [], []
-        for trial, raw, family in zip(trials[quiet_count:], raws[quiet_count:], families):
+        for trial, raw, (family, alignment) in zip(trials[quiet_count:], raws[quiet_count:], plan):
             if family == GLITCH:
                 glitches.append(GlitchFigures(trial.name, measure_glitch(plots[raw][0], deck, frame.glitch,
                                                                          f"{folder} {trial.name} (glitch)")))
                 continue
-            delay = _edge_delays(plots[raw][0], deck, frame, SENSE[family], f"{folder} {trial.name} ({family})")
-            reference = quiet_reference(quiets, family)
-            figures.append(TrialFigures(trial.name, family, delay,
-                                        {edge: delay[edge] - reference[edge] for edge in EDGES}))
+            figures.append(measure_trial(plots[raw][0], deck, frame, family, alignment, quiets, trial.name,
+                                         f"{folder} {trial.name} ({family})"))
     except MeasureError as error:
         raise SimulationError(str(error)) from None
     return Batch(quiets, figures, glitches)

@@ -214,14 +214,19 @@ def emit(name: str, value: float) -> None:
 def write_figures(batch: Batch, path: Path) -> None:
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["trial", "family", "edge", "delay_ps", "pushout_ps"])
-        for state, quiet in batch.quiets.items():
+        writer.writerow(["trial", "family", "edge", "delay_ps", "pushout_ps", "reference", "sink_crossings_ps",
+                         "dip_mv"])
+        for levels, quiet in batch.quiets.items():
             for edge in analyses.EDGES:
-                writer.writerow([analyses.QUIET_TRIALS[state], "", edge, f"{quiet.delay_last[edge] * 1e12:.4f}", ""])
+                writer.writerow([analyses.quiet_name(levels), "", edge, f"{quiet.delay_last[edge] * 1e12:.4f}", "", "",
+                                 "", ""])
         for trial in batch.trials:
             for edge in analyses.EDGES:
+                double = trial.double.get(edge)
+                crossings = " ".join(f"{time * 1e12:.2f}" for time in double.times) if double else ""
                 writer.writerow([trial.name, trial.family, edge, f"{trial.delay[edge] * 1e12:.4f}",
-                                 f"{trial.pushout[edge] * 1e12:.4f}"])
+                                 f"{trial.pushout[edge] * 1e12:.4f}", trial.reference[edge], crossings,
+                                 f"{double.dip * 1e3:.1f}" if double else ""])
     if batch.glitches:
         with open(path.with_name("glitch.csv"), "w", newline="") as handle:
             writer = csv.writer(handle)
@@ -252,6 +257,8 @@ class VictimResult:
     unseen_glitch_full: list[GlitchFigures] = field(default_factory=list)
     strongest: list[TrialFigures] = field(default_factory=list)
     sweep: list[TrialFigures] = field(default_factory=list)
+    # quiet trial of quiet_reduced and quiet_full
+    quiet_run: str = "quiet"
 
 
 def sweep_plan(frame: Frame, drawn: int) -> list[tuple[str, Alignment]]:
@@ -326,8 +333,9 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
             trials = analyses.monte_carlo_trials()
             results.append(VictimResult(
                 victim, reduced.quiet, full.quiet, runs, {family: runs[family][:count] for family in analyses.FAMILIES},
-                unseen_full, glitch, glitch[:count], list(full.glitches), strongest[:trials], strongest[trials:]))
+                unseen_full, glitch, glitch[:count], list(full.glitches), strongest[:trials], strongest[trials:],
+                analyses.quiet_name(reduced.quiet_levels)))
         else:
             results.append(VictimResult(victim, reduced.quiet, full.quiet, {}, runs, unseen_full, glitch, glitch,
-                                        list(full.glitches)))
+                                        list(full.glitches), quiet_run=analyses.quiet_name(reduced.quiet_levels)))
     return results

@@ -16,6 +16,13 @@ RESULTS = blocks.BUILD / "results"
 KINDS = ("delay", "pushout", "glitch")
 PIN_KINDS = ("clock", "data", "enable")
 EDGES = ("rise", "fall")
+MODELS = ("reduced", "full")
+
+# delay trial lists whose sink crossings are kept; the sweep's trials are of the strongest family
+TRIAL_LISTS = ("slowdown", "speedup", "slowdown_strongest", "sweep")
+
+# pin kinds on which a double edge is a hazard of the block
+HAZARD_KINDS = ("clock", "enable")
 
 # held rail of a glitch analysis
 RAILS = ("low", "high")
@@ -53,10 +60,43 @@ class VictimRecord:
     grounded_share: float
     total_farad: float
     quiet_delay: dict[str, float]
+    # quiet trial of the quiet_delay column, named by its aggressor net levels
+    quiet_run: str
     worst_slowdown: dict[str, float]
     worst_speedup: dict[str, float]
+    # quiet trial and delay that each worst push-out was measured against
+    worst_slowdown_reference: dict[str, str]
+    worst_slowdown_quiet: dict[str, float]
+    worst_speedup_reference: dict[str, str]
+    worst_speedup_quiet: dict[str, float]
     worst_glitch: dict[str, float]
     topk_rank_pct: dict[str, float]
+
+
+@dataclass(frozen=True)
+class CrossingRecord:
+    """Sink crossings of one trial edge, in seconds, and the deepest level between the first and last (volts)
+    where there are two or more. Every double edge has one; on an unseen trial, so has the other model's edge."""
+
+    victim: str
+    model: str
+    family: str
+    trial: int
+    edge: str
+    level: float
+    crossings: tuple[float, ...]
+    dip: float | None
+
+    @property
+    def double(self) -> bool:
+        return len(self.crossings) > 1
+
+    @property
+    def depth(self) -> float:
+        """How far the dip went back past the threshold, in volts."""
+        if self.dip is None:
+            raise ResultsError(f"{self.victim} {self.model} {self.family} trial {self.trial} {self.edge} has no dip")
+        return self.level - self.dip if self.edge == "rise" else self.dip - self.level
 
 
 @dataclass(frozen=True)
@@ -65,6 +105,7 @@ class BenchResults:
     corner: str
     victims: tuple[VictimRecord, ...]
     points: tuple[PointRecord, ...]
+    crossings: tuple[CrossingRecord, ...] = ()
 
 
 def results_path(corner: str, bench: str) -> Path:
@@ -94,7 +135,8 @@ def write_results(path, results: BenchResults) -> None:
 def as_json(results: BenchResults) -> dict:
     return {"bench": results.bench, "corner": results.corner,
             "victims": [asdict(victim) for victim in results.victims],
-            "points": [asdict(point) for point in results.points]}
+            "points": [asdict(point) for point in results.points],
+            "crossings": [{**asdict(record), "crossings": list(record.crossings)} for record in results.crossings]}
 
 
 def read_results(path) -> BenchResults:
@@ -121,7 +163,7 @@ def unique_keys(pairs: list[tuple[str, object]], path: Path) -> dict:
 
 
 def parse(data, path: Path) -> BenchResults:
-    check_keys(data, ("bench", "corner", "victims", "points"), path, "results")
+    check_keys(data, ("bench", "corner", "victims", "points", "crossings"), path, "results")
     bench = string(data["bench"], path, "bench")
     corner = string(data["corner"], path, "corner")
     if corner not in pdk.CORNERS:
@@ -149,7 +191,21 @@ def parse(data, path: Path) -> BenchResults:
             raise ResultsError(f"{path}: points[{index}]: {point.victim} {point.kind} {point.family} trial "
                                f"{point.trial} {point.edge} is given twice")
         seen.add(key)
-    return BenchResults(bench, corner, victims, points)
+
+    # sink crossings
+    if not isinstance(data["crossings"], list):
+        raise ResultsError(f"{path}: crossings must be a list")
+    records = tuple(parse_crossings(item, path, f"crossings[{index}]") for index, item in enumerate(data["crossings"]))
+    seen = set()
+    for index, record in enumerate(records):
+        if record.victim not in nets:
+            raise ResultsError(f"{path}: crossings[{index}]: victim {record.victim} is not among the victims")
+        key = (record.victim, record.model, record.family, record.trial, record.edge)
+        if key in seen:
+            raise ResultsError(f"{path}: crossings[{index}]: {record.victim} {record.model} {record.family} trial "
+                               f"{record.trial} {record.edge} is given twice")
+        seen.add(key)
+    return BenchResults(bench, corner, victims, points, records)
 
 
 def parse_victim(data, path: Path, where: str) -> VictimRecord:
@@ -176,8 +232,17 @@ def parse_victim(data, path: Path, where: str) -> VictimRecord:
         grounded_share=share,
         total_farad=farad,
         quiet_delay=edge_table(data["quiet_delay"], EDGES, path, f"{where}.quiet_delay"),
+        quiet_run=quiet_run(data["quiet_run"], path, f"{where}.quiet_run"),
         worst_slowdown=edge_table(data["worst_slowdown"], EDGES, path, f"{where}.worst_slowdown"),
         worst_speedup=edge_table(data["worst_speedup"], EDGES, path, f"{where}.worst_speedup"),
+        worst_slowdown_reference={edge: quiet_run(value, path, f"{where}.worst_slowdown_reference.{edge}")
+                                  for edge, value in edge_names(data["worst_slowdown_reference"], path,
+                                                           f"{where}.worst_slowdown_reference").items()},
+        worst_slowdown_quiet=edge_table(data["worst_slowdown_quiet"], EDGES, path, f"{where}.worst_slowdown_quiet"),
+        worst_speedup_reference={edge: quiet_run(value, path, f"{where}.worst_speedup_reference.{edge}")
+                                 for edge, value in edge_names(data["worst_speedup_reference"], path,
+                                                          f"{where}.worst_speedup_reference").items()},
+        worst_speedup_quiet=edge_table(data["worst_speedup_quiet"], EDGES, path, f"{where}.worst_speedup_quiet"),
         worst_glitch=edge_table(data["worst_glitch"], RAILS, path, f"{where}.worst_glitch", optional=True),
         topk_rank_pct=ranks,
         **nodes)
@@ -200,6 +265,46 @@ def parse_point(data, path: Path, where: str) -> PointRecord:
         edge=edge,
         reduced=number(data["reduced"], path, f"{where}.reduced"),
         full=number(data["full"], path, f"{where}.full"))
+
+
+def parse_crossings(data, path: Path, where: str) -> CrossingRecord:
+    check_keys(data, [field.name for field in fields(CrossingRecord)], path, where)
+    model = string(data["model"], path, f"{where}.model")
+    if model not in MODELS:
+        raise ResultsError(f"{path}: {where}.model {model!r} is none of {', '.join(MODELS)}")
+    family = string(data["family"], path, f"{where}.family")
+    if family not in TRIAL_LISTS:
+        raise ResultsError(f"{path}: {where}.family {family!r} is none of {', '.join(TRIAL_LISTS)}")
+    edge = string(data["edge"], path, f"{where}.edge")
+    if edge not in EDGES:
+        raise ResultsError(f"{path}: {where}.edge {edge!r} is none of {', '.join(EDGES)}")
+    times = data["crossings"]
+    if not isinstance(times, list) or not times:
+        raise ResultsError(f"{path}: {where}.crossings must be a non-empty list")
+    times = tuple(number(time, path, f"{where}.crossings[{index}]") for index, time in enumerate(times))
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ResultsError(f"{path}: {where}.crossings {list(times)} are not in increasing order")
+    dip = data["dip"]
+    if len(times) > 1:
+        dip = number(dip, path, f"{where}.dip")
+    elif dip is not None:
+        raise ResultsError(f"{path}: {where}.dip {dip!r} is given for a single crossing")
+    return CrossingRecord(string(data["victim"], path, f"{where}.victim"), model, family,
+                          integer(data["trial"], path, f"{where}.trial", 0), edge,
+                          number(data["level"], path, f"{where}.level"), times, dip)
+
+
+def quiet_run(value, path: Path, where: str) -> str:
+    text = string(value, path, where)
+    if not (text == "quiet" or (text.startswith("quiet_") and len(text) > 6 and set(text[6:]) <= {"H", "L"})):
+        raise ResultsError(f"{path}: {where} {text!r} names no quiet trial (quiet, or quiet_ and H or L per "
+                           f"aggressor)")
+    return text
+
+
+def edge_names(data, path: Path, where: str) -> dict:
+    check_keys(data, EDGES, path, where)
+    return data
 
 
 def check_keys(data, names, path: Path, where: str) -> None:

@@ -9,6 +9,7 @@ from isocross.analysis.analyses import EDGES, FAMILIES, HELD_RAILS, error_ratio,
 from isocross.analysis.measure import (MONTE_CARLO_CORNERS, Setting, VictimResult, batch_job, block_networks,
                                        calibrate, emit, measure_victims, prepare, run_pool, victims_of)
 from isocross.benches import checks, sense, sense_rc
+from isocross.benches.report import plural
 from isocross.block import block as blocks
 from isocross.extraction.rc import load_network
 from isocross.extraction.victims import GLITCH_DATA_PINS, pin_class
@@ -116,11 +117,86 @@ def sampled_worst(result: VictimResult) -> dict[str, float]:
     return {edge: worst_pushout("slowdown", [trial.pushout[edge] for trial in result.strongest]) for edge in EDGES}
 
 
-def worst_pushouts(result: VictimResult) -> dict[tuple[str, str], float]:
-    """Worst slowdown and speedup of each edge, over the Monte Carlo trials where they ran."""
+def worst_trials(result: VictimResult) -> dict[tuple[str, str], analyses.TrialFigures]:
+    """Trial of the worst slowdown and speedup of each edge, over the Monte Carlo trials where they ran; the
+    first of equal ones."""
     trials = result.monte_carlo or result.unseen_reduced
-    return {(family, edge): worst_pushout(family, [trial.pushout[edge] for trial in trials[family]])
-            for family in FAMILIES for edge in EDGES}
+    worst = {}
+    for family in FAMILIES:
+        for edge in EDGES:
+            value = worst_pushout(family, [trial.pushout[edge] for trial in trials[family]])
+            worst[(family, edge)] = next(trial for trial in trials[family] if trial.pushout[edge] == value)
+    return worst
+
+
+def worst_pushouts(result: VictimResult) -> dict[tuple[str, str], float]:
+    return {key: trial.pushout[key[1]] for key, trial in worst_trials(result).items()}
+
+
+def trial_lists(result: VictimResult) -> dict[tuple[str, str], list[analyses.TrialFigures]]:
+    """Delay trials of each model by list, the reduced model's unseen ones at the head of its Monte Carlo ones."""
+    reduced = result.monte_carlo or result.unseen_reduced
+    lists = {("reduced", family): reduced[family] for family in FAMILIES}
+    lists.update({("full", family): result.unseen_full[family] for family in FAMILIES})
+    if result.strongest:
+        lists[("reduced", analyses.STRONGEST)] = result.strongest
+    if result.sweep:
+        lists[("reduced", "sweep")] = result.sweep
+    return lists
+
+
+def crossing_records(result: VictimResult) -> list[results.CrossingRecord]:
+    """Sink crossings of every double edge, and of the other model's edge on each unseen trial that has one."""
+    lists = trial_lists(result)
+    wanted = set()
+    for (model, family), trials in lists.items():
+        for index, trial in enumerate(trials):
+            for edge in trial.double:
+                wanted.add((model, family, index, edge))
+                if family in FAMILIES and index < len(result.unseen_full[family]):
+                    wanted.add(("full" if model == "reduced" else "reduced", family, index, edge))
+    records = []
+    for model, family, index, edge in sorted(wanted, key=lambda key: (results.MODELS.index(key[0]),
+                                                                      results.TRIAL_LISTS.index(key[1]), key[2],
+                                                                      EDGES.index(key[3]))):
+        trial = lists[(model, family)][index]
+        sink = trial.double.get(edge)
+        if sink is None:
+            records.append(results.CrossingRecord(result.victim.net, model, family, index, edge, trial.sink[edge].level,
+                                                  trial.sink[edge].times, None))
+        else:
+            records.append(results.CrossingRecord(result.victim.net, model, family, index, edge, sink.level,
+                                                  sink.times, sink.dip))
+    return records
+
+
+def disagreements(result: VictimResult, records: list[results.CrossingRecord]) -> list[str]:
+    """Unseen trial edges on which one model crosses more than once and the other once, with both crossings."""
+    victim = result.victim.net
+    by_key = {}
+    for record in records:
+        if (record.victim == victim and record.family in FAMILIES
+                and record.trial < len(result.unseen_full[record.family])):
+            by_key.setdefault((record.family, record.trial, record.edge), {})[record.model] = record
+    found = []
+    for (family, trial, edge), pair in by_key.items():
+        if len(pair) != 2:
+            raise analyses.AnalysisError(f"{victim} unseen {family} trial {trial} {edge}: crossings of the "
+                                         f"{' and '.join(pair)} model only")
+        if pair["reduced"].double != pair["full"].double:
+            found.append(f"{victim} unseen {family} trial {trial} victim {edge}: reduced model crosses at "
+                         f"{crossing_text(pair['reduced'])}, full model at {crossing_text(pair['full'])}")
+    return found
+
+
+def crossing_text(record: results.CrossingRecord) -> str:
+    return ", ".join(f"{time * PS:.1f}" for time in record.crossings) + " ps"
+
+
+def double_edge_text(record: results.CrossingRecord) -> str:
+    return (f"{record.family} trial {record.trial} ({record.model}) victim {record.edge}: sink crosses at "
+            f"{crossing_text(record)}, dip to {record.dip * 1e3:.0f} mV ({record.depth * 1e3:.0f} mV past "
+            f"{record.level * 1e3:.0f} mV)")
 
 
 def victim_stage(result: VictimResult, cells: dict[str, str]) -> sta.Stage:
@@ -173,11 +249,13 @@ def report_victim(result: VictimResult, timings: list[sta.StageTiming]) -> None:
         if (timing.stage.sink, timing.stage.sink_pin) == (victim.sink.instance, victim.sink.pin):
             print(f"  OpenSTA on the kit tables, {timing.sink_edge}: stage delay {timing.delay * PS:.2f} ps, "
                   f"sink slew {timing.sink_slew * PS:.2f} ps")
-    worst = worst_pushouts(result)
+    worst = worst_trials(result)
     trials = {family: len((result.monte_carlo or result.unseen_reduced)[family]) for family in FAMILIES}
     for family in FAMILIES:
-        print(f"  worst {family} push-out rise {worst[(family, 'rise')] * PS:.2f} ps, fall "
-              f"{worst[(family, 'fall')] * PS:.2f} ps over {trials[family]} trials")
+        rise, fall = worst[(family, "rise")], worst[(family, "fall")]
+        print(f"  worst {family} push-out rise {rise.pushout['rise'] * PS:.2f} ps against {rise.reference['rise']}, "
+              f"fall {fall.pushout['fall'] * PS:.2f} ps against {fall.reference['fall']} over {trials[family]} "
+              f"trials")
     if (victim.cell, victim.pin) in GLITCH_DATA_PINS:
         for port, net in sorted(cluster.side_nets.items()):
             farad = victim.side_coupling[port]
@@ -196,6 +274,14 @@ def report_victim(result: VictimResult, timings: list[sta.StageTiming]) -> None:
               f"{sampled['rise'] * PS:.2f} ps (rank {ranks['rise']:.2f}%, sweep's worst {swept['rise'] * PS:.2f} ps), "
               f"fall {sampled['fall'] * PS:.2f} ps (rank {ranks['fall']:.2f}%, sweep's worst "
               f"{swept['fall'] * PS:.2f} ps)")
+    records = crossing_records(result)
+    doubles = [record for record in records if record.double]
+    hazard = " (hazards of the block)" if pin_class(victim.cell, victim.pin) in results.HAZARD_KINDS else ""
+    print(f"  {plural(len(doubles), 'double edge')}{hazard}" if doubles else "  no double edge")
+    for record in doubles:
+        print(f"    {double_edge_text(record)}")
+    for text in disagreements(result, records):
+        print(f"  miss: {text}")
 
 
 def bench_names() -> list[str]:
@@ -253,17 +339,23 @@ def bench(name: str, setting: Setting | None = None) -> int:
 
 
 def bench_results(name: str, corner: str, measured: list[VictimResult]) -> results.BenchResults:
-    victims, points = [], []
+    victims, points, crossings = [], [], []
     for result in measured:
         victim = result.victim
         full_nodes, reduced_nodes = victim.nodes()
-        worst = worst_pushouts(result)
+        worst = worst_trials(result)
+
+        def of(family, part):
+            return {edge: getattr(worst[(family, edge)], part)[edge] for edge in EDGES}
+
         victims.append(results.VictimRecord(
             victim.net, victim.cell, victim.pin, pin_class(victim.cell, victim.pin), full_nodes, reduced_nodes,
             victim.reduced.grounded_share, victim.reduced.victim_total, dict(result.quiet_reduced.delay_last),
-            {edge: worst[("slowdown", edge)] for edge in EDGES}, {edge: worst[("speedup", edge)] for edge in EDGES},
+            result.quiet_run, of("slowdown", "pushout"), of("speedup", "pushout"), of("slowdown", "reference"),
+            of("slowdown", "quiet"), of("speedup", "reference"), of("speedup", "quiet"),
             {held: worst_glitch(result.glitch, held) for held in HELD_RAILS} if victim.glitch else {},
             topk_ranks(result) if result.sweep else {}))
+        crossings += crossing_records(result)
         for family in FAMILIES:
             for index, (r, f) in enumerate(zip(result.unseen_reduced[family], result.unseen_full[family])):
                 for edge in EDGES:
@@ -275,7 +367,7 @@ def bench_results(name: str, corner: str, measured: list[VictimResult]) -> resul
             for held in HELD_RAILS:
                 points.append(results.PointRecord(victim.net, "glitch", analyses.GLITCH, index, held, r.peak[held],
                                                   f.peak[held]))
-    return results.BenchResults(name, corner, tuple(victims), tuple(points))
+    return results.BenchResults(name, corner, tuple(victims), tuple(points), tuple(crossings))
 
 
 def run_measurement(setting: Setting, cells: tuple[str, ...], monte_carlo: bool, progress=None):

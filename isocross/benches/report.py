@@ -5,8 +5,8 @@ from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
-from isocross.analysis.results import (BenchResults, EDGES, KINDS, PointRecord, RAILS, ResultsError, TOPK_BOUND_PCT,
-                                       point_ratio, read_results)
+from isocross.analysis.results import (BenchResults, CrossingRecord, EDGES, HAZARD_KINDS, KINDS, PointRecord, RAILS,
+                                       ResultsError, TOPK_BOUND_PCT, point_ratio, read_results)
 from isocross.kit import pdk
 from isocross.pending import PendingError, Row, read_pending
 
@@ -33,6 +33,8 @@ class Miss:
         return f"miss:{'topk' if self.kind == 'topk' else 'reduction'}:{self.net}"
 
     def text(self) -> str:
+        if self.kind == "double":
+            return f"{self.net} at {self.corner}: double edge in one model only, {self.where}"
         if self.kind == "topk":
             measured = f"top-k rank {self.value:.2f}%"
         elif self.kind == "glitch":
@@ -75,9 +77,37 @@ def worst_rank(ranks: dict[str, float]) -> tuple[str, float] | None:
     return edge, ranks[edge]
 
 
+def crossing_text(record: CrossingRecord) -> str:
+    return ", ".join(f"{time * 1e12:.1f}" for time in record.crossings) + " ps"
+
+
+def unseen_trials(results: BenchResults) -> set[tuple[str, str, int]]:
+    return {(point.victim, point.family, point.trial) for point in results.points if point.kind == "delay"}
+
+
+def double_misses(results: BenchResults) -> list[Miss]:
+    """Unseen trial edges on which one model's sink crosses more than once and the other's once."""
+    unseen = unseen_trials(results)
+    pairs: dict[tuple[str, str, int, str], dict[str, CrossingRecord]] = {}
+    for record in results.crossings:
+        if (record.victim, record.family, record.trial) in unseen:
+            pairs.setdefault((record.victim, record.family, record.trial, record.edge), {})[record.model] = record
+    misses = []
+    for (net, family, trial, edge), pair in pairs.items():
+        if set(pair) != {"reduced", "full"}:
+            raise ResultsError(f"{results.corner}/{results.bench}: unseen {family} trial {trial} {edge} of {net} "
+                               f"holds the crossings of the {' and '.join(pair)} model only")
+        if pair["reduced"].double != pair["full"].double:
+            where = (f"unseen {family} trial {trial}, {edge}: reduced model crosses at "
+                     f"{crossing_text(pair['reduced'])}, full model at {crossing_text(pair['full'])}")
+            misses.append(Miss(net, results.corner, "double", 0.0, 0.0, where))
+    return misses
+
+
 def find_misses(loaded: list[BenchResults]) -> list[Miss]:
     misses = []
     for results in loaded:
+        misses += double_misses(results)
         worst = worst_points(results)
         for victim in results.victims:
             for kind in KINDS:
@@ -109,9 +139,10 @@ def print_table(loaded: list[BenchResults]) -> None:
         worst = worst_points(results)
         width = max(8, *(len(victim.net) for victim in results.victims))
         print(f"{results.bench} at {results.corner}")
-        print(f"  {'':<{width}} {'':<14} {'':<7} {'':>13} {'':>5} {'quiet ps':^13} {'slowdown ps':^13} "
+        held = max(6, *(len(victim.quiet_run) for victim in results.victims))
+        print(f"  {'':<{width}} {'':<14} {'':<7} {'':>13} {'':>5} {'quiet ps':^{held + 14}} {'slowdown ps':^13} "
               f"{'speedup ps':^13} {'glitch mV':^13} {'error over its bound':^26} {'top-k':>6}")
-        print(f"  {'victim':<{width}} {'pin':<14} {'kind':<7} {'nodes':>13} {'gnd %':>5} "
+        print(f"  {'victim':<{width}} {'pin':<14} {'kind':<7} {'nodes':>13} {'gnd %':>5} {'run':<{held}} "
               f"{'rise':>6} {'fall':>6} {'rise':>6} {'fall':>6} {'rise':>6} {'fall':>6} {'low':>6} {'high':>6} "
               f"{'delay':>8} {'push-out':>8} {'glitch':>8} {'rank %':>6}")
         for victim in results.victims:
@@ -126,9 +157,40 @@ def print_table(loaded: list[BenchResults]) -> None:
             rank = worst_rank(victim.topk_rank_pct)
             rank_text = f"{rank[1]:.1f}" if rank else "-"
             print(f"  {victim.net:<{width}} {pin:<14} {victim.pin_kind:<7} {nodes:>13} "
-                  f"{victim.grounded_share * 100:5.1f} {' '.join(f'{value:6.1f}' for value in picoseconds)} "
+                  f"{victim.grounded_share * 100:5.1f} {victim.quiet_run:<{held}} "
+                  f"{' '.join(f'{value:6.1f}' for value in picoseconds)} "
                   f"{' '.join(glitch)} {' '.join(ratios)} {rank_text:>6}")
         print()
+    print("the quiet column's run holds each drawn aggressor net high (H) or low (L), strongest first; each "
+          "worst push-out is measured against the run at the levels its aggressors hold at that edge")
+    print()
+
+
+def print_double_edges(loaded: list[BenchResults]) -> int:
+    """List every double edge; the count of those on clock and enable victims, the hazards of the block."""
+    hazards = set()
+    found = False
+    for results in loaded:
+        kinds = {victim.net: victim for victim in results.victims}
+        doubles = [record for record in results.crossings if record.double]
+        if not doubles:
+            continue
+        if not found:
+            print("double edges")
+            found = True
+        for record in doubles:
+            victim = kinds[record.victim]
+            pin = f"{victim.cell.removeprefix(pdk.LIBRARY + '__')}:{victim.pin}"
+            print(f"  {results.bench} at {results.corner}: {record.victim} {pin} {record.family} trial "
+                  f"{record.trial} ({record.model}) {record.edge}: crosses at {crossing_text(record)}, dip to "
+                  f"{record.dip * 1e3:.0f} mV, {record.depth * 1e3:.0f} mV past the threshold")
+            if victim.pin_kind in HAZARD_KINDS:
+                hazards.add((results.corner, record.victim, record.family, record.trial, record.edge))
+    if not found:
+        print("no double edge")
+    print(f"hazards of the block: {plural(len(hazards), 'double edge')} on clock or enable victims")
+    print()
+    return len(hazards)
 
 
 def print_histograms(counts: dict[str, list[int]], corners: list[str]) -> None:
@@ -205,6 +267,7 @@ def report_results(results_folder: Path, out: Path, pending: Path) -> int:
     try:
         loaded = load_results(results_folder)
         rows = read_pending(pending)
+        misses = find_misses(loaded)
     except (ResultsError, PendingError) as error:
         print(f"isocross report: {error}", file=sys.stderr)
         return 2
@@ -212,9 +275,9 @@ def report_results(results_folder: Path, out: Path, pending: Path) -> int:
     corners = list(dict.fromkeys(results.corner for results in loaded))
     points = [point for results in loaded for point in results.points]
     counts = {kind: bin_counts([point_ratio(point) for point in points if point.kind == kind]) for kind in KINDS}
-    misses = find_misses(loaded)
 
     print_table(loaded)
+    print_double_edges(loaded)
     print_histograms(counts, corners)
     paths = plot_histograms(counts, corners, Path(out))
     print(f"histograms written to {', '.join(pdk.shown(path) for path in paths)}")

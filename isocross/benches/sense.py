@@ -183,13 +183,16 @@ def sense_points(setting: Setting) -> tuple[PushoutPoint, GlitchPoint]:
     batch, second = runs["reduced"], runs["lumped"]
 
     print_cluster(setup)
-    reference = batch.reference("slowdown")
+    reference = batch.opening("slowdown")
     print(f"  slowdown quiet reference rise {second.quiet['rise'] * PS:.2f} ps, fall {second.quiet['fall'] * PS:.2f} ps "
-          f"(reduced model {reference['rise'] * PS:.2f} and {reference['fall'] * PS:.2f} ps)")
+          f"(reduced model {reference['rise'] * PS:.2f} and {reference['fall'] * PS:.2f} ps), aggressors held at "
+          f"their levels as each edge's region opens")
     point, edge = lumped_point(second.pushout)
-    pushout = PushoutPoint(GRID[point], edge, batch.trials[point].pushout[edge], second.pushout[f"t{point}"][edge])
+    trial = batch.trials[point]
+    pushout = PushoutPoint(GRID[point], edge, trial.pushout[edge], second.pushout[f"t{point}"][edge])
     print(f"  largest lumped slowdown push-out {pushout.lumped * PS:.2f} ps at share {pushout.share:g}, victim {edge}; "
-          f"reduced model {pushout.reduced * PS:.2f} ps there")
+          f"reduced model {pushout.reduced * PS:.2f} ps there, against {trial.reference[edge]} at "
+          f"{trial.quiet[edge] * PS:.2f} ps")
 
     peaks = runs["lumped glitch"]
     point, held = glitch_point_of(peaks)

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from isocross.kit.liberty import Thresholds
@@ -63,19 +65,71 @@ def crossing(t, v, level, rising: bool, which: str = "last", start=None, stop=No
     return float(selected[0] if which == "first" else selected[-1])
 
 
+@dataclass(frozen=True)
+class Edge:
+    """Crossings of one edge in its own direction, and the deepest level between the first and the last."""
+
+    times: tuple[float, ...]
+    level: float
+    rising: bool
+    dip: float | None = None
+
+    @property
+    def double(self) -> bool:
+        return len(self.times) > 1
+
+    @property
+    def depth(self) -> float:
+        """How far the dip went back past the threshold, in volts."""
+        if self.dip is None:
+            raise MeasureError("a single crossing has no dip")
+        return self.level - self.dip if self.rising else self.dip - self.level
+
+
+def edge(t, v, level, rising: bool, start=None, stop=None, *, label: str = "waveform") -> Edge:
+    """Every crossing of an edge in its direction within [start, stop]; the waveform must end past the level.
+
+    A falling edge is read on the mirrored waveform, so that in either direction a dip that only reaches the
+    level is no crossing back."""
+    t, v = _arrays(t, v, label)
+    start, stop = _window(t, start, stop, label)
+    sign = 1.0 if rising else -1.0
+    times, directions = crossings(t, sign * v, sign * level, label=label)
+    inside = (times >= start) & (times <= stop)
+    times, directions = times[inside], directions[inside]
+    ahead = times[directions == 1]
+    name = "rising" if rising else "falling"
+    if ahead.size == 0:
+        raise MeasureError(f"{label}: no {name} crossing of {level:.6g} V in [{start:.6g}, {stop:.6g}] s")
+    if directions[-1] != 1:
+        raise MeasureError(f"{label}: crosses {level:.6g} V back at {times[-1]:.6g} s after its {name} crossing at "
+                           f"{ahead[-1]:.6g} s and ends the window [{start:.6g}, {stop:.6g}] s there, mid-dip")
+    dip = None
+    if ahead.size > 1:
+        between = (t > ahead[0]) & (t < ahead[-1])
+        dip = float(v[between].min() if rising else v[between].max())
+    return Edge(tuple(float(time) for time in ahead), float(level), rising, dip)
+
+
 # sink crossing by analysis sense, latest for setup and earliest for hold
 SINK_CROSSING = {"max": "last", "slowdown": "last", "min": "first", "speedup": "first"}
+
+
+def stage_edges(t, v_in, v_out, vdd, th: Thresholds, in_rising, out_rising, start, stop, *,
+                labels: tuple[str, str] = ("input", "output")) -> tuple[float, Edge]:
+    """The input's first crossing of its threshold, and every output crossing of the output's threshold."""
+    in_level = (th.input_rise if in_rising else th.input_fall) * vdd
+    out_level = (th.input_rise if out_rising else th.input_fall) * vdd
+    t_in = crossing(t, v_in, in_level, in_rising, "first", start, stop, label=labels[0])
+    return t_in, edge(t, v_out, out_level, out_rising, start, stop, label=labels[1])
 
 
 def stage_delay(t, v_in, v_out, vdd, th: Thresholds, in_rising, out_rising, start, stop, *,
                 sense: str, labels: tuple[str, str] = ("input", "output")) -> float:
     if sense not in SINK_CROSSING:
         raise ValueError(f"sense must be one of {', '.join(SINK_CROSSING)}, not {sense!r}")
-    in_level = (th.input_rise if in_rising else th.input_fall) * vdd
-    out_level = (th.input_rise if out_rising else th.input_fall) * vdd
-    t_in = crossing(t, v_in, in_level, in_rising, "first", start, stop, label=labels[0])
-    t_out = crossing(t, v_out, out_level, out_rising, SINK_CROSSING[sense], start, stop, label=labels[1])
-    return t_out - t_in
+    t_in, out = stage_edges(t, v_in, v_out, vdd, th, in_rising, out_rising, start, stop, labels=labels)
+    return (out.times[0] if SINK_CROSSING[sense] == "first" else out.times[-1]) - t_in
 
 
 def transition(t, v, vdd, th: Thresholds, rising, start, stop, *, label: str = "waveform") -> float:

@@ -27,7 +27,7 @@ make check    # import contracts, extraction and reduction at every corner, unit
 | `isocross measure --corner C` | quiet delay, Monte Carlo push-out and glitch, the alignment sweep (tt) and unseen validation of the sample victims of the built cells, with a table per victim | `isocross.analysis.measure`, `.analyses`, `.sweep` |
 | `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists | `isocross.spice.pins` |
 | `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning | `isocross.sta.sta` |
-| `isocross run --corner C` | extraction, reduction and measurement in order, then the list of stages not built yet | `isocross.cli` |
+| `isocross run --corner C` | extraction, reduction and measurement in order, then the parts not built yet, read from `signoff/pending` | `isocross.cli` |
 | `isocross report` | per-victim table, error histograms (text and PNG) and missed nets from the benches' result files | `isocross.benches.report` |
 | `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `xt_dlxtp_1`, `xt_dlclkp_2`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows | `isocross.benches.bench`, `.sense`, `.sense_rc` |
 
@@ -99,9 +99,12 @@ A side input whose net couples to the victim by 1% or more is not tied. Its net 
 | seeds | `SeedSequence` of 20261222, the CRC32 of victim, pin, family and corner, and the stream (0 Monte Carlo, 1 unseen) |
 | output step | 5 ps for delays, 2 ps for glitches |
 | stage delay | driver input 50% to sink pin 50%; slowdown at the last sink crossing, speedup at the first |
+| double edge | a delay trial edge whose sink crosses its 50% threshold more than once in its own direction |
 | glitch peak | the largest excursion of the sink pin from its held rail, with its sign |
 
-The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. Every batch first runs two quiet trials of its own model, one with each drawn aggressor held at its slowdown start level and one at its speedup start level. A trial starts with its aggressors at its family's start levels and leaves them at the other family's after the victim's first edge, so a rising-edge push-out is the trial's stage delay less the quiet delay at the family's own start levels, and a falling-edge push-out less the quiet delay at the other family's. A held aggressor still loads the victim, and an aggressor that is a side input of the receiver sets the receiver's state. `tests/test_quiet_ngspice.py` switches every aggressor of `v[0]`'s reduced model 2 ns after each victim edge has settled and holds the push-out of each family and edge within 0.1 ps of zero. Its run of 2026-12-23 at tt read the quiet rise at 132.47 ps held at the slowdown levels and 136.01 ps at the speedup levels, and the quiet fall at 75.41 and 77.33 ps, so one quiet trial held at the slowdown levels, as the benches had before, gave those trials +3.53 ps of speedup rise and +1.92 ps of slowdown fall. The quiet delays that the benches report and compare with the kit's tables are the ones held at the slowdown start levels. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
+The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. A held aggressor still loads the victim, and an aggressor that is a side input of the receiver sets the receiver's state, so every batch first runs one quiet trial of its own model per combination of the drawn aggressors' net levels, at most eight, with each follower at its leader's level. A quiet trial is named by those levels, strongest first (`quiet_HLL` holds the strongest net high and the other two low). Each trial and edge is measured against the quiet trial at the levels that its drawn aggressors hold when the victim's sink crosses 50% in a quiet run. An aggressor holds its family's start level until its own coupling node crosses, then the other level, and its start level again after its second crossing. In the sweep's analysis a follower's node crosses its own quiet stage delay after the input times that it shares with the strongest aggressor. The quiet sink crossing of each edge is read from the quiet trial at the levels held as the edge's region opens, which is the family's start levels at the rising edge and the levels after the first aggressor edge at the falling edge. A node that crosses at the same time as the sink counts as not yet switched. The results keep each trial's reference and its quiet delay, and the bench printout names the reference of each worst push-out. The quiet delays that the benches report and compare with the kit's tables are those of the trial held at the slowdown start levels (every net high). `tests/test_quiet_ngspice.py` switches every aggressor of `v[0]`'s reduced model 2 ns after each victim edge has settled, and again 2 ns before each victim edge starts, and holds the push-out of each family and edge within 0.1 ps of zero. With two quiet trials per batch, one at each family's start levels, the early case read +3.53 ps of slowdown rise and -1.92 ps of slowdown fall (and the opposite in the speedup family) in the run of 2026-12-23 at tt, because the quiet rise is 132.47 ps with the nets high and 136.01 ps with them low, and the quiet fall 75.41 and 77.33 ps. With the references at the levels held, both cases read within 0.002 ps of zero. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
+
+A sink that crosses its 50% threshold, turns back past it and crosses again is a double edge. A dip that only reaches the threshold is no crossing back, and an edge whose sink is still past the threshold the wrong way when its region ends is a failed run, never a delay. Every trial keeps each edge's crossings and, for a double edge, the level of its deepest dip between the first and the last crossing. On a clock or enable pin a double edge can be a second clock edge, so the report counts the double edges of those victims as hazards of the block. The reduced and the full model must agree on which unseen trial edges cross more than once, and a trial edge on which they disagree is a miss of that victim (`miss:reduction:NET`), with both models' crossings in the report. In the local run of 2026-12-23 on eight cores of the working tree for issue 30, the only double edge at any corner was on `v[0]` at tt, in sweep run 60: the CLK sink crossed at 1827.3 ps, dipped to 833 mV (67 mV below the threshold) and crossed again at 1917.2 ps.
 
 In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS. The clean-clone CI run of commit bf80c64 on two cores (2026-12-23) gave these worst peaks over the 44 Monte Carlo trials at tt, with the largest error of the reduced model against the full one over the unseen trials at any corner:
 
@@ -117,7 +120,7 @@ Delays at the 5 ps step lie within 0.1 ps of a 1 ps run, and glitch peaks at 2 p
 
 The push-out measurement is held to a hand calculation in `tests/test_analyses_ngspice.py`: an input port drives a dfxtp_1 CLK through 2 kohm with 50 fF to ground and 10 fF to a port-driven aggressor, whose 20 ps edge is centred on the victim's quiet crossing. ngspice gives 34.8 ps of slowdown and -8.9 ps of speedup on both edges, against 34.8 ps and -8.8 ps from the closed-form RC response. The glitch measurement is held to the same victim. An aggressor ramp of duration t_r injects C_c V / t_r into the held sink, so the peak is (C_c / C) (tau / t_r) V (1 - exp(-t_r / tau)) with tau = R C. ngspice gives 255.83 mV held low and -256.46 mV held high at a 20 ps aggressor slew, against 255.91 mV, and 100.74 and -100.81 mV at 200 ps against 100.77 mV.
 
-Every analysis of one victim and model runs in one ngspice process, so the models load once per victim and model after the calibration. At tt the reduced process holds the 44 trials of each delay and glitch family and, on the first victim of each cell, the sweep's analysis and the sweep; the full process holds the unseen trials. Each process takes a slot of one pool that every bench process shares, kept as lock files in `build/slots/` and sized to the cores of the affinity mask (`isocross/spice/slots.py`). signoff starts several benches and corners at once, so the typical corner, whose work is the largest, takes the cores that ss and ff free. A slot is a `flock` on its file, which the kernel frees when a process dies. Each batch keeps its deck, log, `figures.csv` and, where it ran glitch trials, `glitch.csv`.
+Every analysis of one victim and model runs in one ngspice process, so the models load once per victim and model after the calibration. At tt the reduced process holds the 44 trials of each delay and glitch family and, on the first victim of each cell, the sweep's analysis and the sweep; the full process holds the unseen trials. Each process takes a slot of one pool that every bench process shares, kept as lock files in `build/slots/` and sized to the cores of the affinity mask (`isocross/spice/slots.py`). signoff starts several benches and corners at once, so the typical corner, whose work is the largest, takes the cores that ss and ff free. A slot is a `flock` on its file, which the kernel frees when a process dies. Each batch keeps its deck, log, `figures.csv` (every quiet trial, and per trial and edge its delay, push-out, reference and the crossings of a double edge) and, where it ran glitch trials, `glitch.csv`.
 
 ## Alignment sweep
 
@@ -133,7 +136,7 @@ These ranks come from `signoff sim signoff/isocross.toml BENCH` of the three cel
 
 ## Report
 
-`isocross report` (`make report`) reads the result files that the benches write to `build/results/CORNER/BENCH.json` and prints a table per bench and corner, with the pin kind, the node count before and after reduction, the grounded coupling share, the quiet delay, the worst slowdown, speedup and glitch, each kind's worst error over its bound and the top-k rank of every victim. It then prints a text histogram of the error over its bound of every unseen point (delay, push-out and glitch), writes the same histograms as PNG files under `build/report/`, and lists every missed net by name with its measured error. A miss of the reduced model stands in `signoff/pending` as `miss:reduction:NET` and a rank miss as `miss:topk:NET`. The report exits with status 1 when a missed net's row is not on the list, and with status 2 when a result file is missing or garbled, naming the file. `make check` runs it after signoff.
+`isocross report` (`make report`) reads the result files that the benches write to `build/results/CORNER/BENCH.json` and prints a table per bench and corner, with the pin kind, the node count before and after reduction, the grounded coupling share, the quiet delay with the quiet trial that gives it, the worst slowdown, speedup and glitch, each kind's worst error over its bound and the top-k rank of every victim. It lists every double edge by bench, corner, victim, trial list, trial, model and edge with its crossings and the depth of its dip, and counts those of clock and enable victims as hazards of the block. It then prints a text histogram of the error over its bound of every unseen point (delay, push-out and glitch), writes the same histograms as PNG files under `build/report/`, and lists every missed net by name with its measured error. A miss of the reduced model stands in `signoff/pending` as `miss:reduction:NET` and a rank miss as `miss:topk:NET`. The report exits with status 1 when a missed net's row is not on the list, and with status 2 when a result file is missing or garbled, naming the file. `make check` runs it after signoff.
 
 ## Sense checks
 
@@ -149,7 +152,7 @@ Five figures are held to a second opinion at one point, because no tool simulate
 
 The three extraction figures are medians over the fifteen sample victims, because single healthy pairs spread widely. `sense_rc` prints one line per victim with its three ratios and the values behind them. A missing or garbled SPEF, or a victim, aggressor or sink pin that one of the two files lacks, stops the bench with the file's name (and the line, for a garbled file) and a non-zero exit.
 
-The lumped second simulation (`isocross/spice/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped quiet run is held in the same way as the reduced one: with the aggressors at their start levels for the rising edge, and at the levels after their first edge for the falling edge. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
+The lumped second simulation (`isocross/spice/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped deck keeps two quiet runs, with the aggressors at their start levels for the rising edge and at the levels after their first edge for the falling edge, which are the levels held as each edge's region opens. At a grid point where an aggressor crosses before the sink, the reduced model's reference differs from these. In the local run of 2026-12-23 for issue 30 the compared point was share 0.5625 on the rising edge, where the reduced model's trial was measured against `quiet_HHH`, the opening levels, so both models used the same reference there. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
 
 A tight row holds the figure itself where its healthy value lies between 0.8 and 1.3, and the figure over its healthy value elsewhere. The resistance is the one figure outside that range, since every sample victim is written with 0.75 to 0.78 times OpenRCX's resistance. Its row holds 0.75 and 1.4 times the healthy value 0.7644, rounded inward to 0.5733 and 1.0701, and the value is recorded beside the row in `signoff/isocross.toml`. The written resistance of `v[0]`, 152.4 ohm at 25 C, is held to 1% of a hand calculation from its route in `tests/test_route_resistance.py`, which gives 152.41 ohm. OpenRCX gives 199.3 ohm.
 
@@ -260,7 +263,7 @@ test case of `--block`.
 | `sense_rc` | `coupling_vs_openrcx`, `total_vs_openrcx`, `resistance_vs_openrcx` (tt only) | the fifteen sample victims |
 | `sense` | `pushout_vs_lumped`, `glitch_vs_lumped` (tt only) | `v[0]` |
 
-Each cell bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out and glitch, and the sweep's ranks) and names the victim, family, trial and edge of each worst value. It writes its results to `build/results/CORNER/BENCH.json` for `isocross report`. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
+Each cell bench prints a block per victim (node counts, grounded coupling share, quiet delays and slews against OpenSTA on the kit tables, worst push-out with the quiet trial it was measured against, worst glitch, the sweep's ranks and every double edge) and names the victim, family, trial and edge of each worst value. It writes its results to `build/results/CORNER/BENCH.json` for `isocross report`. The kit median compares the quiet stage delays and sink slews of the reduced model with OpenSTA's on the kit Liberty and `block.spef`, at the same input slew.
 
 The kit comparison is an accuracy gate at tt_025C_1v80 (`CELL_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `CELL_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
 

@@ -84,6 +84,10 @@ def garble(data, case):
         data["crossings"][0]["dip"] = None
     elif case == "unknown model":
         data["crossings"][0]["model"] = "lumped"
+    elif case == "crossings twice":
+        data["crossings"][1] = dict(data["crossings"][0])
+    elif case == "crossings of no victim":
+        data["crossings"][1]["victim"] = "v[9]"
     elif case == "unknown quiet run":
         data["victims"][0]["worst_speedup_reference"]["fall"] = "quiet_HXH"
     text = json.dumps(data, indent=1)
@@ -101,6 +105,8 @@ def garble(data, case):
     ("dip of one crossing", r": crossings\[1\]\.dip 0.8 is given for a single crossing"),
     ("no dip", r": crossings\[0\]\.dip must be a finite number, not None"),
     ("unknown model", r": crossings\[0\]\.model 'lumped' is none of reduced, full"),
+    ("crossings twice", r": crossings\[1\]: v\[0\] reduced slowdown trial 0 rise is given twice"),
+    ("crossings of no victim", r": crossings\[1\]: victim v\[9\] is not among the victims"),
     ("unknown quiet run", r": victims\[0\]\.worst_speedup_reference\.fall 'quiet_HXH' names no quiet trial"),
 ])
 def test_garbled_results_fail(tmp_path, case, message):

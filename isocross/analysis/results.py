@@ -178,34 +178,26 @@ def parse(data, path: Path) -> BenchResults:
         if nets.count(net) > 1:
             raise ResultsError(f"{path}: victim {net} is given {nets.count(net)} times")
 
-    # points
-    if not isinstance(data["points"], list):
-        raise ResultsError(f"{path}: points must be a list")
-    points = tuple(parse_point(item, path, f"points[{index}]") for index, item in enumerate(data["points"]))
-    seen = set()
-    for index, point in enumerate(points):
-        if point.victim not in nets:
-            raise ResultsError(f"{path}: points[{index}]: victim {point.victim} is not among the victims")
-        key = (point.victim, point.kind, point.family, point.trial, point.edge)
-        if key in seen:
-            raise ResultsError(f"{path}: points[{index}]: {point.victim} {point.kind} {point.family} trial "
-                               f"{point.trial} {point.edge} is given twice")
-        seen.add(key)
+    points = listed(data, "points", parse_point, ("victim", "kind", "family", "trial", "edge"), nets, path)
+    records = listed(data, "crossings", parse_crossings, ("victim", "model", "family", "trial", "edge"), nets, path)
+    return BenchResults(bench, corner, victims, points, records)
 
-    # sink crossings
-    if not isinstance(data["crossings"], list):
-        raise ResultsError(f"{path}: crossings must be a list")
-    records = tuple(parse_crossings(item, path, f"crossings[{index}]") for index, item in enumerate(data["crossings"]))
+
+def listed(data, name: str, parser, key: tuple[str, ...], nets: list[str], path: Path) -> tuple:
+    """The records of one list, each of a known victim and none given twice."""
+    if not isinstance(data[name], list):
+        raise ResultsError(f"{path}: {name} must be a list")
+    records = tuple(parser(item, path, f"{name}[{index}]") for index, item in enumerate(data[name]))
     seen = set()
     for index, record in enumerate(records):
         if record.victim not in nets:
-            raise ResultsError(f"{path}: crossings[{index}]: victim {record.victim} is not among the victims")
-        key = (record.victim, record.model, record.family, record.trial, record.edge)
-        if key in seen:
-            raise ResultsError(f"{path}: crossings[{index}]: {record.victim} {record.model} {record.family} trial "
-                               f"{record.trial} {record.edge} is given twice")
-        seen.add(key)
-    return BenchResults(bench, corner, victims, points, records)
+            raise ResultsError(f"{path}: {name}[{index}]: victim {record.victim} is not among the victims")
+        values = tuple(getattr(record, field) for field in key)
+        if values in seen:
+            raise ResultsError(f"{path}: {name}[{index}]: {' '.join(map(str, values[:3]))} trial {values[3]} "
+                               f"{values[4]} is given twice")
+        seen.add(values)
+    return records
 
 
 def parse_victim(data, path: Path, where: str) -> VictimRecord:

@@ -104,7 +104,7 @@ A side input whose net couples to the victim by 1% or more is not tied. Its net 
 
 The coupling node of an aggressor is the node of its net that holds the most coupling to the victim. A quiet run of the reduced model fixes the time frame of each victim, so that no source moves before 200 ps and the falling edge's windows open only after the rising edge and its aggressors have settled. The same calibration runs each drawn aggressor at the five table slews and measures its stage delay to the coupling node, per edge, and its output slew there. A held aggressor still loads the victim, and an aggressor that is a side input of the receiver sets the receiver's state, so every batch first runs one quiet trial of its own model per combination of the drawn aggressors' net levels, at most eight, with each follower at its leader's level. A quiet trial is named by those levels, strongest first (`quiet_HLL` holds the strongest net high and the other two low). Each trial and edge is measured against the quiet trial at the levels that its drawn aggressors hold when the victim's sink crosses 50% in a quiet run. An aggressor holds its family's start level until its own coupling node crosses, then the other level, and its start level again after its second crossing. In the sweep's analysis a follower's node crosses its own quiet stage delay after the input times that it shares with the strongest aggressor. The quiet sink crossing of each edge is read from the quiet trial at the levels held as the edge's region opens, which is the family's start levels at the rising edge and the levels after the first aggressor edge at the falling edge. A node that crosses at the same time as the sink counts as not yet switched. The results keep each trial's reference and its quiet delay, and the bench printout names the reference of each worst push-out. The quiet delays that the benches report and compare with the kit's tables are those of the trial held at the slowdown start levels (every net high). `tests/test_quiet_ngspice.py` switches every aggressor of `v[0]`'s reduced model 2 ns after each victim edge has settled, and again 2 ns before each victim edge starts, and holds the push-out of each family and edge within 0.1 ps of zero. With two quiet trials per batch, one at each family's start levels, the early case read +3.53 ps of slowdown rise and -1.92 ps of slowdown fall (and the opposite in the speedup family) in the run of 2026-12-23 at tt, because the quiet rise is 132.47 ps with the nets high and 136.01 ps with them low, and the quiet fall 75.41 and 77.33 ps. With the references at the levels held, both cases read within 0.002 ps of zero. At tt the first eight Monte Carlo trials of each family are run again on the full network; at ss and ff eight trials of a separate seed stream run on both models. The error ratio of a point is its absolute error over the larger of 5% of the full model's value and 2 ps. A glitch peak of the reduced model is held to 15 mV of the full one.
 
-A sink that crosses its 50% threshold, turns back past it and crosses again is a double edge. A dip that only reaches the threshold is no crossing back, and an edge whose sink is still past the threshold the wrong way when its region ends is a failed run, never a delay. Every trial keeps each edge's crossings and, for a double edge, the level of its deepest dip between the first and the last crossing. On a clock or enable pin a double edge can be a second clock edge, so the report counts the double edges of those victims as hazards of the block. The reduced and the full model must agree on which unseen trial edges cross more than once, and a trial edge on which they disagree is a miss of that victim (`miss:reduction:NET`), with both models' crossings in the report. In the local run of 2026-12-23 on eight cores of the working tree for issue 30, the only double edge at any corner was on `v[0]` at tt, in sweep run 60: the CLK sink crossed at 1827.3 ps, dipped to 833 mV (67 mV below the threshold) and crossed again at 1917.2 ps.
+A sink that crosses its 50% threshold, turns back past it and crosses again is a double edge. A dip that only reaches the threshold is no crossing back, and an edge whose sink is still past the threshold the wrong way when its region ends is a failed run, never a delay. Every trial keeps each edge's crossings and, for a double edge, the level of its deepest dip between the first and the last crossing. On a clock or enable pin a double edge can be a second clock edge, so the report counts the double edges of those victims as hazards of the block. The reduced and the full model must agree on which unseen trial edges cross more than once, and a trial edge on which they disagree is a miss of that victim (`miss:reduction:NET`), with both models' crossings in the report. In the clean-clone CI run of commit 03399b1 on two cores (2026-12-23), the only double edge at any corner was on `v[0]` at tt, in sweep run 60 (time share 0.596, 67.5 ps slew): the CLK sink crossed at 1827.3 ps, dipped to 833 mV (67 mV below the threshold) and crossed again at 1917.2 ps.
 
 In a glitch trial the strongest aggressor's coupling node crosses at a fixed time in each held state, and every other drawn aggressor is drawn over a window of its delay window's width centred on that time. Its input slew is drawn as in the delay families. The victim's input moves once, between the two held states, and the held-high state starts only once its sink has settled within 1 mV of the supply. The held-high glitch is the larger, because there the victim is held by its driver's PMOS and the aggressor nets fall through their drivers' NMOS. The clean-clone CI run of commit bf80c64 on two cores (2026-12-23) gave these worst peaks over the 44 Monte Carlo trials at tt, with the largest error of the reduced model against the full one over the unseen trials at any corner:
 
@@ -152,7 +152,7 @@ Five figures are held to a second opinion at one point, because no tool simulate
 
 The three extraction figures are medians over the fifteen sample victims, because single healthy pairs spread widely. `sense_rc` prints one line per victim with its three ratios and the values behind them. A missing or garbled SPEF, or a victim, aggressor or sink pin that one of the two files lacks, stops the bench with the file's name (and the line, for a garbled file) and a non-zero exit.
 
-The lumped second simulation (`isocross/spice/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped deck keeps two quiet runs, with the aggressors at their start levels for the rising edge and at the levels after their first edge for the falling edge, which are the levels held as each edge's region opens. At a grid point where an aggressor crosses before the sink, the reduced model's reference differs from these. In the local run of 2026-12-23 for issue 30 the compared point was share 0.5625 on the rising edge, where the reduced model's trial was measured against `quiet_HHH`, the opening levels, so both models used the same reference there. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
+The lumped second simulation (`isocross/spice/lumped.py`, `decks/lumped.sp`) is built from the full extracted network, not from the SPEF. Each net of the cluster becomes one pi section: the wire resistance from the driver to the receiving sink (for an aggressor, to its farthest pin), half the ground capacitance at each end, and the pin loads at the far end. Coupling to each switching aggressor is split between the near and the far ends, and coupling to every other net is grounded. The victim's driver and the receiving sink are the same transistor-level cells as in the reduced deck. The aggressor levels follow the analysis definition held in `lumped.py` (slowdown against the victim net, speedup with it, and in a glitch trial rising while the victim is held low), and the product's stimulus code is not used, so an inverted aggressor there gives a negative ratio. Each lumped aggressor is driven at the input times that the reduced deck gives it. The lumped deck keeps two quiet runs, with the aggressors at their start levels for the rising edge and at the levels after their first edge for the falling edge, which are the levels held as each edge's region opens. At a grid point where an aggressor crosses before the sink, the reduced model's reference differs from these. In the clean-clone CI run of commit 03399b1 the compared point was share 0.5625 on the rising edge, where the reduced model's trial was measured against `quiet_HHH`, the opening levels, so both models used the same reference there. Both models run the same 17-point grid of slowdown alignments, with every drawn aggressor at one share (0 to 1 in steps of 1/16) of its windows and a 100 ps input slew, and the same grid of glitch trials, with the strongest aggressor at its fixed crossing and the others at the grid's share. Each figure is taken at the grid point and edge, or held rail, where the lumped push-out or glitch is largest in magnitude. A side input of the sink that sits on a switching aggressor is joined to that aggressor's far end, as in the reduced deck.
 
 A tight row holds the figure itself where its healthy value lies between 0.8 and 1.3, and the figure over its healthy value elsewhere. The resistance is the one figure outside that range, since every sample victim is written with 0.75 to 0.78 times OpenRCX's resistance. Its row holds 0.75 and 1.4 times the healthy value 0.7644, rounded inward to 0.5733 and 1.0701, and the value is recorded beside the row in `signoff/isocross.toml`. The written resistance of `v[0]`, 152.4 ohm at 25 C, is held to 1% of a hand calculation from its route in `tests/test_route_resistance.py`, which gives 152.41 ohm. OpenRCX gives 199.3 ohm.
 
@@ -209,7 +209,7 @@ The clean-clone CI run of commit fce4ad1 on 2026-12-23 ended with `ci: make chec
 | xt_dlclkp_2 | `v[6]` dlclkp_2 CLK | 0.474 | 0.602 | 1.27 |
 | xt_dlclkp_2 | `v[7]` dlclkp_2 GATE | 0.534 | 0.459 | 0.86 |
 
-The model load took 0.44 to 0.50 s a bench, and Magic 50.2, 50.9 and 47.6 s at tt, ss and ff. The victims' full networks hold 20 to 25 nodes against 2 in the reduced ones, and at these sizes the reduced model buys at most 1.6 times. The ratio is not taken over like trials: at tt the reduced process holds the Monte Carlo, glitch and sweep trials, and the full one only the unseen trials, so the two mixes differ (the glitch trials use the 2 ps step). `v[7]` reads below 1 in this run. No figure of the benchmark gates CI. A missing folder or log, a log older than its deck, a deck without a `tran` line, a failed load run and a trial time of zero or less each stop it with the file named and exit status 2.
+The clean-clone CI run of commit 03399b1, whose batches run up to eight quiet trials where they had run two, took 15 min 15 s on two cores, with 445 transient runs in xt_dfxtp_1, 469 in xt_dlxtp_1 and 529 in xt_dlclkp_2. In the run of fce4ad1 the model load took 0.44 to 0.50 s a bench, and Magic 50.2, 50.9 and 47.6 s at tt, ss and ff. The victims' full networks hold 20 to 25 nodes against 2 in the reduced ones, and at these sizes the reduced model buys at most 1.6 times. The ratio is not taken over like trials: at tt the reduced process holds the Monte Carlo, glitch and sweep trials, and the full one only the unseen trials, so the two mixes differ (the glitch trials use the 2 ps step). `v[7]` reads below 1 in this run. No figure of the benchmark gates CI. A missing folder or log, a log older than its deck, a deck without a `tran` line, a failed load run and a trial time of zero or less each stop it with the file named and exit status 2.
 
 ## A block of your own
 

@@ -10,7 +10,8 @@ import numpy as np
 from isocross.analysis.montecarlo import analysis_rng, trial_bound
 from isocross.spice.decks import ClusterDeck, HELD, Trial, ramp_times
 from isocross.spice.ngspice import SimulationError, run_batch
-from isocross.spice.waveform import Edge, MeasureError, crossing, glitch_peak, stage_delay, stage_edges, transition
+from isocross.spice.waveform import (SINK_CROSSING, Edge, MeasureError, crossing, glitch_peak, stage_delay, stage_edges,
+                                     transition)
 
 FAMILIES = ("slowdown", "speedup")
 
@@ -688,7 +689,7 @@ def measure_trial(plot, deck: ClusterDeck, frame: Frame, family: str, alignment:
     edges = _sink_edges(plot, deck, frame, label)
     crossings = node_crossings(deck, frame, family, alignment)
     drawn = len(deck.drawn)
-    first = SENSE[family] == "speedup"
+    first = SINK_CROSSING[SENSE[family]] == "first"
     figures = TrialFigures(name, family, {}, {})
     for edge, (t_in, sink) in edges.items():
         opening = quiets[opening_levels(family, drawn, edge)]

@@ -99,6 +99,28 @@ class CrossingRecord:
         return self.level - self.dip if self.edge == "rise" else self.dip - self.level
 
 
+def crossing_text(record: CrossingRecord) -> str:
+    return ", ".join(f"{time * 1e12:.1f}" for time in record.crossings) + " ps"
+
+
+def model_disagreements(records, unseen: set[tuple[str, str, int]]) \
+        -> list[tuple[CrossingRecord, CrossingRecord]]:
+    """(reduced, full) records of each unseen trial edge, given as (victim, family, trial), on which one model's
+    sink crosses more than once and the other's once. An unseen record without its other model's fails."""
+    pairs: dict[tuple[str, str, int, str], dict[str, CrossingRecord]] = {}
+    for record in records:
+        if (record.victim, record.family, record.trial) in unseen:
+            pairs.setdefault((record.victim, record.family, record.trial, record.edge), {})[record.model] = record
+    found = []
+    for (net, family, trial, edge), pair in pairs.items():
+        if set(pair) != set(MODELS):
+            raise ResultsError(f"unseen {family} trial {trial} {edge} of {net} holds the crossings of the "
+                               f"{' and '.join(pair)} model only")
+        if pair["reduced"].double != pair["full"].double:
+            found.append((pair["reduced"], pair["full"]))
+    return found
+
+
 @dataclass(frozen=True)
 class BenchResults:
     bench: str

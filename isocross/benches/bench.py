@@ -148,54 +148,38 @@ def trial_lists(result: VictimResult) -> dict[tuple[str, str], list[analyses.Tri
 def crossing_records(result: VictimResult) -> list[results.CrossingRecord]:
     """Sink crossings of every double edge, and of the other model's edge on each unseen trial that has one."""
     lists = trial_lists(result)
+    unseen = unseen_trials(result)
     wanted = set()
     for (model, family), trials in lists.items():
         for index, trial in enumerate(trials):
             for edge in trial.double:
-                wanted.add((model, family, index, edge))
-                if family in FAMILIES and index < len(result.unseen_full[family]):
-                    wanted.add(("full" if model == "reduced" else "reduced", family, index, edge))
+                wanted.update((other, family, index, edge) for other in results.MODELS
+                              if other == model or (result.victim.net, family, index) in unseen)
     records = []
-    for model, family, index, edge in sorted(wanted, key=lambda key: (results.MODELS.index(key[0]),
-                                                                      results.TRIAL_LISTS.index(key[1]), key[2],
-                                                                      EDGES.index(key[3]))):
-        trial = lists[(model, family)][index]
-        sink = trial.double.get(edge)
-        if sink is None:
-            records.append(results.CrossingRecord(result.victim.net, model, family, index, edge, trial.sink[edge].level,
-                                                  trial.sink[edge].times, None))
-        else:
+    for key in lists:
+        for model, family, index, edge in sorted((item for item in wanted if item[:2] == key),
+                                                 key=lambda item: (item[2], EDGES.index(item[3]))):
+            sink = lists[key][index].sink[edge]
             records.append(results.CrossingRecord(result.victim.net, model, family, index, edge, sink.level,
                                                   sink.times, sink.dip))
     return records
 
 
+def unseen_trials(result: VictimResult) -> set[tuple[str, str, int]]:
+    return {(result.victim.net, family, index) for family in FAMILIES
+            for index in range(len(result.unseen_full[family]))}
+
+
 def disagreements(result: VictimResult, records: list[results.CrossingRecord]) -> list[str]:
     """Unseen trial edges on which one model crosses more than once and the other once, with both crossings."""
-    victim = result.victim.net
-    by_key = {}
-    for record in records:
-        if (record.victim == victim and record.family in FAMILIES
-                and record.trial < len(result.unseen_full[record.family])):
-            by_key.setdefault((record.family, record.trial, record.edge), {})[record.model] = record
-    found = []
-    for (family, trial, edge), pair in by_key.items():
-        if len(pair) != 2:
-            raise analyses.AnalysisError(f"{victim} unseen {family} trial {trial} {edge}: crossings of the "
-                                         f"{' and '.join(pair)} model only")
-        if pair["reduced"].double != pair["full"].double:
-            found.append(f"{victim} unseen {family} trial {trial} victim {edge}: reduced model crosses at "
-                         f"{crossing_text(pair['reduced'])}, full model at {crossing_text(pair['full'])}")
-    return found
-
-
-def crossing_text(record: results.CrossingRecord) -> str:
-    return ", ".join(f"{time * PS:.1f}" for time in record.crossings) + " ps"
+    return [f"{reduced.victim} unseen {reduced.family} trial {reduced.trial} victim {reduced.edge}: reduced model "
+            f"crosses at {results.crossing_text(reduced)}, full model at {results.crossing_text(full)}"
+            for reduced, full in results.model_disagreements(records, unseen_trials(result))]
 
 
 def double_edge_text(record: results.CrossingRecord) -> str:
     return (f"{record.family} trial {record.trial} ({record.model}) victim {record.edge}: sink crosses at "
-            f"{crossing_text(record)}, dip to {record.dip * 1e3:.0f} mV ({record.depth * 1e3:.0f} mV past "
+            f"{results.crossing_text(record)}, dip to {record.dip * 1e3:.0f} mV ({record.depth * 1e3:.0f} mV past "
             f"{record.level * 1e3:.0f} mV)")
 
 

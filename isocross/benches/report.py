@@ -5,8 +5,8 @@ from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
-from isocross.analysis.results import (BenchResults, CrossingRecord, EDGES, HAZARD_KINDS, KINDS, PointRecord, RAILS,
-                                       ResultsError, TOPK_BOUND_PCT, point_ratio, read_results)
+from isocross.analysis.results import (BenchResults, EDGES, HAZARD_KINDS, KINDS, PointRecord, RAILS, ResultsError,
+                                       TOPK_BOUND_PCT, crossing_text, model_disagreements, point_ratio, read_results)
 from isocross.kit import pdk
 from isocross.pending import PendingError, Row, read_pending
 
@@ -77,31 +77,16 @@ def worst_rank(ranks: dict[str, float]) -> tuple[str, float] | None:
     return edge, ranks[edge]
 
 
-def crossing_text(record: CrossingRecord) -> str:
-    return ", ".join(f"{time * 1e12:.1f}" for time in record.crossings) + " ps"
-
-
-def unseen_trials(results: BenchResults) -> set[tuple[str, str, int]]:
-    return {(point.victim, point.family, point.trial) for point in results.points if point.kind == "delay"}
-
-
 def double_misses(results: BenchResults) -> list[Miss]:
     """Unseen trial edges on which one model's sink crosses more than once and the other's once."""
-    unseen = unseen_trials(results)
-    pairs: dict[tuple[str, str, int, str], dict[str, CrossingRecord]] = {}
-    for record in results.crossings:
-        if (record.victim, record.family, record.trial) in unseen:
-            pairs.setdefault((record.victim, record.family, record.trial, record.edge), {})[record.model] = record
-    misses = []
-    for (net, family, trial, edge), pair in pairs.items():
-        if set(pair) != {"reduced", "full"}:
-            raise ResultsError(f"{results.corner}/{results.bench}: unseen {family} trial {trial} {edge} of {net} "
-                               f"holds the crossings of the {' and '.join(pair)} model only")
-        if pair["reduced"].double != pair["full"].double:
-            where = (f"unseen {family} trial {trial}, {edge}: reduced model crosses at "
-                     f"{crossing_text(pair['reduced'])}, full model at {crossing_text(pair['full'])}")
-            misses.append(Miss(net, results.corner, "double", 0.0, 0.0, where))
-    return misses
+    unseen = {(point.victim, point.family, point.trial) for point in results.points if point.kind == "delay"}
+    try:
+        pairs = model_disagreements(results.crossings, unseen)
+    except ResultsError as error:
+        raise ResultsError(f"{results.corner}/{results.bench}: {error}") from None
+    return [Miss(reduced.victim, results.corner, "double", 0.0, 0.0,
+                 f"unseen {reduced.family} trial {reduced.trial}, {reduced.edge}: reduced model crosses at "
+                 f"{crossing_text(reduced)}, full model at {crossing_text(full)}") for reduced, full in pairs]
 
 
 def find_misses(loaded: list[BenchResults]) -> list[Miss]:

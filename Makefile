@@ -5,9 +5,10 @@ EXTRACTED := build/extracted.stamp
 REDUCED := build/reduced.stamp
 BLOCK := tests/cases/block
 XTPAIR := tests/cases/xtpair
+XTHIER := tests/cases/xthier
 FLOW_WORK := build/flow
 
-.PHONY: install demo check lint test run extract fit reduce pins signoff pending report benchmark block xtpair clean
+.PHONY: install demo check lint test run extract fit reduce pins userblock signoff pending report benchmark block xtpair xthier clean
 
 install: $(VENV)/installed
 
@@ -52,6 +53,13 @@ pins: $(REDUCED)
 run: install
 	$(PYTHON) -m isocross run --corner $(CORNER)
 
+# isocross run on the hierarchical block as a user runs it, with two trials a family; it fails unless every victim
+# has a measured row or a reason
+userblock: install
+	@start=$$(date +%s); \
+	$(PYTHON) -m isocross --block $(XTHIER) run --corner $(CORNER) --trials 2; status=$$?; \
+	echo "userblock: isocross run on $(XTHIER) took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+
 # the pending list is printed whatever the verdict
 signoff:
 	signoff run signoff/isocross.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
@@ -78,6 +86,7 @@ check:
 	$(MAKE) --no-print-directory reduce
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory pins
+	$(MAKE) --no-print-directory userblock
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory report || status=$$(( status ? status : $$? )); \
@@ -96,6 +105,13 @@ xtpair: install
 	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/xtpair/config.mk \
 	  FLOW_DIR=$(CURDIR)/flow/xtpair WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)
 	$(PYTHON) -m isocross.block.copy $(FLOW_WORK)/results/sky130hd/xtpair/base $(XTPAIR)
+
+# the hierarchical block with a clock tree, on which CI runs isocross --block
+xthier: install
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/xthier/config.mk \
+	  FLOW_DIR=$(CURDIR)/flow/xthier WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$$(nproc)
+	$(PYTHON) -m isocross.block.copy $(FLOW_WORK)/results/sky130hd/xthier/base $(XTHIER)
 
 clean:
 	rm -rf build

@@ -341,10 +341,11 @@ def print_report(title: str, figures: list[Figures], magic: dict[str, float]) ->
               f"{shown(item.per_trial.get('reduced'), 15, 3)} {shown(item.per_trial.get('full'), 12, 3)} "
               f"{item.disk_bytes / 1e6:8.2f} {shown(item.wall, 8, 1)}")
 
-    print(f"\n{'bench':<12} {'victim':<12} {'reduced s/trial':>15} {'full s/trial':>12} {'full/reduced':>12}")
+    width = max([12] + [len(tag) for item in figures for tag in item.victims])
+    print(f"\n{'bench':<12} {'victim':<{width}} {'reduced s/trial':>15} {'full s/trial':>12} {'full/reduced':>12}")
     for item in figures:
         for tag, models in item.victims.items():
-            print(f"{item.name:<12} {tag:<12} {shown(models.get('reduced'), 15, 3)} "
+            print(f"{item.name:<12} {tag:<{width}} {shown(models.get('reduced'), 15, 3)} "
                   f"{shown(models.get('full'), 12, 3)} {shown(speedup(models), 12, 2)}")
 
     print(f"\n{'corner':<14} {'magic s':>8}")

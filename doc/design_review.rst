@@ -6,10 +6,11 @@ each across the whole design: ordinary operation (O), limits, errors and mode ch
 second round read the plan and the specification again, and the third read the fixed plan together with the work
 items. A fourth reading followed the runs of the first cell's benches and gave findings 23 to 29. A fifth reading
 followed the first cell's landed benches, with a seeded draw of code mutants against the tests, and gave findings
-30 to 33 below; its findings 34 to 40, on a user's block and its drivers, come with the work that builds them. A
-sixth reading, after the latch and clock-gate benches, gave findings 41 to 49. Findings 46 and 47 below came with
-the split of the package into layered subpackages, findings 41, 42 and 49 with the repair of the references
-and double edges, and the others come with the work that builds them. Each
+30 to 40. Findings 34 to 36, 39 and 40, on a user's block, came with the work that runs one through every stage,
+and findings 37 and 38, on its drivers and receiver pins, come with the work that builds them. A sixth reading,
+after the latch and clock-gate benches, gave findings 41 to 49. Findings 46 and 47 below came with the split of
+the package into layered subpackages, findings 41, 42 and 49 with the repair of the references and double edges,
+and the others come with the work that builds them. Each
 finding below keeps the failing case that showed it, the fix, and the test or run that holds the project to the
 fix. A finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` under its
 ``brief:`` key.
@@ -374,6 +375,61 @@ Findings
      - ``test_checks.py::test_half_misses_exactly_at_the_bound_and_just_past_it`` and
        ``test_temperature.py::test_cut_model_line_fails`` with ``.model mrcl1 r``; each
        fails with its mutant applied.
+   * - 34
+     - A hierarchical flow netlist was refused
+     - The flow's gcd example, with its default ``OPENROAD_HIERARCHICAL = 1``, keeps a module whose cells share
+       names with the top's: the block check stopped with ``instance _128_ appears twice``, where the DEF names
+       the module's cell ``_119_/_128_``.
+     - serious
+     - ``instance_cells`` walks the modules from the top and names each leaf cell by its path with the DEF's
+       divider. The SPEF writer keeps the ``/`` of a path unescaped, and OpenSTA links the netlist and reads
+       the written SPEF against it with no warning.
+     - ``tests/cases/xthier/`` (``make xthier``), whose modules each hold an ``ff0``.
+       ``tests/test_block.py`` holds the paths, a module used twice, a repeated path, an unknown cell and two
+       top modules; ``tests/test_block_option.py::test_hierarchical_block_extracts_with_its_notices_and_dummy_load``
+       extracts it and reads the SPEF in OpenSTA; ``make userblock`` runs it whole in CI.
+   * - 35
+     - Magic's grid messages stopped the log check
+     - gcd: ``units rescaled by factor of 5 / 1`` after the top cell, and on another run ``Input off lambda grid
+       by 2/5; snapped to grid.``
+     - serious
+     - The rescale comes from met2 pin labels at y = 242 nm, the centre of a 485 nm pin. Moving gcd's 29 labels
+       onto the grid changed no extracted value beyond Magic's rounding from run to run, and a met1 edge
+       snapped by 2 nm at minimum space moved its coupling by 0.5%. The PDK's grid limit refuses a finer grid
+       before reading, so both forms are accepted exactly as measured and counted in the extraction printout.
+     - ``tests/test_extract.py``: the rescale and the snapped forms (from a real log,
+       ``tests/cases/extract/magic_snapped.txt``) pass and are counted, and eight forms not measured fail with
+       the file and line; the ``xthier`` extraction prints one rescale.
+   * - 36
+     - The annotation check stopped on a clock tree's dummy loads, and a loose fix would have blinded it
+     - gcd: ``unannotated driver clkload0/X is on no net of the netlist``. OpenSTA's ``get_nets *`` holds only
+       the top's nets, so on a hierarchical netlist a driver whose net stays inside a module, or whose loads
+       all lie inside modules, would also have read as on no net or unloaded.
+     - serious
+     - Each unannotated driver is judged by its net in the DEF, whose nets are flat. A driver pin that the DEF
+       puts on no net is a dummy load and is named in the printout; a driver of a DEF net with a load stops the
+       run.
+     - ``tests/test_block_option.py``: the ``xthier`` SPEF with the module net ``ua/n[0]`` dropped fails with
+       the net and its driver ``ua/inv0/Y``. ``tests/test_sta.py``: a dummy load on no net passes and is named,
+       the same pin that the DEF puts on a net fails, and a port on no DEF net fails.
+   * - 39
+     - ``isocross run`` on a fresh block stopped at reduce
+     - No threshold is fitted for a new block, and ``run`` did not fit.
+     - serious
+     - ``run`` fits the corner when the block's ``reduction.toml`` holds no fit for that extraction, on the first
+       measurable victim of each pin kind in name order of its receiver.
+     - ``tests/test_block_option.py::test_run_fits_a_block_whose_build_holds_no_fit_for_the_extraction``, in
+       both cases, ``tests/test_fit.py`` for ``holds_fit``, ``tests/test_userblock.py`` for the sample, and
+       ``make userblock``, which fits ``xthier`` in CI.
+   * - 40
+     - A user's misses would have landed on the project's pending list
+     - A miss on a held-out block's net is listed, and the next CI looks for it in the committed block; a net
+       named ``tx_delay`` reads as an accuracy row.
+     - serious
+     - A user's block writes its misses to its own ``build/blocks/TOP-HASH/CORNER/pending`` and its victim
+       table beside it; only the committed block's misses go to ``signoff/pending``.
+     - ``tests/test_userblock.py::test_user_block_keeps_its_misses_and_leaves_signoff_pending_alone`` and the
+       cases just past each bound.
    * - 41
      - The reference of a trial was at the wrong aggressor level when an aggressor had switched before the
        victim's edge
@@ -488,6 +544,18 @@ failed on the landed code and passes on the repaired one.
    * - ngspice alarms are matched on ngspice's own message forms
      - A good run whose title held the word "error" failed, and an unknown control command passed.
      - ``test_ngspice.py::test_names_holding_error_pass``, ``test_unknown_command_fails``, ``test_log_keeps_whole_lines``
+
+The held-out block
+------------------
+
+The flow's gcd example, routed with its default settings (``OPENROAD_HIERARCHICAL = 1``) and kept out of the
+tests, was run through ``isocross --block DIR run --corner tt_025C_1v80 --trials 2`` once findings 34 to 36
+were repaired. It then stopped at a fourth place, ``net _119_/_003_ falls into 2 parts``. The flow routes with its
+own LEF, whose X of xor2_4 holds li1 that the kit's LEF leaves out, and one route of that net lands on that li1.
+Such a landing is now joined to the pin through li1 at its minimum width and a contact, where nothing else joins
+it. ``test_network.py::test_route_landing_on_a_cells_own_li1_is_joined_to_its_pin`` and
+``test_route_landing_outside_the_cell_is_left_apart`` hold the join, and the committed block's network at
+tt_025C_1v80 is unchanged by it, node for node and value for value.
 
 Pin capacitance against the kit
 -------------------------------

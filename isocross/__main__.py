@@ -1,5 +1,5 @@
 import sys
 
-from isocross.cli import main
+from isocross.cli import command_line
 
-sys.exit(main())
+sys.exit(command_line())

@@ -9,18 +9,21 @@ from pathlib import Path
 
 from isocross.analysis import analyses, fit, measure
 from isocross.analysis.results import RESULTS
-from isocross.benches import bench, checks
-from isocross.benches.report import report_results
+from isocross.benches import bench, checks, userblock
+from isocross.benches.report import plural, report_results
 from isocross.block import block as blocks
 from isocross.block.block import instance_cells
 from isocross.extraction import magic, network, routes, tech, victims
 from isocross.extraction.rc import load_network, save_network
 from isocross.kit import pdk
-from isocross.kit.liberty import kit_liberty
+from isocross.kit.cells import VictimError
+from isocross.kit.liberty import LibertyError, kit_liberty
+from isocross.kit.pdk import CellNetlistError
 from isocross.pending import PendingError, read_pending
 from isocross.reduction import reduce
-from isocross.reduction.spef import pin_directions, read_spef, write_spef
+from isocross.reduction.spef import SpefError, pin_directions, read_spef, write_spef
 from isocross.spice import pins
+from isocross.spice.ngspice import SimulationError
 from isocross.sta import sta
 
 PENDING = pdk.SIGNOFF_CONFIG.parent / "pending"
@@ -83,12 +86,16 @@ def measure_pins(corner: str, spef: Path) -> Path:
     return table
 
 
-def read_in_sta(corner: str, spef: Path) -> None:
+def read_in_sta(corner: str, spef: Path, design: routes.Design | None = None) -> None:
     block = blocks.current_block()
+    if design is None:
+        design = routes.read_def(block.file("def"))
     check = sta.check_spef(block.file("v"), kit_liberty(corner), spef, block.file("sdc"), block.top,
-                           block.build / corner / "sta")
+                           block.build / corner / "sta", sta.def_drivers(design))
+    dummy = f", {plural(len(check.off_net), 'driver pin')} on no net of the DEF ({', '.join(check.off_net)})" \
+        if check.off_net else ""
     print(f"OpenSTA read {pdk.shown(spef)} at {corner} with no warning; every routed net is annotated "
-          f"({len(check.unrouted)} unrouted drivers)")
+          f"({len(check.unrouted)} unrouted drivers{dummy})")
 
 
 def cores() -> int:
@@ -121,6 +128,8 @@ def extract_block(corner_list: list[str]) -> None:
         print(f"extraction at {corner} ({run.style}): Magic {run.seconds:.1f} s, network "
               f"{time.monotonic() - start:.1f} s, {len(block.network.node_names)} nodes, "
               f"{len(block.network.res_ohm)} resistors, {len(block.network.cc_farad)} coupling capacitors")
+        print(f"  {magic.grid_summary(run.notices)}")
+        print(f"  {block.through_cells} route landings on a cell's own li1 joined to the cell's pin")
         print(f"  {block.placed_by_pins} coupled net pairs with no side-by-side or neighbouring-layer stretch, "
               f"placed at their pin nodes")
         print(f"  {tech.scaling_line(block.tech)}")
@@ -130,7 +139,7 @@ def extract_block(corner_list: list[str]) -> None:
                   f"so the comparison with OpenRCX is not made")
         else:
             print_openrcx(block.network, openrcx)
-        read_in_sta(corner, full)
+        read_in_sta(corner, full, design)
 
 
 def write_report(block: network.Block, path: Path) -> None:
@@ -145,11 +154,15 @@ def write_report(block: network.Block, path: Path) -> None:
 
 
 def print_subtraction(block: network.Block) -> None:
-    print(f"  {'victim':<8} {'pin':<24} {'Magic fF':>8} {'cell fF':>8} {'pin fF':>8} {'over fF':>8} {'left fF':>8}")
-    for net, cell, pin, sink in victims.sample_victims(block.network):
+    sample = victims.sample_victims(block.network)
+    width = max(8, *(len(net) for net, *_ in sample))
+    pins = max(24, *(len(f"{sink.instance}:{sink.pin}") for *_, sink in sample))
+    print(f"  {'victim':<{width}} {'pin':<{pins}} {'Magic fF':>8} {'cell fF':>8} {'pin fF':>8} {'over fF':>8} "
+          f"{'left fF':>8}")
+    for net, cell, pin, sink in sample:
         report = block.reports[net]
         label = f"{sink.instance}:{sink.pin}"
-        print(f"  {net:<8} {label:<24} {femto(report.magic_total)} {femto(report.subtracted)} "
+        print(f"  {net:<{width}} {label:<{pins}} {femto(report.magic_total)} {femto(report.subtracted)} "
               f"{femto(report.subtracted_pins.get(label, 0.0))} {femto(report.routing_over_cells)} "
               f"{femto(report.total)}")
     short = sum(r.shortfall for r in block.reports.values())
@@ -161,11 +174,14 @@ def print_openrcx(ours, openrcx) -> None:
     sample = [(net, f"{cell.removeprefix(pdk.LIBRARY + '__')}:{pin}")
               for net, cell, pin, _ in victims.sample_victims(ours)]
     rows = checks.against_openrcx(ours, openrcx, sample)
-    print(f"  {'victim':<8} {'kind':<14} {'total fF':>8} {'OpenRCX':>8} {'ratio':>6}  {'aggressor':<10} "
+    width = max(8, *(len(row.net) for row in rows))
+    others = max(10, *(len(row.aggressor) for row in rows))
+    print(f"  {'victim':<{width}} {'kind':<14} {'total fF':>8} {'OpenRCX':>8} {'ratio':>6}  {'aggressor':<{others}} "
           f"{'cc fF':>8} {'OpenRCX':>8} {'ratio':>6}")
     for row in rows:
-        print(f"  {row.net:<8} {row.kind:<14} {femto(row.total)} {femto(row.total_openrcx)} {row.total_ratio:6.3f}  "
-              f"{row.aggressor:<10} {femto(row.coupling)} {femto(row.coupling_openrcx)} {row.coupling_ratio:6.3f}")
+        print(f"  {row.net:<{width}} {row.kind:<14} {femto(row.total)} {femto(row.total_openrcx)} "
+              f"{row.total_ratio:6.3f}  {row.aggressor:<{others}} {femto(row.coupling)} {femto(row.coupling_openrcx)} "
+              f"{row.coupling_ratio:6.3f}")
     print(f"  median total over OpenRCX {checks.median([r.total_ratio for r in rows]):.3f}, median coupling to "
           f"the strongest aggressor over OpenRCX {checks.median([r.coupling_ratio for r in rows]):.3f}")
 
@@ -192,9 +208,12 @@ def reduce_block(corner: str, tau_ps: float | None) -> Path:
     counts = reduce.node_counts(full, reduced)
     print(f"reduction at {corner}, time constant threshold {tau_ps:g} ps: {len(full.node_names)} nodes before, "
           f"{len(reduced.node_names)} after")
-    for net, cell, pin, _ in victims.sample_victims(full):
+    sample = victims.sample_victims(full)
+    width = max(8, *(len(net) for net, *_ in sample))
+    for net, cell, pin, _ in sample:
         before, after = counts[net]
-        print(f"  {net:<8} {cell.removeprefix(pdk.LIBRARY + '__') + ':' + pin:<14} {before:5d} -> {after:5d} nodes")
+        print(f"  {net:<{width}} {cell.removeprefix(pdk.LIBRARY + '__') + ':' + pin:<14} {before:5d} -> {after:5d} "
+              f"nodes")
     read_in_sta(corner, spef)
     return spef
 
@@ -227,7 +246,12 @@ def fit_thresholds(corner_list: list[str]) -> None:
         start = time.monotonic()
         setting = measure.Setting.local(corner, blocks.BUILD / corner / "fit")
         run = f"{run_command}, {stamp}, {setting.workers} cores"
-        fitted = bench.fit_corner(setting, bench.built_cells(), keep, run)
+        sample = None
+        if not blocks.current_block().committed:
+            full = load_network(network_path(corner))
+            netlist = blocks.current_block().file("v")
+            sample = userblock.fit_sample(full, instance_cells(netlist), netlist, bench.built_cells())
+        fitted = bench.fit_corner(setting, bench.built_cells(), keep, run, sample=sample)
         print(f"threshold fit at {corner} on {', '.join(fitted.victims)} ({time.monotonic() - start:.0f} s)")
         print(f"  {'tau ps':>7} {'nodes':>6} {'delay':>7} {'push-out':>8}")
         for candidate in fitted.candidates:
@@ -250,13 +274,20 @@ def progress_line(done: int, total: int, name: str) -> None:
           f"  batch {done}/{total} done ({name})", end=end, flush=True)
 
 
-def measure_corner(corner: str) -> None:
+def measure_corner(corner: str, trials: int | None = None) -> None:
     setting = measure.Setting.local(corner, blocks.BUILD / corner / "measure")
     cells = bench.built_cells()
+    monte_carlo = corner in measure.MONTE_CARLO_CORNERS
+    block = blocks.current_block()
+    if not block.committed:
+        full, reduced = measure.block_networks(corner)
+        netlist = block.file("v")
+        userblock.run_block(setting, corner, full, reduced, instance_cells(netlist), netlist, cells, monte_carlo,
+                            trials, progress_line)
+        return
     print(f"measuring the sample victims of {', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in cells)} at "
           f"{corner}, pool of {setting.workers}")
-    results, models = bench.run_measurement(setting, cells, corner in measure.MONTE_CARLO_CORNERS,
-                                            progress_line)
+    results, models = bench.run_measurement(setting, cells, monte_carlo, progress_line, trials)
     timings = bench.time_stages(setting, results, models.cells)
     print_table(results)
     kit_errors = bench.kit_points(results, timings)
@@ -302,6 +333,10 @@ def main(argv: list[str] | None = None) -> int:
         if name in ("pins", "sta"):
             command.add_argument("--spef", type=Path,
                                  help="SPEF of the block (default: the flow's OpenRCX SPEF in the block folder)")
+        if name in ("measure", "run"):
+            command.add_argument("--trials", type=int, metavar="N",
+                                 help="Monte Carlo trials a family, the first eight of them unseen; below the full "
+                                      "count no sweep runs (default: the full count)")
         if name in ("reduce", "run"):
             command.add_argument("--tau", type=float, metavar="PS",
                                  help="time constant below which a node is eliminated, in ps "
@@ -351,6 +386,19 @@ def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
     if args.command == "fit":
         fit_thresholds(corner_list)
     for corner in corner_list:
+        if args.command == "run" and args.tau is None and not blocks.current_block().committed:
+            path = fitted_file()
+            full = load_network(network_path(corner))
+            if not fit.holds_fit(path, corner, full, pdk.CORNERS):
+                netlist = blocks.current_block().file("v")
+                cells = instance_cells(netlist)
+                if not userblock.measurable(full, cells, netlist, bench.built_cells()):
+                    print(f"no victim of the block can be measured yet at {corner}, so no threshold is fitted and "
+                          f"the block is not reduced")
+                    userblock.run_block(None, corner, full, None, cells, netlist, bench.built_cells(), False, None)
+                    continue
+                print(f"no threshold in {pdk.shown(path)} fitted on this extraction at {corner}, so it is fitted now")
+                fit_thresholds([corner])
         if args.command in ("reduce", "run"):
             reduce_block(corner, args.tau)
         if args.command == "pins":
@@ -358,7 +406,7 @@ def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
         if args.command == "sta":
             read_in_sta(corner, args.spef.resolve())
         if args.command in ("measure", "run"):
-            measure_corner(corner)
+            measure_corner(corner, args.trials)
     if args.command == "run":
         try:
             print_not_built(PENDING)
@@ -368,5 +416,21 @@ def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
     return 0
 
 
+# errors of bad input or a failed tool, which name their file, line, net or instance; any other is a fault of
+# isocross and keeps its traceback
+STAGE_ERRORS = (blocks.BlockError, magic.MagicError, routes.LayoutError, network.NetworkError, tech.TechError,
+                sta.StaError, SpefError, fit.FitError, VictimError, measure.MeasureSetupError, analyses.AnalysisError,
+                SimulationError, userblock.CoverageError, PendingError, LibertyError, CellNetlistError,
+                pins.PinLoadError)
+
+
+def command_line() -> int:
+    try:
+        return main()
+    except STAGE_ERRORS as error:
+        print(f"isocross: {error}", file=sys.stderr)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_line())

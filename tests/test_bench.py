@@ -339,7 +339,7 @@ def planned_models(corner, tmp_path, pin="CLK", glitch=True):
     def deck(model):
         return SimpleNamespace(drawn=["a0", "a1", "a2"], model=model)
 
-    victim = SimpleNamespace(net="v[0]", cell="sky130_fd_sc_hd__dfxtp_1", pin=pin, tag="v_0",
+    victim = SimpleNamespace(net="v[0]", key="v[0]", cell="sky130_fd_sc_hd__dfxtp_1", pin=pin, tag="v_0",
                              label=f"v[0] dfxtp_1:{pin}", glitch=glitch)
     setting = Setting(corner, 1.8, tmp_path / "header.spice", None, tmp_path, 2)
     return measure.Models(setting, [victim], {}, tmp_path / "cells.spice", {"v[0]": deck("reduced")},
@@ -397,12 +397,14 @@ def test_unseen_trials_at_tt_are_the_first_eight_monte_carlo_ones(plans, tmp_pat
 def test_sweep_runs_on_the_first_victim_of_each_cell(plans, tmp_path):
     models = planned_models("tt_025C_1v80", tmp_path)
     first = models.victims[0]
-    victims = [first, SimpleNamespace(**{**vars(first), "net": "v[1]", "pin": "D", "tag": "v_1", "glitch": False}),
-               SimpleNamespace(**{**vars(first), "net": "v[2]", "cell": "sky130_fd_sc_hd__dlxtp_1", "tag": "v_2"})]
+    victims = [first, SimpleNamespace(**{**vars(first), "net": "v[1]", "key": "v[1]", "pin": "D", "tag": "v_1",
+                                         "glitch": False}),
+               SimpleNamespace(**{**vars(first), "net": "v[2]", "key": "v[2]", "cell": "sky130_fd_sc_hd__dlxtp_1",
+                                  "tag": "v_2"})]
     models.victims = victims
     for victim in victims[1:]:
-        models.reduced[victim.net], models.full[victim.net] = models.reduced["v[0]"], models.full["v[0]"]
-        models.frames[victim.net] = PLAN_FRAME
+        models.reduced[victim.key], models.full[victim.key] = models.reduced["v[0]"], models.full["v[0]"]
+        models.frames[victim.key] = PLAN_FRAME
     results = measure.measure_victims(models, monte_carlo=True)
     assert [len(result.sweep) for result in results] == [68, 0, 68]
     assert [len(result.strongest) for result in results] == [44, 0, 44]
@@ -540,3 +542,29 @@ def test_double_edge_past_the_unseen_trials_is_kept_alone():
     assert [(record.model, record.trial) for record in records] == [("reduced", 2)]
     assert bench.disagreements(result, records) == []
     assert "dip to 800 mV (100 mV past 900 mV)" in bench.double_edge_text(records[0])
+
+
+# a count of trials below the Monte Carlo count
+
+def test_two_trials_a_family_draw_two_and_run_no_sweep(plans, tmp_path):
+    results = measure.measure_victims(planned_models("tt_025C_1v80", tmp_path), monte_carlo=True, trials=2)
+    runs = {(model, folder): plan for model, folder, plan in plans}
+    reduced, full = runs[("reduced", "reduced")], runs[("full", "full")]
+    for family in ("slowdown", "speedup", analyses.GLITCH):
+        assert len([f for f, _ in reduced if f == family]) == 2
+        assert [a for f, a in full if f == family] == [a for f, a in reduced if f == family]
+    assert analyses.STRONGEST not in {f for f, _ in reduced}
+    assert results[0].sweep == [] and results[0].strongest == []
+    assert len(results[0].unseen_reduced["slowdown"]) == len(results[0].monte_carlo["slowdown"]) == 2
+
+
+@pytest.mark.parametrize("trials", [0, 45])
+def test_trials_outside_the_monte_carlo_count_fail(plans, tmp_path, trials):
+    with pytest.raises(MeasureSetupError, match=rf"{trials} trials a family is outside 1 to 44"):
+        measure.measure_victims(planned_models("tt_025C_1v80", tmp_path), monte_carlo=True, trials=trials)
+
+
+def test_local_pool_is_sized_to_the_affinity_mask(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: {3, 5})
+    monkeypatch.setattr(measure.os, "cpu_count", lambda: 64)
+    assert measure.Setting.local("tt_025C_1v80", tmp_path).workers == 2

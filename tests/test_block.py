@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from isocross.block.block import instance_cells
+from isocross.extraction import routes
 from isocross.extraction.rc import Pin, RCNetwork
 from isocross.kit.pdk import KIT, LIBRARY, pdk_root
 from isocross.reduction.spef import pin_directions, read_spef, res_is_tree, write_spef
@@ -136,7 +137,8 @@ def test_block_spef_written_back_is_the_same_network(network, rewritten):
 
 @pytest.mark.slow
 def test_opensta_reads_the_written_block_spef(rewritten, tmp_path):
-    check = sta.check_spef(NETLIST, TT, rewritten, SDC, "xtblock", tmp_path)
+    drivers = sta.def_drivers(routes.read_def(BLOCK / "xtblock.def"))
+    check = sta.check_spef(NETLIST, TT, rewritten, SDC, "xtblock", tmp_path, drivers)
     assert check.report == ["Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."]
     assert check.unrouted == []
 
@@ -146,3 +148,64 @@ def test_written_block_spef_times_as_openrcx_own(rewritten, tmp_path):
     own = sta.stage_timing(NETLIST, TT, SPEF, SDC, "xtblock", [STAGE], tmp_path / "own")
     written = sta.stage_timing(NETLIST, TT, rewritten, SDC, "xtblock", [STAGE], tmp_path / "written")
     assert [(t.delay, t.ceff, t.sink_slew) for t in written] == [(t.delay, t.ceff, t.sink_slew) for t in own]
+
+
+# hierarchical netlists
+
+HIER = Path(__file__).resolve().parent / "cases" / "xthier" / "xthier.v"
+
+
+def test_hierarchical_netlist_names_cells_by_path():
+    cells = instance_cells(HIER)
+    assert cells["ua/ff0"] == cells["ub/ff0"] == "sky130_fd_sc_hd__dfxtp_1"
+    assert cells["ub/lat0"] == "sky130_fd_sc_hd__dlxtp_1" and cells["clkload0"] == "sky130_fd_sc_hd__clkbuf_1"
+    assert "ff0" not in cells and "ua" not in cells
+
+
+def nested(tmp_path, body, top_extra=""):
+    netlist = tmp_path / "nested.v"
+    netlist.write_text("module sub (a, y);\n" + body + "endmodule\n"
+                       "module top (a, y);\n  sub u1 (.a(a), .y(y));\n  sub u2 (.a(a), .y(y));\n" + top_extra +
+                       "endmodule\n")
+    return netlist
+
+
+def test_module_used_twice_gives_two_paths(tmp_path):
+    cells = instance_cells(nested(tmp_path, "  sky130_fd_sc_hd__inv_2 x (.A(a), .Y(y));\n"))
+    assert cells == {"u1/x": "sky130_fd_sc_hd__inv_2", "u2/x": "sky130_fd_sc_hd__inv_2"}
+
+
+def test_duplicate_path_names_its_line(tmp_path):
+    netlist = nested(tmp_path, "  sky130_fd_sc_hd__inv_2 x (.A(a), .Y(y));\n"
+                               "  sky130_fd_sc_hd__inv_2 x (.A(a), .Y(y));\n")
+    with pytest.raises(ValueError, match=r"nested\.v:3: instance u1/x appears twice"):
+        instance_cells(netlist)
+
+
+def test_instance_of_an_unknown_module_names_its_line(tmp_path):
+    netlist = nested(tmp_path, "  nokit_cell x (.A(a), .Y(y));\n")
+    with pytest.raises(ValueError, match=r"nested\.v:2: instance u1/x is of nokit_cell, which is neither a module"):
+        instance_cells(netlist)
+
+
+def test_two_top_modules_leave_the_top_unknown(tmp_path):
+    netlist = tmp_path / "two.v"
+    netlist.write_text("module one (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\nendmodule\n"
+                       "module two (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\nendmodule\n")
+    with pytest.raises(ValueError, match=r"two\.v: 2 modules that no other instantiates \(one, two\)"):
+        instance_cells(netlist)
+    assert instance_cells(netlist, "two") == {"x": "sky130_fd_sc_hd__inv_2"}
+
+
+def test_module_without_endmodule_names_its_line(tmp_path):
+    netlist = tmp_path / "cut.v"
+    netlist.write_text("module cut (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\n")
+    with pytest.raises(ValueError, match=r"cut\.v:1: module cut has no endmodule"):
+        instance_cells(netlist)
+
+
+def test_escaped_name_holding_the_divider_fails(tmp_path):
+    netlist = tmp_path / "slash.v"
+    netlist.write_text("module slash (a);\n  sky130_fd_sc_hd__inv_2 \\u/x  (.A(a));\nendmodule\n")
+    with pytest.raises(ValueError, match=r"slash\.v:2: instance u/x holds the hierarchy divider /"):
+        instance_cells(netlist)

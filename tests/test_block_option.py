@@ -1,3 +1,4 @@
+import hashlib
 import re
 import shutil
 
@@ -57,8 +58,12 @@ def test_block_option_sets_the_block_and_its_own_build(monkeypatch):
     monkeypatch.setattr(cli, "run_stages", lambda args, corners: seen.append(blocks.current_block()) or 0)
     assert cli.main(["--block", str(PAIR), "reduce", "--tau", "1"]) == 0
     assert seen[0].folder == PAIR and seen[0].top == "xtpair" and not seen[0].committed
-    assert seen[0].build == pdk.ROOT / "build" / "blocks" / "xtpair"
+    assert seen[0].build == pdk.ROOT / "build" / "blocks" / f"xtpair-{folder_hash(PAIR)}"
     assert blocks.current_block().folder == blocks.COMMITTED_BLOCK
+
+
+def folder_hash(folder):
+    return hashlib.sha1(str(folder.resolve()).encode()).hexdigest()[:8]
 
 
 def test_copy_of_the_committed_block_builds_apart(tmp_path):
@@ -66,7 +71,15 @@ def test_copy_of_the_committed_block_builds_apart(tmp_path):
     shutil.copytree(blocks.COMMITTED_BLOCK, folder)
     block = blocks.read_block(folder)
     assert block.top == "xtblock" and not block.committed
-    assert block.build == pdk.ROOT / "build" / "blocks" / "xtblock"
+    assert block.build == pdk.ROOT / "build" / "blocks" / f"xtblock-{folder_hash(folder)}"
+
+
+def test_two_folders_of_one_top_build_apart(tmp_path):
+    for name in ("one", "two"):
+        shutil.copytree(PAIR, tmp_path / name)
+    one, two = blocks.read_block(tmp_path / "one"), blocks.read_block(tmp_path / "two")
+    assert one.top == two.top == "xtpair"
+    assert one.build != two.build and one.build.parent == two.build.parent == pdk.ROOT / "build" / "blocks"
 
 
 def test_bench_refuses_a_block(capsys):
@@ -286,21 +299,22 @@ def committed_build_holds_only_xtblock():
 
 @pytest.mark.slow
 def test_second_block_extract_reduce_and_sta(capsys):
-    build = pdk.ROOT / "build" / "blocks" / "xtpair" / CORNER
+    shown = f"build/blocks/xtpair-{folder_hash(PAIR)}"
+    build = pdk.ROOT / shown / CORNER
     for name in ("network.npz", "full.spef", "block.spef"):
         (build / name).unlink(missing_ok=True)
 
     assert cli.main(["--block", str(PAIR), "extract", "--corner", CORNER]) == 0
     extracted = capsys.readouterr().out
-    assert "block xtpair from tests/cases/xtpair, built in build/blocks/xtpair" in extracted
+    assert f"block xtpair from tests/cases/xtpair, built in {shown}" in extracted
     assert re.search(r"v\[0\] +rx\[0\]\.dfxtp:CLK", extracted)
     assert "median total over OpenRCX" in extracted
-    assert f"OpenSTA read build/blocks/xtpair/{CORNER}/full.spef at {CORNER} with no warning" in extracted
+    assert f"OpenSTA read {shown}/{CORNER}/full.spef at {CORNER} with no warning" in extracted
 
     assert cli.main(["--block", str(PAIR), "reduce", "--corner", CORNER, "--tau", "1"]) == 0
     assert cli.main(["--block", str(PAIR), "sta", "--corner", CORNER, "--spef", str(build / "block.spef")]) == 0
     out = capsys.readouterr().out
-    assert f"OpenSTA read build/blocks/xtpair/{CORNER}/block.spef at {CORNER} with no warning" in out
+    assert f"OpenSTA read {shown}/{CORNER}/block.spef at {CORNER} with no warning" in out
     assert out.count("with no warning; every routed net is annotated") == 2
     assert read_spef(build / "block.spef").net_names == read_spef(build / "full.spef").net_names
     assert (build / "network.npz").is_file()
@@ -318,3 +332,91 @@ def test_extract_says_when_openrcx_is_absent(pair, tmp_path, monkeypatch, capsys
            "is not made" in out
     assert "median total over OpenRCX" not in out
     assert (tmp_path / "build" / CORNER / "full.spef").is_file()
+
+
+# isocross run on a user's block
+
+HIER = pdk.ROOT / "tests" / "cases" / "xthier"
+
+
+def staged_run(tmp_path, monkeypatch, holds, measurable):
+    """The stages of run replaced by records of their calls, on the hierarchical block."""
+    monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
+    ran = []
+    monkeypatch.setattr(cli, "extract_block", lambda corners: ran.append("extract"))
+    monkeypatch.setattr(cli, "load_network", lambda path: "network")
+    monkeypatch.setattr(cli.fit, "holds_fit", lambda path, corner, network, corners: holds)
+    monkeypatch.setattr(cli.userblock, "measurable", lambda *args: measurable)
+    monkeypatch.setattr(cli.userblock, "run_block", lambda setting, corner, full, reduced, *args: ran.append(
+        ("table", setting, full, reduced)))
+    monkeypatch.setattr(cli, "fit_thresholds", lambda corners: ran.append(("fit", *corners)))
+    monkeypatch.setattr(cli, "reduce_block", lambda corner, tau: ran.append("reduce"))
+    monkeypatch.setattr(cli, "measure_corner", lambda corner, trials: ran.append(("measure", trials)))
+    monkeypatch.setattr(cli, "print_not_built", lambda path: None)
+    return ran
+
+
+@pytest.mark.parametrize("holds", [False, True])
+def test_run_fits_a_block_whose_build_holds_no_fit_for_the_extraction(tmp_path, monkeypatch, holds):
+    ran = staged_run(tmp_path, monkeypatch, holds, True)
+    assert cli.main(["--block", str(HIER), "run", "--corner", CORNER, "--trials", "2"]) == 0
+    fitted = [] if holds else [("fit", CORNER)]
+    assert ran == ["extract", *fitted, "reduce", ("measure", 2)]
+
+
+def test_run_of_a_block_with_nothing_to_measure_lists_its_victims_unreduced(tmp_path, monkeypatch, capsys):
+    ran = staged_run(tmp_path, monkeypatch, False, False)
+    assert cli.main(["--block", str(HIER), "run", "--corner", CORNER]) == 0
+    assert ran == ["extract", ("table", None, "network", None)]
+    assert "no victim of the block can be measured yet at tt_025C_1v80, so no threshold is fitted" in \
+        capsys.readouterr().out
+
+
+def test_bad_block_gives_a_clean_error_from_the_command(pair, monkeypatch, capsys):
+    (pair / "xtpair.v").write_text("module xtpair (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\n"
+                                   "  sky130_fd_sc_hd__inv_2 x (.A(a));\nendmodule\n")
+    monkeypatch.setattr(cli.sys, "argv", ["isocross", "--block", str(pair), "sta"])
+    with pytest.raises(SystemExit):
+        cli.command_line()
+    assert f"{pair / 'xtpair.v'}:3: instance x appears twice" in capsys.readouterr().err
+
+
+def test_stage_error_is_printed_without_a_traceback(monkeypatch, capsys):
+    def failing(args, corners):
+        raise blocks.BlockError("nokit.def:3: broken")
+    monkeypatch.setattr(cli, "run_stages", failing)
+    monkeypatch.setattr(cli.sys, "argv", ["isocross", "reduce", "--tau", "1"])
+    assert cli.command_line() == 1
+    assert capsys.readouterr().err == "isocross: nokit.def:3: broken\n"
+
+
+@pytest.mark.slow
+def test_hierarchical_block_extracts_with_its_notices_and_dummy_load(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
+    assert cli.main(["--block", str(HIER), "extract", "--corner", CORNER]) == 0
+    out = capsys.readouterr().out
+    assert "Magic grid notices: 1 units rescaled by 5 / 1, 0 snapped to grid" in out
+    assert re.search(r"with no warning; every routed net is annotated \(0 unrouted drivers, 1 driver pin on no "
+                     r"net of the DEF \(clkload0/X\)\)", out)
+
+    # a net inside a module, dropped from the written SPEF, stops the check
+    from isocross.extraction import routes
+    from isocross.kit.liberty import kit_liberty
+    from isocross.sta import sta
+    full = tmp_path / "build" / CORNER / "full.spef"
+    text = full.read_text()
+    index = re.search(r"^(\*\d+) ua/n\[0\]$", text, re.M)[1]
+    kept, skipping = [], False
+    for line in text.splitlines():
+        skipping = skipping or line.startswith(f"*D_NET {index} ")
+        if not skipping:
+            kept.append(line)
+        elif line.startswith("*END"):
+            skipping = False
+    cut = tmp_path / "cut.spef"
+    cut.write_text("\n".join(kept) + "\n")
+    drivers = sta.def_drivers(routes.read_def(HIER / "xthier.def"))
+    assert drivers["ua/inv0/Y"] == ("ua/n[0]", True)
+    with pytest.raises(sta.StaError, match=r"routed net ua/n\[0\] \(driver ua/inv0/Y\) has no parasitics"):
+        sta.check_spef(HIER / "xthier.v", kit_liberty(CORNER), cut, HIER / "xthier.sdc", "xthier", tmp_path / "sta",
+                       drivers)

@@ -86,7 +86,7 @@ def test_run_fails_on_a_bad_pending_file(tmp_path, monkeypatch, capsys, text, me
     monkeypatch.setattr(cli, "PENDING", path)
     for stage in ("extract_block", "reduce_block", "measure_corner"):
         monkeypatch.setattr(cli, stage, lambda *args: None)
-    assert cli.run_stages(argparse.Namespace(command="run", tau=None), ["tt_025C_1v80"]) == 1
+    assert cli.run_stages(argparse.Namespace(command="run", tau=None, trials=None), ["tt_025C_1v80"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith(f"isocross run: {path}{message}")

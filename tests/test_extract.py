@@ -103,6 +103,111 @@ def test_missing_log_fails_naming_it(tmp_path):
         magic.check_log(tmp_path / "magic.log")
 
 
+# grid notices
+
+RESCALED = "CIF file read warning: CIF style sky130(): units rescaled by factor of 5 / 1"
+
+# magic.log of the layout that off_grid_layout draws, as test_off_grid_layout_gives_both_notices extracts it
+SNAPPED_LOG = CASES / "magic_snapped.txt"
+
+
+def off_grid_layout(path):
+    """Three met2 pins with their labels at y = 242 nm, as the flow places them, and a met1 box whose lower edge
+    lies 2 nm off Magic's 5 nm grid."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("xtgrid")
+    met2, pin, label, met1 = (layout.layer(69, 20), layout.layer(69, 16), layout.layer(69, 5),
+                              layout.layer(68, 20))
+    for index, name in enumerate(["req_msg[0]", "req_msg[1]", "req_msg[2]"]):
+        x = 15800 + 460 * index
+        top.shapes(met2).insert(kdb.Box(x, 0, x + 140, 20000))
+        top.shapes(pin).insert(kdb.Box(x, 0, x + 140, 485))
+        top.shapes(label).insert(kdb.Text(name, kdb.Trans(x + 70, 242)))
+    top.shapes(met1).insert(kdb.Box(15000, 5000, 17500, 5140))
+    top.shapes(met1).insert(kdb.Box(15000, 8002, 17500, 8142))
+    layout.write(str(path))
+
+
+@pytest.mark.slow
+def test_off_grid_layout_gives_both_notices(tmp_path):
+    off_grid_layout(tmp_path / "xtgrid.gds")
+    result = magic.extract_block(tmp_path / "xtgrid.gds", "xtgrid", "tt_025C_1v80", tmp_path / "run")
+    assert result.notices == {"rescaled": 1, "snapped": 1}
+    ours = [line for line in (tmp_path / "run" / "magic.log").read_text().splitlines() if "CIF" in line]
+    assert ours == [line for line in SNAPPED_LOG.read_text().splitlines() if "CIF" in line]
+
+
+def test_clean_log_has_no_grid_notices():
+    assert magic.read_log(CLEAN_LOG) == (16213, {"rescaled": 0, "snapped": 0})
+
+
+def test_rescale_after_the_top_cell_passes_and_is_counted(tmp_path):
+    log = edited(tmp_path, CLEAN_LOG, inserted(line_of(CLEAN_LOG, 'Reading "xtblock".'), RESCALED))
+    assert magic.read_log(log) == (16213, {"rescaled": 1, "snapped": 0})
+    assert magic.check_log(log) == 16213
+
+
+def test_snapped_log_passes_and_is_counted():
+    assert magic.read_log(SNAPPED_LOG) == (16, {"rescaled": 1, "snapped": 1})
+
+
+@pytest.mark.parametrize("snapped", [
+    "CIF file read warning: Input off lambda grid by 1/5; snapped to grid.",
+    "CIF file read warning: Input off lambda grid by 4/5; snapped to grid.",
+])
+def test_each_measured_snap_passes(tmp_path, snapped):
+    number = line_of(SNAPPED_LOG, "CIF file read warning: Input off lambda grid by 2/5; snapped to grid.")
+    log = edited(tmp_path, SNAPPED_LOG, replaced(number, snapped))
+    assert magic.read_log(log) == (16, {"rescaled": 1, "snapped": 1})
+
+
+@pytest.mark.parametrize("notice", [
+    "CIF file read warning: CIF style sky130(): units rescaled by factor of 10 / 1",
+    "CIF file read warning: CIF style sky130(): units rescaled by factor of 5 / 2",
+    "CIF file read warning: CIF style sky130(vendor): units rescaled by factor of 5 / 1",
+    "CIF file read warning: CIF style sky130(): units rescaled by factor of 5 /",
+    "CIF file read warning: Input off lambda grid by 2/5; grid redefined.",
+    "CIF file read warning: Input off lambda grid by 5/5; snapped to grid.",
+    "CIF file read warning: Input off lambda grid by 1/10; snapped to grid.",
+    "CIF file read warning: CIF units at maximum scale; value is rounded",
+])
+def test_unmeasured_grid_notice_fails_naming_file_and_line(tmp_path, notice):
+    number = line_of(CLEAN_LOG, 'Reading "xtblock".')
+    log = edited(tmp_path, CLEAN_LOG, inserted(number, notice))
+    with pytest.raises(MagicError, match=rf"{re.escape(str(log))}:{number + 1}: unexpected Magic output "
+                                         rf"{re.escape(repr(notice))}$"):
+        magic.read_log(log)
+
+
+@pytest.mark.parametrize("cut", ["ISOCROSS EXTRACT DONE", "ISOCROSS NETLIST LINES 16", "ISOCROSS FEEDBACK 0"])
+def test_snapped_log_cut_short_fails(tmp_path, cut):
+    log = edited(tmp_path, SNAPPED_LOG, without(cut))
+    with pytest.raises(MagicError, match=rf"{re.escape(str(log))}: Magic stopped before the end"):
+        magic.read_log(log)
+
+
+def test_missing_log_fails_before_counting(tmp_path):
+    with pytest.raises(MagicError, match=rf"{re.escape(str(tmp_path / 'magic.log'))}: Magic wrote no log"):
+        magic.read_log(tmp_path / "magic.log")
+
+
+def test_loaded_extraction_carries_the_grid_notices(tmp_path):
+    shutil.copyfile(SNAPPED_LOG, tmp_path / "magic.log")
+    shutil.copyfile(CASES / "top.ext", tmp_path / "top.ext")
+    shutil.copyfile(CASES / "netlist.spice", tmp_path / "top.spice")
+    result = magic.load_extraction("top", "tt_025C_1v80", tmp_path)
+    assert result.notices == {"rescaled": 1, "snapped": 1}
+    assert magic.grid_summary(result.notices) == "Magic grid notices: 1 units rescaled by 5 / 1, 1 snapped to grid"
+
+
+def test_grid_summary_of_a_clean_run():
+    notices = magic.Extraction("tt_025C_1v80", "ngspice()", "xtblock", Path("."), 0.0, 0).notices
+    assert magic.grid_summary(notices) == "Magic grid notices: 0 units rescaled by 5 / 1, 0 snapped to grid"
+
+
 # .ext files
 
 def test_cell_ext_units_ports_and_nodes():

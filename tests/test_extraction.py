@@ -73,7 +73,7 @@ def test_coupling_halves_against_openrcx_are_the_listed_misses(block, openrcx):
     assert listed == wanted
 
 
-def test_reduced_block_spef_reads_in_opensta(block, tmp_path):
+def test_reduced_block_spef_reads_in_opensta(block, design, tmp_path):
     from isocross.kit.liberty import kit_liberty
     from isocross.reduction import reduce
     from isocross.reduction.spef import pin_directions, write_spef
@@ -89,5 +89,5 @@ def test_reduced_block_spef_reads_in_opensta(block, tmp_path):
         assert back.total_cap(back.net_index(net)) == pytest.approx(
             block.network.total_cap(block.network.net_index(net)), rel=1e-6, abs=0)
     check = sta.check_spef(BLOCK / "xtblock.v", kit_liberty(CORNER), spef, BLOCK / "xtblock.sdc", "xtblock",
-                           tmp_path / "sta")
+                           tmp_path / "sta", sta.def_drivers(design))
     assert check.unrouted == []

@@ -347,3 +347,21 @@ def test_fault_builds_that_extract_again_reduce_at_the_committed_threshold():
             corner = words[words.index("--corner") + 1]
             tau = float(words[words.index("--tau") + 1])
             assert tau == fit.read_fitted(fit.FITTED, corner).tau_ps, fault["name"]
+
+
+# whether isocross run fits a user's block first
+
+def test_holds_fit_of_the_same_extraction_only(tmp_path):
+    network = twin_chains()
+    assert not fit.holds_fit(tmp_path / "reduction.toml", CORNER, network, [CORNER, "ss_100C_1v60"])
+    path = fitted_for(tmp_path, network)
+    assert fit.holds_fit(path, CORNER, network, [CORNER, "ss_100C_1v60"])
+    assert not fit.holds_fit(path, "ss_100C_1v60", network, [CORNER, "ss_100C_1v60"])
+    assert not fit.holds_fit(path, CORNER, twin_chains(extra=[("u5:A", "victim", 0.0)]), [CORNER])
+
+
+def test_holds_fit_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "reduction.toml"
+    path.write_text("[tt_025C_1v80\n")
+    with pytest.raises(FitError, match=re.escape(str(path))):
+        fit.holds_fit(path, CORNER, twin_chains(), [CORNER])

@@ -441,3 +441,37 @@ def test_ground_spreads_by_the_weight_of_each_piece(lengths):
 
 def test_ground_of_a_net_without_route_goes_evenly_to_its_pins():
     assert network.spread_ground([], [4, 7], 3.0 * FF, lambda p: 1.0) == {4: farad(1.5 * FF), 7: farad(1.5 * FF)}
+
+
+def landed_in_a_cell(tech):
+    """Route 1 reaches the met1 pin at x 0 to 3; route 2 lands through a via on li1 at x 5, inside the cell
+    (x 0 to 6) but off the pin that the kit's LEF gives, as the flow's router does on the X of xor2_4."""
+    net = routed(Segment("met1", -5.0, 0.25, 0.5, 0.25, 0.14), Segment("met1", 5.0, 0.25, 9.0, 0.25, 0.14),
+                 vias=(Via(5.0, 0.25, "li1", "met1", 1, "L1M1_PR"),))
+    builder = builder_of(net, tech)
+    shapes = pin_shape(0.0, 0.0, 3.0, 0.5, "met1")
+    node = network.attach_pin(builder, 0, "u1:X", Pin("u1", "X", "O"), shapes, tech, 0.5)
+    return builder, node, shapes
+
+
+def test_route_landing_on_a_cells_own_li1_is_joined_to_its_pin(tech):
+    builder, node, shapes = landed_in_a_cell(tech)
+    with pytest.raises(NetworkError, match=r"net n falls into 2 parts"):
+        network.check_connected(as_network(builder))
+
+    assert network.link_through_cells(builder, 0, [(node, shapes)], [(0.0, 0.0, 6.0, 2.72)], tech) == 1
+    a, b, ohm = builder.res[-1]
+    assert a == node and builder.layer[b] == "li1" and builder.xy[b] == (5.0, 0.25)
+
+    # 2 um of li1 from the landing to the pin's edge at x 3, at 0.17 um wide, and the li1 to met1 contact
+    assert ohm == approx(tech.sheet_ohm_sq["li1"] * 2.0 / 0.17 + tech.via_ohm[("li1", "met1")])
+    network.check_connected(as_network(builder))
+    assert network.link_through_cells(builder, 0, [(node, shapes)], [(0.0, 0.0, 6.0, 2.72)], tech) == 0
+
+
+def test_route_landing_outside_the_cell_is_left_apart(tech):
+    builder, node, shapes = landed_in_a_cell(tech)
+    assert network.link_through_cells(builder, 0, [(node, shapes)], [(0.0, 0.0, 4.9, 2.72)], tech) == 0
+    assert network.link_through_cells(builder, 0, [(node, shapes)], [None], tech) == 0
+    with pytest.raises(NetworkError, match=r"net n falls into 2 parts"):
+        network.check_connected(as_network(builder))

@@ -51,7 +51,7 @@ def model(tmp_path_factory):
     full, reduced = measure.block_networks(CORNER)
     victim = [v for v in measure.victims_of((f"{LIBRARY}__dfxtp_1",), full, reduced) if v.pin == "CLK"][0]
     models = measure.prepare(setting, [victim])
-    deck = models.reduced[victim.net]
+    deck = models.reduced[victim.key]
     calibration = analyses.calibrate(deck, folder / "calibrate")
     return folder, victim, deck, calibration
 

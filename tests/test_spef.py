@@ -327,9 +327,11 @@ def test_openrcx_excerpt():
     ("m[1][2]", True, r"m\[1\][2]"),
     ("w[x]", True, r"w\[x\]"),
     ("net_7", True, "net_7"),
-    ("a:b/c", True, r"a\:b\/c"),
+    ("a:b", True, r"a\:b"),
+    ("ua/n[0]", True, "ua/n[0]"),
+    ("ua/rx[1].ff", False, r"ua/rx\[1\]\.ff"),
 ])
-def test_spef_name_escapes_all_but_a_trailing_bus_bit(name, bus, written):
+def test_spef_name_escapes_all_but_a_trailing_bus_bit_and_the_divider(name, bus, written):
     assert spef.spef_name(name, bus) == written
     assert re.sub(r"\\(.)", r"\1", written) == name
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from isocross.extraction import routes
 from isocross.kit.pdk import KIT, LIBRARY, pdk_root
 from isocross.sta import sta
 from isocross.sta.sta import StaError
@@ -16,6 +17,11 @@ STAGE = ("vdrv[0].u", "A", "Y", "rx[0].dfxtp", "CLK")
 
 def block(suffix):
     return BLOCK / f"xtblock.{suffix}"
+
+
+@pytest.fixture(scope="module")
+def block_drivers():
+    return sta.def_drivers(routes.read_def(block("def")))
 
 
 def block_args(spef=None):
@@ -86,11 +92,11 @@ def tiny_dnet(net, driver, loads, couplings=()):
     return lines + ["*END", ""]
 
 
-def tiny_spef(coupling_in_both, drop=()):
+def tiny_spef(coupling_in_both, drop=(), dummy=False):
     nets = {
         "a": ("*P a I", ["*I u1:A I", "*I u4:A I"], []),
         "b": ("*P b I", ["*I u2:A I"], []),
-        "n1": ("*I u1:Y O", ["*I r1:CLK I"], [("n2:1", 0.05)]),
+        "n1": ("*I u1:Y O", ["*I r1:CLK I"] + (["*I clkload0:A I"] if dummy else []), [("n2:1", 0.05)]),
         "n2": ("*I u2:Y O", ["*I r1:D I", "*I u3:A I"], [("n1:1", 0.05)] if coupling_in_both else []),
         "y": ("*I u3:X O", ["*P y O"], []),
         "q": ("*I r1:Q O", ["*P q O"], []),
@@ -102,13 +108,22 @@ def tiny_spef(coupling_in_both, drop=()):
     return "\n".join(lines)
 
 
-def tiny_case(tmp_path, coupling_in_both=True, drop=()):
+def tiny_case(tmp_path, coupling_in_both=True, drop=(), dummy=False):
+    """With dummy, a clock tree's dummy load (clkload0) sits on n1 with its output on no net."""
     tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "tiny.v").write_text(TINY_V)
+    netlist = TINY_V
+    if dummy:
+        netlist = TINY_V.replace("endmodule", "  sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(n1));\nendmodule")
+    (tmp_path / "tiny.v").write_text(netlist)
     (tmp_path / "tiny.sdc").write_text(TINY_SDC)
     spef = tmp_path / "tiny.spef"
-    spef.write_text(tiny_spef(coupling_in_both, drop))
+    spef.write_text(tiny_spef(coupling_in_both, drop, dummy))
     return tmp_path / "tiny.v", TT, spef, tmp_path / "tiny.sdc", "tiny"
+
+
+# DEF nets of the tiny design's drivers; u4 drives n3, which has no load
+TINY_DRIVERS = {"a": ("a", True), "b": ("b", True), "u1/Y": ("n1", True), "u2/Y": ("n2", True),
+                "u4/Y": ("n3", False), "u3/X": ("y", True), "r1/Q": ("q", True)}
 
 
 # liberty tables read at run time
@@ -241,55 +256,75 @@ def test_liberty_units_of_kit():
 # spef check
 
 @pytest.mark.slow
-def test_openrcx_spef_annotates_every_routed_net(tmp_path):
-    check = sta.check_spef(*block_args(), tmp_path)
+def test_openrcx_spef_annotates_every_routed_net(tmp_path, block_drivers):
+    check = sta.check_spef(*block_args(), tmp_path, block_drivers)
     assert check.report == ["Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."]
     assert check.unrouted == []
 
 
 @pytest.mark.slow
-def test_spef_without_one_dnet_names_the_net(tmp_path):
+def test_spef_without_one_dnet_names_the_net(tmp_path, block_drivers):
     text = block("openrcx.spef").read_text()
     spef = tmp_path / "cut.spef"
     spef.write_text(drop_dnet(text, block_net_id(text, "v[0]")))
     with pytest.raises(StaError, match=r"routed net v\[0\] \(driver vdrv\[0\]\.u/Y\) has no parasitics"):
-        sta.check_spef(*block_args(spef), tmp_path / "run")
+        sta.check_spef(*block_args(spef), tmp_path / "run", block_drivers)
 
 
 @pytest.mark.slow
-def test_garbled_spef_names_file_and_line(tmp_path):
+def test_garbled_spef_names_file_and_line(tmp_path, block_drivers):
     lines = block("openrcx.spef").read_text().splitlines()
     cap = next(n for n, line in enumerate(lines) if line == "*CAP")
     lines[cap + 1] = "1 @@ garbled"
     spef = tmp_path / "garbled.spef"
     spef.write_text("\n".join(lines) + "\n")
     with pytest.raises(StaError, match=rf"garbled\.spef line {cap + 2}, syntax error"):
-        sta.check_spef(*block_args(spef), tmp_path / "run")
+        sta.check_spef(*block_args(spef), tmp_path / "run", block_drivers)
 
 
 @pytest.mark.slow
-def test_missing_spef_is_named(tmp_path):
+def test_missing_spef_is_named(tmp_path, block_drivers):
     with pytest.raises(StaError, match=r"spef .*absent\.spef does not exist"):
-        sta.check_spef(*block_args(tmp_path / "absent.spef"), tmp_path)
+        sta.check_spef(*block_args(tmp_path / "absent.spef"), tmp_path, block_drivers)
 
 
 @pytest.mark.slow
 def test_sta_missing_from_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(StaError, match=r"OpenSTA \(sta\) is not on PATH"):
-        sta.check_spef(*tiny_case(tmp_path), tmp_path / "run")
+        sta.check_spef(*tiny_case(tmp_path), tmp_path / "run", TINY_DRIVERS)
 
 
 @pytest.mark.slow
 def test_tiny_spef_keeps_unloaded_driver_apart(tmp_path):
-    check = sta.check_spef(*tiny_case(tmp_path), tmp_path / "run")
+    check = sta.check_spef(*tiny_case(tmp_path), tmp_path / "run", TINY_DRIVERS)
     assert check.unrouted == ["u4/Y"]
+
+
+@pytest.mark.slow
+def test_dummy_load_on_no_def_net_is_kept_apart(tmp_path):
+    check = sta.check_spef(*tiny_case(tmp_path, dummy=True), tmp_path / "run", TINY_DRIVERS)
+    assert (check.unrouted, check.off_net) == (["u4/Y"], ["clkload0/X"])
+
+
+@pytest.mark.slow
+def test_dummy_load_output_that_the_def_puts_on_a_net_fails(tmp_path):
+    drivers = {**TINY_DRIVERS, "clkload0/X": ("n9", True)}
+    with pytest.raises(StaError, match=r"routed net n9 \(driver clkload0/X\) has no parasitics"):
+        sta.check_spef(*tiny_case(tmp_path, dummy=True), tmp_path / "run", drivers)
+
+
+@pytest.mark.slow
+def test_unannotated_port_on_no_def_net_fails(tmp_path):
+    drivers = {pin: net for pin, net in TINY_DRIVERS.items() if pin != "a"}
+    with pytest.raises(StaError, match=r"unannotated port a is on no net of the DEF"):
+        sta.check_spef(*tiny_case(tmp_path, drop=("a",)), tmp_path / "run", drivers)
 
 
 @pytest.mark.slow
 def test_tiny_spef_without_port_net_fails(tmp_path):
     with pytest.raises(StaError, match=r"routed net a \(driver a\) has no parasitics"):
-        sta.check_spef(*tiny_case(tmp_path, drop=("a",)), tmp_path / "run")
+        sta.check_spef(*tiny_case(tmp_path, drop=("a",)), tmp_path / "run", TINY_DRIVERS)
 
 
 # stage timing

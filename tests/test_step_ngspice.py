@@ -19,7 +19,7 @@ def steps(tmp_path_factory):
     victim = [v for v in measure.victims_of((f"{LIBRARY}__dfxtp_1",), full, reduced) if v.pin == "CLK"][0]
     models = measure.prepare(setting, [victim])
     measure.calibrate(models)
-    deck, frame = models.reduced[victim.net], models.frames[victim.net]
+    deck, frame = models.reduced[victim.key], models.frames[victim.key]
     drawn = len(deck.drawn)
     delay = analyses.draw_alignments(1, drawn, (victim.net, victim.pin, "slowdown", CORNER), analyses.MONTE_CARLO)
     glitch = analyses.draw_glitch_alignments(1, drawn, (victim.net, victim.pin, analyses.GLITCH, CORNER),

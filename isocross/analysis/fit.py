@@ -210,6 +210,12 @@ def fitted_threshold(path: Path, corner: str, network: RCNetwork) -> Fitted:
     return fitted
 
 
+def holds_fit(path: Path, corner: str, network: RCNetwork, corners) -> bool:
+    """Whether the file holds a threshold of the corner fitted on this extraction; a garbled file fails."""
+    fitted = fitted_corners(path, corners)
+    return corner in fitted and _same(fitted[corner].fingerprint, fingerprint(network))
+
+
 def max_ratio(pairs) -> float:
     ratios = [error_ratio(reduced, full) for reduced, full in pairs]
     if not ratios:

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import csv
 import os
+import re
 from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -95,8 +96,13 @@ class Victim:
         return f"{self.net} {self.cell.removeprefix(pdk.LIBRARY + '__')}:{self.pin}"
 
     @property
+    def key(self) -> str:
+        """Net and receiver pin, which name a victim of a user's block, where one net can end on many pins."""
+        return f"{self.net} {self.sink.instance}:{self.pin}"
+
+    @property
     def tag(self) -> str:
-        return self.net.replace("[", "_").replace("]", "")
+        return re.sub(r"[^A-Za-z0-9_.]+", "_", f"{self.net}_{self.sink.instance}_{self.pin}").strip("_")
 
     @property
     def glitch(self) -> bool:
@@ -131,15 +137,16 @@ def block_networks(corner: str) -> tuple[RCNetwork, RCNetwork]:
     return load_network(full_path), read_spef(spef)
 
 
+def make_victim(net: str, cell: str, pin: str, sink: Pin, full: RCNetwork, reduced: RCNetwork) -> Victim:
+    cluster = make_cluster(reduced, net, sink)
+    coupling = reduced.coupling_of(reduced.net_index(net))
+    side = {port: coupling.get(reduced.net_index(side_net), 0.0) for port, side_net in cluster.side_nets.items()}
+    return Victim(net, cell, pin, sink, cluster, make_cluster(full, net, sink), side)
+
+
 def victims_of(cells: tuple[str, ...], full: RCNetwork, reduced: RCNetwork) -> list[Victim]:
-    found = []
-    for net, cell, pin, sink in sample_victims(full):
-        if cell in cells:
-            cluster = make_cluster(reduced, net, sink)
-            coupling = reduced.coupling_of(reduced.net_index(net))
-            side = {port: coupling.get(reduced.net_index(side_net), 0.0)
-                    for port, side_net in cluster.side_nets.items()}
-            found.append(Victim(net, cell, pin, sink, cluster, make_cluster(full, net, sink), side))
+    found = [make_victim(net, cell, pin, sink, full, reduced) for net, cell, pin, sink in sample_victims(full)
+             if cell in cells]
     if not found:
         raise MeasureSetupError(f"no sample victim on {', '.join(cells)}")
     return found
@@ -191,7 +198,7 @@ def prepare(setting: Setting, victims: list[Victim]) -> Models:
     models = Models(setting, victims, cells, netlist)
     for victim in victims:
         for model, cluster, decks in (("reduced", victim.reduced, models.reduced), ("full", victim.full, models.full)):
-            decks[victim.net] = ClusterDeck(cluster, cells, netlist, setting.header, setting.vdd, setting.corner,
+            decks[victim.key] = ClusterDeck(cluster, cells, netlist, setting.header, setting.vdd, setting.corner,
                                             model, pin_loads)
     return models
 
@@ -199,11 +206,11 @@ def prepare(setting: Setting, victims: list[Victim]) -> Models:
 def calibrate(models: Models, model: str = "reduced", progress=None) -> None:
     """Frames from the quiet runs of each victim's reduced model (full model in the fit)."""
     decks = models.reduced if model == "reduced" else models.full
-    jobs = [(victim.net, lambda victim=victim: analyses.calibrate(
-        decks[victim.net], models.setting.workdir / victim.tag / "calibrate")) for victim in models.victims]
+    jobs = [(victim.key, lambda victim=victim: analyses.calibrate(
+        decks[victim.key], models.setting.workdir / victim.tag / "calibrate")) for victim in models.victims]
     calibrations = run_pool(jobs, models.setting.workers, progress)
     for victim in models.victims:
-        models.frames[victim.net] = analyses.lay_out(calibrations[victim.net], decks[victim.net].thresholds)
+        models.frames[victim.key] = analyses.lay_out(calibrations[victim.key], decks[victim.key].thresholds)
 
 
 def emit(name: str, value: float) -> None:
@@ -271,25 +278,31 @@ def sweep_plan(frame: Frame, drawn: int) -> list[tuple[str, Alignment]]:
 
 
 def sweep_victims(victims: list[Victim]) -> set[str]:
-    """Nets of the victims that get the sweep: the first of each receiver cell."""
+    """Keys of the victims that get the sweep: the first of each receiver cell."""
     chosen = {}
     for victim in victims:
-        chosen.setdefault(victim.cell, victim.net)
+        chosen.setdefault(victim.cell, victim.key)
     return set(chosen.values())
 
 
-def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[VictimResult]:
+def measure_victims(models: Models, monte_carlo: bool, progress=None, trials: int | None = None) -> list[VictimResult]:
     """Monte Carlo on the reduced model, and reduced against full on unseen alignments.
 
     With Monte Carlo the glitch analyses and the sweep's analysis run too, with the sweep itself on the first victim
-    of each cell. Every analysis of one victim and model runs in one ngspice process, so the models load once."""
+    of each cell. Every analysis of one victim and model runs in one ngspice process, so the models load once.
+    A count of trials below the Monte Carlo count draws that many a family, the first eight unseen, and runs no
+    sweep, whose rank needs the whole count."""
     corner = models.setting.corner
     jobs = []
-    count = analyses.UNSEEN_TRIALS
-    swept = sweep_victims(models.victims)
+    full_count = analyses.monte_carlo_trials()
+    if trials is not None and not 1 <= trials <= full_count:
+        raise MeasureSetupError(f"{trials} trials a family is outside 1 to {full_count}")
+    mc_trials = full_count if trials is None else trials
+    count = min(analyses.UNSEEN_TRIALS, mc_trials)
+    swept = sweep_victims(models.victims) if mc_trials == full_count else set()
     for victim in models.victims:
-        reduced, full = models.reduced[victim.net], models.full[victim.net]
-        frame = models.frames[victim.net]
+        reduced, full = models.reduced[victim.key], models.full[victim.key]
+        frame = models.frames[victim.key]
         folder = models.setting.workdir / victim.tag
         drawn = len(reduced.drawn)
         if len(full.drawn) != drawn:
@@ -299,16 +312,15 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
                  for family in (*analyses.FAMILIES, analyses.GLITCH, analyses.STRONGEST)}
         if monte_carlo:
             # the first eight Monte Carlo trials of each family are the unseen ones
-            trials = analyses.monte_carlo_trials()
-            draws = {family: analyses.draw_alignments(trials, drawn, names[family], analyses.MONTE_CARLO)
+            draws = {family: analyses.draw_alignments(mc_trials, drawn, names[family], analyses.MONTE_CARLO)
                      for family in analyses.FAMILIES}
             if victim.glitch:
-                draws[analyses.GLITCH] = analyses.draw_glitch_alignments(trials, drawn, names[analyses.GLITCH],
+                draws[analyses.GLITCH] = analyses.draw_glitch_alignments(mc_trials, drawn, names[analyses.GLITCH],
                                                                          analyses.MONTE_CARLO)
             plan = [(family, alignment) for family, alignments in draws.items() for alignment in alignments]
             unseen = [(family, alignment) for family, alignments in draws.items() for alignment in alignments[:count]]
-            if victim.net in swept:
-                strongest = analyses.draw_strongest_alignments(trials, drawn, names[analyses.STRONGEST],
+            if victim.key in swept:
+                strongest = analyses.draw_strongest_alignments(mc_trials, drawn, names[analyses.STRONGEST],
                                                                analyses.MONTE_CARLO)
                 plan += [(analyses.STRONGEST, alignment) for alignment in strongest] + sweep_plan(frame, drawn)
         else:
@@ -318,22 +330,21 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None) -> list[Vi
                 unseen += [(analyses.GLITCH, alignment) for alignment in
                            analyses.draw_glitch_alignments(count, drawn, names[analyses.GLITCH], analyses.UNSEEN)]
             plan = unseen
-        jobs.append((f"{victim.net} full", batch_job(full, frame, unseen, folder / "full")))
-        jobs.append((f"{victim.net} reduced", batch_job(reduced, frame, plan, folder / "reduced")))
+        jobs.append((f"{victim.key} full", batch_job(full, frame, unseen, folder / "full")))
+        jobs.append((f"{victim.key} reduced", batch_job(reduced, frame, plan, folder / "reduced")))
 
     batches = run_pool(jobs, models.setting.workers, progress)
     results = []
     for victim in models.victims:
-        full, reduced = batches[f"{victim.net} full"], batches[f"{victim.net} reduced"]
+        full, reduced = batches[f"{victim.key} full"], batches[f"{victim.key} reduced"]
         unseen_full = {family: full.family(family) for family in analyses.FAMILIES}
         runs = {family: reduced.family(family) for family in analyses.FAMILIES}
         glitch = list(reduced.glitches)
         if monte_carlo:
             strongest = reduced.family(analyses.STRONGEST)
-            trials = analyses.monte_carlo_trials()
             results.append(VictimResult(
                 victim, reduced.quiet, full.quiet, runs, {family: runs[family][:count] for family in analyses.FAMILIES},
-                unseen_full, glitch, glitch[:count], list(full.glitches), strongest[:trials], strongest[trials:],
+                unseen_full, glitch, glitch[:count], list(full.glitches), strongest[:mc_trials], strongest[mc_trials:],
                 analyses.quiet_name(reduced.quiet_levels)))
         else:
             results.append(VictimResult(victim, reduced.quiet, full.quiet, {}, runs, unseen_full, glitch, glitch,

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from isocross.analysis import analyses, fit, results, sweep
 from isocross.analysis.analyses import EDGES, FAMILIES, HELD_RAILS, error_ratio, relative_error_pct, worst_pushout
 from isocross.analysis.measure import (MONTE_CARLO_CORNERS, Setting, VictimResult, batch_job, block_networks,
-                                       calibrate, emit, measure_victims, prepare, run_pool, victims_of)
+                                       calibrate, emit, make_victim, measure_victims, prepare, run_pool, victims_of)
 from isocross.benches import checks, sense, sense_rc
 from isocross.benches.report import plural
 from isocross.block import block as blocks
@@ -354,19 +354,21 @@ def bench_results(name: str, corner: str, measured: list[VictimResult]) -> resul
     return results.BenchResults(name, corner, tuple(victims), tuple(points), tuple(crossings))
 
 
-def run_measurement(setting: Setting, cells: tuple[str, ...], monte_carlo: bool, progress=None):
+def run_measurement(setting: Setting, cells: tuple[str, ...], monte_carlo: bool, progress=None,
+                    trials: int | None = None):
     full, reduced = block_networks(setting.corner)
     victims = victims_of(cells, full, reduced)
     models = prepare(setting, victims)
     calibrate(models)
-    return measure_victims(models, monte_carlo, progress), models
+    return measure_victims(models, monte_carlo, progress, trials), models
 
 
 # threshold fit
 
 def fit_corner(setting: Setting, cells: tuple[str, ...], keep_nets: tuple[str, ...], run: str,
-               progress=None) -> fit.Fitted:
-    """Fit the node elimination threshold on the training alignments of the sample victims."""
+               progress=None, sample: list | None = None) -> fit.Fitted:
+    """Fit the node elimination threshold on the training alignments of the sample victims of the cells, or on the
+    given sample of (net, cell, pin, sink)."""
     full_path = blocks.BUILD / setting.corner / "network.npz"
     if not full_path.is_file():
         raise FileNotFoundError(f"{full_path} is missing; run isocross extract --corner {setting.corner}")
@@ -381,24 +383,27 @@ def fit_corner(setting: Setting, cells: tuple[str, ...], keep_nets: tuple[str, .
         write_spef(network, spef, blocks.TOP, directions, ports)
         reduced_models[tau] = (read_spef(spef), len(network.node_names))
 
-    victims = victims_of(cells, full, full)
+    if sample is None:
+        victims = victims_of(cells, full, full)
+    else:
+        victims = [make_victim(net, cell, pin, sink, full, full) for net, cell, pin, sink in sample]
     models = prepare(setting, victims)
     calibrate(models, "full")
     jobs = []
     plans = {}
     for victim in victims:
-        drawn = len(models.full[victim.net].drawn)
-        plans[victim.net] = [(family, alignment) for family in FAMILIES
+        drawn = len(models.full[victim.key].drawn)
+        plans[victim.key] = [(family, alignment) for family in FAMILIES
                              for alignment in analyses.training_alignments(drawn)]
-        jobs.append(((victim.net, "full"), batch_job(models.full[victim.net], models.frames[victim.net],
-                                                     plans[victim.net], folder / victim.tag / "full")))
-    full_deck = models.full[victims[0].net]
+        jobs.append(((victim.key, "full"), batch_job(models.full[victim.key], models.frames[victim.key],
+                                                     plans[victim.key], folder / victim.tag / "full")))
+    full_deck = models.full[victims[0].key]
     for tau, (network, _) in reduced_models.items():
         for victim in victims:
             cluster = make_cluster(network, victim.net, victim.sink)
             deck = ClusterDeck(cluster, models.cells, models.netlist, setting.header, setting.vdd, setting.corner,
                                f"tau {tau:g} ps", full_deck.pin_loads)
-            jobs.append(((victim.net, tau), batch_job(deck, models.frames[victim.net], plans[victim.net],
+            jobs.append(((victim.key, tau), batch_job(deck, models.frames[victim.key], plans[victim.key],
                                                       folder / victim.tag / f"tau_{tau:g}ps")))
     batches = run_pool(jobs, setting.workers, progress)
 
@@ -406,7 +411,7 @@ def fit_corner(setting: Setting, cells: tuple[str, ...], keep_nets: tuple[str, .
     for tau, (_, nodes) in reduced_models.items():
         delay_pairs, pushout_pairs = [], []
         for victim in victims:
-            ours, theirs = batches[(victim.net, tau)], batches[(victim.net, "full")]
+            ours, theirs = batches[(victim.key, tau)], batches[(victim.key, "full")]
             for edge in EDGES:
                 delay_pairs.append((ours.quiet.delay_last[edge], theirs.quiet.delay_last[edge]))
             for r, f in zip(ours.trials, theirs.trials):

@@ -141,10 +141,10 @@ def sense_setup(setting: Setting) -> SenseSetup:
     victim = found[0]
     models = prepare(setting, [victim])
     calibrate(models)
-    deck = models.reduced[victim.net]
+    deck = models.reduced[victim.key]
     cluster = lumped.lumped_cluster(full, victim.net, victim.sink, victim.full.aggressors, models.cells,
                                     deck.pin_loads)
-    return SenseSetup(victim, models, deck, models.frames[victim.net], cluster)
+    return SenseSetup(victim, models, deck, models.frames[victim.key], cluster)
 
 
 def print_cluster(setup: SenseSetup) -> None:

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import hashlib
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,10 +41,12 @@ class Block:
 
 
 def build_folder(folder: Path, top: str) -> Path:
-    """The committed block builds in build/, any other in build/blocks/TOP/, so neither overwrites the other."""
-    if Path(folder).resolve() == COMMITTED_BLOCK.resolve():
+    """The committed block builds in build/, any other in build/blocks/TOP-HASH/, the hash taken of its folder's
+    path, so that two folders of one top name never share a build."""
+    folder = Path(folder).resolve()
+    if folder == COMMITTED_BLOCK.resolve():
         return ROOT / "build"
-    return ROOT / "build" / "blocks" / top
+    return ROOT / "build" / "blocks" / f"{top}-{hashlib.sha1(str(folder).encode()).hexdigest()[:8]}"
 
 
 def read_block(folder: str | Path) -> Block:
@@ -155,7 +158,7 @@ def check_netlist(path: Path, top: str) -> None:
     if not re.search(rf"^\s*module\s+{top}\b", text, re.M):
         raise BlockError(f"{path}: no module {top}")
     try:
-        instance_cells(path)
+        instance_cells(path, top)
     except ValueError as error:
         raise BlockError(str(error)) from None
 
@@ -172,17 +175,81 @@ def plain(name: str) -> str:
     return re.sub(r"\\(.)", r"\1", name)
 
 
-def instance_cells(verilog: Path) -> dict[str, str]:
-    """Instance name to cell name from a flat gate-level netlist, names in plain form."""
+# Verilog words that can open a line of a module body and are not instance types
+_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1",
+             "tri", "wand", "wor", "parameter", "localparam", "genvar", "generate", "endgenerate"}
+
+_MODULE = re.compile(r"^\s*module\s+(\\\S+|\w+)", re.M)
+_INSTANCE = re.compile(r"^\s*(\\\S+|\w+)\s+(\\\S+|\w+)\s*\(", re.M)
+_END = re.compile(r"^\s*endmodule\b", re.M)
+
+
+def _identifier(word: str) -> str:
+    # a Verilog escaped identifier runs from the backslash to white space and holds no escapes
+    return word.removeprefix("\\")
+
+
+def instance_cells(verilog: Path, top: str | None = None) -> dict[str, str]:
+    """Library cell of every leaf instance, by its path from the top module with the DEF's divider (ua/ff0).
+
+    Names are in plain form, and a netlist without modules below its top gives the flat names. The top is the one
+    module that no other module instantiates, unless it is given."""
     text = Path(verilog).read_text()
+
+    def line_of(position: int) -> int:
+        return text.count("\n", 0, position) + 1
+
+    # module bodies and their instances
+    modules: dict[str, list[tuple[str, str, int]]] = {}
+    for match in _MODULE.finditer(text):
+        name = _identifier(match.group(1))
+        end = _END.search(text, match.end())
+        if end is None:
+            raise ValueError(f"{verilog}:{line_of(match.start())}: module {name} has no endmodule")
+        if name in modules:
+            raise ValueError(f"{verilog}:{line_of(match.start())}: module {name} is defined twice")
+        body = text[match.end():end.start()]
+        header = body.find(";")
+        instances = []
+        for found in _INSTANCE.finditer(body, header + 1):
+            kind = _identifier(found.group(1))
+            if kind in _KEYWORDS:
+                continue
+            instances.append((kind, _identifier(found.group(2)), line_of(match.end() + found.start(2))))
+        modules[name] = instances
+    if not modules:
+        raise ValueError(f"{verilog}: no module found")
+
+    # the top and the leaf paths below it
+    used = {kind for instances in modules.values() for kind, _, _ in instances if kind in modules}
+    if top is None:
+        tops = sorted(set(modules) - used)
+        if len(tops) != 1:
+            raise ValueError(f"{verilog}: {len(tops)} modules that no other instantiates ({', '.join(tops)}), "
+                             f"so the top is not known")
+        top = tops[0]
+    elif top not in modules:
+        raise ValueError(f"{verilog}: no module {top}")
     cells: dict[str, str] = {}
-    for match in re.finditer(r"^\s*(sky130_\w+)\s+(\\\S+|\w+)\s*\(", text, re.M):
-        # a Verilog escaped identifier runs from the backslash to white space and holds no escapes
-        name = match.group(2).removeprefix("\\")
-        if name in cells:
-            line = text.count("\n", 0, match.start(2)) + 1
-            raise ValueError(f"{verilog}:{line}: instance {name} appears twice")
-        cells[name] = match.group(1)
+
+    def walk(module: str, prefix: str, stack: tuple[str, ...]) -> None:
+        for kind, name, line in modules[module]:
+            if "/" in name:
+                raise ValueError(f"{verilog}:{line}: instance {name} holds the hierarchy divider /")
+            path = prefix + name
+            if kind in modules:
+                if kind in stack:
+                    raise ValueError(f"{verilog}:{line}: module {kind} instantiates itself")
+                walk(kind, path + "/", stack + (kind,))
+            elif not kind.startswith("sky130_"):
+                raise ValueError(f"{verilog}:{line}: instance {path} is of {kind}, which is neither a module of the "
+                                 f"netlist nor a library cell")
+            elif path in cells:
+                raise ValueError(f"{verilog}:{line}: instance {path} appears twice")
+            else:
+                cells[path] = kind
+
+    walk(top, "", (top,))
     if not cells:
         raise ValueError(f"{verilog}: no cell instance found")
     return cells

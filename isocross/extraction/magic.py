@@ -58,6 +58,16 @@ KIT_NOTICES = (
 )
 
 
+# Magic's notes on off-grid input of a 1 nm GDS are counted rather than stopped on, because their effect was
+# measured as small. Moving the 29 off-grid gcd labels (y 242 nm) onto the grid changed no port, node cap or
+# netlist cap beyond Magic's own run-to-run rounding, and a met1 edge snapped by 2 nm at 140 nm space moved its
+# coupling cap by 0.5 %.
+GRID_NOTICES = {
+    "rescaled": re.compile(r"CIF file read warning: CIF style sky130\(\): units rescaled by factor of 5 / 1"),
+    "snapped": re.compile(r"CIF file read warning: Input off lambda grid by [1-4]/5; snapped to grid\."),
+}
+
+
 class MagicError(RuntimeError):
     pass
 
@@ -70,6 +80,7 @@ class Extraction:
     folder: Path
     seconds: float
     netlist_lines: int
+    notices: dict[str, int] = field(default_factory=lambda: dict.fromkeys(GRID_NOTICES, 0))
 
     @property
     def spice(self) -> Path:
@@ -95,6 +106,11 @@ def magic_rc() -> Path:
 
 def check_log(path: Path) -> int:
     """Line count of the netlist that Magic reports; any line outside the known forms stops the run."""
+    return read_log(path)[0]
+
+
+def read_log(path: Path) -> tuple[int, dict[str, int]]:
+    """Netlist line count and the count of each grid notice, after the checks of check_log."""
     if not path.is_file():
         raise MagicError(f"{path}: Magic wrote no log")
     lines = path.read_text(errors="replace").splitlines()
@@ -103,9 +119,14 @@ def check_log(path: Path) -> int:
         raise MagicError(f"{path}:{failed[0]}: {lines[failed[0] - 1][len('ISOCROSS EXTRACT FAILED: '):]}")
 
     notices = list(KIT_NOTICES)
+    grid = dict.fromkeys(GRID_NOTICES, 0)
     for number, line in enumerate(lines, 1):
         if line in notices:
             notices.remove(line)
+            continue
+        kind = next((kind for kind, form in GRID_NOTICES.items() if form.fullmatch(line)), None)
+        if kind:
+            grid[kind] += 1
             continue
         if not any(form.fullmatch(line) for form in LOG_FORMS):
             raise MagicError(f"{path}:{number}: unexpected Magic output {line.strip()!r}")
@@ -118,7 +139,16 @@ def check_log(path: Path) -> int:
     seen = len(KIT_NOTICES) - len(notices)
     if seen not in (0, len(KIT_NOTICES)) or feedback[0] != (1 if seen else 0):
         raise MagicError(f"{path}: {feedback[0]} feedback entries, but only the diode_2 notice is known")
-    return counts[0]
+    return counts[0], grid
+
+
+def grid_summary(notices: dict[str, int]) -> str:
+    """One line for the extraction printout; counts are of log lines, not of shapes.
+
+    Magic printed a single snap line for four off-grid met1 edges in one cell.
+    """
+    return (f"Magic grid notices: {notices.get('rescaled', 0)} units rescaled by 5 / 1, "
+            f"{notices.get('snapped', 0)} snapped to grid")
 
 
 def extract_block(gds: str | Path, top: str, corner: str, folder: str | Path, magic: str = "magic") -> Extraction:
@@ -146,10 +176,10 @@ def extract_block(gds: str | Path, top: str, corner: str, folder: str | Path, ma
                               cwd=folder, env=env, stdout=handle, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     seconds = time.monotonic() - start
-    lines = check_log(log)
+    lines, notices = read_log(log)
     if proc.returncode != 0:
         raise MagicError(f"{log}: Magic exited with {proc.returncode}")
-    result = Extraction(corner, style, top, folder, seconds, lines)
+    result = Extraction(corner, style, top, folder, seconds, lines, notices)
     for path in (result.spice, result.ext(top)):
         if not path.is_file() or path.stat().st_size == 0:
             raise MagicError(f"{path}: Magic wrote no such file at {corner}, see {log}")
@@ -176,8 +206,8 @@ def extract_corners(gds: str | Path, top: str, corners: list[str], build: str | 
 def load_extraction(top: str, corner: str, folder: str | Path) -> Extraction:
     """An extraction already in its folder, checked as after a run."""
     folder = Path(folder).resolve()
-    lines = check_log(folder / "magic.log")
-    result = Extraction(corner, style_of(corner), top, folder, float("nan"), lines)
+    lines, notices = read_log(folder / "magic.log")
+    result = Extraction(corner, style_of(corner), top, folder, float("nan"), lines, notices)
     for path in (result.spice, result.ext(top)):
         if not path.is_file():
             raise MagicError(f"{path}: no such file; run isocross extract --corner {corner}")

@@ -402,6 +402,43 @@ def link_through_pins(builder: _Builder, net_index: int, attached: list[tuple[in
                     break
 
 
+# sky130 li1 minimum width (rule li.1), the width of a cell's own li1 between a route's landing and its pin
+LI1_WIDTH_UM = 0.17
+
+
+def link_through_cells(builder: _Builder, net_index: int, attached: list[tuple[int, tuple[Shape, ...]]],
+                       boxes: list[tuple[float, float, float, float]], tech: TechStyle) -> int:
+    """Routes that land on a cell's own li1, which the kit's LEF leaves out of the pin that it belongs to, are joined
+    to that pin where nothing else joins them. The flow's LEF lists such li1 in the pin (the X of xor2_4, for
+    example), so its router lands there, and Magic finds the net whole. The join runs through li1 at its minimum
+    width from the landing to the pin's nearest shape, and a contact where that shape lies on another layer.
+
+    boxes holds the outline of each attached pin's cell, in the order of attached. Returns the joins made."""
+    nodes = [n for n in range(len(builder.names)) if builder.net_of[n] == net_index]
+    union = _Union()
+    for a, b, _ in builder.res:
+        if builder.net_of[a] == net_index:
+            union.join(a, b)
+    joins = 0
+    for (pin_node, shapes), box in zip(attached, boxes):
+        if box is None:
+            continue
+        for n in nodes:
+            x, y = builder.xy[n]
+            inside = box[0] <= x <= box[2] and box[1] <= y <= box[3]
+            if builder.layer[n] != "li1" or not inside or union.find(n) == union.find(pin_node):
+                continue
+            nearest = min(shapes, key=lambda shape: _distance(x, y, shape))
+            gap = max(nearest.x0 - x, 0.0, x - nearest.x1) + max(nearest.y0 - y, 0.0, y - nearest.y1)
+            ohm = _sheet(tech, "li1") * max(1.0, gap / LI1_WIDTH_UM)
+            if nearest.layer != "li1":
+                ohm += _via(tech, "li1", nearest.layer)
+            builder.res.append((pin_node, n, ohm))
+            union.join(pin_node, n)
+            joins += 1
+    return joins
+
+
 def _link_unrouted(builder: _Builder, net_index: int, tech: TechStyle) -> None:
     """Pins of a net without a route meet through their own shapes, one li1 square each."""
     nodes = [n for n in range(len(builder.names)) if builder.net_of[n] == net_index]
@@ -514,6 +551,8 @@ class Block:
     use_component: dict[str, str]
     placed_by_pins: int
     tech: TechStyle | None = None  # as applied, with resistance at the corner's temperature
+    # route landings on a cell's own li1 joined to the cell's pin
+    through_cells: int = 0
 
 
 def build_network(extraction: Extraction, design: Design, tech: TechStyle, piece_um: float = 10.0,
@@ -554,6 +593,7 @@ def assemble(design: Design, tech: TechStyle, netcaps: NetCaps, use_component: d
     names = sorted(design.nets)
     net_index = {n: i for i, n in enumerate(names)}
     builder = _Builder()
+    through_cells = 0
     for name in names:
         net = design.nets[name]
         route_network(builder, name, net_index[name], net.segments, net.vias, tech, piece_um)
@@ -566,7 +606,11 @@ def assemble(design: Design, tech: TechStyle, netcaps: NetCaps, use_component: d
                               conn.shapes, tech, reach_um)
             attached.append((node, conn.shapes))
         link_through_pins(builder, net_index[name], attached, tech)
-        if not routed:
+        if routed:
+            outlines = [design.components[conn.instance].box if conn.instance else None
+                        for conn in design.nets[name].connections]
+            through_cells += link_through_cells(builder, net_index[name], attached, outlines, tech)
+        else:
             _link_unrouted(builder, net_index[name], tech)
 
     count = len(builder.names)
@@ -607,7 +651,7 @@ def assemble(design: Design, tech: TechStyle, netcaps: NetCaps, use_component: d
         cc_farad=np.array([coupled[p] for p in pairs]), pins=dict(builder.pins), xy=np.array(builder.xy).reshape(-1, 2))
     check_connected(network)
     network.validate()
-    return Block(network, netcaps.reports, use_component, by_pins, tech)
+    return Block(network, netcaps.reports, use_component, by_pins, tech, through_cells)
 
 
 def check_connected(network: RCNetwork) -> None:

@@ -83,31 +83,42 @@ def routed_nets(network: RCNetwork) -> set[int]:
     return driven & wired
 
 
-def first_sinks(network: RCNetwork, cells: dict[str, str], netlist: Path) -> list[tuple[str, str, str, Pin]]:
-    """Per pin kind, the sink of the first instance of the cell, in name order, whose pin is on a routed net."""
+def receiver_pins(network: RCNetwork, cells: dict[str, str], netlist: Path) -> list[tuple[str, str, str, Pin]]:
+    """(net, cell, pin, sink) of every pin of the fifteen kinds on a net of the network, by net and then pin."""
     kinds = set(PIN_KINDS)
-    receivers = sorted({cell for cell, _ in PIN_KINDS})
-    if not any(cell in receivers for cell in cells.values()):
-        raise VictimError(f"{netlist}: none of the receiver cells "
-                          f"({', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in receivers)}) is in the block, "
-                          f"so it has no victim")
-    routed = routed_nets(network)
-    found: dict[tuple[str, str], tuple[str, int]] = {}
+    found = []
     for node, pin in network.pins.items():
         if not pin.instance:
             continue
         if pin.instance not in cells:
             raise VictimError(f"{netlist}: no instance {pin.instance}, which the network's pin "
                               f"{network.node_names[node]} names")
-        kind = (cells[pin.instance], pin.pin)
-        if kind in kinds and int(network.node_net[node]) in routed:
-            if kind not in found or pin.instance < found[kind][0]:
-                found[kind] = (pin.instance, node)
+        if (cells[pin.instance], pin.pin) in kinds:
+            found.append((network.net_names[int(network.node_net[node])], cells[pin.instance], pin.pin, pin))
+    return sorted(found, key=lambda victim: (victim[0], victim[3].instance, victim[3].pin))
+
+
+def first_sinks(network: RCNetwork, cells: dict[str, str], netlist: Path) -> list[tuple[str, str, str, Pin]]:
+    """Per pin kind, the sink of the first instance of the cell, in name order, whose pin is on a routed net."""
+    receivers = sorted({cell for cell, _ in PIN_KINDS})
+    if not any(cell in receivers for cell in cells.values()):
+        raise VictimError(f"{netlist}: none of the receiver cells "
+                          f"({', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in receivers)}) is in the block, "
+                          f"so it has no victim")
+    routed = routed_nets(network)
+    found: dict[tuple[str, str], tuple[str, str, str, Pin]] = {}
+    for net, cell, pin, sink in receiver_pins(network, cells, netlist):
+        kind = (cell, pin)
+        if network.net_index(net) in routed and (kind not in found or sink.instance < found[kind][3].instance):
+            found[kind] = (net, cell, pin, sink)
     if not found:
         raise VictimError(f"{netlist}: no pin of a receiver cell is on a routed net, so the block has no victim")
-    out = []
-    for kind in PIN_KINDS:
-        if kind in found:
-            node = found[kind][1]
-            out.append((network.net_names[int(network.node_net[node])], *kind, network.pins[node]))
-    return out
+    return [found[kind] for kind in PIN_KINDS if kind in found]
+
+
+def every_victim(network: RCNetwork, cells: dict[str, str], netlist: Path) -> list[tuple[str, str, str, Pin]]:
+    """(net, cell, pin, sink) of every receiver pin of the fifteen kinds, routed or not, by net and then pin."""
+    found = receiver_pins(network, cells, netlist)
+    if not found:
+        raise VictimError(f"{netlist}: no pin of a receiver cell is on a net, so the block has no victim")
+    return found

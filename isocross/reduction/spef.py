@@ -70,9 +70,11 @@ def res_is_tree(network: RCNetwork, net: int) -> bool:
 
 
 def spef_name(name: str, bus: bool = True) -> str:
-    """SPEF form of a plain name, with a trailing [digits] left as a bus subscript when bus is set."""
+    """SPEF form of a plain name, with a trailing [digits] left as a bus subscript when bus is set.
+
+    A / is the hierarchy divider of a path inside a module (ua/n[0]), so it is written unescaped."""
     stem, bit = _BUS_BIT.fullmatch(name).groups() if bus else (name, None)
-    return _SPECIAL.sub(r"\\\1", stem) + (bit or "")
+    return "/".join(_SPECIAL.sub(r"\\\1", part) for part in stem.split("/")) + (bit or "")
 
 
 def pin_directions(network: RCNetwork) -> tuple[dict[tuple[str, str], str], dict[str, str]]:

@@ -17,8 +17,6 @@ _PROBLEM = re.compile(r"^(Warning|Error)\b")
 _FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _EDGES = ("rise", "fall")
-_DRIVES = {"output", "tristate", "bidirect"}
-_LOADS = {"input", "bidirect"}
 
 
 class StaError(RuntimeError):
@@ -39,6 +37,8 @@ class SpefCheck:
     log: Path
     report: list[str]
     unrouted: list[str]
+    # driver pins that the DEF puts on no net: a clock tree's dummy loads, a tie cell's unused output
+    off_net: list[str]
 
 
 @dataclass(frozen=True)
@@ -62,32 +62,50 @@ class Annotation:
     lines: list[str]
 
 
-def check_spef(netlist, liberty, spef, sdc, top, workdir) -> SpefCheck:
+def def_drivers(design) -> dict[str, tuple[str, bool]]:
+    """DEF net of every driver pin, in OpenSTA's naming (u1/Y, or the port), and whether that net has a load.
+
+    The DEF's nets are flat, so a net that enters a module is one net with all of its pins."""
+    drivers = {}
+    for net in design.nets.values():
+        loaded = any(conn.direction in ("I", "B") if conn.instance else conn.direction in ("O", "B")
+                     for conn in net.connections)
+        for conn in net.connections:
+            if conn.direction in (("O", "B") if conn.instance else ("I", "B")):
+                drivers[f"{conn.instance}/{conn.pin}" if conn.instance else conn.pin] = (net.name, loaded)
+    return drivers
+
+
+def check_spef(netlist, liberty, spef, sdc, top, workdir, drivers: dict[str, tuple[str, bool]]) -> SpefCheck:
+    """Read the SPEF against the netlist and check that every driver of a loaded net is annotated.
+
+    drivers gives the DEF net of each driver pin and whether it has a load (def_drivers). A driver pin that the DEF
+    puts on no net, such as a clock tree's dummy load, has nothing to annotate."""
     inputs = _inputs(netlist, liberty, spef, sdc)
     log, lines, problems = run_sta(TCL_DIR / "sta_check_spef.tcl", {**inputs, "top": top}, workdir, "check_spef")
     if DONE not in lines:
         raise StaError("\n".join(problems))
 
     annotation = parse_annotation(lines, log)
-    drivers, loads = _net_pins(lines, log)
-    net_of = {pin: net for net, pins in drivers.items() for pin in pins}
-
-    unrouted = []
+    unrouted, dummy = [], []
     for driver in annotation.unannotated:
-        net = net_of.get(driver)
-        if net is None:
-            problems.append(f"{log}: unannotated driver {driver} is on no net of the netlist")
-        elif loads.get(net):
+        if driver not in drivers:
+            if "/" not in driver:
+                problems.append(f"{log}: unannotated port {driver} is on no net of the DEF")
+            dummy.append(driver)
+            continue
+        net, loaded = drivers[driver]
+        if loaded:
             problems.append(f"{log}: routed net {net} (driver {driver}) has no parasitics in {spef}")
         else:
             unrouted.append(driver)
     for driver, missing in annotation.partial.items():
-        net = net_of.get(driver, "")
+        net = drivers.get(driver, ("",))[0]
         problems.append(f"{log}: routed net {net} (driver {driver}) reaches no {', '.join(missing)} "
                         f"in the parasitics of {spef}")
     if problems:
         raise StaError("\n".join(problems))
-    return SpefCheck(log, annotation.lines, unrouted)
+    return SpefCheck(log, annotation.lines, unrouted, dummy)
 
 
 def stage_timing(netlist, liberty, spef, sdc, top, stages, workdir) -> list[StageTiming]:
@@ -242,31 +260,6 @@ def _inputs(netlist, liberty, spef, sdc) -> dict[str, Path]:
             raise StaError(f"{key} {path} does not exist")
         inputs[key] = path.resolve()
     return inputs
-
-
-def _net_pins(lines, log):
-    drivers: dict[str, list[str]] = {}
-    loads: dict[str, list[str]] = {}
-    for number, line in enumerate(lines, 1):
-        if not line.startswith(("pin\t", "port\t")):
-            continue
-        fields = line.split("\t")
-        if len(fields) != 4:
-            raise StaError(f"{log}:{number}: unparsed net pin line {line!r}")
-        kind, net, pin, direction = fields
-        net, pin = plain(net), plain(pin)
-        # an input port drives its net, an output port loads it
-        if kind == "port":
-            direction = {"input": "output", "output": "input"}.get(direction, direction)
-        drivers.setdefault(net, [])
-        loads.setdefault(net, [])
-        if direction in _DRIVES:
-            drivers[net].append(pin)
-        if direction in _LOADS:
-            loads[net].append(pin)
-    if not drivers:
-        raise StaError(f"{log}: no nets listed")
-    return drivers, loads
 
 
 def _check_units(lines, log):

@@ -24,14 +24,14 @@ make check    # import contracts, extraction and reduction at every corner, unit
 | `isocross extract --corner C` | Magic extracts the block's GDS at the corner's style, with coupling, one process per corner side by side; the network of every net is built and written to `build/CORNER/network.npz`, with `full.spef` | `isocross.extraction.magic`, `.routes`, `.network`, `.tech` |
 | `isocross fit --corner C` | fits the node elimination threshold of each corner on the training alignments and writes it to `isocross/reduction.toml` | `isocross.analysis.fit` |
 | `isocross reduce --corner C` | the whole network reduced once at the fitted threshold and written to `build/CORNER/block.spef` | `isocross.reduction.reduce`, `.spef` |
-| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and glitch, the alignment sweep (tt) and unseen validation of the sample victims of the built cells, with a table per victim | `isocross.analysis.measure`, `.analyses`, `.sweep` |
+| `isocross measure --corner C` | quiet delay, Monte Carlo push-out and glitch, the alignment sweep (tt) and unseen validation of the sample victims of the built cells, with a table per victim; on a user's block, of every victim | `isocross.analysis.measure`, `.analyses`, `.sweep`, `isocross.benches.userblock` |
 | `isocross pins --corner C` | input pin capacitance of every load cell pin of the block, by charge over the input ramp in ngspice, on the extracted cell netlists | `isocross.spice.pins` |
-| `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every routed net must be annotated, with no warning | `isocross.sta.sta` |
+| `isocross sta --corner C` | OpenSTA reads a SPEF of the block with `-keep_capacitive_coupling`; every driver of a net with a load must be annotated, with no warning | `isocross.sta.sta` |
 | `isocross run --corner C` | extraction, reduction and measurement in order, then the parts not built yet, read from `signoff/pending` | `isocross.cli` |
 | `isocross report` | per-victim table, error histograms (text and PNG) and missed nets from the benches' result files | `isocross.benches.report` |
 | `isocross bench NAME` | a signoff bench (`xt_dfxtp_1`, `xt_dlxtp_1`, `xt_dlclkp_2`, `sense`, `sense_rc`), run by `signoff run` at the corners of its rows | `isocross.benches.bench`, `.sense`, `.sense_rc` |
 
-`C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), and `--tau PS` overrides the fitted threshold of `reduce` and `run`. Results go to `build/CORNER/`. `isocross --block DIR STAGE` runs a stage on a block folder of the user's own (see below).
+`C` is a corner name or `all`. `--spef` picks the SPEF for `pins` and `sta` (the flow's OpenRCX SPEF by default), `--tau PS` overrides the fitted threshold of `reduce` and `run`, and `--trials N` sets the Monte Carlo trials a family of `measure` and `run`. Results go to `build/CORNER/`. `isocross --block DIR STAGE` runs a stage on a block folder of the user's own (see below).
 
 ## Package
 
@@ -40,7 +40,7 @@ The package follows the data flow, one subpackage per stage. Each subpackage imp
 | Layer | Subpackage | Modules |
 |---|---|---|
 | 1 | `isocross.cli` | the command line |
-| 2 | `isocross.benches` | `bench`, `sense`, `sense_rc`, `checks`, `report` |
+| 2 | `isocross.benches` | `bench`, `sense`, `sense_rc`, `checks`, `report`, `userblock` |
 | 3 | `isocross.sta` | `sta` |
 | 4 | `isocross.analysis` | `analyses`, `montecarlo`, `sweep`, `fit`, `measure`, `results` |
 | 5 | `isocross.spice` | `ngspice`, `raw`, `waveform`, `slots`, `pins`, `clusters`, `decks`, `lumped` |
@@ -60,7 +60,7 @@ The current block (its folder, top cell and build folder) is held by `isocross.b
 | ss_100C_1v60 | `ngspice(hrhc)` |
 | ff_n40C_1v95 | `ngspice(lrlc)` |
 
-Magic (`tcl/extract.tcl`) reads the GDS, loads the top cell with `-dereference`, extracts hierarchically with capacitance and coupling and writes a flat netlist with `cthresh 0`. Every line that Magic prints must be one of the forms in `isocross/extraction/magic.py`, and the only warning let through is the one that the kit's diode_2 layout gives in every style.
+Magic (`tcl/extract.tcl`) reads the GDS, loads the top cell with `-dereference`, extracts hierarchically with capacitance and coupling and writes a flat netlist with `cthresh 0`. Every line that Magic prints must be one of the forms in `isocross/extraction/magic.py`. The warnings let through are the one that the kit's diode_2 layout gives in every style and two notes on input off Magic's 5 nm grid, which `isocross extract` counts and prints. The flow places a met2 pin label at the centre of a 485 nm pin shape (y = 242 nm), so Magic rescales its units by 5 when it reads the top cell. In runs of Magic 8.3.629 on 2026-12-23, moving the 29 such labels of the flow's gcd example onto the grid changed no port, node capacitance or netlist capacitance beyond Magic's own rounding from run to run. A shape edge off the grid is snapped instead, and a met1 edge snapped by 2 nm at the 140 nm minimum space moved its coupling by 0.5%.
 
 The DEF is read through OpenROAD's database (`isocross/block/odb_dump.py`, run by `openroad -python`). Each Magic instance is matched to its DEF component by cell and the lower-left corner of the placed cell, and each Magic node is mapped to its DEF net through the cell terminals that it touches. A node outside the cells that maps to no net, or to two, stops the run.
 
@@ -68,7 +68,7 @@ Each cell's own `.ext` file holds that cell extracted alone in the same style. T
 
 Magic's output is not repeatable to its last printed digit. Two runs of the committed GDS at ff_n40C_1v95 on 2026-12-23, side by side on one machine, wrote their 14,340 capacitors in another order, and 14 of them differed in the last digit (2.39228 fF against 2.39229 fF from `agg_q[1]` to VDD, for example). Two more runs under `setarch -R`, which turns off address randomisation, wrote identical netlists, so the order follows Magic's hash tables of pointers. The figures of two clean builds can therefore differ in their fifth or sixth digit.
 
-Resistors come from the DEF routes at the style's own sheet and contact resistance, cut into pieces of at most 10 um. Magic's `extresist` is not used, because Magic 8.3.629 extracts only the 126 labelled port and supply nets of this block with it and reports 50,328 errors with resistance on.
+Resistors come from the DEF routes at the style's own sheet and contact resistance, cut into pieces of at most 10 um. The flow routes with its own LEF, whose output pins of some cells (the X of xor2_4, for example) hold li1 that the kit's LEF leaves out, so a route can land on a cell's own li1 off the pin that isocross reads. Such a landing is joined to the pin through li1 at its 0.17 um minimum width and a contact, where nothing else joins it, and `isocross extract` prints how many it joined (one on the flow's gcd example, none on the committed block, whose network is unchanged by the join). Magic's `extresist` is not used, because Magic 8.3.629 extracts only the 126 labelled port and supply nets of this block with it and reports 50,328 errors with resistance on.
 
 The styles carry no temperature, so each layer's sheet resistance and each contact's resistance is scaled to the corner's temperature with the coefficients of the kit's own resistor models (`libs.tech/combined/continuous/models_resistors.spice`, the interconnect resistor models `sky130_fd_pr__res_generic_l1` and `_m1` to `_m5`, and the contact models `mrcl1` and `mrcvia` to `mrcvia4`), as R(T) = R(tref) (1 + tc1 (T - tref) + tc2 (T - tref)^2) with the models' tref of 30 C. Metal 1 is 1.6% lower at 25 C, 22.4% higher at 100 C and 22.1% lower at -40 C. `isocross extract` prints the factors of every layer and contact. `tests/test_route_resistance.py` works out the driver-to-sink resistance of `v[0]` from its route at each corner (152.4, 260.8 and 89.7 ohm at tt, ss and ff) and holds the written SPEF to 1% of it. Ground capacitance is spread over the route nodes in proportion to each piece's own area and fringe capacitance. Each coupling capacitor is spread over the nodes nearest the stretches where the two nets run side by side within the style's side halo, or cross on neighbouring layers, in proportion to length. Where no stretch is found, the coupling goes to the pin nodes of a cell that both nets reach, or else to the closest pin nodes of the two nets.
 
@@ -220,7 +220,7 @@ folder, named after the top cell as in `tests/cases/block/`:
 |---|---|---|
 | `TOP.def` | routed DEF, the only `*.def` in the folder; its stem names the top cell | yes |
 | `TOP.gds` | layout with the top cell and the kit cells (ORFS's `6_final.gds`) | yes |
-| `TOP.v` | flat gate-level netlist with module `TOP` | yes |
+| `TOP.v` | gate-level netlist whose top module is `TOP`, flat or with its modules | yes |
 | `TOP.sdc` | timing constraints | yes |
 | `TOP.openrcx.spef` | the flow's OpenRCX SPEF | no |
 
@@ -229,27 +229,61 @@ folder, named after the top cell as in `tests/cases/block/`:
 takes the folder with `--block`, given before the stage. For a folder `work/counter` that holds `counter.def`:
 
 ```
-isocross --block work/counter extract --corner tt_025C_1v80
-isocross --block work/counter reduce --corner tt_025C_1v80 --tau 1
-isocross --block work/counter sta --corner tt_025C_1v80 --spef build/blocks/counter/tt_025C_1v80/block.spef
+isocross --block work/counter run --corner tt_025C_1v80
 ```
 
+`run` extracts the block, fits the corner's threshold when the block's build folder holds no fit for that
+extraction, reduces it and measures every victim. On a user's block a victim is a net and one receiver pin on it,
+for the fifteen pin kinds, so a clock leaf that ends on three flops gives three victims. `--trials N` draws N
+Monte Carlo trials a family instead of 44, the first eight of them unseen, and runs no alignment sweep.
+
 The folder is checked before any stage runs. A missing file, a second DEF, a DEF whose DESIGN line names another
-cell or that is cut short, a GDS without the top cell, a netlist with no cell instance and an SDC with no
-constraint each stop the run with the file's name, and the line where there is one. Results go to
-`build/blocks/TOP/CORNER/`, so the committed block's `build/CORNER/` is left as it is. Without `--block` the
-committed block is used.
+cell or that is cut short, a GDS without the top cell, a netlist with no cell instance, a repeated instance path
+or an instance of an unknown cell, and an SDC with no constraint each stop the run with the file's name, and the
+line where there is one. `isocross` prints such errors, and those of every stage, as one line without a traceback
+and exits with status 1. Results go to `build/blocks/TOP-HASH/CORNER/`, where HASH is taken of the folder's path,
+so two folders of one top name never share a build and the committed block's `build/CORNER/` is left as it is.
+Without `--block` the committed block is used.
 
-The fitted thresholds in `isocross/reduction.toml` hold for the committed block only. For another block, `reduce`
-takes `--tau PS`, or the threshold that `isocross --block DIR fit --corner C` writes to
-`build/blocks/TOP/reduction.toml`. Without an OpenRCX SPEF, `extract` prints that the comparison with OpenRCX is
-not made, and `pins` and `sta` need `--spef`. The sample victims are, for each pin kind, the first instance of the
-receiver cell in name order whose pin is on a routed net (on the committed block, the `rx[0]` receivers). A block
-with none of the six receiver cells stops with that message. The signoff benches (`isocross bench`) run on the
-committed block only.
+A netlist that the flow writes with `OPENROAD_HIERARCHICAL` keeps its modules. Its leaf instances are named by
+their path with the DEF's divider (`ua/ff0`), which is how the DEF and the SPEF name them, and the SPEF writer keeps
+the `/` of a path unescaped. The annotation check judges each driver by its net in the DEF, whose nets are flat, so
+a driver inside a module is checked like any other. A driver pin that the DEF puts on no net, such as a clock
+tree's dummy load or a tie cell's unused output, has nothing to annotate and is named in the printout. Any other
+unannotated driver of a net with a load stops the run.
 
-The second block in `tests/cases/xtpair/` (`make xtpair`, from `flow/xtpair/`) is laid out this way and is the
-test case of `--block`.
+| Victim table column | Meaning |
+|---|---|
+| net, receiver pin, pin kind | the victim |
+| driver | the cell that drives the net, or `port NAME` |
+| nodes, reduced | nodes of the net before and after reduction |
+| total fF, cc fF | total and coupling capacitance of the net after reduction |
+| gnd % | share of the coupling grounded, to nets below 1% of the total |
+| quiet, slowdown, speedup | quiet stage delay and worst push-out of each victim edge, in ps |
+| glitch | worst glitch held low and high, in mV, on clock and enable pins and the latch's D |
+| error | greatest error ratio of delay and push-out, and glitch error in mV, reduced against full on unseen trials |
+
+A victim that the decks cannot measure yet is listed with its reason in place of the measured columns: a pin kind
+that is not built, a net with no driver or no routing, a driver or an aggressor driver that a stimulus cannot
+switch yet (only single-input cells can be switched today), or no aggressor at or above 1% of the victim's
+capacitance. `run` stops unless every victim has a measured row or a reason. Where no victim of the block can be
+measured yet, `run` fits no threshold and reduces nothing, and writes the table of reasons with `-` for the
+reduced node count. The table is written to
+`build/blocks/TOP-HASH/CORNER/victims.csv`. A victim whose reduced model misses a bound on its unseen trials
+(error ratio above 1, glitch error above 15 mV) stands in `build/blocks/TOP-HASH/CORNER/pending`, and only the
+committed block's misses go to `signoff/pending`.
+
+The fitted thresholds in `isocross/reduction.toml` hold for the committed block only. Another block's threshold
+is fitted on its own victims, the first measurable one of each pin kind in name order of its receiver, and written
+to its build folder's `reduction.toml`. `reduce` also takes `--tau PS`. Without an OpenRCX SPEF, `extract` prints
+that the comparison with OpenRCX is not made, and `pins` and `sta` need `--spef`. A block with none of the six
+receiver cells stops with that message. The signoff benches (`isocross bench`) run on the committed block only.
+
+Two blocks in `tests/cases/` are laid out this way. `xtpair` (`make xtpair`, from `flow/xtpair/`) is flat.
+`xthier` (`make xthier`, from `flow/xthier/`) keeps two modules, clocks seven flops through the flow's clock tree
+with one dummy load, and has met2 pins whose labels lie off Magic's grid. `make check` runs
+`isocross --block tests/cases/xthier run --corner tt_025C_1v80 --trials 2` (`make userblock`) and prints its wall
+time.
 
 ## Sign-off
 

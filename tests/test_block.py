@@ -189,12 +189,16 @@ def test_instance_of_an_unknown_module_names_its_line(tmp_path):
 
 
 def test_two_top_modules_leave_the_top_unknown(tmp_path):
-    netlist = tmp_path / "two.v"
-    netlist.write_text("module one (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\nendmodule\n"
-                       "module two (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\nendmodule\n")
-    with pytest.raises(ValueError, match=r"two\.v: 2 modules that no other instantiates \(one, two\)"):
+    text = ("module one (a);\n  sky130_fd_sc_hd__inv_2 x (.A(a));\nendmodule\n"
+            "module two (a);\n  sky130_fd_sc_hd__buf_1 y (.A(a));\nendmodule\n")
+    netlist = tmp_path / "both.v"
+    netlist.write_text(text)
+    with pytest.raises(ValueError, match=r"both\.v: 2 modules that no other instantiates \(one, two\)"):
         instance_cells(netlist)
-    assert instance_cells(netlist, "two") == {"x": "sky130_fd_sc_hd__inv_2"}
+    assert instance_cells(netlist, "two") == {"y": "sky130_fd_sc_hd__buf_1"}
+    named = tmp_path / "one.v"
+    named.write_text(text)
+    assert instance_cells(named) == {"x": "sky130_fd_sc_hd__inv_2"}
 
 
 def test_module_without_endmodule_names_its_line(tmp_path):

@@ -193,7 +193,8 @@ def instance_cells(verilog: Path, top: str | None = None) -> dict[str, str]:
     """Library cell of every leaf instance, by its path from the top module with the DEF's divider (ua/ff0).
 
     Names are in plain form, and a netlist without modules below its top gives the flat names. The top is the one
-    module that no other module instantiates, unless it is given."""
+    given, else the module named after the file (as in a block folder), else the one module that no other
+    instantiates."""
     text = Path(verilog).read_text()
 
     def line_of(position: int) -> int:
@@ -222,6 +223,8 @@ def instance_cells(verilog: Path, top: str | None = None) -> dict[str, str]:
 
     # the top and the leaf paths below it
     used = {kind for instances in modules.values() for kind, _, _ in instances if kind in modules}
+    if top is None and Path(verilog).stem in modules:
+        top = Path(verilog).stem
     if top is None:
         tops = sorted(set(modules) - used)
         if len(tops) != 1:

@@ -568,3 +568,11 @@ def test_local_pool_is_sized_to_the_affinity_mask(tmp_path, monkeypatch):
     monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: {3, 5})
     monkeypatch.setattr(measure.os, "cpu_count", lambda: 64)
     assert measure.Setting.local("tt_025C_1v80", tmp_path).workers == 2
+
+
+def test_victims_whose_names_differ_only_in_brackets_get_their_own_folders():
+    def victim(net):
+        return measure.Victim(net, "sky130_fd_sc_hd__dfxtp_1", "CLK", Pin("ua/ff0", "CLK"), None, None)
+    first, second = victim("a[0]"), victim("a_0_")
+    assert first.tag.startswith("a_0_ua_ff0_CLK-") and second.tag.startswith("a_0_ua_ff0_CLK-")
+    assert first.tag != second.tag and first.tag == victim("a[0]").tag

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import csv
+import hashlib
 import os
 import re
 from collections.abc import Callable
@@ -102,7 +103,10 @@ class Victim:
 
     @property
     def tag(self) -> str:
-        return re.sub(r"[^A-Za-z0-9_.]+", "_", f"{self.net}_{self.sink.instance}_{self.pin}").strip("_")
+        """Folder name of the victim. Names that differ only in the characters a folder name drops (a[0] and a_0_)
+        keep apart by the hash of the key."""
+        plain = re.sub(r"_+", "_", re.sub(r"[^A-Za-z0-9_.]", "_", f"{self.net}_{self.sink.instance}_{self.pin}"))
+        return f"{plain.strip('_')}-{hashlib.sha1(self.key.encode()).hexdigest()[:6]}"
 
     @property
     def glitch(self) -> bool:

@@ -181,7 +181,7 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 | `pushout_half`, `pushout_double` | push-out of `analyses.run_trials` | `sense_pushout_tight` | 0.501, 2.005 |
 | `glitch_half`, `glitch_double` | glitch peak of `analyses.measure_glitch` | `sense_glitch_tight` | 0.500, 1.998 |
 
-The figures under the faults are those of signoff's fault check in the clean-clone CI run of commit fce4ad1 on two cores on 2026-12-23, the same as in the runs of commits 0a45138 and aa2be40. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
+The figures under the faults are those of signoff's fault check in the clean-clone CI run of commit fce4ad1 on two cores on 2026-12-23, the same as in the runs of commits 0a45138, aa2be40 and c408a1b. The resistance faults scale the wires only, and the contacts keep their resistance, so a halved sheet takes `v[0]` from 152.4 to 89.9 ohm and a doubled one to 277.4 ohm. These faults are judged by `sense_rc`, which starts no ngspice, so each costs its build and about a second. Under `coupling_1000` each victim carries several picofarads, and the calibration of a simulating bench would run again in frames up to 64 times longer. No row of a simulating bench is aimed at that fault any more.
 
 ## Benchmark
 
@@ -198,18 +198,18 @@ CI's time is measured by CI itself. `.ci/run` runs `make check` on two cores of 
 | `BENCH.disk_mb`, `BENCH.wall_s` | bytes left in the bench folder and the bench's wall time |
 | `magic.CORNER_s` | seconds of the last Magic run of each corner |
 
-The clean-clone CI run of commit fce4ad1 on 2026-12-23 ended with `ci: make check on cores 0,1 took 18 min 4 s, exit 0`, and its benchmark read these figures from signoff's run:
+The clean-clone CI run of commit c408a1b on 2026-12-23 ended with `ci: make check on cores 0,1 took 17 min 13 s, exit 0`. Of that time, `make userblock` (the run of the hierarchical block in `tests/cases/xthier/`, with its fit, at two trials a family) took 105 s. Its benchmark read these figures from signoff's run:
 
 | Bench | Victim | Reduced s/trial | Full s/trial | Full over reduced |
 |---|---|---|---|---|
-| xt_dfxtp_1 | `v[0]` dfxtp_1 CLK | 0.474 | 0.759 | 1.60 |
-| xt_dfxtp_1 | `v[1]` dfxtp_1 D | 0.259 | 0.272 | 1.05 |
-| xt_dlxtp_1 | `v[4]` dlxtp_1 GATE | 0.277 | 0.393 | 1.42 |
-| xt_dlxtp_1 | `v[5]` dlxtp_1 D | 0.169 | 0.178 | 1.05 |
-| xt_dlclkp_2 | `v[6]` dlclkp_2 CLK | 0.474 | 0.602 | 1.27 |
-| xt_dlclkp_2 | `v[7]` dlclkp_2 GATE | 0.534 | 0.459 | 0.86 |
+| xt_dfxtp_1 | `v[0]` dfxtp_1 CLK | 0.412 | 0.518 | 1.26 |
+| xt_dfxtp_1 | `v[1]` dfxtp_1 D | 0.243 | 0.258 | 1.06 |
+| xt_dlxtp_1 | `v[4]` dlxtp_1 GATE | 0.252 | 0.306 | 1.22 |
+| xt_dlxtp_1 | `v[5]` dlxtp_1 D | 0.162 | 0.157 | 0.97 |
+| xt_dlclkp_2 | `v[6]` dlclkp_2 CLK | 0.398 | 0.589 | 1.48 |
+| xt_dlclkp_2 | `v[7]` dlclkp_2 GATE | 0.381 | 0.426 | 1.12 |
 
-The clean-clone CI run of commit 03399b1, whose batches run up to eight quiet trials where they had run two, took 15 min 15 s on two cores, with 445 transient runs in xt_dfxtp_1, 469 in xt_dlxtp_1 and 529 in xt_dlclkp_2. In the run of fce4ad1 the model load took 0.44 to 0.50 s a bench, and Magic 50.2, 50.9 and 47.6 s at tt, ss and ff. The victims' full networks hold 20 to 25 nodes against 2 in the reduced ones, and at these sizes the reduced model buys at most 1.6 times. The ratio is not taken over like trials: at tt the reduced process holds the Monte Carlo, glitch and sweep trials, and the full one only the unseen trials, so the two mixes differ (the glitch trials use the 2 ps step). `v[7]` reads below 1 in this run. No figure of the benchmark gates CI. A missing folder or log, a log older than its deck, a deck without a `tran` line, a failed load run and a trial time of zero or less each stop it with the file named and exit status 2.
+The benches ran 445 transient runs in xt_dfxtp_1, 469 in xt_dlxtp_1 and 529 in xt_dlclkp_2. The model load took 0.24 to 0.27 s a bench, and Magic 45.7, 45.3 and 44.1 s at tt, ss and ff. The victims' full networks hold 20 to 25 nodes against 2 in the reduced ones, and at these sizes the reduced model buys at most 1.5 times. The ratio is not taken over like trials: at tt the reduced process holds the Monte Carlo, glitch and sweep trials, and the full one only the unseen trials, so the two mixes differ (the glitch trials use the 2 ps step). `v[5]` reads below 1 in this run. No figure of the benchmark gates CI. A missing folder or log, a log older than its deck, a deck without a `tran` line, a failed load run and a trial time of zero or less each stop it with the file named and exit status 2.
 
 ## A block of your own
 
@@ -301,4 +301,4 @@ Each cell bench prints a block per victim (node counts, grounded coupling share,
 
 The kit comparison is an accuracy gate at tt_025C_1v80 (`CELL_kit`). At ss_100C_1v60 and ff_n40C_1v95 the kit's Liberty tables of the victims' inv_2 drivers lie more than 10% from the continuous device models that `$SIGNOFF_HEADER` loads (finding 23 of `doc/design_review.rst`), so the row `CELL_kit_slow_fast` prints those corners and gates nothing. Each corner that misses stands in `signoff/pending` as `miss:kit:CORNER` with the error of the last CI run.
 
-In the clean-clone CI runs of commits bf80c64, aa2be40 and fce4ad1 every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (11.38% to 12.18% at ss, 12.66% to 16.73% at ff over the three cell benches) is printed by rows that gate nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.
+In the clean-clone CI runs of commits bf80c64, aa2be40, fce4ad1 and c408a1b every signoff item was met and the last line was SIGNOFF PASS, since the kit comparison at ss and ff (11.38% to 12.18% at ss, 12.66% to 16.73% at ff over the three cell benches) is printed by rows that gate nothing. signoff reads only the rows under the configuration's name in `signoff/pending`, so the project's own `brief:` and `miss:` rows do not change its verdict. They still stand, and no release is cut while they do.

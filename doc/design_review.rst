@@ -407,11 +407,12 @@ Findings
        all lie inside modules, would also have read as on no net or unloaded.
      - serious
      - Each unannotated driver is judged by its net in the DEF, whose nets are flat. A driver pin that the DEF
-       puts on no net is a dummy load and is named in the printout; a driver of a DEF net with a load stops the
-       run.
+       puts on no net, on an instance that the DEF places, is named in the printout (a dummy load or a tie cell's
+       unused output); a driver of a DEF net with a load stops the run.
      - ``tests/test_block_option.py``: the ``xthier`` SPEF with the module net ``ua/n[0]`` dropped fails with
        the net and its driver ``ua/inv0/Y``. ``tests/test_sta.py``: a dummy load on no net passes and is named,
-       the same pin that the DEF puts on a net fails, and a port on no DEF net fails.
+       the same pin that the DEF puts on a net fails, a driver of an instance that the DEF does not place fails,
+       and a port on no DEF net fails.
    * - 39
      - ``isocross run`` on a fresh block stopped at reduce
      - No threshold is fitted for a new block, and ``run`` did not fit.

@@ -186,11 +186,18 @@ def print_openrcx(ours, openrcx) -> None:
           f"the strongest aggressor over OpenRCX {checks.median([r.coupling_ratio for r in rows]):.3f}")
 
 
-def reduce_block(corner: str, tau_ps: float | None) -> Path:
+def extracted(corner: str):
     path = network_path(corner)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no extracted network; run {command('extract')} --corner {corner}")
-    full = load_network(path)
+        raise measure.MeasureSetupError(f"{path}: no extracted network; run {command('extract')} --corner {corner}")
+    try:
+        return load_network(path)
+    except ValueError as error:
+        raise measure.MeasureSetupError(f"{error}; run {command('extract')} --corner {corner}") from None
+
+
+def reduce_block(corner: str, tau_ps: float | None) -> Path:
+    full = extracted(corner)
     keep: tuple[str, ...] = ()
     if tau_ps is None:
         fitted = fit.fitted_threshold(fitted_file(corner), corner, full)
@@ -248,7 +255,7 @@ def fit_thresholds(corner_list: list[str]) -> None:
         run = f"{run_command}, {stamp}, {setting.workers} cores"
         sample = None
         if not blocks.current_block().committed:
-            full = load_network(network_path(corner))
+            full = extracted(corner)
             netlist = blocks.current_block().file("v")
             sample = userblock.fit_sample(full, instance_cells(netlist), netlist, bench.built_cells())
         fitted = bench.fit_corner(setting, bench.built_cells(), keep, run, sample=sample)
@@ -282,8 +289,10 @@ def measure_corner(corner: str, trials: int | None = None) -> None:
     if not block.committed:
         full, reduced = measure.block_networks(corner)
         netlist = block.file("v")
-        userblock.run_block(setting, corner, full, reduced, instance_cells(netlist), netlist, cells, monte_carlo,
-                            trials, progress_line)
+        instances = instance_cells(netlist)
+        expected = userblock.receiver_pins(routes.read_def(block.file("def")), instances)
+        userblock.run_block(setting, corner, full, reduced, instances, netlist, cells, monte_carlo, trials, expected,
+                            progress_line)
         return
     print(f"measuring the sample victims of {', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in cells)} at "
           f"{corner}, pool of {setting.workers}")
@@ -335,8 +344,9 @@ def main(argv: list[str] | None = None) -> int:
                                  help="SPEF of the block (default: the flow's OpenRCX SPEF in the block folder)")
         if name in ("measure", "run"):
             command.add_argument("--trials", type=int, metavar="N",
-                                 help="Monte Carlo trials a family, the first eight of them unseen; below the full "
-                                      "count no sweep runs (default: the full count)")
+                                 help="Monte Carlo trials a family at the corners that run Monte Carlo, the first "
+                                      "eight of them unseen; below the full count no sweep runs (default: the full "
+                                      "count)")
         if name in ("reduce", "run"):
             command.add_argument("--tau", type=float, metavar="PS",
                                  help="time constant below which a node is eliminated, in ps "
@@ -352,6 +362,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--pending", type=Path, default=PENDING, metavar="FILE",
                          help="pending list that must hold every missed net (default: signoff/pending)")
     args = parser.parse_args(argv)
+    trials = getattr(args, "trials", None)
+    if trials is not None and not 1 <= trials <= analyses.monte_carlo_trials():
+        parser.error(f"--trials {trials} is outside 1 to {analyses.monte_carlo_trials()}")
     if args.command == "bench":
         if args.block is not None:
             parser.error("--block does not apply to bench; signoff's benches run on the committed block")
@@ -388,14 +401,16 @@ def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
     for corner in corner_list:
         if args.command == "run" and args.tau is None and not blocks.current_block().committed:
             path = fitted_file()
-            full = load_network(network_path(corner))
+            full = extracted(corner)
             if not fit.holds_fit(path, corner, full, pdk.CORNERS):
                 netlist = blocks.current_block().file("v")
                 cells = instance_cells(netlist)
                 if not userblock.measurable(full, cells, netlist, bench.built_cells()):
                     print(f"no victim of the block can be measured yet at {corner}, so no threshold is fitted and "
                           f"the block is not reduced")
-                    userblock.run_block(None, corner, full, None, cells, netlist, bench.built_cells(), False, None)
+                    expected = userblock.receiver_pins(routes.read_def(blocks.current_block().file("def")), cells)
+                    userblock.run_block(None, corner, full, None, cells, netlist, bench.built_cells(), False, None,
+                                        expected)
                     continue
                 print(f"no threshold in {pdk.shown(path)} fitted on this extraction at {corner}, so it is fitted now")
                 fit_thresholds([corner])

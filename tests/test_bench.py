@@ -558,6 +558,11 @@ def test_two_trials_a_family_draw_two_and_run_no_sweep(plans, tmp_path):
     assert len(results[0].unseen_reduced["slowdown"]) == len(results[0].monte_carlo["slowdown"]) == 2
 
 
+def test_trials_leave_the_unseen_count_alone_without_monte_carlo(plans, tmp_path):
+    results = measure.measure_victims(planned_models("ss_100C_1v60", tmp_path), monte_carlo=False, trials=2)
+    assert len(results[0].unseen_reduced["slowdown"]) == len(results[0].unseen_full["speedup"]) == 8
+
+
 @pytest.mark.parametrize("trials", [0, 45])
 def test_trials_outside_the_monte_carlo_count_fail(plans, tmp_path, trials):
     with pytest.raises(MeasureSetupError, match=rf"{trials} trials a family is outside 1 to 44"):

@@ -213,3 +213,16 @@ def test_escaped_name_holding_the_divider_fails(tmp_path):
     netlist.write_text("module slash (a);\n  sky130_fd_sc_hd__inv_2 \\u/x  (.A(a));\nendmodule\n")
     with pytest.raises(ValueError, match=r"slash\.v:2: instance u/x holds the hierarchy divider /"):
         instance_cells(netlist)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module loop (a);\n  loop u (.a(a));\nendmodule\nmodule top (a);\n  loop v (.a(a));\nendmodule\n",
+     r"bad\.v:2: module loop instantiates itself"),
+    ("module sub (a);\nendmodule\nmodule sub (a);\nendmodule\n", r"bad\.v:3: module sub is defined twice"),
+    ("  sky130_fd_sc_hd__inv_2 x (.A(a));\n", r"bad\.v: no module found"),
+])
+def test_garbled_module_structure_names_its_line(tmp_path, text, message):
+    netlist = tmp_path / "bad.v"
+    netlist.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        instance_cells(netlist, "top" if "top" in text else None)

@@ -344,9 +344,11 @@ def staged_run(tmp_path, monkeypatch, holds, measurable):
     monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
     ran = []
     monkeypatch.setattr(cli, "extract_block", lambda corners: ran.append("extract"))
-    monkeypatch.setattr(cli, "load_network", lambda path: "network")
+    monkeypatch.setattr(cli, "extracted", lambda corner: "network")
     monkeypatch.setattr(cli.fit, "holds_fit", lambda path, corner, network, corners: holds)
     monkeypatch.setattr(cli.userblock, "measurable", lambda *args: measurable)
+    monkeypatch.setattr(cli.routes, "read_def", lambda path: "design")
+    monkeypatch.setattr(cli.userblock, "receiver_pins", lambda design, cells: {("pins of", design)})
     monkeypatch.setattr(cli.userblock, "run_block", lambda setting, corner, full, reduced, *args: ran.append(
         ("table", setting, full, reduced)))
     monkeypatch.setattr(cli, "fit_thresholds", lambda corners: ran.append(("fit", *corners)))
@@ -370,6 +372,22 @@ def test_run_of_a_block_with_nothing_to_measure_lists_its_victims_unreduced(tmp_
     assert ran == ["extract", ("table", None, "network", None)]
     assert "no victim of the block can be measured yet at tt_025C_1v80, so no threshold is fitted" in \
         capsys.readouterr().out
+
+
+def test_fit_before_extract_names_the_missing_network(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(blocks, "build_folder", lambda folder, top: tmp_path / "build")
+    monkeypatch.setattr(cli.sys, "argv", ["isocross", "--block", str(HIER), "fit", "--corner", CORNER])
+    assert cli.command_line() == 1
+    assert capsys.readouterr().err == (f"isocross: {tmp_path / 'build' / CORNER / 'network.npz'}: no extracted "
+                                       f"network; run isocross --block {HIER} extract --corner {CORNER}\n")
+
+
+@pytest.mark.parametrize("trials", ["0", "45"])
+def test_trials_outside_the_monte_carlo_count_stop_at_the_command_line(capsys, trials):
+    with pytest.raises(SystemExit) as exit_info:
+        cli.main(["--block", str(HIER), "run", "--trials", trials])
+    assert exit_info.value.code == 2
+    assert f"--trials {trials} is outside 1 to 44" in capsys.readouterr().err
 
 
 def test_bad_block_gives_a_clean_error_from_the_command(pair, monkeypatch, capsys):
@@ -416,7 +434,7 @@ def test_hierarchical_block_extracts_with_its_notices_and_dummy_load(tmp_path, m
     cut = tmp_path / "cut.spef"
     cut.write_text("\n".join(kept) + "\n")
     drivers = sta.def_drivers(routes.read_def(HIER / "xthier.def"))
-    assert drivers["ua/inv0/Y"] == ("ua/n[0]", True)
+    assert drivers.drivers["ua/inv0/Y"] == ("ua/n[0]", True)
     with pytest.raises(sta.StaError, match=r"routed net ua/n\[0\] \(driver ua/inv0/Y\) has no parasitics"):
         sta.check_spef(HIER / "xthier.v", kit_liberty(CORNER), cut, HIER / "xthier.sdc", "xthier", tmp_path / "sta",
                        drivers)

@@ -154,22 +154,15 @@ def test_snapped_log_passes_and_is_counted():
     assert magic.read_log(SNAPPED_LOG) == (16, {"rescaled": 1, "snapped": 1})
 
 
-@pytest.mark.parametrize("snapped", [
-    "CIF file read warning: Input off lambda grid by 1/5; snapped to grid.",
-    "CIF file read warning: Input off lambda grid by 4/5; snapped to grid.",
-])
-def test_each_measured_snap_passes(tmp_path, snapped):
-    number = line_of(SNAPPED_LOG, "CIF file read warning: Input off lambda grid by 2/5; snapped to grid.")
-    log = edited(tmp_path, SNAPPED_LOG, replaced(number, snapped))
-    assert magic.read_log(log) == (16, {"rescaled": 1, "snapped": 1})
-
-
 @pytest.mark.parametrize("notice", [
     "CIF file read warning: CIF style sky130(): units rescaled by factor of 10 / 1",
     "CIF file read warning: CIF style sky130(): units rescaled by factor of 5 / 2",
     "CIF file read warning: CIF style sky130(vendor): units rescaled by factor of 5 / 1",
     "CIF file read warning: CIF style sky130(): units rescaled by factor of 5 /",
     "CIF file read warning: Input off lambda grid by 2/5; grid redefined.",
+    "CIF file read warning: Input off lambda grid by 1/5; snapped to grid.",
+    "CIF file read warning: Input off lambda grid by 3/5; snapped to grid.",
+    "CIF file read warning: Input off lambda grid by 4/5; snapped to grid.",
     "CIF file read warning: Input off lambda grid by 5/5; snapped to grid.",
     "CIF file read warning: Input off lambda grid by 1/10; snapped to grid.",
     "CIF file read warning: CIF units at maximum scale; value is rounded",

@@ -122,8 +122,10 @@ def tiny_case(tmp_path, coupling_in_both=True, drop=(), dummy=False):
 
 
 # DEF nets of the tiny design's drivers; u4 drives n3, which has no load
-TINY_DRIVERS = {"a": ("a", True), "b": ("b", True), "u1/Y": ("n1", True), "u2/Y": ("n2", True),
-                "u4/Y": ("n3", False), "u3/X": ("y", True), "r1/Q": ("q", True)}
+TINY_NETS = {"a": ("a", True), "b": ("b", True), "u1/Y": ("n1", True), "u2/Y": ("n2", True),
+             "u4/Y": ("n3", False), "u3/X": ("y", True), "r1/Q": ("q", True)}
+TINY_INSTANCES = frozenset({"u1", "u2", "u3", "u4", "r1", "clkload0"})
+TINY_DRIVERS = sta.DefPins(TINY_NETS, TINY_INSTANCES)
 
 
 # liberty tables read at run time
@@ -309,16 +311,24 @@ def test_dummy_load_on_no_def_net_is_kept_apart(tmp_path):
 
 @pytest.mark.slow
 def test_dummy_load_output_that_the_def_puts_on_a_net_fails(tmp_path):
-    drivers = {**TINY_DRIVERS, "clkload0/X": ("n9", True)}
+    drivers = sta.DefPins({**TINY_NETS, "clkload0/X": ("n9", True)}, TINY_INSTANCES)
     with pytest.raises(StaError, match=r"routed net n9 \(driver clkload0/X\) has no parasitics"):
         sta.check_spef(*tiny_case(tmp_path, dummy=True), tmp_path / "run", drivers)
 
 
 @pytest.mark.slow
 def test_unannotated_port_on_no_def_net_fails(tmp_path):
-    drivers = {pin: net for pin, net in TINY_DRIVERS.items() if pin != "a"}
+    drivers = sta.DefPins({pin: net for pin, net in TINY_NETS.items() if pin != "a"}, TINY_INSTANCES)
     with pytest.raises(StaError, match=r"unannotated port a is on no net of the DEF"):
         sta.check_spef(*tiny_case(tmp_path, drop=("a",)), tmp_path / "run", drivers)
+
+
+@pytest.mark.slow
+def test_driver_of_an_instance_that_the_def_lacks_fails(tmp_path):
+    # the netlist is newer than the DEF: u1 and its net n1 are in the netlist only
+    drivers = sta.DefPins({pin: net for pin, net in TINY_NETS.items() if pin != "u1/Y"}, TINY_INSTANCES - {"u1"})
+    with pytest.raises(StaError, match=r"unannotated driver u1/Y is of instance u1, which the DEF does not place"):
+        sta.check_spef(*tiny_case(tmp_path, drop=("n1",)), tmp_path / "run", drivers)
 
 
 @pytest.mark.slow

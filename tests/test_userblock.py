@@ -161,19 +161,36 @@ def result(instance):
     return SimpleNamespace(victim=SimpleNamespace(key=f"v {instance}:CLK"))
 
 
+PINS = {("ua/ff0", "CLK"), ("ub/ff0", "CLK")}
+
+
 def test_every_victim_with_a_row_or_a_reason_passes():
-    userblock.covered([row("ua/ff0"), row("ub/ff0", "driver x not switchable yet")], [result("ua/ff0")])
+    userblock.covered([row("ua/ff0"), row("ub/ff0", "driver x not switchable yet")], [result("ua/ff0")], PINS)
 
 
 @pytest.mark.parametrize("rows, results, message", [
     ([row("ua/ff0"), row("ub/ff0")], [result("ua/ff0")], "victim v ub/ff0:CLK has neither a measured row nor a reason"),
-    ([row("ua/ff0", "listed")], [result("ua/ff0")], r"victim v ua/ff0:CLK is listed \(listed\) and measured"),
-    ([row("ua/ff0")], [result("ua/ff0"), result("ua/ff0")], "victim v ua/ff0:CLK was measured twice"),
-    ([row("ua/ff0")], [result("ua/ff0"), result("uc/ff0")], "measured victim v uc/ff0:CLK is none of the block"),
+    ([row("ua/ff0", "listed"), row("ub/ff0", "x")], [result("ua/ff0")],
+     r"victim v ua/ff0:CLK is listed \(listed\) and measured"),
+    ([row("ua/ff0"), row("ub/ff0", "x")], [result("ua/ff0"), result("ua/ff0")], "victim v ua/ff0:CLK was measured twice"),
+    ([row("ua/ff0"), row("ub/ff0", "x")], [result("ua/ff0"), result("uc/ff0")],
+     "measured victim v uc/ff0:CLK is none of the block"),
+    ([row("ua/ff0")], [result("ua/ff0")], r"receiver pin ub/ff0:CLK of the DEF has no row \(1 in all\)"),
+    ([row("ua/ff0"), row("ub/ff0", "x"), row("uc/ff0", "x")], [result("ua/ff0")],
+     "row of uc/ff0:CLK is no receiver pin on a net of the DEF"),
 ])
 def test_victim_without_its_row_or_reason_fails(rows, results, message):
     with pytest.raises(CoverageError, match=message):
-        userblock.covered(rows, results)
+        userblock.covered(rows, results, PINS)
+
+
+def test_receiver_pins_of_the_def():
+    from isocross.extraction.routes import Connection, Design, Net
+    connections = (Connection("u1", "Y", "O", ()), Connection("ua/ff0", "CLK", "I", ()),
+                   Connection("ub/lat", "GATE", "I", ()), Connection("ub/lat", "Q", "O", ()))
+    nets = {"v": Net("v", "SIGNAL", connections, (), ())}
+    design = Design("blk", 1000, {}, nets, ())
+    assert userblock.receiver_pins(design, CELLS) == {("ua/ff0", "CLK"), ("ub/lat", "GATE")}
 
 
 # misses of a user's block
@@ -208,7 +225,7 @@ def test_user_block_keeps_its_misses_and_leaves_signoff_pending_alone(tmp_path, 
     monkeypatch.setattr(userblock, "measure_rows", lambda *args: ([result("ua/ff0")], {}))
     monkeypatch.setattr(userblock, "figures_of", lambda result_: figures(delay=1.5))
     setting = SimpleNamespace(workers=2)
-    userblock.run_block(setting, "tt_025C_1v80", "full", "reduced", {}, tmp_path / "x.v", BUILT, True, 2)
+    userblock.run_block(setting, "tt_025C_1v80", "full", "reduced", {}, tmp_path / "x.v", BUILT, True, 2, PINS)
     assert signoff_pending.read_bytes() == before
     own = (tmp_path / "tt_025C_1v80" / "pending").read_text()
     assert re.search(r"^miss:reduction:v:ua/ff0:CLK  delay error ratio 1\.500 against at most 1 at tt_025C_1v80$",
@@ -225,7 +242,8 @@ def test_block_with_nothing_to_measure_gets_its_table_of_reasons(tmp_path, monke
     nets = network({"v": (Pin("g1", "Y", "O"), [Pin("ua/ff0", "CLK")]), "a": (Pin("u2", "Y", "O"), [])},
                    [("v", "a", 1e-15)])
     assert not userblock.measurable(nets, CELLS, tmp_path / "x.v", BUILT)
-    userblock.run_block(None, "tt_025C_1v80", nets, None, CELLS, tmp_path / "x.v", BUILT, False, None)
+    userblock.run_block(None, "tt_025C_1v80", nets, None, CELLS, tmp_path / "x.v", BUILT, False, None,
+                        {("ua/ff0", "CLK")})
     table = (tmp_path / "tt_025C_1v80" / "victims.csv").read_text().splitlines()
     assert table[1].split(",")[:6] == ["v", "ua/ff0:CLK", "dfxtp_1:CLK", "nand2_1", "3", "-"]
     assert table[1].endswith("driver sky130_fd_sc_hd__nand2_1 not switchable yet")
@@ -236,4 +254,5 @@ def test_unreduced_block_with_a_measurable_victim_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "BUILD", tmp_path)
     assert userblock.measurable(block_network(), CELLS, tmp_path / "x.v", BUILT)
     with pytest.raises(CoverageError, match=r"x\.v: 3 victims can be measured, but the block was not reduced"):
-        userblock.run_block(None, "tt_025C_1v80", block_network(), None, CELLS, tmp_path / "x.v", BUILT, False, None)
+        userblock.run_block(None, "tt_025C_1v80", block_network(), None, CELLS, tmp_path / "x.v", BUILT, False, None,
+                            set())

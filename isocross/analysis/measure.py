@@ -295,14 +295,14 @@ def measure_victims(models: Models, monte_carlo: bool, progress=None, trials: in
     With Monte Carlo the glitch analyses and the sweep's analysis run too, with the sweep itself on the first victim
     of each cell. Every analysis of one victim and model runs in one ngspice process, so the models load once.
     A count of trials below the Monte Carlo count draws that many a family, the first eight unseen, and runs no
-    sweep, whose rank needs the whole count."""
+    sweep, whose rank needs the whole count. Without Monte Carlo it changes nothing."""
     corner = models.setting.corner
     jobs = []
     full_count = analyses.monte_carlo_trials()
     if trials is not None and not 1 <= trials <= full_count:
         raise MeasureSetupError(f"{trials} trials a family is outside 1 to {full_count}")
     mc_trials = full_count if trials is None else trials
-    count = min(analyses.UNSEEN_TRIALS, mc_trials)
+    count = min(analyses.UNSEEN_TRIALS, mc_trials) if monte_carlo else analyses.UNSEEN_TRIALS
     swept = sweep_victims(models.victims) if mc_trials == full_count else set()
     for victim in models.victims:
         reduced, full = models.reduced[victim.key], models.full[victim.key]

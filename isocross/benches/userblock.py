@@ -162,8 +162,23 @@ def measure_rows(setting: Setting, rows: list[Row], full: RCNetwork, reduced: RC
     return measure_victims(models, monte_carlo, progress, trials), models.cells
 
 
-def covered(rows: list[Row], results: list[VictimResult]) -> None:
-    """Every victim has its measured row or its reason; a victim with neither, or with both, stops the run."""
+def receiver_pins(design, cells: dict[str, str]) -> set[tuple[str, str]]:
+    """(instance, pin) of every pin of the fifteen kinds that the DEF puts on a signal net."""
+    kinds = set(PIN_KINDS)
+    return {(conn.instance, conn.pin) for net in design.nets.values() for conn in net.connections
+            if conn.instance and (cells.get(conn.instance), conn.pin) in kinds}
+
+
+def covered(rows: list[Row], results: list[VictimResult], expected: set[tuple[str, str]]) -> None:
+    """Every receiver pin that the DEF puts on a net has one row, and every victim its measured row or its reason;
+    a victim with neither, or with both, stops the run."""
+    pins = [(row.sink.instance, row.sink.pin) for row in rows]
+    missing = sorted(expected - set(pins))
+    if missing:
+        raise CoverageError(f"receiver pin {':'.join(missing[0])} of the DEF has no row ({len(missing)} in all)")
+    extra = sorted(set(pins) - expected)
+    if extra:
+        raise CoverageError(f"row of {':'.join(extra[0])} is no receiver pin on a net of the DEF")
     measured = [result.victim.key for result in results]
     repeated = sorted({key for key in measured if measured.count(key) > 1})
     if repeated:
@@ -293,7 +308,7 @@ def measurable(network: RCNetwork, cells: dict[str, str], netlist: Path, built: 
 
 def run_block(setting: Setting | None, corner: str, full: RCNetwork, reduced: RCNetwork | None,
               cells: dict[str, str], netlist: Path, built: tuple[str, ...], monte_carlo: bool, trials: int | None,
-              progress=None) -> Path:
+              expected: set[tuple[str, str]], progress=None) -> Path:
     """Measure every victim of a user's block, write its table and its own pending list, and check that every
     victim has a row or a reason. A block that was not reduced, since none of its victims can be measured, gets its
     table of reasons alone."""
@@ -306,7 +321,7 @@ def run_block(setting: Setting | None, corner: str, full: RCNetwork, reduced: RC
     print(f"{len(rows)} victims at {corner}: {len(rows) - len(listed)} measured, {len(listed)} listed with a reason"
           f"{pool}")
     results, _ = measure_rows(setting, rows, full, reduced, monte_carlo, trials, progress) if reduced else ([], {})
-    covered(rows, results)
+    covered(rows, results, expected)
     figures = {result.victim.key: figures_of(result) for result in results}
 
     lines = table_rows(rows, figures)

@@ -64,7 +64,7 @@ KIT_NOTICES = (
 # coupling cap by 0.5 %.
 GRID_NOTICES = {
     "rescaled": re.compile(r"CIF file read warning: CIF style sky130\(\): units rescaled by factor of 5 / 1"),
-    "snapped": re.compile(r"CIF file read warning: Input off lambda grid by [1-4]/5; snapped to grid\."),
+    "snapped": re.compile(r"CIF file read warning: Input off lambda grid by 2/5; snapped to grid\."),
 }
 
 

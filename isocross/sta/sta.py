@@ -62,10 +62,16 @@ class Annotation:
     lines: list[str]
 
 
-def def_drivers(design) -> dict[str, tuple[str, bool]]:
-    """DEF net of every driver pin, in OpenSTA's naming (u1/Y, or the port), and whether that net has a load.
+@dataclass(frozen=True)
+class DefPins:
+    """DEF net of every driver pin in OpenSTA's naming (u1/Y, or the port), whether that net has a load, and the
+    DEF's instances. The DEF's nets are flat, so a net that enters a module is one net with all of its pins."""
 
-    The DEF's nets are flat, so a net that enters a module is one net with all of its pins."""
+    drivers: dict[str, tuple[str, bool]]
+    instances: frozenset[str]
+
+
+def def_drivers(design) -> DefPins:
     drivers = {}
     for net in design.nets.values():
         loaded = any(conn.direction in ("I", "B") if conn.instance else conn.direction in ("O", "B")
@@ -73,14 +79,14 @@ def def_drivers(design) -> dict[str, tuple[str, bool]]:
         for conn in net.connections:
             if conn.direction in (("O", "B") if conn.instance else ("I", "B")):
                 drivers[f"{conn.instance}/{conn.pin}" if conn.instance else conn.pin] = (net.name, loaded)
-    return drivers
+    return DefPins(drivers, frozenset(design.components))
 
 
-def check_spef(netlist, liberty, spef, sdc, top, workdir, drivers: dict[str, tuple[str, bool]]) -> SpefCheck:
+def check_spef(netlist, liberty, spef, sdc, top, workdir, pins: DefPins) -> SpefCheck:
     """Read the SPEF against the netlist and check that every driver of a loaded net is annotated.
 
-    drivers gives the DEF net of each driver pin and whether it has a load (def_drivers). A driver pin that the DEF
-    puts on no net, such as a clock tree's dummy load, has nothing to annotate."""
+    A driver pin of a DEF instance that the DEF puts on no net, such as a clock tree's dummy load, has nothing to
+    annotate. An instance of the netlist that the DEF lacks stops the check, since its nets cannot be judged."""
     inputs = _inputs(netlist, liberty, spef, sdc)
     log, lines, problems = run_sta(TCL_DIR / "sta_check_spef.tcl", {**inputs, "top": top}, workdir, "check_spef")
     if DONE not in lines:
@@ -89,18 +95,23 @@ def check_spef(netlist, liberty, spef, sdc, top, workdir, drivers: dict[str, tup
     annotation = parse_annotation(lines, log)
     unrouted, dummy = [], []
     for driver in annotation.unannotated:
-        if driver not in drivers:
-            if "/" not in driver:
+        if driver not in pins.drivers:
+            instance = driver.rpartition("/")[0]
+            if not instance:
                 problems.append(f"{log}: unannotated port {driver} is on no net of the DEF")
-            dummy.append(driver)
+            elif instance not in pins.instances:
+                problems.append(f"{log}: unannotated driver {driver} is of instance {instance}, which the DEF "
+                                f"does not place")
+            else:
+                dummy.append(driver)
             continue
-        net, loaded = drivers[driver]
+        net, loaded = pins.drivers[driver]
         if loaded:
             problems.append(f"{log}: routed net {net} (driver {driver}) has no parasitics in {spef}")
         else:
             unrouted.append(driver)
     for driver, missing in annotation.partial.items():
-        net = drivers.get(driver, ("",))[0]
+        net = pins.drivers.get(driver, ("",))[0]
         problems.append(f"{log}: routed net {net} (driver {driver}) reaches no {', '.join(missing)} "
                         f"in the parasitics of {spef}")
     if problems:

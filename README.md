@@ -234,8 +234,9 @@ isocross --block work/counter run --corner tt_025C_1v80
 
 `run` extracts the block, fits the corner's threshold when the block's build folder holds no fit for that
 extraction, reduces it and measures every victim. On a user's block a victim is a net and one receiver pin on it,
-for the fifteen pin kinds, so a clock leaf that ends on three flops gives three victims. `--trials N` draws N
-Monte Carlo trials a family instead of 44, the first eight of them unseen, and runs no alignment sweep.
+for the fifteen pin kinds, so a clock leaf that ends on three flops gives three victims. At tt_025C_1v80, the corner
+that runs Monte Carlo, `--trials N` draws N trials a family instead of 44, the first eight of them unseen, and runs
+no alignment sweep. The other corners keep their eight unseen trials a family.
 
 The folder is checked before any stage runs. A missing file, a second DEF, a DEF whose DESIGN line names another
 cell or that is cut short, a GDS without the top cell, a netlist with no cell instance, a repeated instance path
@@ -247,7 +248,8 @@ Without `--block` the committed block is used.
 
 A netlist that the flow writes with `OPENROAD_HIERARCHICAL` keeps its modules. Its leaf instances are named by
 their path with the DEF's divider (`ua/ff0`), which is how the DEF and the SPEF name them, and the SPEF writer keeps
-the `/` of a path unescaped. The annotation check judges each driver by its net in the DEF, whose nets are flat, so
+the `/` of a path unescaped. A netlist whose escaped instance names hold a `/` of their own is refused, since `/`
+is the divider. The annotation check judges each driver by its net in the DEF, whose nets are flat, so
 a driver inside a module is checked like any other. A driver pin that the DEF puts on no net, such as a clock
 tree's dummy load or a tie cell's unused output, has nothing to annotate and is named in the printout. Any other
 unannotated driver of a net with a load stops the run.
@@ -266,7 +268,7 @@ unannotated driver of a net with a load stops the run.
 A victim that the decks cannot measure yet is listed with its reason in place of the measured columns: a pin kind
 that is not built, a net with no driver or no routing, a driver or an aggressor driver that a stimulus cannot
 switch yet (only single-input cells can be switched today), or no aggressor at or above 1% of the victim's
-capacitance. `run` stops unless every victim has a measured row or a reason. Where no victim of the block can be
+capacitance. `run` stops unless every receiver pin that the DEF puts on a net has a row, and every victim a measured row or a reason. Where no victim of the block can be
 measured yet, `run` fits no threshold and reduces nothing, and writes the table of reasons with `-` for the
 reduced node count. The table is written to
 `build/blocks/TOP-HASH/CORNER/victims.csv`. A victim whose reduced model misses a bound on its unseen trials

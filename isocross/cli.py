@@ -91,7 +91,7 @@ def read_in_sta(corner: str, spef: Path, design: routes.Design | None = None) ->
     if design is None:
         design = routes.read_def(block.file("def"))
     check = sta.check_spef(block.file("v"), kit_liberty(corner), spef, block.file("sdc"), block.top,
-                           block.build / corner / "sta", sta.def_drivers(design))
+                           block.build / corner / "sta", sta.def_pins(design))
     dummy = f", {plural(len(check.off_net), 'driver pin')} on no net of the DEF ({', '.join(check.off_net)})" \
         if check.off_net else ""
     print(f"OpenSTA read {pdk.shown(spef)} at {corner} with no warning; every routed net is annotated "
@@ -281,18 +281,25 @@ def progress_line(done: int, total: int, name: str) -> None:
           f"  batch {done}/{total} done ({name})", end=end, flush=True)
 
 
+def user_block_table(setting: measure.Setting | None, corner: str, full, reduced, monte_carlo: bool,
+                     trials: int | None) -> None:
+    """Every victim of a user's block measured or listed, checked against the receiver pins of its DEF; with no
+    reduced network, the table of reasons alone."""
+    block = blocks.current_block()
+    netlist = block.file("v")
+    instances = instance_cells(netlist)
+    expected = userblock.def_receiver_pins(routes.read_def(block.file("def")), instances)
+    userblock.run_block(setting, corner, full, reduced, instances, netlist, bench.built_cells(), monte_carlo, trials,
+                        expected, progress_line)
+
+
 def measure_corner(corner: str, trials: int | None = None) -> None:
     setting = measure.Setting.local(corner, blocks.BUILD / corner / "measure")
     cells = bench.built_cells()
     monte_carlo = corner in measure.MONTE_CARLO_CORNERS
-    block = blocks.current_block()
-    if not block.committed:
+    if not blocks.current_block().committed:
         full, reduced = measure.block_networks(corner)
-        netlist = block.file("v")
-        instances = instance_cells(netlist)
-        expected = userblock.receiver_pins(routes.read_def(block.file("def")), instances)
-        userblock.run_block(setting, corner, full, reduced, instances, netlist, cells, monte_carlo, trials, expected,
-                            progress_line)
+        user_block_table(setting, corner, full, reduced, monte_carlo, trials)
         return
     print(f"measuring the sample victims of {', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in cells)} at "
           f"{corner}, pool of {setting.workers}")
@@ -404,13 +411,10 @@ def run_stages(args: argparse.Namespace, corner_list: list[str]) -> int:
             full = extracted(corner)
             if not fit.holds_fit(path, corner, full, pdk.CORNERS):
                 netlist = blocks.current_block().file("v")
-                cells = instance_cells(netlist)
-                if not userblock.measurable(full, cells, netlist, bench.built_cells()):
+                if not userblock.measurable(full, instance_cells(netlist), netlist, bench.built_cells()):
                     print(f"no victim of the block can be measured yet at {corner}, so no threshold is fitted and "
                           f"the block is not reduced")
-                    expected = userblock.receiver_pins(routes.read_def(blocks.current_block().file("def")), cells)
-                    userblock.run_block(None, corner, full, None, cells, netlist, bench.built_cells(), False, None,
-                                        expected)
+                    user_block_table(None, corner, full, None, False, None)
                     continue
                 print(f"no threshold in {pdk.shown(path)} fitted on this extraction at {corner}, so it is fitted now")
                 fit_thresholds([corner])

@@ -137,7 +137,7 @@ def test_block_spef_written_back_is_the_same_network(network, rewritten):
 
 @pytest.mark.slow
 def test_opensta_reads_the_written_block_spef(rewritten, tmp_path):
-    drivers = sta.def_drivers(routes.read_def(BLOCK / "xtblock.def"))
+    drivers = sta.def_pins(routes.read_def(BLOCK / "xtblock.def"))
     check = sta.check_spef(NETLIST, TT, rewritten, SDC, "xtblock", tmp_path, drivers)
     assert check.report == ["Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."]
     assert check.unrouted == []

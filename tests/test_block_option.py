@@ -348,7 +348,7 @@ def staged_run(tmp_path, monkeypatch, holds, measurable):
     monkeypatch.setattr(cli.fit, "holds_fit", lambda path, corner, network, corners: holds)
     monkeypatch.setattr(cli.userblock, "measurable", lambda *args: measurable)
     monkeypatch.setattr(cli.routes, "read_def", lambda path: "design")
-    monkeypatch.setattr(cli.userblock, "receiver_pins", lambda design, cells: {("pins of", design)})
+    monkeypatch.setattr(cli.userblock, "def_receiver_pins", lambda design, cells: {("pins of", design)})
     monkeypatch.setattr(cli.userblock, "run_block", lambda setting, corner, full, reduced, *args: ran.append(
         ("table", setting, full, reduced)))
     monkeypatch.setattr(cli, "fit_thresholds", lambda corners: ran.append(("fit", *corners)))
@@ -433,8 +433,8 @@ def test_hierarchical_block_extracts_with_its_notices_and_dummy_load(tmp_path, m
             skipping = False
     cut = tmp_path / "cut.spef"
     cut.write_text("\n".join(kept) + "\n")
-    drivers = sta.def_drivers(routes.read_def(HIER / "xthier.def"))
-    assert drivers.drivers["ua/inv0/Y"] == ("ua/n[0]", True)
+    drivers = sta.def_pins(routes.read_def(HIER / "xthier.def"))
+    assert drivers.nets["ua/inv0/Y"] == ("ua/n[0]", True)
     with pytest.raises(sta.StaError, match=r"routed net ua/n\[0\] \(driver ua/inv0/Y\) has no parasitics"):
         sta.check_spef(HIER / "xthier.v", kit_liberty(CORNER), cut, HIER / "xthier.sdc", "xthier", tmp_path / "sta",
                        drivers)

@@ -89,5 +89,5 @@ def test_reduced_block_spef_reads_in_opensta(block, design, tmp_path):
         assert back.total_cap(back.net_index(net)) == pytest.approx(
             block.network.total_cap(block.network.net_index(net)), rel=1e-6, abs=0)
     check = sta.check_spef(BLOCK / "xtblock.v", kit_liberty(CORNER), spef, BLOCK / "xtblock.sdc", "xtblock",
-                           tmp_path / "sta", sta.def_drivers(design))
+                           tmp_path / "sta", sta.def_pins(design))
     assert check.unrouted == []

@@ -21,7 +21,7 @@ def block(suffix):
 
 @pytest.fixture(scope="module")
 def block_drivers():
-    return sta.def_drivers(routes.read_def(block("def")))
+    return sta.def_pins(routes.read_def(block("def")))
 
 
 def block_args(spef=None):

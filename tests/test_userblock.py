@@ -190,7 +190,7 @@ def test_receiver_pins_of_the_def():
                    Connection("ub/lat", "GATE", "I", ()), Connection("ub/lat", "Q", "O", ()))
     nets = {"v": Net("v", "SIGNAL", connections, (), ())}
     design = Design("blk", 1000, {}, nets, ())
-    assert userblock.receiver_pins(design, CELLS) == {("ua/ff0", "CLK"), ("ub/lat", "GATE")}
+    assert userblock.def_receiver_pins(design, CELLS) == {("ua/ff0", "CLK"), ("ub/lat", "GATE")}
 
 
 # misses of a user's block

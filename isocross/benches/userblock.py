@@ -9,7 +9,7 @@ from isocross.analysis.measure import Setting, VictimResult, calibrate, make_vic
 from isocross.benches import bench
 from isocross.block import block as blocks
 from isocross.extraction.rc import Pin, RCNetwork
-from isocross.extraction.victims import every_victim, routed_nets
+from isocross.extraction.victims import every_victim, first_of_each_kind, routed_nets
 from isocross.kit import pdk
 from isocross.kit.cells import PIN_KINDS, driver_of
 from isocross.reduction import reduce
@@ -137,14 +137,8 @@ def fit_sample(network: RCNetwork, cells: dict[str, str], netlist: Path,
                built: tuple[str, ...]) -> list[tuple[str, str, str, Pin]]:
     """The first measurable victim of each pin kind, in name order of its receiver instance."""
     routed = routed_nets(network)
-    first: dict[tuple[str, str], tuple[str, str, str, Pin]] = {}
-    for net, cell, pin, sink in every_victim(network, cells, netlist):
-        kind = (cell, pin)
-        if kind in first and (first[kind][3].instance, first[kind][0]) <= (sink.instance, net):
-            continue
-        if reason_of(network, net, cell, sink, cells, built, routed) is None:
-            first[kind] = (net, cell, pin, sink)
-    sample = [first[kind] for kind in PIN_KINDS if kind in first]
+    sample = first_of_each_kind(victim for victim in every_victim(network, cells, netlist)
+                                if reason_of(network, victim[0], victim[1], victim[3], cells, built, routed) is None)
     if not sample:
         raise CoverageError(f"{netlist}: no victim of the block can be measured, so no threshold can be fitted")
     return sample
@@ -162,7 +156,7 @@ def measure_rows(setting: Setting, rows: list[Row], full: RCNetwork, reduced: RC
     return measure_victims(models, monte_carlo, progress, trials), models.cells
 
 
-def receiver_pins(design, cells: dict[str, str]) -> set[tuple[str, str]]:
+def def_receiver_pins(design, cells: dict[str, str]) -> set[tuple[str, str]]:
     """(instance, pin) of every pin of the fifteen kinds that the DEF puts on a signal net."""
     kinds = set(PIN_KINDS)
     return {(conn.instance, conn.pin) for net in design.nets.values() for conn in net.connections

@@ -379,15 +379,21 @@ def attach_pin(builder: _Builder, net_index: int, name: str, pin: Pin, shapes: t
     return index
 
 
-def link_through_pins(builder: _Builder, net_index: int, attached: list[tuple[int, tuple[Shape, ...]]],
-                      tech: TechStyle) -> None:
-    """Routes that meet only through a pin's own shape (a wire down to the li1 of a pin, another wire leaving the
-    same li1) are joined at that shape's sheet resistance, only where they are not joined already."""
+def _net_union(builder: _Builder, net_index: int) -> tuple[list[int], _Union]:
+    """Nodes of the net, and the union of those that its resistors join so far."""
     nodes = [n for n in range(len(builder.names)) if builder.net_of[n] == net_index]
     union = _Union()
     for a, b, _ in builder.res:
         if builder.net_of[a] == net_index:
             union.join(a, b)
+    return nodes, union
+
+
+def link_through_pins(builder: _Builder, net_index: int, attached: list[tuple[int, tuple[Shape, ...]]],
+                      tech: TechStyle) -> None:
+    """Routes that meet only through a pin's own shape (a wire down to the li1 of a pin, another wire leaving the
+    same li1) are joined at that shape's sheet resistance, only where they are not joined already."""
+    nodes, union = _net_union(builder, net_index)
     for pin_node, shapes in attached:
         x, y = builder.xy[pin_node]
         for n in nodes:
@@ -414,11 +420,7 @@ def link_through_cells(builder: _Builder, net_index: int, attached: list[tuple[i
     width from the landing to the pin's nearest shape, and a contact where that shape lies on another layer.
 
     boxes holds the outline of each attached pin's cell, in the order of attached. Returns the joins made."""
-    nodes = [n for n in range(len(builder.names)) if builder.net_of[n] == net_index]
-    union = _Union()
-    for a, b, _ in builder.res:
-        if builder.net_of[a] == net_index:
-            union.join(a, b)
+    nodes, union = _net_union(builder, net_index)
     joins = 0
     for (pin_node, shapes), box in zip(attached, boxes):
         if box is None:

@@ -106,13 +106,20 @@ def first_sinks(network: RCNetwork, cells: dict[str, str], netlist: Path) -> lis
                           f"({', '.join(c.removeprefix(pdk.LIBRARY + '__') for c in receivers)}) is in the block, "
                           f"so it has no victim")
     routed = routed_nets(network)
-    found: dict[tuple[str, str], tuple[str, str, str, Pin]] = {}
-    for net, cell, pin, sink in receiver_pins(network, cells, netlist):
-        kind = (cell, pin)
-        if network.net_index(net) in routed and (kind not in found or sink.instance < found[kind][3].instance):
-            found[kind] = (net, cell, pin, sink)
+    found = first_of_each_kind(victim for victim in receiver_pins(network, cells, netlist)
+                               if network.net_index(victim[0]) in routed)
     if not found:
         raise VictimError(f"{netlist}: no pin of a receiver cell is on a routed net, so the block has no victim")
+    return found
+
+
+def first_of_each_kind(victims) -> list[tuple[str, str, str, Pin]]:
+    """Per pin kind, in the kinds' order, the victim of the first receiver instance in name order."""
+    found: dict[tuple[str, str], tuple[str, str, str, Pin]] = {}
+    for victim in victims:
+        kind = victim[1:3]
+        if kind not in found or (victim[3].instance, victim[0]) < (found[kind][3].instance, found[kind][0]):
+            found[kind] = victim
     return [found[kind] for kind in PIN_KINDS if kind in found]
 
 

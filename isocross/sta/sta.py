@@ -64,22 +64,21 @@ class Annotation:
 
 @dataclass(frozen=True)
 class DefPins:
-    """DEF net of every driver pin in OpenSTA's naming (u1/Y, or the port), whether that net has a load, and the
+    """DEF net of every pin on a net in OpenSTA's naming (u1/Y, or the port), whether that net has a load, and the
     DEF's instances. The DEF's nets are flat, so a net that enters a module is one net with all of its pins."""
 
-    drivers: dict[str, tuple[str, bool]]
+    nets: dict[str, tuple[str, bool]]
     instances: frozenset[str]
 
 
-def def_drivers(design) -> DefPins:
-    drivers = {}
+def def_pins(design) -> DefPins:
+    nets = {}
     for net in design.nets.values():
         loaded = any(conn.direction in ("I", "B") if conn.instance else conn.direction in ("O", "B")
                      for conn in net.connections)
         for conn in net.connections:
-            if conn.direction in (("O", "B") if conn.instance else ("I", "B")):
-                drivers[f"{conn.instance}/{conn.pin}" if conn.instance else conn.pin] = (net.name, loaded)
-    return DefPins(drivers, frozenset(design.components))
+            nets[f"{conn.instance}/{conn.pin}" if conn.instance else conn.pin] = (net.name, loaded)
+    return DefPins(nets, frozenset(design.components))
 
 
 def check_spef(netlist, liberty, spef, sdc, top, workdir, pins: DefPins) -> SpefCheck:
@@ -95,7 +94,7 @@ def check_spef(netlist, liberty, spef, sdc, top, workdir, pins: DefPins) -> Spef
     annotation = parse_annotation(lines, log)
     unrouted, dummy = [], []
     for driver in annotation.unannotated:
-        if driver not in pins.drivers:
+        if driver not in pins.nets:
             instance = driver.rpartition("/")[0]
             if not instance:
                 problems.append(f"{log}: unannotated port {driver} is on no net of the DEF")
@@ -105,13 +104,13 @@ def check_spef(netlist, liberty, spef, sdc, top, workdir, pins: DefPins) -> Spef
             else:
                 dummy.append(driver)
             continue
-        net, loaded = pins.drivers[driver]
+        net, loaded = pins.nets[driver]
         if loaded:
             problems.append(f"{log}: routed net {net} (driver {driver}) has no parasitics in {spef}")
         else:
             unrouted.append(driver)
     for driver, missing in annotation.partial.items():
-        net = pins.drivers.get(driver, ("",))[0]
+        net = pins.nets.get(driver, ("",))[0]
         problems.append(f"{log}: routed net {net} (driver {driver}) reaches no {', '.join(missing)} "
                         f"in the parasitics of {spef}")
     if problems:
